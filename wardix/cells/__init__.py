@@ -1,0 +1,1 @@
+"""Cell generators, one module for each cell family."""
