@@ -74,11 +74,12 @@ gate of each column runs on the lower poly track to the next column's node,
 and the pMOS stage gate on the upper poly track and then Metal1 to the
 previous column's node.
 
-Four nets cross every column: the two data lines and the two nets that
-close the ring from the last column back to the first. Every column has
-two Metal1 walls from its nMOS row to its pMOS row (the node and the data
-terminal), and GatPoly is already taken by the buses and the local tracks,
-so these four nets run on Metal2 inside the core, and the LEF covers the
+Four more nets must run past several columns: the two data lines, each
+written into two columns, and the two nets that close the ring from the
+last column back to the first. Every column has two Metal1 walls from its
+nMOS row to its pMOS row (the node and the data terminal), and GatPoly is
+already taken by the buses and the local tracks, so these four nets run on
+Metal2 inside the core (Design review, finding 15), and the LEF covers the
 Metal2 with OBS. The pins lie outside the Metal2 span: ``GATE`` and ``D``
 at the left end, ``Q`` at the right end.
 

@@ -8,7 +8,7 @@ sizes, clock skew, the CPU budget) and reported only faults they could
 show with a failing case. The plan was then fixed, and findings 1 to 10
 below are carried in it. A second review of the fixed plan found cases 11
 to 14. Their rules are written into the plan of the part that brings
-them, and none is built yet.
+them. None of them is built yet, so each stands in ``signoff/pending``.
 
 No requirement was eased in the first review. The storage nodes are ``va``, ``va_b``, ``vb``
 and ``vb_b`` in ring order, as in the schematics.
@@ -134,6 +134,9 @@ and ``vb_b`` in ring order, as in the schematics.
        enforced by ``MosStack``. Split gates are contacted in two columns,
        and that width is counted.
      - Kit DRC of every cell through ``signoff``. ``MosStack`` unit tests.
+       ``wdx_dicelat_1`` narrows its core devices instead, which opens a
+       1.34 um channel with a row of contacts for each half of a split gate
+       (Cell template, Routing inside the cell).
    * - 10
      - The plan assumed Metal2 tracks at 0.48 um. The platform's stock
        ``make_tracks.tcl`` lays Metal2 at 0.42 um from offset 0, so a pin
@@ -155,8 +158,8 @@ and ``vb_b`` in ring order, as in the schematics.
        the latest permitted time. The settling time that survives them is
        measured, enforced as setup margin in the block's SDC and stated as
        a condition of use.
-     - Not built yet. The rule is written into the plan of the SEU bench
-       (hardening study).
+     - Not built yet. Listed in ``signoff/pending`` until the SEU bench of
+       the duplexed cells is built.
    * - 12
      - The 50 ps allowance for A and B skew is already spent at the
        launching flip-flop. Its slave changes only when both clocks are
@@ -167,8 +170,8 @@ and ``vb_b`` in ring order, as in the schematics.
      - Duplexed cells get 100 ps of setup uncertainty in the block's SDC,
        and the skew bench drives the data at the setup time plus 50 ps from
        its own clock.
-     - Not built yet. The rule is written into the plans of the write-path
-       bench and the routed block.
+     - Not built yet. Listed in ``signoff/pending`` until the write-path
+       bench and the routed block are built.
    * - 13
      - Seven of the ten cells have no hardening, spacing or write-path row
        in the locked limits, so a reset flip-flop with two storage nodes
@@ -178,9 +181,8 @@ and ``vb_b`` in ring order, as in the schematics.
        spacing, strike and count rows for each of them, and single-path,
        droop and skew rows for each duplexed one. Until then they stand on
        the pending list.
-     - Not built yet. The rule is written into the plans of the QA deck
-       for storage spacing, the SEU bench and the write-path bench, ahead
-       of the seven further cells.
+     - Not built yet. Listed in ``signoff/pending`` until the rows are
+       added, which must happen before the seven further cells are drawn.
    * - 14
      - The ten-cell library over-runs CI. Even on reduced grids the
        characterisation needs about 62 CPU minutes and the SEU strikes of
@@ -190,5 +192,59 @@ and ``vb_b`` in ring order, as in the schematics.
      - All ten cells are budgeted now. Each cell's strikes run in one
        ngspice process, the delay grids are 3 by 3, and every cell has a
        CPU limit that the core three must meet first.
-     - Not built yet. The rule is written into the plan of the
-       characteriser, which measures it.
+     - Not built yet. Listed in ``signoff/pending`` until the characteriser
+       measures the cost of a cell. Every CI run prints the CPU time of its
+       stages.
+
+Changes after the first cell
+----------------------------
+
+Drawing ``wdx_dicelat_1`` changed one rule of the plan, which allowed
+Metal2 only in flip-flops. The change was reviewed in the same way, by a
+reviewer who had no part in it and got the requirements, the plan and the
+layout. The reviewer counted, for every order of the four storage columns,
+with and without mirroring and with the data buffers in each position, the
+nets that must cross each node wall, and routed nine latches with 18 nets
+passing over them in OpenROAD on the kit's technology LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The latch cannot close on Metal1 and GatPoly. Its four storage
+       columns are 2.52 um apart, and every column has two Metal1 walls from
+       the nMOS row to the pMOS row. The enables use the two GatPoly buses
+       and the stage gates use both poly tracks of the channel, while the
+       two data lines and the two nets that close the ring must pass up to
+       five walls. No column order, mirroring or buffer position brings the
+       crossings within the free lanes.
+     - high
+     - The latch carries the two data lines and the two ring-closing nets
+       on four Metal2 tracks inside its core. The LEF covers them with OBS,
+       and every pin lies outside their span.
+     - ``lef`` and ``drc`` checks of ``signoff``. The reviewer's routing
+       run reached every pin with no violation.
+   * - 16
+     - The Metal2 closes 24 of the cell's 30 vertical Metal2 tracks. In the
+       reviewer's run every net crossing the latches climbed to Metal4
+       (246 um of Metal4 against none, 241 vias against 151).
+     - medium
+     - None now. Dropping the four nets to Metal1 across a gap between
+       columns would need more than the 1.06 um that a gap has, so the cost
+       is taken and watched in the block.
+     - Routing figures of the routed block, when it is built.
+   * - 17
+     - The LEF had no antenna figures, so the router's antenna repair saw
+       no gate on ``D`` or ``GATE``.
+     - low
+     - The LEF writer adds ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` for
+       every signal pin, from the gates and diffusion that the pin's Metal1
+       reaches through one contact.
+     - LEF unit test, which gets the kit's own figures for sg13g2_dlhq_1
+       from the kit's GDS.

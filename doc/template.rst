@@ -98,7 +98,8 @@ is the cell width.
      -
      - Layer map, Metal1 text 8/25
    * - Routing
-     - Metal1, GatPoly and Activ. Metal2 is still open (see below)
+     - Metal1, GatPoly and Activ. Metal2 only where a cell cannot close
+       on those (see below), and then covered by OBS
      - M1.a 0.16, M1.b 0.18, M1.c1 0.05
      - SG13G2 standard cell LEF, MACROs sg13g2_dlhq_1 and sg13g2_dfrbp_1
        (pins and OBS on Metal1 only)
@@ -114,23 +115,25 @@ Routing inside the cell
 
 The band between the two gate windows, from y = 1.44 to 2.06 um, is the
 gate channel. The pMOS gates come down into it from above and the nMOS
-gates come up from below, and every poly contact of the cell is placed
-here, because a contact on GatPoly must stay 0.14 um from Activ. The
-channel is 0.62 um high, which holds one row of 0.16 um contacts. A second
-row would need 0.78 um.
+gates come up from below, and a poly contact must stay 0.14 um from Activ,
+so a full-window cell has room for one row of contacts there. A plain
+inverter needs only one, on its joined gate.
 
-In a plain inverter the pMOS and nMOS gates are one poly line with one
-contact in the channel. In a DICE stage they are split, because each half
-is driven by a different storage node. For example the stage that drives
-``va`` has ``vb_b`` on its pMOS gate and ``va_b`` on its nMOS gate. A
-transmission gate is split the same way, with the enable on one half and
-its complement on the other. The two halves can't be contacted one above
-the other, so they're contacted in two columns side by side. Each contact
-sits on a poly pad 0.30 um wide (0.07 um around the contact), and with
-0.18 um between the pads the two columns fit at a 0.48 um pitch, one site.
-The generators count that width when they place the stages.
+A DICE stage or a transmission gate has split gates, because each half is
+driven by a different net. For example the stage that drives ``va`` has
+``vb_b`` on its pMOS gate and ``va_b`` on its nMOS gate. With one row of
+contacts the two halves are contacted in two columns side by side, at a
+0.48 um pitch (0.30 um pads, 0.18 um apart). Where a cell has the height
+to spare, it narrows its devices instead and keeps them away from the
+channel, which then holds two rows. ``wdx_dicelat_1`` does this. Its core
+nMOS Activ runs from y = 0.71 to 1.13 um and its pMOS Activ from 2.47 to
+3.07 um, which leaves a GatPoly bus below and above the rows for the write
+enables, and a channel of 1.34 um with two poly tracks and two Metal1 rows.
 
-Metal1 runs over the channel to tie each contact to its net. Whether the
-DICE latch can close all its connections on Metal1 and GatPoly alone is
-still open, and the first cell will settle it. If a cell needs Metal2, the
-LEF covers that Metal2 with OBS.
+Metal1 runs vertically from each nMOS diffusion to its pMOS diffusion, so
+every such wall cuts the channel. Nets that run along the cell cross the
+walls on GatPoly. When more nets must pass a wall than there are poly
+lanes, the cell uses Metal2, and the LEF covers that Metal2 with OBS. The
+pins stay outside the Metal2 span, so the router reaches them from Metal2.
+The DICE latch needs four such tracks (Design review, finding 15), and the
+flip-flops are expected to need them too.

@@ -13,6 +13,8 @@ MACRO wdx_dicelat_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.245 1.590 1.725 1.890 ;
@@ -21,6 +23,8 @@ MACRO wdx_dicelat_1
   PIN GATE
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4394 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.130 1.590 0.610 1.890 ;
@@ -29,6 +33,7 @@ MACRO wdx_dicelat_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8200 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 13.810 0.770 13.970 2.450 ;

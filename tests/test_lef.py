@@ -1,3 +1,5 @@
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -132,3 +134,19 @@ def test_repeatable(tmp_path):
         assert result.returncode == 0, result.stderr
     assert outputs[0].read_bytes() == outputs[1].read_bytes()
     assert sorted(path.name for path in tmp_path.iterdir()) == ["first.lef", "hard_buf.gds", "second.lef"]
+
+
+def test_antenna_areas_match_the_kit_lef():
+    # the kit's own LEF is an independent source for the same figures
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    text = lef.lef_text(kit / "gds" / "sg13g2_stdcell.gds", "sg13g2_dlhq_1",
+                        {"D": "INPUT", "GATE": "INPUT", "Q": "OUTPUT"})
+    reference = (kit / "lef" / "sg13g2_stdcell.lef").read_text()
+    macro = reference[reference.index("MACRO sg13g2_dlhq_1"):reference.index("END sg13g2_dlhq_1")]
+    for pin in ("D", "GATE", "Q"):
+        ours = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+        theirs = macro[macro.index(f"PIN {pin}\n"):macro.index(f"END {pin}\n")]
+        figures = re.findall(r"(ANTENNA\w+AREA) ([0-9.]+)", theirs)
+        assert figures, pin
+        for name, value in figures:
+            assert re.search(rf"{name} {float(value):.4f} ", ours), (pin, name)

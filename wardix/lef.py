@@ -18,6 +18,9 @@ METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 SIGNAL_DIRECTIONS = ("INPUT", "OUTPUT")
@@ -170,12 +173,28 @@ def rect_lines(region, indent):
     return [f"{indent}RECT {um_box(box)} ;" for box in rectangles(region)]
 
 
-def pin_lines(pin, region, direction):
+def antenna_areas(layout, cell, port):
+    """Gate and diffusion area, um2, reached from a pin's Metal1 through one contact."""
+    contacts = layer_region(layout, cell, CONT).interacting(port)
+    activ = layer_region(layout, cell, ACTIV).merged()
+    poly = layer_region(layout, cell, GATPOLY).merged()
+
+    gates = poly.interacting(contacts.not_interacting(activ)) & activ
+    diffusion = (activ - poly).interacting(contacts.interacting(activ))
+    return gates.area() / 1e6, diffusion.area() / 1e6
+
+
+def pin_lines(pin, region, direction, antenna=(0.0, 0.0)):
     lines = [f"  PIN {pin}"]
     if pin in SUPPLY_USE:
         lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLY_USE[pin]} ;", "    SHAPE ABUTMENT ;"]
     else:
         lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        gate_area, diffusion_area = antenna
+        if gate_area > 0:
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
+        if diffusion_area > 0:
+            lines.append(f"    ANTENNADIFFAREA {diffusion_area:.4f} LAYER Metal1 ;")
 
     # one PORT per connected piece
     pieces = sorted(region.each(), key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
@@ -218,8 +237,10 @@ def lef_text(gds_path, cell_name, directions):
         "  SYMMETRY X Y ;",
         "  SITE CoreSite ;",
     ]
-    for pin in signals + list(SUPPLY_USE):
-        lines += pin_lines(pin, ports[pin], directions.get(pin))
+    for pin in signals:
+        lines += pin_lines(pin, ports[pin], directions[pin], antenna_areas(layout, cell, ports[pin]))
+    for pin in SUPPLY_USE:
+        lines += pin_lines(pin, ports[pin], None)
 
     if not (obstruction.is_empty() and metal2.is_empty()):
         lines.append("  OBS")
