@@ -200,12 +200,12 @@ Changes after the first cell
 ----------------------------
 
 Drawing ``wdx_dicelat_1`` changed one rule of the plan, which allowed
-Metal2 only in flip-flops. The change was reviewed in the same way, by a
-reviewer who had no part in it and got the requirements, the plan and the
-layout. The reviewer counted, for every order of the four storage columns,
-with and without mirroring and with the data buffers in each position, the
-nets that must cross each node wall, and routed nine latches with 18 nets
-passing over them in OpenROAD on the kit's technology LEF.
+Metal2 only in flip-flops. The change went through the same kind of review,
+by a reviewer who had no part in it and got the requirements, the plan and
+the layout. For every order of the four storage columns, with and without
+mirroring and with the data buffers in each position, the nets that must
+cross each node wall were counted. Nine latches with 18 nets passing over
+them were routed in OpenROAD on the kit's technology LEF.
 
 .. list-table::
    :header-rows: 1
@@ -228,12 +228,13 @@ passing over them in OpenROAD on the kit's technology LEF.
      - The latch carries the two data lines and the two ring-closing nets
        on four Metal2 tracks inside its core. The LEF covers them with OBS,
        and every pin lies outside their span.
-     - ``lef`` and ``drc`` checks of ``signoff``. The reviewer's routing
-       run reached every pin with no violation.
+     - ``lef`` and ``drc`` checks of ``signoff``. The routing run of the
+       review reached every pin with no violation.
    * - 16
      - The Metal2 closes 24 of the cell's 30 vertical Metal2 tracks. In the
-       reviewer's run every net crossing the latches climbed to Metal4
-       (246 um of Metal4 against none, 241 vias against 151).
+       routing run of the review every net crossing the latches climbed to Metal4
+       (246 um of Metal4 against none, 241 vias against 151, with and
+       without the Metal2 obstruction).
      - medium
      - None now. Dropping the four nets to Metal1 across a gap between
        columns would need more than the 1.06 um that a gap has, so the cost

@@ -53,12 +53,10 @@ def build(layout, separation=SEPARATION):
     plan = CellPlan(layout, NAME, SITES)
     canvas = plan.canvas
 
-    pair = plan.pcell("InterlockedPair", {
-        "wn": CORE_WN, "wp": CORE_WP, "separation": separation, "write": True,
-        "n_offset": CORE_N_OFFSET, "p_offset": CORE_P_OFFSET}, FIRST_COLUMN_X)
-    plan.pcell("InterlockedPair", {
-        "wn": CORE_WN, "wp": CORE_WP, "separation": separation, "write": True,
-        "n_offset": CORE_N_OFFSET, "p_offset": CORE_P_OFFSET}, FIRST_COLUMN_X + 2 * pair.pitch)
+    core = {"wn": CORE_WN, "wp": CORE_WP, "separation": separation, "write": True,
+            "n_offset": CORE_N_OFFSET, "p_offset": CORE_P_OFFSET}
+    pair = plan.pcell("InterlockedPair", core, FIRST_COLUMN_X)
+    plan.pcell("InterlockedPair", core, FIRST_COLUMN_X + 2 * pair.pitch)
     stack = pair.n
     write_gate, stage_gate = stack.gate_x
     data_x = stack.contact_x(0)

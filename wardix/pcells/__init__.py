@@ -147,13 +147,11 @@ class PairGeometry:
         left, right = self.n.region_x[node]
         if separation < tech.ACTIV_SPACE + (self.n.length - (right - left)) - EPSILON:
             raise ParameterError(f"InterlockedPair: separation {separation} um makes the two stages overlap")
-        span = (self.n.y0 - tech.END_CAP, self.p.y1 + tech.END_CAP)
         if self.p.y0 - tech.END_CAP - (self.n.y1 + tech.END_CAP) < tech.POLY_SPACE - EPSILON:
             raise ParameterError("InterlockedPair: the split gates of a stage are closer than the poly space")
         self.node_region = node
         self.separation = separation
         self.pitch = separation + (right - left)
-        self.span = span
 
     def column_x(self, index):
         return index * self.pitch
