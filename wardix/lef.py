@@ -173,15 +173,20 @@ def rect_lines(region, indent):
     return [f"{indent}RECT {um_box(box)} ;" for box in rectangles(region)]
 
 
-def antenna_areas(layout, cell, port):
-    """Gate and diffusion area, um2, reached from a pin's Metal1 through one contact."""
-    contacts = layer_region(layout, cell, CONT).interacting(port)
+def antenna_areas(layout, cell, ports):
+    """Gate and diffusion area, um2, that each pin's Metal1 reaches through one contact."""
+    all_contacts = layer_region(layout, cell, CONT)
     activ = layer_region(layout, cell, ACTIV).merged()
     poly = layer_region(layout, cell, GATPOLY).merged()
+    diffusion = activ - poly
 
-    gates = poly.interacting(contacts.not_interacting(activ)) & activ
-    diffusion = (activ - poly).interacting(contacts.interacting(activ))
-    return gates.area() / 1e6, diffusion.area() / 1e6
+    areas = {}
+    for pin, port in ports.items():
+        contacts = all_contacts.interacting(port)
+        gates = poly.interacting(contacts.not_interacting(activ)) & activ
+        drains = diffusion.interacting(contacts.interacting(activ))
+        areas[pin] = (gates.area() / 1e6, drains.area() / 1e6)
+    return areas
 
 
 def pin_lines(pin, region, direction, antenna=(0.0, 0.0)):
@@ -237,8 +242,9 @@ def lef_text(gds_path, cell_name, directions):
         "  SYMMETRY X Y ;",
         "  SITE CoreSite ;",
     ]
+    antenna = antenna_areas(layout, cell, {pin: ports[pin] for pin in signals})
     for pin in signals:
-        lines += pin_lines(pin, ports[pin], directions[pin], antenna_areas(layout, cell, ports[pin]))
+        lines += pin_lines(pin, ports[pin], directions[pin], antenna[pin])
     for pin in SUPPLY_USE:
         lines += pin_lines(pin, ports[pin], None)
 
