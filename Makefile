@@ -20,7 +20,7 @@ LIBERTY := build/lib/wardix_typ_1p20V_25C.lib build/lib/wardix_slow_1p08V_125C.l
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 # cells/, lef/, lib/ and signoff/ are also folders, so these targets must be phony
-.PHONY: all cells lef extract lib verilog views report unit signoff pending test clean
+.PHONY: all cells lef extract lib verilog views report unit signoff budget pending test clean
 
 # test runs its parts in order, even under -j
 .NOTPARALLEL: test
@@ -60,11 +60,18 @@ views: lef lib
 # the latch beside the kit's sg13g2_dlhq_1, characterised the same way, and the kit's own Liberty
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-report: lib
-	signoff extract signoff/wardix.toml sg13g2_dlhq_1
+# and the critical charge of every net of the latch and two kit cells, under the report's short pulse
+REFERENCE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
+
+report: lib $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m wardix.characterise --out build/lib-reference --work build/characterise-reference \
 		--lef $(KIT_LEF) sg13g2_dlhq_1
 	$(PYTHON) -m wardix.characterise.compare > doc/latch_comparison.rst
+	$(PYTHON) -m wardix.seu report --rise 5 --fall 50 --out doc/hardening_tables.rst \
+		--chart doc/critical_charge.png $(CELLS) $(REFERENCE_CELLS)
+
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/wardix.toml sg13g2_$*
 
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -72,11 +79,15 @@ unit: all
 signoff: all
 	signoff run signoff/wardix.toml
 
+# each cell's own runs: characterisation here, strikes under signoff
+budget:
+	$(PYTHON) -m wardix.budget $(CELLS)
+
 pending:
 	@echo "Open items in signoff/pending:"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
-test: all unit signoff pending
+test: all unit signoff budget pending
 
 clean:
 	rm -rf build

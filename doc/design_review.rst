@@ -116,7 +116,9 @@ No requirement was eased in any of the three reviews. The storage nodes are
        shape. The SEU bench refuses a netlist without these labels, and the
        QA deck checks each label against its net.
      - Storage labels drawn in ``wdx_dicelat_1``. ``signoff extract`` keeps
-       them off the port list.
+       them off the port list. The SEU bench refuses a netlist without
+       them (unit test), and the interlock-cut fault run reaches them and
+       fails the storage-upset row at tt and ss.
    * - 8
      - With the clocks static, a 1000 fC, 200 ps strike on the master's
        read node of the plain DICE flip-flop while the slave is open leaves
@@ -128,8 +130,10 @@ No requirement was eased in any of the three reviews. The storage nodes are
        closing edge and judged after it. The plain DICE cells are held to
        no upset on their storage nodes in hold, and their closing-edge
        weakness is reported.
-     - Not built yet. Comes with the SEU bench (hardening study),
-       closing-edge strikes.
+     - SEU bench, closing-edge strikes. On ``wdx_dicelat_1`` 26 of 40
+       strikes at 1000 fC upset the latch before the edge at tt and at ss,
+       as listed in the hardening document. The flip-flop case comes with
+       the first flip-flop.
    * - 9
      - The first device windows broke three kit rules. nMOS Activ from
        y = 0.36 um was 0.18 um from the tap's pSD (pSD.j needs 0.30) with

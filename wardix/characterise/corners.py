@@ -12,6 +12,13 @@ class Corner:
     vdd: float
     temp: float
     library: str
+    params: tuple = ()
+
+    def parameter(self, name):
+        found = dict(self.params)
+        if name not in found:
+            raise ValueError(f"corner {self.name} has no parameter {name}")
+        return found[name]
 
 
 def read(config):
@@ -27,8 +34,9 @@ def read(config):
     for entry in corners:
         try:
             libraries = entry["lib"]
+            params = tuple(sorted(entry.get("params", {}).items()))
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                Path(libraries[0]).stem))
+                                Path(libraries[0]).stem, params))
         except (KeyError, IndexError, TypeError, ValueError) as error:
             raise ValueError(f"{config}: a corner lacks name, process, vdd, temp or lib ({error})") from error
     if not found:

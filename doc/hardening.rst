@@ -1,0 +1,241 @@
+Hardening
+=========
+
+A particle strike is modelled as a current pulse into one net of the
+extracted cell. We strike every net except the supplies, one at a time,
+and ask whether the cell still holds the value it should 3 ns later. The
+pulse is a double exponential of exact charge Q,
+
+.. code-block:: text
+
+   i(t) = Q / (tf - tr) * (exp(-(t - t0) / tf) - exp(-(t - t0) / tr)),  t >= t0
+
+drawn from a net at logic 1 (an nMOS drain collects) and pushed into a net
+at logic 0 (a pMOS drain collects). The level is read from an unstruck run
+at the strike time.
+
+The strike bench
+----------------
+
+``python -m wardix.seu bench CELL`` runs under ``signoff`` once for each
+corner, on the netlist that ``signoff`` extracted and with its model
+header. It takes the pulse and the ceiling Qmax from the corner's locked
+parameters (``seu_rise_ps``, ``seu_fall_ps``, ``seu_qmax_fc``) and stops
+when any of them is missing.
+
+Every strike gets its own copy of the cell in the deck. The copy's body
+is written out flat with its nets renamed (``va`` becomes ``va_c12``), so
+the strike source reaches an inner net by a plain node name and no
+top-level node can share a name with an inner one. Each input is driven
+by the kit's sg13g2_buf_1 and each output loads one sg13g2_inv_1, so a
+strike on ``D`` or ``GATE`` is a transient on a real line. The storage
+nodes start from ``.ic`` and settle for 0.5 ns before the strike.
+
+.. list-table:: Strike conditions of a latch
+   :header-rows: 1
+
+   * - Condition
+     - Set-up
+     - Judged
+   * - hold
+     - ``GATE`` low, stored 0 and 1, each with ``D`` at 0 and 1
+     - storage nodes 3 ns after the strike, against the stored value
+   * - closing edge
+     - ``GATE`` high with ``D`` settled since the start, the ``GATE``
+       source falls at 1.5 ns, strike 100 ps or 300 ps before the edge
+       reaches mid-rail at the cell's pin
+     - storage nodes 3 ns after the edge, against ``D``
+
+A flip-flop is also struck in hold at both clock levels, and before both
+of its closing edges. A storage node that ends between 20 % and 80 % of
+the supply counts as an upset.
+
+Each net is first struck at Qmax. A net that upsets is then searched on
+a log scale from 0.1 fC, halving the bracket at most 12 times and
+stopping once the upper end is within a set ratio of the lower. The
+critical charge is the least charge seen to upset the cell, so it lies
+at most that ratio above the true threshold. CI uses a ratio of 1.2 and
+``make report`` one of 1.05.
+
+The bench refuses a run in which the struck net moved by less than
+0.1 V at Qmax, because the current then went somewhere else, and a
+netlist without the labelled storage nodes. It also refuses an unstruck
+copy that does not hold its value. It prints these counts, and writes
+one row for every strike (net, condition, strike time, corner, critical
+charge or "no upset up to 1000 fC", peak excursion) to
+``build/seu/CELL/CORNER.csv``.
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``storage_strikes``, ``storage_upsets``
+     - hold strikes on the storage nodes, and how many upset at Qmax
+   * - ``hold_strikes``, ``hold_upsets``
+     - the same for every net
+   * - ``edge_strikes``, ``edge_upsets``
+     - strikes before the closing edge, and how many upset at Qmax
+   * - ``upsets``
+     - hold and edge upsets together
+   * - ``unstruck_nets``
+     - nets of the netlist that some condition left unstruck
+
+All strikes with one strike time share a deck, and the search runs all
+its open nets in each transient, so a corner of ``wdx_dicelat_1`` takes
+22 runs. Breakpoints at a quarter of the rise time and a tenth of the
+fall time cover the pulse out to six fall times. Without them the solver
+strides over the tail, and a 5 ps, 50 ps pulse into a 10 fF capacitor
+delivers 9 % too much charge. With them a 10 fF capacitor reaches Q/C to
+within 0.1 % for both pulse shapes (the unit test's bound is 2 %).
+
+wdx_dicelat_1 in CI
+-------------------
+
+The pulse is tr = 20 ps, tf = 200 ps and Qmax = 1000 fC at both corners.
+These figures come from ``signoff sim signoff/wardix.toml seu_dicelat``
+on this revision.
+
+.. list-table:: Strikes at Qmax
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - storage nodes, hold (upsets of strikes)
+     - 0 of 16
+     - 0 of 16
+   * - every net, hold
+     - 6 of 40
+     - 6 of 40
+   * - every net, before the closing edge
+     - 26 of 40
+     - 26 of 40
+   * - nets left unstruck
+     - 0
+     - 0
+   * - CPU s
+     - 96
+     - 100
+
+No strike on a storage node in hold upsets the latch up to 1000 fC at
+either corner, which is what the DICE core is for. The hold upsets are
+all on the lines that feed the write gates:
+
+.. list-table:: Hold upsets (critical charge in fC, ratio 1.2)
+   :header-rows: 1
+
+   * - Net
+     - Condition
+     - tt
+     - ss
+   * - ``GATE``
+     - stored and ``D`` differ
+     - 100 to 115
+     - 65
+   * - ``gate_b``
+     - stored and ``D`` differ
+     - 87
+     - 56
+   * - ``d_buf``
+     - stored 1, ``D`` = 1
+     - 237
+     - 750
+   * - ``d_b``
+     - stored 0, ``D`` = 0
+     - 274
+     - 750
+
+A strike on the enable opens the write gates and writes ``D``. A strike
+on a data line at the level of the node it feeds drives the line past the
+rail, far enough to open a write gate that is off, and writes the wrong
+value. Both are the plain latch's own weakness, and the reason for the
+write-duplexed cells, whose two halves have their own data and enables.
+
+Before the closing edge, every storage node and both data lines upset the
+latch at 100 to 205 fC (tt), and ``D`` itself does at 100 fC when struck
+300 ps before the edge. The write gates are still on and each data line
+joins two storage nodes, so a struck node can reach its partner through
+the line before the edge closes. We have not traced which path sets the
+value in each case. The enable nets and ``Q`` never upset the latch. These
+results are listed as they are, and no specification row binds them for
+the plain DICE cells (Design review, finding 8).
+
+Critical charge beside the kit's cells
+--------------------------------------
+
+``make report`` strikes every net of ``wdx_dicelat_1``, sg13g2_dlhq_1 and
+sg13g2_dfrbp_1, each extracted by ``signoff extract``, with a shorter pulse
+(tr = 5 ps, tf = 50 ps) at tt and ss, and a search ratio of 1.05. The
+figures below come from that run on this revision (``python -m
+wardix.seu report``, 43 CPU minutes, most of it the flip-flop's 16
+conditions).
+
+.. list-table:: Hold strikes, 5 ps and 50 ps pulse (upsets of strikes up to 1000 fC, least critical charge)
+   :header-rows: 1
+
+   * - Cell
+     - Storage nodes, tt
+     - Storage nodes, ss
+     - Every net, tt
+     - Every net, ss
+   * - wdx_dicelat_1
+     - 0 of 16
+     - 0 of 16
+     - 6 of 40, 36.5 fC (``gate_b``)
+     - 4 of 40, 30.5 fC (``gate_b``)
+   * - sg13g2_dlhq_1
+     - 8 of 8, 9.0 fC (``qint``)
+     - 8 of 8, 7.2 fC (``qint``)
+     - 23 of 48, 9.0 fC (``qint``)
+     - 23 of 48, 7.2 fC (``qint``)
+   * - sg13g2_dfrbp_1
+     - 22 of 32, 10.7 fC (``net6``)
+     - 22 of 32, 8.4 fC (``net2``)
+     - 60 of 160, 10.7 fC (``net6``)
+     - 58 of 160, 8.4 fC (``net2``)
+
+The kit's latch loses its value to 9 fC on its storage node, and the
+kit's flip-flop to 11 fC. No storage node of our latch upsets it up to
+1000 fC, and its least critical charge in hold, on the enable, is about
+four times the kit latch's. For sg13g2_dfrbp_1 the storage nodes are the
+master's ``net4`` and ``net6`` and the slave's ``net5`` and ``net2``.
+
+Each cell's table gives the least critical charge of each net over the
+hold conditions and over the closing-edge conditions, with the condition
+that gives it.
+
+.. include:: hardening_tables.rst
+
+.. figure:: critical_charge.png
+
+   Least critical charge of each net in hold, from the same run. A hatched
+   bar marks a net that does not upset the cell up to 1000 fC.
+
+Planted fault: interlock cut
+----------------------------
+
+``tests/faults/interlock_cut.patch`` takes the pMOS gate of the ``va``
+stage off ``vb_b`` and ties it to ``va_b``, in the schematic and in the
+generator alike, so that stage becomes a plain inverter of ``va_b``. The
+patched cell is DRC clean and matches its patched schematic in LVS, with
+the storage labels in place. ``signoff``'s faults check applies the patch
+to a copy, rebuilds the layout with ``make cells`` and simulates the
+``dicelat_storage_upsets`` row alone. The bench finds 4 storage upsets
+at tt and at ss, so the row fails and the fault is caught.
+
+Limits of the bench
+-------------------
+
+The critical charge depends on the pulse shape as well as its charge.
+The unit test that compares the 5 ps, 50 ps pulse with a 10 ps flat
+pulse of the same charge on ``qint`` of sg13g2_dlhq_1 (hold, stored 1,
+tt) finds 9.0 fC and 6.3 fC, which is 30 % apart against the 20 % the
+test asks for. The longer pulse gives the latch time to restore part of
+its charge as it arrives. The case is kept as a listed miss in
+``signoff/pending``. Both pulses deliver their charge into a capacitor
+to within 0.1 %, so the difference is the circuit's.
+
+A node that holds at Qmax is reported as "no upset up to 1000 fC" from
+that one run. Upsets that occur only below Qmax would not be seen, and
+the bench does not look for them.

@@ -1,0 +1,267 @@
+"""Strike bench: pulse charge, the second method, the search, the figures and the bad inputs."""
+
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wardix.characterise import spice
+from wardix.characterise.bench import NetlistError
+from wardix.characterise.corners import Corner
+from wardix.seu import cells, netlist, pulse, strike, table
+from wardix.seu.__main__ import main
+from wardix.seu.search import FLOOR_FC, LogSearch, least
+
+CASES = Path(__file__).parent / "cases" / "seu"
+TT = Corner("tt", "tt", 1.2, 25.0, "wardix_typ_1p20V_25C")
+LATCH = cells.CELLS["wdx_dicelat_1"]
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                                   reason="ngspice and the kit are needed")
+
+
+# search
+
+def run_search(upsets_at):
+    search = LogSearch(1000.0)
+    while not search.done:
+        charge = search.next()
+        search.record(charge, upsets_at(charge))
+    return search
+
+
+def test_search_reports_none_for_a_node_that_never_upsets():
+    search = run_search(lambda charge: False)
+    assert search.critical() is None
+    assert len(search.tried) == 1
+
+
+def test_search_reports_the_floor_for_a_node_that_always_upsets():
+    search = run_search(lambda charge: True)
+    assert search.at_floor
+    assert search.critical() == FLOOR_FC
+
+
+def test_search_finds_a_threshold_within_its_ratio_and_step_limit():
+    search = run_search(lambda charge: charge >= 37.0)
+    assert 37.0 <= search.critical() <= 37.0 * 1.05
+    assert len(search.tried) <= 13
+
+
+def test_search_just_above_the_floor_is_not_the_floor():
+    search = run_search(lambda charge: charge >= FLOOR_FC * 1.2)
+    assert not search.at_floor
+    assert search.critical() > FLOOR_FC
+
+
+def test_search_refuses_an_out_of_turn_charge():
+    search = LogSearch(1000.0)
+    with pytest.raises(ValueError):
+        search.record(10.0, True)
+
+
+def test_least_picks_the_smaller_charge_in_either_order():
+    assert least({"a": 12.0, "b": 3.0}) == ("b", 3.0)
+    assert least({"b": 3.0, "a": 12.0}) == ("b", 3.0)
+    assert least({"a": None, "b": 7.0}) == ("b", 7.0)
+    assert least({"a": None, "b": None}) is None
+
+
+# pulse and reading rules
+
+def test_exponential_amplitude_gives_the_charge():
+    time = np.linspace(0, 5e-9, 200001)
+    current = pulse.exp_current(time, 50e-15, 20e-12, 200e-12, 0.0)
+    assert np.trapezoid(current, time) == pytest.approx(50e-15, rel=1e-3)
+
+
+def test_rectangle_area_is_the_charge():
+    points = pulse.rectangle_points(8e-15, 10e-12, 1e-9)
+    times, values = zip(*points)
+    assert np.trapezoid(values, times) == pytest.approx(8e-15, rel=1e-12)
+
+
+def test_a_strike_shape_must_rise_before_it_falls():
+    with pytest.raises(ValueError):
+        pulse.double_exponential(1e-15, 200e-12, 20e-12)
+
+
+def test_read_state_at_the_undecided_band():
+    assert strike.read_state(0.19 * 1.2, 1.2, 0) == (False, False)
+    assert strike.read_state(0.21 * 1.2, 1.2, 0) == (True, True)
+    assert strike.read_state(0.81 * 1.2, 1.2, 1) == (False, False)
+    assert strike.read_state(0.79 * 1.2, 1.2, 1) == (True, True)
+    assert strike.read_state(0.0, 1.2, 1) == (True, False)
+
+
+def test_a_net_that_barely_moved_is_refused():
+    strike.check_moved(0.101, "strike")
+    with pytest.raises(strike.RefusedRun):
+        strike.check_moved(0.099, "strike")
+    with pytest.raises(strike.RefusedRun):
+        strike.check_moved(float("nan"), "strike")
+
+
+# cells and conditions
+
+def test_latch_conditions_cover_both_values_and_both_edges():
+    found = strike.conditions(LATCH)
+    assert len([c for c in found if c.kind == "hold"]) == 4
+    assert len([c for c in found if c.kind == "edge"]) == 4
+    assert {c.before for c in found if c.kind == "edge"} == {100e-12, 300e-12}
+
+
+def test_flip_flop_stages_follow_the_clock():
+    flop = cells.CELLS["sg13g2_dfrbp_1"]
+    assert flop.values(0, stored=1, data=0) == {"master": 0, "slave": 1}
+    assert flop.values(1, stored=1, data=0) == {"master": 1, "slave": 1}
+    rising = strike.Condition("edge", 0, 1, 0)
+    assert strike.final_levels(flop, rising) == {"net4": 1, "net6": 0, "net5": 1, "net2": 0}
+    falling = strike.Condition("edge", 1, 1, 0)
+    assert strike.final_levels(flop, falling) == {"net4": 1, "net6": 0, "net5": 0, "net2": 1}
+    assert len(strike.conditions(flop)) == 16
+
+
+def test_latch_hold_keeps_the_stored_value_and_the_edge_takes_the_data():
+    hold = strike.Condition("hold", 0, data=0, stored=1)
+    assert strike.final_levels(LATCH, hold) == cells.DICE[1]
+    edge = strike.Condition("edge", 1, data=0, stored=1, before=100e-12)
+    assert strike.start_levels(LATCH, edge) == cells.DICE[0]
+    assert strike.final_levels(LATCH, edge) == cells.DICE[0]
+
+
+# figures
+
+def make_result(nets, strikes):
+    return strike.Result("wdx_dicelat_1", "tt", nets, strikes)
+
+
+def done_search(upset):
+    search = LogSearch(1000.0)
+    search.record(1000.0, upset)
+    return search
+
+
+def test_figures_count_storage_upsets_and_unstruck_nets():
+    hold = strike.Condition("hold", 0, 1, 1)
+    other = strike.Condition("hold", 0, 0, 1)
+    strikes = [strike.Strike("va", hold, 0.5e-9, -1, 1.2, done_search(True), 1.5),
+               strike.Strike("gate", hold, 0.5e-9, 1, 0.0, done_search(True), 1.5),
+               strike.Strike("va", other, 0.5e-9, -1, 1.2, done_search(False), 1.5)]
+    figures = table.figures(make_result(["va", "gate"], strikes), LATCH, [hold, other])
+    assert figures["storage_upsets"] == 1
+    assert figures["storage_strikes"] == 2
+    assert figures["upsets"] == 2
+    assert figures["unstruck_nets"] == 1
+
+
+def test_a_named_condition_without_strikes_leaves_every_net_unstruck():
+    hold = strike.Condition("hold", 0, 1, 1)
+    edge = strike.Condition("edge", 1, 1, 0, 100e-12)
+    strikes = [strike.Strike(net, hold, 0.5e-9, 1, 0.0, done_search(False), 1.0) for net in ("va", "gate")]
+    assert table.figures(make_result(["va", "gate"], strikes), LATCH, [hold, edge])["unstruck_nets"] == 2
+
+
+def test_least_by_net_reports_the_lower_condition_in_either_order():
+    first = strike.Condition("hold", 0, 1, 1)
+    second = strike.Condition("hold", 0, 0, 0)
+    low, high = LogSearch(1000.0), LogSearch(1000.0)
+    for search, threshold in ((low, 20.0), (high, 300.0)):
+        while not search.done:
+            charge = search.next()
+            search.record(charge, charge >= threshold)
+    for order in ((low, high), (high, low)):
+        strikes = [strike.Strike("va", condition, 0.5e-9, 1, 0.0, search, 1.0)
+                   for condition, search in zip((first, second), order)]
+        condition, charge = table.least_by_net(make_result(["va"], strikes), "hold")["va"]
+        assert charge == pytest.approx(20.0, rel=0.05)
+        assert condition == (first if order[0] is low else second)
+
+
+# netlists
+
+def test_netlist_with_continuations_flattens_with_suffixes():
+    subckt = netlist.read_subckt(CASES / "continued.spice", "cut")
+    assert subckt.signal_nets() == ["y", "a", "y_2"]
+    lines = netlist.flatten(subckt, "c3", {"A": "a_c3", "Y": "y_c3", "VDD": "vdd", "VSS": "0"})
+    assert lines[0].split()[:5] == ["X0_c3", "y_c3", "a_c3", "vdd", "vdd"]
+    assert lines[2].split()[:3] == ["R1_c3", "y_c3", "y_2_c3"]
+    assert lines[3].split()[:3] == ["C1_c3", "y_2_c3", "0"]
+
+
+def test_missing_storage_label_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="storage net"):
+        strike.Bench(LATCH, CASES / "no_storage.spice", "tt", 1.2, [], strike.Exponential(20e-12, 200e-12),
+                     1000, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["garbled.spice", "unknown_device.spice", "absent.spice"])
+def test_garbled_or_missing_netlist_fails(name, tmp_path):
+    with pytest.raises(NetlistError):
+        netlist.read_subckt(CASES / name, "wdx_dicelat_1")
+
+
+def test_bench_command_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_SEU_QMAX_FC"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["bench", "wdx_dicelat_1"]) == 1
+    assert "SIGNOFF_SEU_QMAX_FC" in capsys.readouterr().err
+
+
+def test_bench_command_with_a_garbled_parameter_fails(monkeypatch, capsys, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    values = {"SIGNOFF_NETLIST": str(CASES / "no_storage.spice"), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+              "SIGNOFF_SEU_QMAX_FC": "1000fC", "SIGNOFF_SEU_RISE_PS": "20", "SIGNOFF_SEU_FALL_PS": "200"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert main(["bench", "wdx_dicelat_1"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+# simulations
+
+def capacitor_step(tmp_path, shape, sign, name):
+    deck = "\n".join([f"* {name}", *spice.model_lines(TT), "c1 n 0 10f", "r1 n 0 1e9",
+                      shape.line("is1", "n", 5e-15, 0.5e-9, sign), *shape.grid([0.5e-9]), ".end"]) + "\n"
+    session = spice.Session(tmp_path / name, deck, name)
+    try:
+        data = session.transient(3.5e-9, 50e-12, ["v(n)"])
+    finally:
+        session.close()
+    return float(data["v(n)"][-1])
+
+
+@needs_ngspice
+@pytest.mark.parametrize("rise, fall", [(20e-12, 200e-12), (5e-12, 50e-12)])
+def test_strike_into_a_capacitor_gives_charge_over_capacitance(tmp_path, rise, fall):
+    shape = strike.Exponential(rise, fall)
+    assert capacitor_step(tmp_path, shape, 1, "up") == pytest.approx(0.5, rel=0.02)
+    assert capacitor_step(tmp_path, shape, -1, "down") == pytest.approx(-0.5, rel=0.02)
+
+
+@needs_ngspice
+def test_rectangle_into_a_capacitor_gives_charge_over_capacitance(tmp_path):
+    assert capacitor_step(tmp_path, strike.Rectangle(10e-12), 1, "flat") == pytest.approx(0.5, rel=0.02)
+
+
+@needs_ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss: the 10 ps flat pulse upsets qint at 6.3 fC and the 5 ps, 50 ps "
+                   "double exponential at 9.0 fC, 30 % apart, because the latch restores part of the longer pulse's "
+                   "charge as it arrives")
+def test_critical_charge_of_a_kit_node_by_two_pulse_shapes(tmp_path):
+    source = tmp_path / "sg13g2_dlhq_1.spice"
+    source.write_text(netlist.kit_subckts(spice.pdk_root(), ["sg13g2_dlhq_1"]))
+    cell = cells.CELLS["sg13g2_dlhq_1"]
+    condition = strike.Condition("hold", 0, data=1, stored=1)
+    found = {}
+    for name, shape in (("exp", strike.Exponential(5e-12, 50e-12)), ("flat", strike.Rectangle(10e-12))):
+        bench = strike.Bench(cell, source, "tt", 1.2, spice.model_lines(TT), shape, 1000, tmp_path / name,
+                             nets=["qint"], only=[condition], ratio=1.05)
+        result = bench.run()
+        found[name] = result.strikes[0].search.critical()
+    assert found["exp"] is not None and found["flat"] is not None
+    assert found["flat"] == pytest.approx(found["exp"], rel=0.2)

@@ -1,0 +1,73 @@
+"""CPU time of each cell's own runs, characterisation and benches, beside the per-cell limit."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from wardix.characterise.__main__ import CELL_LIMIT_S
+
+
+class BudgetError(RuntimeError):
+    """A record of CPU time that is missing or can't be read."""
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"no CPU record at {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{path}: unreadable ({error})") from error
+
+
+def seconds(entry, path):
+    try:
+        value = float(entry["cpu_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"{path}: an entry has no cpu_s") from error
+    if not value >= 0:
+        raise BudgetError(f"{path}: cpu_s is {value}")
+    return value
+
+
+def spent(cell, characterisation, benches, corners):
+    """{part: CPU seconds} of one cell."""
+    entries = [entry for entry in read_json(characterisation) if entry.get("cell") == cell]
+    if not entries:
+        raise BudgetError(f"{characterisation} holds no tables of {cell}")
+    found = {"characterisation": sum(seconds(entry, characterisation) for entry in entries)}
+    for bench in benches:
+        for corner in corners:
+            path = Path(bench) / f"{corner}.json"
+            found[f"strikes {corner}"] = seconds(read_json(path), path)
+    return found
+
+
+def line(cell, parts, limit=CELL_LIMIT_S):
+    total = sum(parts.values())
+    verdict = "within" if total <= limit else "OVER"
+    detail = ", ".join(f"{name} {value:.1f}" for name, value in parts.items())
+    return f"{cell}: {total:.1f} CPU s ({detail}), {verdict} the per-cell limit of {limit} CPU s"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wardix.budget")
+    parser.add_argument("--characterisation", type=Path, default=Path("build/characterise/cpu.json"))
+    parser.add_argument("--benches", type=Path, default=Path("build/seu"))
+    parser.add_argument("--corners", default="tt,ss")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        for cell in args.cells:
+            parts = spent(cell, args.characterisation, [args.benches / cell], args.corners.split(","))
+            print(line(cell, parts))
+    except BudgetError as error:
+        print(f"wardix.budget: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+"""What the strike bench needs to know of each cell: pins, storage nodes and when they follow the data."""
+
+from dataclasses import dataclass, field
+
+
+def pair(true, complement):
+    return {1: {true: 1, complement: 0}, 0: {true: 0, complement: 1}}
+
+
+@dataclass(frozen=True)
+class Stage:
+    """Storage nodes that hold one value, and what they copy while their clock level lets them."""
+    name: str
+    levels: dict               # stored value -> {net: level}
+    transparent: int           # clock level at which the stage follows its source
+    source: str = "D"          # the data pin, or an earlier stage
+
+    def nets(self):
+        return list(self.levels[1])
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    data: str
+    clock: str
+    outputs: tuple
+    stages: tuple
+    static: dict = field(default_factory=dict)     # other inputs, held at a level
+    hold_clock: tuple = (0,)                       # clock levels of the hold strikes
+    closing_edges: tuple = (1,)                    # clock level before each closing edge
+
+    @property
+    def inputs(self):
+        return (self.data, self.clock, *self.static)
+
+    def storage_nets(self):
+        return [net for stage in self.stages for net in stage.nets()]
+
+    def values(self, clock, stored, data):
+        """Value held by each stage at a static clock level."""
+        return self.after_edge({stage.name: stored for stage in self.stages}, data, clock)
+
+    def after_edge(self, before, data, clock):
+        """Values once the clock is at a level, from the values before: an open stage copies its source."""
+        found = {}
+        for stage in self.stages:
+            if stage.transparent == clock:
+                found[stage.name] = data if stage.source == self.data else found[stage.source]
+            else:
+                found[stage.name] = before[stage.name]
+        return found
+
+    def levels(self, values):
+        """Net levels of the storage nodes for stage values."""
+        found = {}
+        for stage in self.stages:
+            found.update(stage.levels[values[stage.name]])
+        return found
+
+
+DICE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb": 0, "vb_b": 1}}
+
+CELLS = {
+    "wdx_dicelat_1": Cell("wdx_dicelat_1", "D", "GATE", ("Q",), (Stage("core", DICE, 1),)),
+    # the kit's reference cells, for the report
+    "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", "D", "GATE", ("Q",), (Stage("latch", pair("qint", "qint_b"), 1),)),
+    "sg13g2_dfrbp_1": Cell("sg13g2_dfrbp_1", "D", "CLK", ("Q", "Q_N"),
+                           (Stage("master", pair("net4", "net6"), 0),
+                            Stage("slave", pair("net5", "net2"), 1, source="master")),
+                           static={"RESET_B": 1}, hold_clock=(0, 1), closing_edges=(0, 1)),
+}

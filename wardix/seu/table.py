@@ -1,0 +1,70 @@
+"""Figures and per-net tables of a strike run."""
+
+import csv
+from pathlib import Path
+
+from wardix.seu.search import least
+
+COLUMNS = ["net", "condition", "strike_ps", "corner", "critical_fc", "excursion_v", "level_v"]
+
+
+def critical_text(strike, ceiling):
+    charge = strike.search.critical()
+    if charge is None:
+        return f"no upset up to {ceiling:g} fC"
+    if strike.search.at_floor:
+        return f"at or below {charge:g} fC"
+    return f"{charge:.3g}"
+
+
+def rows(result, cell, ceiling):
+    found = []
+    for strike in result.strikes:
+        condition = strike.condition.label(cell)
+        if strike.undecided:
+            condition += " (undecided at the ceiling)"
+        found.append({"net": strike.net, "condition": condition, "strike_ps": f"{strike.time * 1e12:.1f}",
+                      "corner": result.corner, "critical_fc": critical_text(strike, ceiling),
+                      "excursion_v": f"{strike.excursion:.3f}", "level_v": f"{strike.level:.3f}"})
+    return found
+
+
+def write(path, table):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        writer.writerows(table)
+
+
+def figures(result, cell, named):
+    """Counts that the specification bounds, from the strikes that were run. named: the conditions in which
+    every net must be struck."""
+    storage = set(net.lower() for net in cell.storage_nets())
+    hold = [strike for strike in result.strikes if strike.condition.kind == "hold"]
+    edge = [strike for strike in result.strikes if strike.condition.kind == "edge"]
+    on_storage = [strike for strike in hold if strike.net in storage]
+
+    def upset(strikes):
+        return sum(1 for strike in strikes if strike.search.upsets)
+
+    struck = {}
+    for strike in result.strikes:
+        struck.setdefault(strike.condition, set()).add(strike.net)
+    unstruck = {net for condition in named for net in result.nets if net not in struck.get(condition, set())}
+    return {"storage_upsets": upset(on_storage), "storage_strikes": len(on_storage),
+            "hold_upsets": upset(hold), "hold_strikes": len(hold),
+            "edge_upsets": upset(edge), "edge_strikes": len(edge),
+            "upsets": upset(hold) + upset(edge), "unstruck_nets": len(unstruck), "runs": result.runs}
+
+
+def least_by_net(result, kind):
+    """{net: (condition, charge)} of the least critical charge of each net among the strikes of one kind."""
+    found = {}
+    for net in result.nets:
+        charges = {strike.condition: strike.search.critical() for strike in result.strikes
+                   if strike.net == net and strike.condition.kind == kind}
+        if charges:
+            found[net] = least(charges)
+    return found
