@@ -69,6 +69,7 @@ report: lib $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m wardix.characterise.compare > doc/latch_comparison.rst
 	$(PYTHON) -m wardix.seu report --rise 5 --fall 50 --out doc/hardening_tables.rst \
 		--chart doc/critical_charge.png $(CELLS) $(REFERENCE_CELLS)
+	$(PYTHON) -m wardix.seu pairs --rise 5 --fall 50 --out doc/hardening_pairs.rst $(CELLS)
 
 build/extracted/sg13g2_%.spice:
 	signoff extract signoff/wardix.toml sg13g2_$*

@@ -41,16 +41,20 @@ No requirement was eased in any of the three reviews. The storage nodes are
        diffusions, n+ to p+ included. No two storage nodes share a
        diffusion, and ``InterlockedPair`` takes a separation. A pair-strike
        bench checks the list of pairs by simulation.
-     - Not built yet. Comes with the QA deck for storage spacing, and the
-       pair-strike bench of the hardening study (in ``make report``).
+     - The QA deck measures all twelve distances of ``wdx_dicelat_1`` in
+       CI (least 2.407 um, n+ to p+), with unit cases at 1.99 and 2.01 um
+       and one across the well edge. The pair-strike bench in ``make
+       report`` finds that exactly the eight listed pair and value cases
+       flip the latch, at tt and ss.
    * - 2
      - The deck was to check the pairs that the pair bench finds, but that
        bench runs outside CI, so in CI the deck had a stale input or none.
      - medium
      - The deck takes the pairs from the schematic net names and the DICE
        core's table of pairs. The pair bench only confirms that table.
-     - Not built yet. Comes with the QA deck for storage spacing, which
-       runs in CI.
+     - The QA deck runs in CI as the ``qa_dicelat`` bench and takes the
+       storage nets from its own table of the DICE core. It measures every
+       pair at both values, so the pair bench cannot narrow it.
    * - 3
      - The CI budget was several times too small. At 0.35 to 0.5 s of
        ngspice start-up and 1 to 2.5 s a run, ten cells need about 14,000

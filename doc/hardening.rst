@@ -212,6 +212,119 @@ that gives it.
    Least critical charge of each net in hold, from the same run. A hatched
    bar marks a net that does not upset the cell up to 1000 fC.
 
+Pair strikes
+------------
+
+One struck node pulls at most one neighbour into contention, and the
+other two nodes restore both. Two nodes struck together can flip the
+core, and each of the six pairs does so for one stored value or both:
+
+.. list-table:: Pairs that flip a DICE core
+   :header-rows: 1
+
+   * - Stored
+     - Pairs
+   * - 1
+     - ``va`` with ``vb`` and ``va_b`` with ``vb_b`` (same value), ``va_b``
+       with ``vb`` and ``vb_b`` with ``va`` (each turns off the other's
+       restoring device)
+   * - 0
+     - ``va`` with ``vb`` and ``va_b`` with ``vb_b`` (same value), ``va``
+       with ``va_b`` and ``vb`` with ``vb_b``
+
+These are the pairs whose collecting diffusions the spacing deck keeps
+apart. ``python -m wardix.seu pairs`` (in ``make report``) checks the
+table by simulation. It strikes both nodes of every pair at once with the
+same charge, in every hold condition of the cell, and searches for the
+least charge that flips it. It fails if a pair outside the table flips
+the cell, and names any pair in the table that does not. The run below
+used the report's 5 ps, 50 ps pulse at tt and ss and took 93 CPU s.
+
+.. include:: hardening_pairs.rst
+
+Every pair in the table flips ``wdx_dicelat_1`` at 4.5 to 20.5 fC on
+each node, and no other pair flips it up to 1000 fC at either corner. A
+pair strike needs about as little charge as a single strike on the kit
+latch's storage node, so the hardening rests on keeping each pair's
+collecting diffusions far enough apart that one particle track rarely
+reaches both.
+
+Storage spacing
+---------------
+
+A pair strike needs one particle track to reach both collecting
+diffusions, so every pair of storage nodes is kept 2.0 um apart, edge to
+edge, in both stored values. A node at 1 collects at its n+ source and
+drain diffusions and a node at 0 at its p+ ones. Same-value pairs are
+therefore measured n+ to n+ or p+ to p+, and opposite-value pairs n+ to
+p+ across the well edge. The 2.0 um is a library rule with margin, about
+four contacted diffusion widths, not a measured collection length.
+
+``qa/storage_spacing.lvs`` is a KLayout LVS deck in Ruby with its macros
+in ``qa/spacing.rb``, and ``python -m wardix.qa CELL`` runs it in batch
+mode. The deck extracts the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos``
+devices from the GDS and compares the netlist with the schematic, so
+each storage net is found through the cross-reference by its schematic
+name. Every storage label in the top cell must sit on the layout net
+that matched its name, because the strike bench finds the nodes by
+those labels. The collecting diffusion of a node is its net's shapes on
+the n+ or p+ source and drain layer (Activ outside the gates), not the
+whole strip. Each of the twelve distances goes into a report database
+(``build/qa/CELL/storage_spacing.lyrdb``, one category per pair and
+value, with the closest edges) and a short table. Under ``signoff`` the
+driver also checks that the extracted netlist it is given holds every
+storage net, and prints ``spacing_min_um`` and ``measurements``.
+
+.. list-table:: wdx_dicelat_1, collecting diffusions (``python -m wardix.qa wdx_dicelat_1`` on this revision)
+   :header-rows: 1
+
+   * - Pair
+     - Stored 1
+     - Stored 0
+     - um (both)
+   * - ``va``, ``va_b``
+     - n+ to p+
+     - p+ to n+
+     - 2.407
+   * - ``va``, ``vb``
+     - n+ to n+
+     - p+ to p+
+     - 4.520
+   * - ``va``, ``vb_b``
+     - n+ to p+
+     - p+ to n+
+     - 2.407
+   * - ``va_b``, ``vb``
+     - p+ to n+
+     - n+ to p+
+     - 7.166
+   * - ``va_b``, ``vb_b``
+     - p+ to p+
+     - n+ to n+
+     - 4.520
+   * - ``vb``, ``vb_b``
+     - n+ to p+
+     - p+ to n+
+     - 2.407
+
+Neighbouring columns hold opposite values, so their nearest collecting
+diffusions are diagonal: 2.0 um across between the columns and 1.34 um
+between the nMOS and pMOS rows give 2.407 um. Same-kind diffusions of
+neighbouring columns are 2.0 um apart but never collect together.
+
+Planted fault: storage pair too close
+-------------------------------------
+
+``tests/faults/storage_pair_close.patch`` mirrors the second
+``InterlockedPair`` of ``wdx_dicelat_1``, so the columns run ``vb_b``,
+``va``, ``vb``, ``va_b`` and the ``va`` and ``vb`` stages stand side by
+side. The two ring links that are no longer neighbours cross the middle
+on Metal2, and the output reads ``va_b`` on the lower poly track. The
+patched cell is clean in the kit's DRC and in abutment and matches its
+schematic in LVS, and ``va`` to ``vb`` falls to 1.150 um (n+ to n+ at 1,
+p+ to p+ at 0). The faults check rebuilds the layout with ``make cells``
+and runs the ``dicelat_spacing`` row alone, which fails.
+
 Planted fault: interlock cut
 ----------------------------
 

@@ -10,7 +10,7 @@ import pytest
 from wardix.characterise import spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.corners import Corner
-from wardix.seu import cells, netlist, pulse, strike, table
+from wardix.seu import cells, netlist, pairs, pulse, strike, table
 from wardix.seu.__main__ import main
 from wardix.seu.search import FLOOR_FC, LogSearch, least
 
@@ -265,3 +265,42 @@ def test_critical_charge_of_a_kit_node_by_two_pulse_shapes(tmp_path):
         found[name] = result.strikes[0].search.critical()
     assert found["exp"] is not None and found["flat"] is not None
     assert found["flat"] == pytest.approx(found["exp"], rel=0.2)
+
+
+# pair strikes
+
+def pair_strike(first, second, stored, data, threshold):
+    search = LogSearch(1000.0)
+    while not search.done:
+        charge = search.next()
+        search.record(charge, threshold is not None and charge >= threshold)
+    condition = strike.Condition("hold", 0, data, stored)
+    found = strike.Strike(first, condition, 0.5e-9, 1, 0.0, search, 1.0)
+    found.partner = ((second, -1, 1.2),)
+    return found
+
+
+def test_pair_least_charge_is_taken_over_data_values_in_either_order():
+    for order in ((30.0, 12.0), (12.0, 30.0)):
+        strikes = [pair_strike("va", "vb", 1, data, threshold) for data, threshold in zip((1, 0), order)]
+        charge = pairs.least_by_pair(make_result(["va", "vb"], strikes))[(frozenset(["va", "vb"]), 1)]
+        assert charge == pytest.approx(12.0, rel=0.05)
+
+
+def test_pair_that_flips_outside_the_table_is_reported():
+    strikes = [pair_strike("va", "va_b", 1, 1, 40.0), pair_strike("va", "vb", 1, 1, 15.0)]
+    assert pairs.unlisted(make_result(["va", "va_b", "vb"], strikes)) == [(("va", "va_b"), 1)]
+
+
+def test_listed_pair_that_never_flips_is_named():
+    strikes = [pair_strike("va", "vb", 0, 0, None), pair_strike("va", "vb_b", 0, 0, None)]
+    result = make_result(["va", "vb", "vb_b"], strikes)
+    assert pairs.silent(result) == [(("va", "vb"), 0)]
+    assert pairs.unlisted(result) == []
+
+
+def test_dice_pair_table_names_every_pair_once_or_twice():
+    nets = ["va", "va_b", "vb", "vb_b"]
+    every = {frozenset((a, b)) for index, a in enumerate(nets) for b in nets[index + 1:]}
+    assert cells.DICE_PAIRS[1] | cells.DICE_PAIRS[0] == every
+    assert len(cells.DICE_PAIRS[1]) == len(cells.DICE_PAIRS[0]) == 4

@@ -12,7 +12,7 @@ from pathlib import Path
 from wardix.characterise import corners as specification, spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError
-from wardix.seu import cells as known, strike, table
+from wardix.seu import cells as known, pairs, strike, table
 from wardix.seu.search import RATIO
 
 BENCH_ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -71,6 +71,16 @@ def report_corners(config):
     return [(corner, float(corner.parameter("seu_qmax_fc"))) for corner in specification.read(config)]
 
 
+def extracted(folder, name):
+    """The extracted netlist of a cell that the bench knows."""
+    if name not in known.CELLS:
+        raise ValueError(f"no strike plan for {name}")
+    netlist = folder / f"{name}.spice"
+    if not netlist.is_file():
+        raise NetlistError(f"{name}: no extracted netlist at {netlist} (run signoff extract first)")
+    return netlist
+
+
 def report_one(cell_name, corner, ceiling, rise, fall, netlist, folder, only):
     os.environ["PDK"] = "ihp-sg13g2"
     started = cpu()
@@ -99,11 +109,7 @@ def run_report(args):
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         for name in args.cells:
-            if name not in known.CELLS:
-                raise ValueError(f"no strike plan for {name}")
-            netlist = args.netlists / f"{name}.spice"
-            if not netlist.is_file():
-                raise NetlistError(f"{name}: no extracted netlist at {netlist} (run signoff extract first)")
+            netlist = extracted(args.netlists, name)
             for corner, ceiling in corners:
                 for part, only in parts(known.CELLS[name]).items():
                     folder = (args.work / name / corner.name / part).resolve()
@@ -141,6 +147,59 @@ def run_report(args):
     return 0
 
 
+def pairs_one(cell_name, corner, ceiling, rise, fall, netlist, folder):
+    os.environ["PDK"] = "ihp-sg13g2"
+    started = cpu()
+    try:
+        bench = pairs.hold_bench(known.CELLS[cell_name], netlist, corner.name, corner.vdd, spice.model_lines(corner),
+                                 strike.Exponential(rise, fall), ceiling, folder, RATIO)
+        result = pairs.run(bench)
+    except FAILURES as error:
+        return None, f"{cell_name} at {corner.name}: {error}", 0.0
+    return result, None, cpu() - started
+
+
+def run_pairs(args):
+    corners = report_corners(args.config)
+    futures = {}
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        for name in args.cells:
+            netlist = extracted(args.netlists, name)
+            for corner, ceiling in corners:
+                futures[(name, corner.name)] = pool.submit(pairs_one, name, corner, ceiling, args.rise * 1e-12,
+                                                           args.fall * 1e-12, str(netlist.resolve()),
+                                                           (args.work / name / corner.name).resolve())
+        results, failures = {}, []
+        for (name, corner_name), future in futures.items():
+            result, error, spent = future.result()
+            if error:
+                failures.append(error)
+                continue
+            results.setdefault(name, {})[corner_name] = result
+            print(f"{name} {corner_name}: {len(result.strikes)} pair strikes, {result.runs} runs, {spent:.1f} CPU s")
+    if failures:
+        for error in failures:
+            print(f"wardix.seu: {error}", file=sys.stderr)
+        return 1
+    text = (f".. Written by python -m wardix.seu pairs (make report): a {args.rise:g} ps rise, {args.fall:g} ps fall "
+            f"strike\n   of equal charge on two storage nodes at once. Do not edit.\n\n")
+    ceiling = max(ceiling for _, ceiling in corners)
+    text += "\n".join(pairs.table_text(results[name], ceiling) for name in args.cells)
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+    status = 0
+    for name in args.cells:
+        for corner_name, result in results[name].items():
+            for pair, stored in pairs.silent(result):
+                print(f"{name} at {corner_name}: {' and '.join(pair)} with {stored} stored is in the table of pairs "
+                      f"but did not flip the cell")
+            for pair, stored in pairs.unlisted(result):
+                print(f"wardix.seu: {name} at {corner_name}: {' and '.join(pair)} flips the cell with {stored} "
+                      f"stored, and the table of pairs does not list it", file=sys.stderr)
+                status = 1
+    return status
+
+
 def main(argv=None):
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser(prog="python -m wardix.seu")
@@ -158,10 +217,21 @@ def main(argv=None):
     report.add_argument("--chart", type=Path, default=Path("doc/critical_charge.png"))
     report.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     report.add_argument("cells", nargs="+")
+    pair = commands.add_parser("pairs", help="storage nodes struck in pairs, against the table of the DICE core")
+    pair.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
+    pair.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    pair.add_argument("--work", type=Path, default=Path("build/seu-pairs"))
+    pair.add_argument("--rise", type=float, default=5.0, help="ps")
+    pair.add_argument("--fall", type=float, default=50.0, help="ps")
+    pair.add_argument("--out", type=Path, default=Path("doc/hardening_pairs.rst"))
+    pair.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    pair.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
             return run_bench(args.cell, args.ratio)
+        if args.command == "pairs":
+            return run_pairs(args)
         return run_report(args)
     except FAILURES as error:
         print(f"wardix.seu: {error}", file=sys.stderr)

@@ -142,6 +142,11 @@ class Strike:
     search: LogSearch
     excursion: float = None            # largest move of the net at the ceiling, volts
     undecided: bool = False
+    partner: tuple = ()                # (net, sign, level) struck with the same charge at the same time
+
+    def targets(self):
+        """(net, sign, level) of every net this strike hits."""
+        return [(self.net, self.sign, self.level), *self.partner]
 
 
 @dataclass
@@ -206,12 +211,17 @@ class Bench:
             return [(0.0, condition.data * self.vdd)]
         return [(0.0, self.cell.static[pin] * self.vdd)]
 
+    @staticmethod
+    def source(copy, number):
+        return f"is{number}_{copy.suffix}"
+
     def node(self, copy, net):
         return reader.node_name(net, copy.suffix)
 
     def copy_lines(self, copy):
         lines = [f"* copy {copy.index}: {copy.condition.label(self.cell)}"
-                 + (f", strike on {copy.strike.net}" if copy.strike else "")]
+                 + (f", strike on {' and '.join(net for net, _, _ in copy.strike.targets())}"
+                    if copy.strike else "")]
         connections = {"VDD": "vdd", "VSS": "0"}
         for pin in [*self.cell.inputs, *self.cell.outputs]:
             connections[pin] = self.node(copy, pin)
@@ -227,9 +237,9 @@ class Bench:
         for net, level in start_levels(self.cell, copy.condition).items():
             lines.append(f".ic v({self.node(copy, net)})={level * self.vdd:g}")
         if copy.strike:
-            strike = copy.strike
-            lines.append(self.shape.line(f"is_{copy.suffix}", self.node(copy, strike.net), self.ceiling * 1e-15,
-                                         strike.time, strike.sign))
+            for number, (net, sign, _) in enumerate(copy.strike.targets()):
+                lines.append(self.shape.line(self.source(copy, number), self.node(copy, net), self.ceiling * 1e-15,
+                                             copy.strike.time, sign))
         return lines
 
     def deck(self, copies, title):
@@ -329,41 +339,50 @@ class Bench:
         for condition in self.conditions():
             for net in self.nets:
                 level = levels[condition][net]
-                strikes.append(Strike(net, condition, self.strike_time(condition), -1 if level > self.vdd / 2 else 1,
-                                      level, LogSearch(self.ceiling, ratio=self.ratio)))
+                strikes.append(Strike(net, condition, self.strike_time(condition), self.sign(level), level,
+                                      LogSearch(self.ceiling, ratio=self.ratio)))
+        self.strike(strikes)
+        return Result(self.cell.name, self.corner, self.nets, strikes, self.runs)
 
-        # every strike at the ceiling, one deck for each strike time
+    def sign(self, level):
+        """Discharge a net at 1, charge a net at 0."""
+        return -1 if level > self.vdd / 2 else 1
+
+    def strike(self, strikes):
+        """Every strike at the ceiling, then the search on those that upset, one deck for each strike time."""
         groups = {}
         for strike in strikes:
             groups.setdefault(strike.time, []).append(strike)
         for number, group in enumerate(groups.values()):
             self.ceiling_run(group, f"ceiling{number}")
-
-        # log bisection on the strikes that upset, each strike time in its own deck
         for number, group in enumerate(groups.values()):
             searching = [strike for strike in group if not strike.search.done]
             if searching:
                 self.bisect([Copy(index, strike.condition, strike) for index, strike in enumerate(searching)],
                             f"search{number}")
-        return Result(self.cell.name, self.corner, self.nets, strikes, self.runs)
 
     def ceiling_run(self, strikes, name):
         copies = [Copy(index, strike.condition, strike) for index, strike in enumerate(strikes)]
         data = self.strike_run(copies, name)
         for copy in copies:
             strike = copy.strike
-            times, volts = data["time"], data[f"v({self.node(copy, strike.net)})"]
+            times = data["time"]
             window = (times >= strike.time) & (times <= self.read_time(copy.condition))
-            strike.excursion = float(np.max(np.abs(volts[window] - strike.level)))
-            check_moved(strike.excursion, f"{self.cell.name} at {self.corner}: a {self.ceiling:g} fC strike on "
-                                          f"{strike.net} ({copy.condition.label(self.cell)})")
+            moves = []
+            for net, _, level in strike.targets():
+                volts = data[f"v({self.node(copy, net)})"]
+                moves.append(float(np.max(np.abs(volts[window] - level))))
+                check_moved(moves[-1], f"{self.cell.name} at {self.corner}: a {self.ceiling:g} fC strike on "
+                                       f"{net} ({copy.condition.label(self.cell)})")
+            strike.excursion = moves[0]
             upset, strike.undecided = self.judge(data, copy)
             strike.search.record(self.ceiling, upset)
 
     def strike_vectors(self, copies):
         vectors = []
         for copy in copies:
-            nets = dict.fromkeys([copy.strike.net, *final_levels(self.cell, copy.condition)])
+            nets = dict.fromkeys([*(net for net, _, _ in copy.strike.targets()),
+                                  *final_levels(self.cell, copy.condition)])
             vectors += [f"v({self.node(copy, net)})" for net in nets]
         return vectors
 
@@ -382,7 +401,8 @@ class Bench:
                 for copy in copies:
                     strike = copy.strike
                     charge = strike.search.next() if copy in active else 0.0
-                    setup.append(self.shape.alter(f"is_{copy.suffix}", charge * 1e-15, strike.time, strike.sign))
+                    for number, (_, sign, _) in enumerate(strike.targets()):
+                        setup.append(self.shape.alter(self.source(copy, number), charge * 1e-15, strike.time, sign))
                 data = self.simulate(session, copies, self.strike_vectors(copies), setup)
                 for copy in active:
                     upset, _ = self.judge(data, copy)
