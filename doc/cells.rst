@@ -159,3 +159,188 @@ at the rails and the write takes 0.33 ns. The same contention sets the
 falling setup time (1.04 ns at tt). Driving ``d_buf`` from ``D`` through
 an inverter of its own, or widening the data inverters, would remove it.
 Until then the case stands in ``signoff/pending``.
+
+wdx_duplat_1
+------------
+
+``wdx_duplat_1`` is the pipeline latch of *Enhanced Fault-Tolerant Data
+Latches for Deep Submicron CMOS* (section 4.1) as a row cell. Its A and B
+halves have their own data, enable and output, so a transient on one side
+cannot write the cell. ``DA`` is inverted to ``da_b`` and written into
+``va_b`` through a transmission gate while ``GATEA`` is high, and ``DB``
+likewise into ``vb_b`` while ``GATEB`` is high. Writing ``va_b`` and
+``vb_b`` together flips the DICE core, while one of them alone is
+restored by the other three nodes. ``QA`` and ``QB`` are buffered from
+``va`` and ``vb``, which no write path forces, so a one-sided write moves
+neither output.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - DA, DB
+     - input
+     - data of side A and side B, two inverter fingers each
+   * - GATEA, GATEB
+     - input
+     - enables, high-transparent, each for its own side
+   * - QA, QB
+     - output
+     - stored value, read from ``va`` and ``vb``
+   * - VDD, VSS
+     - supply
+     - rails
+
+The cell takes a new value only while both enables are high and both data
+agree. In use the A and B pins of a pair switch together, and ``signoff``
+checks the cell with that as its ``legal`` input set. The Verilog model
+holds the state and both outputs when one enable alone is high, and gives
+X when both are high and the data disagree.
+
+.. list-table:: Devices (L = 0.13 um)
+   :header-rows: 1
+
+   * - Group
+     - nMOS W (um)
+     - pMOS W (um)
+   * - DICE stages, one per storage node
+     - 0.42
+     - 0.60
+   * - data inverters and write transmission gates, each side
+     - 2 x 0.42
+     - 2 x 1.00
+   * - enable inverters
+     - 0.70
+     - 1.00
+   * - read inverters, then output inverters
+     - 0.42, 0.74
+     - 0.60, 1.12
+
+The write path has a window of strength. It must complete the paired write
+at ss, and a one-sided write must leave the unforced read node within
+25 % of VDD of its rail. With one finger of 1.00 um pMOS and 0.42 um
+nMOS the paired write fails for both values at both corners. With one
+finger of 1.24 um pMOS (the widest the gate window takes) and 0.84 um
+nMOS, writing 0 over a stored 1 fails at tt and takes 1.3 ns at ss. Two
+fingers of 1.00 um and 0.42 um write both values in 0.18 ns at tt and
+0.27 ns at ss, with the unforced read node 11 % from its rail. These
+sizing runs were made on the schematic with the enables held open for
+2 ns, by a script that is not kept in the project. The write-path bench
+below holds the chosen sizes to both bounds on the extracted netlist.
+
+Floor plan
+~~~~~~~~~~
+
+The B half is the A half mirrored, so no device carries nets of both
+sides. From each cell edge inwards there are the enable inverter, one
+write strip (``VSS``, ``DA``, ``da_b``, ``GATEA``, ``va_b``, ``GATEA``,
+``da_b``, ``DA``, ``VSS``) whose fingers share the ``da_b`` diffusions, the
+``InterlockedPair`` of ``va_b`` and ``va``, the read inverter and half of
+the output stack. ``GATEA`` runs as a GatPoly bus below the nMOS row and
+``gatea_b`` above the pMOS row.
+
+The stage nMOS sit at the bottom of their gate window and the pMOS at the
+top, 1.80 um apart, so ``va`` and ``va_b`` (which always hold opposite
+values and collect n+ against p+) need only 0.90 um between their columns
+to be 2.012 um apart. Same-value pairs sit in different halves, with the
+read inverters and the output stack between them. The four ring links
+between the halves run on Metal2 at y = 1.20, 1.61, 2.02 and 2.43 um,
+covered by OBS in the LEF. The A pins are at the left end and the B pins
+at the right, each one site wide, and ``QA`` and ``QB`` lie above the
+Metal2 tracks near the middle.
+
+.. list-table:: Layout and spacing (``signoff run`` and ``python -m wardix.qa wdx_duplat_1`` on this revision)
+   :header-rows: 1
+
+   * - Figure
+     - wdx_duplat_1
+     - sg13g2_dlhq_1
+   * - Width
+     - 13.92 um (29 sites)
+     - 8.16 um (17 sites)
+   * - Area
+     - 52.62 um\ :sup:`2`
+     - 30.84 um\ :sup:`2`
+   * - ``va`` to ``va_b`` and ``vb`` to ``vb_b``, n+ to p+
+     - 2.012 um
+     - not applicable
+   * - ``va`` to ``vb`` (same kind)
+     - 4.080 um
+     -
+   * - ``va`` to ``vb_b`` and ``va_b`` to ``vb``
+     - 5.616 um
+     -
+   * - ``va_b`` to ``vb_b`` (same kind)
+     - 6.560 um
+     -
+
+Timing and power
+~~~~~~~~~~~~~~~~
+
+The Liberty gives each side its own arcs: ``DA`` and ``GATEA`` to ``QA``,
+setup and hold of ``DA`` against falling ``GATEA``, and the same for B.
+The latch group's enable is ``GATEA & GATEB``. Each arc was characterised
+with the other side's pins switching with its own, and the other output
+loaded with 1 fF, which is how ``signoff`` simulates them again. The
+comparison with sg13g2_dlhq_1 is in the tables of ``wdx_dicelat_1`` above
+(the A side). At the reference point the duplexed latch is 0.35 ns from
+data to output at tt in both senses, against 0.27 and 0.24 ns for the kit
+cell, and its setup time is 0.15 ns.
+
+Write-path bench
+~~~~~~~~~~~~~~~~
+
+``python -m wardix.write wdx_duplat_1`` runs under ``signoff`` as the
+``write_duplat`` bench at tt and ss. A one-sided write holds one enable
+high for 2.1 ns with that side's data opposite to the state, for both
+stored values and both sides, with the other side's data either at the
+stored value or opposite too. It counts the cases that change the state or
+move an output by more than 10 % of VDD, and reports the largest excursion
+of ``va`` and ``vb`` from their rails. The skew search drives each side's
+data its own Liberty setup time plus 50 ps before its own closing edge,
+moves ``GATEB`` later and earlier than ``GATEA`` by 0 to 200 ps for both
+written values, and bisects to 5 ps after the first failing step.
+
+.. list-table:: Write-path bench (``signoff sim signoff/wardix.toml write_duplat`` on this revision)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Bound
+   * - one-sided writes that change the state or an output
+     - 0 of 8
+     - 0 of 8
+     - 0
+   * - read droop
+     - 10.8 %
+     - 10.9 %
+     - 25 % at most
+   * - enable skew at which the write still completes
+     - 90 ps
+     - 110 ps
+     - 50 ps at least
+   * - setup time used (Liberty)
+     - 163 ps
+     - 305 ps
+     -
+
+Conditions of use
+~~~~~~~~~~~~~~~~~
+
+The Liberty setup time knows nothing of strikes. A strike on the A write
+path, or on a storage node, while a new value is written holds the write
+back, and side B alone cannot finish it. The data must therefore arrive
+at ``DA`` and ``DB`` together at least the hardened setup time before the
+enables close, which is 1275 ps at tt and 1650 ps at ss
+(``signoff sim signoff/wardix.toml seu_duplat`` on this revision). A block
+adds it to the setup uncertainty of every path that ends at the cell. The
+figure is an upper bound, because the search counts a struck node's
+recovery as part of the write (see the hardening document).
+
+``GATEA`` and ``GATEB`` must reach the cell within 50 ps of each other at
+both corners. The write-path bench shows the write completing up to 90 ps
+of skew at tt and 110 ps at ss with each side's data at its own setup
+time plus 50 ps.

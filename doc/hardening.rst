@@ -21,7 +21,11 @@ The strike bench
 corner, on the netlist that ``signoff`` extracted and with its model
 header. It takes the pulse and the ceiling Qmax from the corner's locked
 parameters (``seu_rise_ps``, ``seu_fall_ps``, ``seu_qmax_fc``) and stops
-when any of them is missing.
+when any of them is missing. Outside ``signoff``, ``python -m wardix.seu
+bench CELL --netlist FILE --corner NAME`` strikes any netlist of the cell
+(the schematic, before the layout is drawn) with the corner's models and
+parameters from ``signoff/wardix.toml``, and writes under
+``build/seu-local``.
 
 Every strike gets its own copy of the cell in the deck. The copy's body
 is written out flat with its nets renamed (``va`` becomes ``va_c12``), so
@@ -77,9 +81,15 @@ charge or "no upset up to 1000 fC", peak excursion) to
    * - ``edge_strikes``, ``edge_upsets``
      - strikes before the closing edge, and how many upset at Qmax
    * - ``upsets``
-     - hold and edge upsets together
+     - hold and edge upsets together, and late losses
+   * - ``late_strikes``, ``late_losses``
+     - duplexed cells: late-data strikes with the closing edge at the
+       hardened setup time, and how many lose the write
    * - ``unstruck_nets``
-     - nets of the netlist that some condition left unstruck
+     - nets of the netlist that some condition left unstruck (in the
+       late-data set, every net but the other side's write path)
+   * - ``hardened_setup_ps``
+     - duplexed cells: the hardened setup time
 
 All strikes with one strike time share a deck, and the search runs all
 its open nets in each transient, so a corner of ``wdx_dicelat_1`` takes
@@ -160,6 +170,110 @@ the line before the edge closes. We have not traced which path sets the
 value in each case. The enable nets and ``Q`` never upset the latch. These
 results are listed as they are, and no specification row binds them for
 the plain DICE cells (Design review, finding 8).
+
+Late data on the duplexed latch
+-------------------------------
+
+wdx_duplat_1 writes ``va_b`` from ``DA`` through a transmission gate that
+``GATEA`` opens, and ``vb_b`` from ``DB`` through one that ``GATEB``
+opens. It takes a new value only when both enables are high and both data
+agree, so the A and B pins of a pair switch together in use, and the
+bench drives ``DA`` with ``DB`` and ``GATEA`` with ``GATEB``, each pin
+through its own sg13g2_buf_1. ``QA`` and ``QB`` each load one
+sg13g2_inv_1. The hold and closing-edge strikes are those of the plain
+latch, with ``DA`` = ``DB`` at 0 and 1 in hold.
+
+A strike while a new value is written can hold the write back past the
+closing edge. The bench finds the hardened setup time in five steps at
+each corner:
+
+#. Control. With both enables held high and the old value stored, the
+   ``DA`` and ``DB`` sources switch at 0.5 ns. The data arrive where
+   ``DA`` crosses mid-rail at its pin (``DB`` must cross within 1 ps of
+   it), and a write is complete once all four storage nodes stay past
+   90 % of the swing towards the new value. The strike instants are the
+   arrival and every 50 ps after it up to the unstruck write's
+   completion, for each written value.
+#. Strikes with the enables open. Every net but the other side's write
+   path (``DB``, ``db_b``, ``GATEB`` and ``gateb_b``, which the cell's
+   description names) is struck at Qmax at every instant, for each
+   written value, one deck for each strike time. Each struck write's time
+   is counted the same way from the arrival.
+#. The hardened setup time is the longest of these writes rounded up to
+   the next 25 ps: a write of 1000.0 ps gives 1000 ps and one of
+   1000.1 ps gives 1025 ps. No margin is added for the enable's own fall.
+   The closing edge is where the enable crosses mid-rail at its pin, and
+   its source is placed from the driver's delay in the closing-edge
+   control run.
+#. Confirmation. The same decks run again, their enable sources altered to
+   close the hardened setup time after the arrival. Each strike must
+   leave the new value written 3 ns after the edge. These are
+   ``late_strikes``, and a loss counts in ``late_losses`` and ``upsets``.
+   The bench refuses a copy whose enable did not close, or one struck on
+   a storage node whose edge lands more than 5 ps from its place (the
+   struck node reaches the enable through the write gate's overlap
+   capacitance).
+#. A step early. The strike with the longest write runs again with the
+   edge 25 ps earlier, beside unstruck copies at both setup times, whose
+   edges must land within 5 ps of their place and which must keep the
+   write. The bench prints whether that strike loses the write. If it
+   does not, it says so and the figure stands.
+
+Each late strike has a row in ``build/seu/CELL/CORNER-late.csv``: the
+net, the written value, the instant, the strike time, the write's time
+with the enables open, whether the write was kept at the setup time, and
+the peak excursion and level of the struck net.
+
+The figures below come from ``signoff sim signoff/wardix.toml seu_duplat``
+on the extracted netlist of this revision, the tt run before and the ss run
+after the edge-placement bound was widened from 1 ps to 5 ps (the ss run
+had refused an unstruck edge at the narrower bound).
+
+.. list-table:: wdx_duplat_1, strikes at Qmax (tr = 20 ps, tf = 200 ps)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - storage nodes, hold (upsets of strikes)
+     - 0 of 16
+     - 0 of 16
+   * - every net, hold
+     - 0 of 64
+     - 0 of 64
+   * - every net, before the closing edge
+     - 0 of 64
+     - 0 of 64
+   * - late strikes at the hardened setup time (losses of strikes)
+     - 0 of 120
+     - 0 of 204
+   * - longest struck write
+     - ``va``, writing 1, 200 ps after the arrival: 1266 ps
+     - ``va``, writing 1, 400 ps after the arrival: 1637 ps
+   * - hardened setup time
+     - 1275 ps
+     - 1650 ps (bound 2000 ps)
+   * - that strike with the edge 25 ps earlier
+     - not kept from this run
+     - write kept
+   * - runs, CPU s
+     - 28, 292
+     - 42, 289
+
+No strike on any net upsets the duplexed latch up to 1000 fC in hold or
+100 ps and 300 ps before the closing edge, at either corner, including the
+enables and data lines that upset the plain latch. A late strike can only
+delay the write, and the data must arrive 1.65 ns before the closing edge
+at ss for every such write to finish.
+
+The 90 % rule counts a struck node's own recovery as part of the write.
+The longest writes are on ``va`` and ``vb`` struck at the last instants,
+when they are already past mid-rail, and most of the time is their return
+after the strike. On the schematic, at both corners, and on the extracted
+netlist at ss, the strike with the longest write still leaves the new
+value written with the edge 25 ps earlier, so the figure is a bound, not
+shown to be the least setup time. The case is listed in
+``signoff/pending``.
 
 Critical charge beside the kit's cells
 --------------------------------------

@@ -316,4 +316,494 @@ library (wardix_slow_1p08V_125C) {
       enable : "GATE";
     }
   }
+  cell (wdx_duplat_1) {
+    area : 52.6176;
+    cell_leakage_power : 3886.04;
+    leakage_power () {
+      value : 2194.07;
+      when : "!DA&!DB&!GATEA&!GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 3803.27;
+      when : "!DA&!DB&!GATEA&!GATEB&QA&QB";
+    }
+    leakage_power () {
+      value : 2809.38;
+      when : "!DA&!DB&GATEA&GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 5541;
+      when : "DA&DB&!GATEA&!GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 4186.82;
+      when : "DA&DB&!GATEA&!GATEB&QA&QB";
+    }
+    leakage_power () {
+      value : 4781.67;
+      when : "DA&DB&GATEA&GATEB&QA&QB";
+    }
+    pin (QA) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "DA";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.426487, 0.526336, 0.711763, 1.20754, 1.72227", \
+"0.465368, 0.563796, 0.748865, 1.24533, 1.76052", \
+"0.595692, 0.695884, 0.878476, 1.37595, 1.8916", \
+"1.13964, 1.23791, 1.43003, 1.92525, 2.44128", \
+"1.81713, 1.9237, 2.11984, 2.61517, 3.13045" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0291998, 0.162234, 0.417667, 1.12918, 1.87044", \
+"0.0292372, 0.162234, 0.417658, 1.12918, 1.87048", \
+"0.0292135, 0.162239, 0.417673, 1.1292, 1.87049", \
+"0.0291988, 0.162245, 0.417672, 1.12923, 1.87051", \
+"0.0292412, 0.162225, 0.417666, 1.12924, 1.87052" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.416259, 0.505594, 0.663671, 1.08584, 1.52274", \
+"0.453839, 0.541765, 0.700263, 1.12221, 1.55917", \
+"0.574664, 0.665025, 0.821986, 1.24288, 1.68102", \
+"1.07123, 1.16343, 1.32948, 1.7508, 2.18934", \
+"1.68335, 1.78571, 1.95284, 2.37653, 2.81338" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0289799, 0.134227, 0.337102, 0.904151, 1.49493", \
+"0.0289862, 0.134229, 0.337107, 0.904158, 1.49492", \
+"0.0289993, 0.134229, 0.337122, 0.904168, 1.49491", \
+"0.0289786, 0.134231, 0.337116, 0.904136, 1.49499", \
+"0.0290218, 0.134224, 0.337075, 0.904189, 1.495" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEA";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.39425, 0.494584, 0.677812, 1.17312, 1.68902", \
+"0.432479, 0.532331, 0.714795, 1.21113, 1.72688", \
+"0.558942, 0.659309, 0.84142, 1.3385, 1.85511", \
+"1.12479, 1.21929, 1.4128, 1.90958, 2.4252", \
+"1.83963, 1.93451, 2.1337, 2.63087, 3.14563" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0292503, 0.162235, 0.417656, 1.12918, 1.87047", \
+"0.0292335, 0.162234, 0.41766, 1.12918, 1.87045", \
+"0.0292335, 0.162236, 0.417681, 1.12922, 1.87049", \
+"0.0291984, 0.16224, 0.417668, 1.12921, 1.87052", \
+"0.0292154, 0.162224, 0.417637, 1.12922, 1.87063" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.416049, 0.505622, 0.662899, 1.08465, 1.52201", \
+"0.453102, 0.541636, 0.699307, 1.12131, 1.55893", \
+"0.538436, 0.628144, 0.784466, 1.20559, 1.6453", \
+"0.697826, 0.791089, 0.953016, 1.37076, 1.80993", \
+"0.835842, 0.930381, 1.09263, 1.5086, 1.94864" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0289813, 0.134228, 0.337101, 0.904149, 1.49495", \
+"0.0289873, 0.134227, 0.337102, 0.904152, 1.49495", \
+"0.0290257, 0.134229, 0.337101, 0.904175, 1.49491", \
+"0.0290322, 0.13421, 0.3371, 0.904162, 1.49491", \
+"0.0290704, 0.13421, 0.337087, 0.904167, 1.49497" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "DA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0541182, 0.0538849, 0.054974, 0.0544446, 0.0538297", \
+"0.0547085, 0.0544248, 0.0554727, 0.0548709, 0.0543231", \
+"0.0618735, 0.0617419, 0.0626316, 0.0620007, 0.0615779", \
+"0.100479, 0.100326, 0.102193, 0.101708, 0.101008", \
+"0.148971, 0.15099, 0.152559, 0.151963, 0.15137" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0770718, 0.0768985, 0.0780867, 0.0780053, 0.0774198", \
+"0.0786262, 0.0782892, 0.0796178, 0.0793697, 0.0788805", \
+"0.08892, 0.0890128, 0.0901298, 0.089544, 0.0891752", \
+"0.138565, 0.139049, 0.141807, 0.141809, 0.141267", \
+"0.200782, 0.20307, 0.205784, 0.206104, 0.205814" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATEA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0539909, 0.0538114, 0.0545544, 0.0540441, 0.0534647", \
+"0.0546551, 0.0544864, 0.055065, 0.0546311, 0.0541274", \
+"0.0628004, 0.0626872, 0.0635489, 0.0628684, 0.0625112", \
+"0.116211, 0.11557, 0.117608, 0.117465, 0.116553", \
+"0.191088, 0.191136, 0.193504, 0.193201, 0.192705" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0672099, 0.0671542, 0.0681837, 0.0680109, 0.0674962", \
+"0.0679463, 0.0677047, 0.0688792, 0.0686178, 0.0681895", \
+"0.0716858, 0.0717063, 0.0727441, 0.0721291, 0.0720759", \
+"0.0806714, 0.0813227, 0.0836567, 0.0825183, 0.0821546", \
+"0.0964803, 0.0973148, 0.0966252, 0.0953541, 0.0950277" \
+          );
+        }
+      }
+    }
+    pin (DA) {
+      direction : "input";
+      capacitance : 0.004604;
+      rise_capacitance : 0.00461187;
+      fall_capacitance : 0.00459612;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATEA";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.274942, 0.661942", \
+"0.622942, 1.00294" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.238297, 0.259297", \
+"0.557297, 0.557297" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEA";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.259, -0.615", \
+"-0.612, -0.97" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.22, -0.222", \
+"-0.546, -0.541" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATEA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00132727, 0.000812707, 0.00132544, 0.00474802, 0.010115");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0111069, 0.0110982, 0.0115324, 0.0148965, 0.0202852");
+        }
+      }
+    }
+    pin (GATEA) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00407987;
+      rise_capacitance : 0.0040743;
+      fall_capacitance : 0.00408544;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00166897, 0.00135297, 0.00167364, 0.00402318, 0.00776212");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00856458, 0.00831722, 0.00864544, 0.0108629, 0.0144793");
+        }
+      }
+    }
+    pin (QB) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "DB";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.421254, 0.521031, 0.706459, 1.20175, 1.7168", \
+"0.460215, 0.558535, 0.743615, 1.23983, 1.75454", \
+"0.590096, 0.690271, 0.872944, 1.36991, 1.88577", \
+"1.13514, 1.23117, 1.42438, 1.9195, 2.43517", \
+"1.81463, 1.91758, 2.11517, 2.61026, 3.12477" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0286669, 0.162146, 0.417655, 1.12919, 1.87043", \
+"0.0286969, 0.162138, 0.417665, 1.12922, 1.87042", \
+"0.0286666, 0.162135, 0.417662, 1.12919, 1.87049", \
+"0.0286639, 0.162136, 0.41766, 1.12926, 1.87051", \
+"0.028738, 0.162132, 0.417638, 1.12921, 1.87058" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.399893, 0.489521, 0.647365, 1.06874, 1.50633", \
+"0.437732, 0.525784, 0.683852, 1.1051, 1.54331", \
+"0.557924, 0.648567, 0.804746, 1.2262, 1.66577", \
+"1.05453, 1.14546, 1.31272, 1.73377, 2.17163", \
+"1.67038, 1.75938, 1.93698, 2.35926, 2.79662" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.028155, 0.134019, 0.337081, 0.904134, 1.49496", \
+"0.0281534, 0.134019, 0.337076, 0.904133, 1.4949", \
+"0.0281363, 0.134023, 0.337081, 0.904137, 1.4949", \
+"0.0281337, 0.134014, 0.337075, 0.90412, 1.49497", \
+"0.0281603, 0.134007, 0.337063, 0.904177, 1.49501" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEB";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.389087, 0.489376, 0.672455, 1.16797, 1.6833", \
+"0.427316, 0.526975, 0.709481, 1.20579, 1.72135", \
+"0.553075, 0.653691, 0.835755, 1.3329, 1.84887", \
+"1.12011, 1.21347, 1.40734, 1.90399, 2.41894", \
+"1.83686, 1.92843, 2.12994, 2.62696, 3.14102" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0287167, 0.162138, 0.417637, 1.12919, 1.87047", \
+"0.0286932, 0.162141, 0.41764, 1.12921, 1.87045", \
+"0.0286773, 0.162134, 0.417649, 1.12922, 1.87043", \
+"0.028674, 0.16214, 0.417662, 1.12923, 1.87057", \
+"0.0287431, 0.162136, 0.417633, 1.12927, 1.87058" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.399662, 0.48944, 0.646451, 1.0677, 1.50542", \
+"0.437053, 0.525302, 0.682755, 1.10459, 1.54247", \
+"0.522128, 0.613002, 0.767511, 1.18899, 1.62844", \
+"0.681118, 0.775573, 0.934759, 1.35401, 1.79359", \
+"0.819691, 0.915618, 1.07432, 1.49192, 1.93181" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0281554, 0.134018, 0.337075, 0.904137, 1.49493", \
+"0.0281545, 0.134016, 0.337075, 0.904134, 1.49491", \
+"0.0282062, 0.134016, 0.33708, 0.90415, 1.49491", \
+"0.0282043, 0.134003, 0.337057, 0.904148, 1.49493", \
+"0.0282024, 0.134007, 0.337048, 0.904185, 1.49494" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "DB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0541182, 0.053857, 0.0549698, 0.0543762, 0.0537533", \
+"0.0547017, 0.0544072, 0.0554668, 0.0548593, 0.0542469", \
+"0.0618626, 0.0616951, 0.0626241, 0.0619682, 0.0615708", \
+"0.100598, 0.100125, 0.102183, 0.101693, 0.100975", \
+"0.149241, 0.150449, 0.152561, 0.151931, 0.151224" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0770718, 0.0769808, 0.0781627, 0.0779309, 0.0775473", \
+"0.0785993, 0.0784039, 0.0796852, 0.0793184, 0.0790008", \
+"0.0888891, 0.0890817, 0.0900409, 0.0896134, 0.0895335", \
+"0.138514, 0.138846, 0.14185, 0.141769, 0.141146", \
+"0.201368, 0.201398, 0.206025, 0.206089, 0.205956" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATEB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0539909, 0.053768, 0.0545434, 0.0540587, 0.0533919", \
+"0.0546426, 0.0544453, 0.0550496, 0.0546598, 0.0541891", \
+"0.062763, 0.0626449, 0.0635227, 0.0628498, 0.0624523", \
+"0.116269, 0.11548, 0.117522, 0.117427, 0.1165", \
+"0.191189, 0.190661, 0.193501, 0.193211, 0.192641" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0672099, 0.0672412, 0.0682232, 0.0678992, 0.067585", \
+"0.0679146, 0.0677916, 0.0689031, 0.0686265, 0.0683866", \
+"0.0716675, 0.0719279, 0.0726913, 0.072182, 0.0721136", \
+"0.0806978, 0.0816056, 0.0834256, 0.0825282, 0.0822111", \
+"0.0966439, 0.097653, 0.096412, 0.0953407, 0.0949982" \
+          );
+        }
+      }
+    }
+    pin (DB) {
+      direction : "input";
+      capacitance : 0.00459598;
+      rise_capacitance : 0.00460441;
+      fall_capacitance : 0.00458755;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATEB";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.283153, 0.668153", \
+"0.629153, 1.00715" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.237197, 0.260197", \
+"0.557197, 0.556197" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEB";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.259, -0.615", \
+"-0.612, -0.97" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.22, -0.222", \
+"-0.546, -0.541" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATEB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00132727, 0.000812707, 0.00132544, 0.00474802, 0.010115");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0111069, 0.0110982, 0.0115324, 0.0148965, 0.0202852");
+        }
+      }
+    }
+    pin (GATEB) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00407961;
+      rise_capacitance : 0.00407399;
+      fall_capacitance : 0.00408523;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00166897, 0.00135297, 0.00167364, 0.00402318, 0.00776212");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00856458, 0.00831722, 0.00864544, 0.0108629, 0.0144793");
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "DA";
+      enable : "GATEA & GATEB";
+    }
+  }
 }

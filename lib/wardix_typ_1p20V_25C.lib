@@ -316,4 +316,494 @@ library (wardix_typ_1p20V_25C) {
       enable : "GATE";
     }
   }
+  cell (wdx_duplat_1) {
+    area : 52.6176;
+    cell_leakage_power : 621.044;
+    leakage_power () {
+      value : 489.962;
+      when : "!DA&!DB&!GATEA&!GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 693.134;
+      when : "!DA&!DB&!GATEA&!GATEB&QA&QB";
+    }
+    leakage_power () {
+      value : 582.156;
+      when : "!DA&!DB&GATEA&GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 819.875;
+      when : "DA&DB&!GATEA&!GATEB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 558.288;
+      when : "DA&DB&!GATEA&!GATEB&QA&QB";
+    }
+    leakage_power () {
+      value : 582.852;
+      when : "DA&DB&GATEA&GATEB&QA&QB";
+    }
+    pin (QA) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "DA";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.242036, 0.307128, 0.424482, 0.740698, 1.07015", \
+"0.282017, 0.346536, 0.462554, 0.779487, 1.10924", \
+"0.40915, 0.473659, 0.589886, 0.90726, 1.23736", \
+"0.871812, 0.941336, 1.06474, 1.38099, 1.7098", \
+"1.44961, 1.52015, 1.64585, 1.96224, 2.29036" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0185445, 0.104467, 0.269715, 0.730103, 1.20969", \
+"0.018498, 0.104464, 0.269715, 0.730108, 1.20972", \
+"0.0184759, 0.104464, 0.269708, 0.7301, 1.2097", \
+"0.0185153, 0.104465, 0.26971, 0.730103, 1.20976", \
+"0.0187919, 0.104469, 0.269694, 0.730074, 1.20967" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.263922, 0.320512, 0.414986, 0.667436, 0.929507", \
+"0.303288, 0.357364, 0.452426, 0.7041, 0.966409", \
+"0.4265, 0.481939, 0.576442, 0.828078, 1.09072", \
+"0.897988, 0.956105, 1.05786, 1.31092, 1.57222", \
+"1.48055, 1.54657, 1.64929, 1.90588, 2.16708" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0180642, 0.081287, 0.203382, 0.54525, 0.901366", \
+"0.0180298, 0.0812845, 0.203382, 0.545239, 0.901376", \
+"0.0180199, 0.0812837, 0.203371, 0.545249, 0.901402", \
+"0.0181693, 0.0812838, 0.203377, 0.545274, 0.901421", \
+"0.0181606, 0.081296, 0.203353, 0.545202, 0.901416" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEA";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.221478, 0.28667, 0.402677, 0.719397, 1.04903", \
+"0.261994, 0.326485, 0.442099, 0.759388, 1.08911", \
+"0.389561, 0.453468, 0.571716, 0.888639, 1.21763", \
+"0.874324, 0.937865, 1.06497, 1.38222, 1.71089", \
+"1.45553, 1.53789, 1.66715, 1.9849, 2.31258" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0185423, 0.104462, 0.269715, 0.730087, 1.2097", \
+"0.0184957, 0.104467, 0.269721, 0.730111, 1.2097", \
+"0.0184805, 0.104461, 0.26971, 0.730123, 1.20971", \
+"0.0184989, 0.104455, 0.269699, 0.73011, 1.20971", \
+"0.018679, 0.104466, 0.269691, 0.730097, 1.20968" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.263357, 0.319818, 0.414097, 0.666171, 0.928163", \
+"0.299573, 0.353529, 0.448154, 0.70025, 0.962883", \
+"0.359946, 0.414886, 0.510668, 0.761903, 1.02428", \
+"0.477211, 0.534703, 0.631398, 0.879269, 1.14196", \
+"0.57995, 0.631647, 0.735555, 0.982501, 1.24588" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.018065, 0.081283, 0.203382, 0.545258, 0.901363", \
+"0.0180315, 0.0812833, 0.203376, 0.545251, 0.901386", \
+"0.0180284, 0.0812843, 0.20337, 0.545255, 0.901381", \
+"0.0180714, 0.0812735, 0.20335, 0.54525, 0.901394", \
+"0.0180736, 0.0812741, 0.203352, 0.545207, 0.901386" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "DA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.059698, 0.0597235, 0.06064, 0.0599459, 0.0593402", \
+"0.0625826, 0.062499, 0.0633249, 0.0624086, 0.062051", \
+"0.079549, 0.0793824, 0.0804318, 0.0795801, 0.0792778", \
+"0.146422, 0.148587, 0.150561, 0.149854, 0.148845", \
+"0.235227, 0.238034, 0.237547, 0.236245, 0.235332" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.097701, 0.0983072, 0.0996834, 0.0997111, 0.0991796", \
+"0.103565, 0.103354, 0.105199, 0.104411, 0.104207", \
+"0.129049, 0.129412, 0.130933, 0.130332, 0.130093", \
+"0.233509, 0.234587, 0.238568, 0.238907, 0.2386", \
+"0.355301, 0.358927, 0.371205, 0.372839, 0.372449" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATEA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0594567, 0.0595076, 0.0601296, 0.0595716, 0.0589474", \
+"0.0630611, 0.0629908, 0.0635133, 0.0628819, 0.0623859", \
+"0.0836659, 0.0833438, 0.0850761, 0.0840138, 0.0832908", \
+"0.181024, 0.181538, 0.184457, 0.184515, 0.182977", \
+"0.30939, 0.316045, 0.316851, 0.316393, 0.315785" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0849018, 0.0855104, 0.086765, 0.0865928, 0.0861154", \
+"0.0879439, 0.0877271, 0.0891907, 0.0887, 0.0885272", \
+"0.0943031, 0.0945319, 0.0968348, 0.0957115, 0.0953822", \
+"0.115812, 0.120807, 0.119234, 0.11732, 0.116949", \
+"0.146524, 0.143667, 0.150992, 0.145073, 0.144616" \
+          );
+        }
+      }
+    }
+    pin (DA) {
+      direction : "input";
+      capacitance : 0.0047787;
+      rise_capacitance : 0.00478644;
+      fall_capacitance : 0.00477095;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATEA";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.152684, 0.557684", \
+"0.477684, 0.861684" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.154559, 0.211559", \
+"0.470559, 0.499559" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEA";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.144, -0.478", \
+"-0.472, -0.817" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.144, -0.166", \
+"-0.465, -0.488" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATEA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000882059, 0.000815753, 0.00240748, 0.011998, 0.0262477");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0137839, 0.0141614, 0.015909, 0.0257421, 0.0400944");
+        }
+      }
+    }
+    pin (GATEA) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00423193;
+      rise_capacitance : 0.004225;
+      fall_capacitance : 0.00423886;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00175065, 0.00167917, 0.002681, 0.00908108, 0.0186765");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0105434, 0.0106036, 0.0116455, 0.0180392, 0.0276156");
+        }
+      }
+    }
+    pin (QB) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "DB";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.237797, 0.303092, 0.420344, 0.736221, 1.06565", \
+"0.277877, 0.342367, 0.458388, 0.775367, 1.10495", \
+"0.40483, 0.46934, 0.585541, 0.902507, 1.23258", \
+"0.869683, 0.938498, 1.06115, 1.37746, 1.70594", \
+"1.44615, 1.51197, 1.64283, 1.95921, 2.28696" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0181625, 0.104394, 0.269708, 0.730107, 1.20968", \
+"0.018114, 0.1044, 0.269705, 0.73011, 1.20968", \
+"0.0180849, 0.104395, 0.269693, 0.730096, 1.2097", \
+"0.0181603, 0.104394, 0.269712, 0.730102, 1.20974", \
+"0.0184167, 0.104407, 0.269665, 0.730067, 1.2097" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.253911, 0.310785, 0.405328, 0.657854, 0.919443", \
+"0.293506, 0.347869, 0.442566, 0.694095, 0.956349", \
+"0.416292, 0.472348, 0.566241, 0.817732, 1.08065", \
+"0.886807, 0.945322, 1.04798, 1.30077, 1.56215", \
+"1.45534, 1.54334, 1.63925, 1.89555, 2.15669" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0175537, 0.0811471, 0.203359, 0.545242, 0.901354", \
+"0.0175042, 0.0811454, 0.20335, 0.545243, 0.901382", \
+"0.0174879, 0.0811443, 0.203354, 0.545227, 0.901383", \
+"0.0176722, 0.0811371, 0.203346, 0.545266, 0.901403", \
+"0.0176189, 0.0811455, 0.203337, 0.545192, 0.901379" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEB";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.217463, 0.282751, 0.398757, 0.715595, 1.04501", \
+"0.257963, 0.322398, 0.437993, 0.755106, 1.08483", \
+"0.385135, 0.448925, 0.567258, 0.88388, 1.21302", \
+"0.872543, 0.93537, 1.06204, 1.37892, 1.70749", \
+"1.45295, 1.53309, 1.66494, 1.98246, 2.30998" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0181646, 0.104395, 0.269702, 0.730091, 1.2097", \
+"0.0181144, 0.104395, 0.269699, 0.730091, 1.20969", \
+"0.018084, 0.104394, 0.269696, 0.73013, 1.20971", \
+"0.0181691, 0.104396, 0.269694, 0.730099, 1.20975", \
+"0.0183378, 0.104403, 0.269665, 0.730085, 1.2097" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.253324, 0.31022, 0.404302, 0.656366, 0.918175", \
+"0.289827, 0.343878, 0.438229, 0.690014, 0.952526", \
+"0.350057, 0.405541, 0.500849, 0.751959, 1.0143", \
+"0.466589, 0.525534, 0.620525, 0.869317, 1.13182", \
+"0.569163, 0.630303, 0.725407, 0.972456, 1.23556" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0175532, 0.0811466, 0.203354, 0.545241, 0.90136", \
+"0.0175085, 0.0811457, 0.203362, 0.545248, 0.901372", \
+"0.0175119, 0.0811461, 0.203349, 0.545252, 0.901366", \
+"0.0175658, 0.0811379, 0.203336, 0.545232, 0.90137", \
+"0.0176019, 0.0811377, 0.203332, 0.545203, 0.901401" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "DB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0596679, 0.0596908, 0.0606758, 0.0598006, 0.0592566", \
+"0.0625466, 0.0624213, 0.0633046, 0.0624365, 0.0621339", \
+"0.0795369, 0.0793045, 0.0804268, 0.0794801, 0.0792259", \
+"0.146781, 0.148825, 0.150558, 0.149874, 0.148788", \
+"0.235243, 0.236815, 0.237503, 0.236223, 0.235334" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0976125, 0.0983575, 0.099798, 0.0997521, 0.099118", \
+"0.103506, 0.103525, 0.105227, 0.104396, 0.104091", \
+"0.128926, 0.12962, 0.130909, 0.130248, 0.13006", \
+"0.233283, 0.234326, 0.238697, 0.238956, 0.23872", \
+"0.350399, 0.361399, 0.37128, 0.372815, 0.372432" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATEB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0594319, 0.0594705, 0.0601218, 0.0595626, 0.0589065", \
+"0.0630617, 0.0629255, 0.0634705, 0.0628911, 0.0624023", \
+"0.0836714, 0.0832714, 0.085032, 0.0839606, 0.0833306", \
+"0.181282, 0.181754, 0.184484, 0.184428, 0.182905", \
+"0.309492, 0.314678, 0.316797, 0.316349, 0.315801" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.084813, 0.0856389, 0.086831, 0.08661, 0.0861185", \
+"0.0878909, 0.0878524, 0.0892073, 0.0886636, 0.0884135", \
+"0.094145, 0.0948135, 0.0968273, 0.0957128, 0.095303", \
+"0.115759, 0.121095, 0.119005, 0.117347, 0.116895", \
+"0.146876, 0.147066, 0.150974, 0.145036, 0.144509" \
+          );
+        }
+      }
+    }
+    pin (DB) {
+      direction : "input";
+      capacitance : 0.00477071;
+      rise_capacitance : 0.00477892;
+      fall_capacitance : 0.00476251;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATEB";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.156401, 0.562401", \
+"0.480401, 0.864401" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.153496, 0.214496", \
+"0.468496, 0.503496" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATEB";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.144, -0.478", \
+"-0.472, -0.817" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.144, -0.166", \
+"-0.465, -0.488" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATEB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000882059, 0.000815753, 0.00240748, 0.011998, 0.0262477");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0137839, 0.0141614, 0.015909, 0.0257421, 0.0400944");
+        }
+      }
+    }
+    pin (GATEB) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00423176;
+      rise_capacitance : 0.00422474;
+      fall_capacitance : 0.00423877;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00175065, 0.00167917, 0.002681, 0.00908108, 0.0186765");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0105434, 0.0106036, 0.0116455, 0.0180392, 0.0276156");
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "DA";
+      enable : "GATEA & GATEB";
+    }
+  }
 }

@@ -22,7 +22,8 @@ module StorageSpacing
         error("#{element}#{name}: #{model} needs four nets (D G S B), got #{nets.size}")
       end
       netlist = circuit.netlist
-      device_class = netlist.device_class_by_name(model.downcase)
+      # device_class_by_name misses a lower-case class in a case-insensitive netlist, so look for it by hand
+      device_class = netlist.each_device_class.find { |known| known.name.casecmp?(model) }
       unless device_class
         device_class = RBA::DeviceClassMOS4Transistor.new
         device_class.name = model.downcase

@@ -17,7 +17,7 @@ def write_records(folder, characterisation=(60.0, 40.0), strikes=(30.0, 50.0)):
 
 def test_parts_add_up_per_cell(tmp_path):
     write_records(tmp_path)
-    parts = budget.spent("cell", tmp_path / "cpu.json", [tmp_path / "seu" / "cell"], ["tt", "ss"])
+    parts = budget.spent("cell", tmp_path / "cpu.json", {"strikes": tmp_path / "seu" / "cell"}, ["tt", "ss"])
     assert parts == {"characterisation": 100.0, "strikes tt": 30.0, "strikes ss": 50.0}
 
 
@@ -30,7 +30,7 @@ def test_missing_corner_record_fails(tmp_path):
     write_records(tmp_path)
     (tmp_path / "seu" / "cell" / "ss.json").unlink()
     with pytest.raises(budget.BudgetError):
-        budget.spent("cell", tmp_path / "cpu.json", [tmp_path / "seu" / "cell"], ["tt", "ss"])
+        budget.spent("cell", tmp_path / "cpu.json", {"strikes": tmp_path / "seu" / "cell"}, ["tt", "ss"])
 
 
 @pytest.mark.parametrize("text", ["{not json", '{"runs": 3}', '{"cpu_s": "many"}', '{"cpu_s": -1}'])
@@ -38,7 +38,7 @@ def test_garbled_record_fails(tmp_path, text):
     write_records(tmp_path)
     (tmp_path / "seu" / "cell" / "tt.json").write_text(text)
     with pytest.raises(budget.BudgetError):
-        budget.spent("cell", tmp_path / "cpu.json", [tmp_path / "seu" / "cell"], ["tt", "ss"])
+        budget.spent("cell", tmp_path / "cpu.json", {"strikes": tmp_path / "seu" / "cell"}, ["tt", "ss"])
 
 
 def test_cell_without_characterisation_fails(tmp_path):

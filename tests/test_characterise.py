@@ -244,9 +244,9 @@ def test_comparison_reads_the_reference_point():
     from wardix.characterise import compare
     found = compare.figures(KIT_CUT, "sg13g2_dlhq_1")
     assert found["area (um2)"] == pytest.approx(30.8448)
-    assert found["D to Q delay rise (ps)"] == pytest.approx(276.8, abs=0.1)
-    assert found["D to Q delay fall (ps)"] == pytest.approx(246.2, abs=0.1)
-    assert found["setup, D rise (ps)"] != found["setup, D fall (ps)"]
+    assert found["data to output delay rise (ps)"] == pytest.approx(276.8, abs=0.1)
+    assert found["data to output delay fall (ps)"] == pytest.approx(246.2, abs=0.1)
+    assert found["setup, data rise (ps)"] != found["setup, data fall (ps)"]
 
 
 def test_comparison_of_a_missing_cell_fails():
@@ -254,3 +254,68 @@ def test_comparison_of_a_missing_cell_fails():
     from wardix.verilog import LibertyError
     with pytest.raises(LibertyError):
         compare.figures(KIT_CUT, "wdx_dicelat_1")
+
+
+# duplexed cells: followers and two sides
+
+DUPLAT_NETLIST = ROOT / "cells" / "wdx_duplat_1.spice"
+
+
+class FakeSession:
+    @staticmethod
+    def alter_pwl(source, points):
+        return f"alter @{source}[pwl] = {points}"
+
+
+def test_follower_takes_its_leader_level_and_edges():
+    side = cells.SIDES["wdx_duplat_1"][0]
+    copy = Copy("a", {"DA": 1, "GATEA": 0})
+    deck = side.deck(DUPLAT_NETLIST, TT, [copy])
+    text = deck.text()
+    assert "vdb_a db_a 0 pwl(0 1.2 1 1.2)" in text
+    assert "vgateb_a gateb_a 0 pwl(0 0 1 0)" in text
+    lines = deck.setup(FakeSession, {"a": {"GATEA": [(1e-10, 0.0), (2e-10, 1.2)]}}, {"a": 5e-14})
+    assert sum("vgatea_a" in line for line in lines) == sum("vgateb_a" in line for line in lines) == 1
+    assert not any("vdb_a" in line for line in lines)
+
+
+def test_only_the_measured_output_takes_the_load():
+    side = cells.SIDES["wdx_duplat_1"][1]
+    deck = side.deck(DUPLAT_NETLIST, TT, [Copy("a", {"DB": 0, "GATEB": 1})])
+    lines = deck.setup(FakeSession, {}, {"a": 3e-13})
+    assert lines == ["alter cqb_a = 3.000000e-13"]
+
+
+def test_follower_missing_from_the_netlist_fails():
+    side = latch.Latch("wdx_dicelat_1", "D", "GATE", "Q", cells.DICE, (("DB", "D"),))
+    with pytest.raises(NetlistError, match="DB"):
+        side.deck(NETLIST, TT, [Copy("a", {"D": 0, "GATE": 1})])
+
+
+def fake_results(scale):
+    grid = np.full((len(latch.SLEWS), len(latch.LOADS)), 1e-10 * scale)
+    delay = {edge: {"delay": grid, "slew": grid, "energy": grid * 1e-3} for edge in ("rise", "fall")}
+    constraint = {edge: np.full((2, 2), 5e-11 * scale) for edge in ("rise", "fall")}
+    return {"data_delay": delay, "enable_delay": delay, "setup": constraint, "hold": constraint,
+            "pins": {"data": np.full((2, len(latch.SLEWS)), 1e-15), "enable": np.full((2, len(latch.SLEWS)), 1e-15),
+                     "capacitance": {pin: {"rise": [2e-15], "fall": [2e-15]} for pin in ("DA", "DB", "GATEA", "GATEB")}},
+            "leakage": {(0, 1, 0): 3e-10, (1, 0, 1): 4e-10}}
+
+
+def test_duplexed_liberty_has_each_side_its_own_arcs():
+    sides = cells.SIDES["wdx_duplat_1"]
+    text = liberty.library("probe", TT, [(sides, 40.0, [fake_results(1), fake_results(2)])])
+    assert 'enable : "GATEA & GATEB";' in text
+    assert 'when : "!DA&!DB&GATEA&GATEB&!QA&!QB";' in text
+    qa = text[text.index("pin (QA)"):text.index("pin (DA)")]
+    assert 'related_pin : "DA";' in qa and 'related_pin : "GATEA";' in qa and '"DB"' not in qa
+    qb = text[text.index("pin (QB)"):text.index("pin (DB)")]
+    assert 'related_pin : "DB";' in qb and 'related_pin : "GATEB";' in qb and '"DA"' not in qb
+
+
+def test_comparison_reads_the_named_side():
+    from wardix.characterise import compare
+    found = compare.figures(ROOT / "lib" / "wardix_typ_1p20V_25C.lib", "wdx_duplat_1", ("DB", "GATEB", "QB"))
+    assert found["data to output delay rise (ps)"] > 0
+    with pytest.raises(Exception, match="QB has no single combinational arc from DA"):
+        compare.figures(ROOT / "lib" / "wardix_typ_1p20V_25C.lib", "wdx_duplat_1", ("DA", "GATEB", "QB"))

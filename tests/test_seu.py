@@ -10,7 +10,8 @@ import pytest
 from wardix.characterise import spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.corners import Corner
-from wardix.seu import cells, netlist, pairs, pulse, strike, table
+from wardix.characterise.measure import crossings
+from wardix.seu import cells, late, netlist, pairs, pulse, strike, table
 from wardix.seu.__main__ import main
 from wardix.seu.search import FLOOR_FC, LogSearch, least
 
@@ -304,3 +305,194 @@ def test_dice_pair_table_names_every_pair_once_or_twice():
     every = {frozenset((a, b)) for index, a in enumerate(nets) for b in nets[index + 1:]}
     assert cells.DICE_PAIRS[1] | cells.DICE_PAIRS[0] == every
     assert len(cells.DICE_PAIRS[1]) == len(cells.DICE_PAIRS[0]) == 4
+
+
+# duplexed latch
+
+DUPLEX = cells.CELLS["wdx_duplat_1"]
+SCHEMATIC = Path(__file__).parent.parent / "cells" / "wdx_duplat_1.spice"
+LATE_NETS = ["da", "da_b", "gatea", "gatea_b", "va", "va_b", "vb", "vb_b", "qa_b", "qa", "qb_b", "qb"]
+
+
+def late_strikes(table_ps, value=1):
+    """Late strikes from {(net, after_ps): write_ps}, judged kept at the setup time."""
+    found = []
+    for (net, after), took in table_ps.items():
+        condition = strike.Condition("late", 1, value, 1 - value, after=after * 1e-12)
+        found.append(strike.Strike(net, condition, 0.6e-9 + after * 1e-12, 1, 0.0, None, 1.0,
+                                   completion=took * 1e-12, lost=False))
+    return found
+
+
+@pytest.mark.parametrize("longest_after", [150, 0])
+def test_late_worst_is_found_at_the_last_or_the_first_instant(longest_after):
+    table_ps = {(net, after): 300.0 + after / 10 for net in ("va_b", "da") for after in (0, 50, 100, 150)}
+    table_ps[("da", longest_after)] = 980.0
+    found = late.Late([], late_strikes(table_ps), {1: 0.6e-9}, {1: 190e-12})
+    worst = late.worst(found.strikes)
+    assert (worst.net, round(worst.condition.after * 1e12)) == ("da", longest_after)
+    assert found.longest == pytest.approx(980e-12)
+    assert late.setup_time(found.longest) == pytest.approx(1000e-12)
+
+
+def test_hardened_setup_rounds_up_past_a_step_only():
+    assert late.setup_time(1000.0e-12) == pytest.approx(1000e-12)
+    assert late.setup_time(1000.1e-12) == pytest.approx(1025e-12)
+    assert late.setup_time(1024.9e-12) == pytest.approx(1025e-12)
+    assert late.setup_time(350e-12) == pytest.approx(350e-12)
+
+
+def test_strike_instants_stop_at_the_unstruck_write():
+    assert late.instants(199.4e-12) == pytest.approx([0, 50e-12, 100e-12, 150e-12])
+    assert late.instants(200e-12) == pytest.approx([0, 50e-12, 100e-12, 150e-12, 200e-12])
+
+
+def test_write_completes_when_every_node_stays_past_ninety_percent():
+    times = np.linspace(0, 1e-9, 101)
+    rising = np.clip((times - 0.2e-9) / 0.4e-9, 0, 1) * 1.2
+    falling = 1.2 - rising
+    waves = {"va": rising, "va_b": falling}
+    took = late.completion(times, waves, {"va": 1, "va_b": 0}, 1.2, 0.2e-9)
+    assert took == pytest.approx(0.36e-9, abs=1e-13)
+    kicked = rising.copy()
+    kicked[70] = 0.0
+    assert late.completion(times, {"va": kicked, "va_b": falling}, {"va": 1, "va_b": 0}, 1.2, 0.2e-9) \
+        == pytest.approx(0.509e-9, abs=1e-13)
+    assert late.completion(times, waves, {"va": 0, "va_b": 1}, 1.2, 0.2e-9) is None
+
+
+def test_a_late_net_left_unstruck_is_counted_once():
+    conditions = [strike.Condition("late", 1, 1, 0, after=after) for after in (0.0, 50e-12)]
+    strikes = []
+    for condition in conditions:
+        for net in LATE_NETS:
+            if condition.after and net == "vb":
+                continue
+            strikes.append(strike.Strike(net, condition, 0.6e-9, 1, 0.0, None, 1.0, completion=300e-12,
+                                         lost=False))
+    nets = LATE_NETS + [net.lower() for net in DUPLEX.other_side]
+    result = strike.Result("wdx_duplat_1", "tt", nets, [])
+    result.late = late.Late(conditions, strikes, {1: 0.6e-9}, {1: 60e-12}, setup=325e-12)
+    figures = table.figures(result, DUPLEX, [])
+    assert figures["unstruck_nets"] == 1
+    assert figures["late_strikes"] == 2 * len(LATE_NETS) - 1
+    assert figures["hardened_setup_ps"] == 325
+    strikes[0].lost = True
+    assert table.figures(result, DUPLEX, [])["upsets"] == 1
+
+
+def test_duplexed_figures_need_the_late_data():
+    result = strike.Result("wdx_duplat_1", "tt", LATE_NETS, [])
+    with pytest.raises(ValueError, match="late"):
+        table.figures(result, DUPLEX, [])
+
+
+def test_duplexed_latch_description():
+    assert DUPLEX.inputs == ("DA", "DB", "GATEA", "GATEB")
+    assert DUPLEX.outputs == ("QA", "QB")
+    hold = [c for c in strike.conditions(DUPLEX) if c.kind == "hold"]
+    assert {(c.clock, c.stored, c.data) for c in hold} == {(0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)}
+    assert strike.final_levels(DUPLEX, strike.Condition("hold", 0, data=0, stored=1)) == cells.DICE[1]
+    writing = strike.Condition("late", 1, data=1, stored=0, after=50e-12)
+    assert strike.start_levels(DUPLEX, writing) == cells.DICE[0]
+    assert strike.final_levels(DUPLEX, writing) == cells.DICE[1]
+    assert not LATCH.duplexed and LATCH.inputs == ("D", "GATE")
+
+
+def test_other_side_is_driven_by_the_b_pins_alone():
+    """Every device with a channel end on the other side's path has its gate on that path."""
+    subckt = netlist.read_subckt(SCHEMATIC, "wdx_duplat_1")
+    other = {net.lower() for net in DUPLEX.other_side}
+    assert other == {"db", "db_b", "gateb", "gateb_b"}
+    assert other <= set(subckt.nets())
+    for device in subckt.devices:
+        drain, gate, source, _ = (node.lower() for node in device.nodes)
+        if {drain, source} & other:
+            assert gate in other, device.name
+
+
+@needs_ngspice
+def test_duplexed_pins_of_a_pair_are_driven_alike(tmp_path):
+    bench = strike.Bench(DUPLEX, SCHEMATIC, "tt", 1.2, [], strike.Exponential(20e-12, 200e-12), 1000, tmp_path)
+    bench.arrival, bench.clock_delay = {1: 0.56e-9, 0: 0.56e-9}, {1: 62e-12, 0: 61e-12}
+    for condition in [*strike.conditions(DUPLEX), strike.Condition("late", 1, 1, 0),
+                      strike.Condition("late", 1, 0, 1, after=50e-12, setup=1.05e-9)]:
+        for first, second in (DUPLEX.data_pins, DUPLEX.clock_pins):
+            assert bench.pin_points(condition, first) == bench.pin_points(condition, second)
+    closing = bench.pin_points(strike.Condition("late", 1, 1, 0, setup=1.05e-9), "GATEA")
+    assert closing[1][0] + strike.CLOCK_RAMP / 2 == pytest.approx(0.56e-9 + 1.05e-9 - 62e-12)
+
+
+# the worst late strike of the schematic at tt, from `bench wdx_duplat_1 --netlist cells/wdx_duplat_1.spice`
+WORST_NET, WORST_AFTER, HARDENED_SETUP = "DA", 100e-12, 1050e-12
+DATA_SOURCE, RAMP = 0.5e-9, 50e-12
+
+
+def hand_deck(strike_at, closes):
+    """Three latches written to 1 through the kit's buffers, each struck on DA: one with the enables held open
+    and one for each closing edge, given as the mid-point of the enable source's fall."""
+    lines = ["* wdx_duplat_1, the worst late strike placed by hand", *spice.model_lines(TT),
+             f".include {SCHEMATIC}", netlist.kit_subckts(spice.pdk_root(), ["sg13g2_buf_1", "sg13g2_inv_1"]),
+             "vsupply vdd 0 1.2"]
+    shape = strike.Exponential(20e-12, 200e-12)
+    for name, close in (("open", None), *zip(("setup", "early"), closes)):
+        data = f"pwl(0 0 {DATA_SOURCE - RAMP / 2:.6e} 0 {DATA_SOURCE + RAMP / 2:.6e} 1.2)"
+        gate = "dc 1.2" if close is None else f"pwl(0 1.2 {close - RAMP / 2:.6e} 1.2 {close + RAMP / 2:.6e} 0)"
+        for pin, source in (("da", data), ("db", data), ("gatea", gate), ("gateb", gate)):
+            lines += [f"v{pin}_{name} s{pin}_{name} 0 {source}",
+                      f"xb{pin}_{name} {pin}_{name} s{pin}_{name} vdd 0 sg13g2_buf_1"]
+        lines += [f"xdut_{name} da_{name} db_{name} gatea_{name} gateb_{name} qa_{name} qb_{name} vdd 0 wdx_duplat_1",
+                  f"xqa_{name} nqa_{name} qa_{name} vdd 0 sg13g2_inv_1",
+                  f"xqb_{name} nqb_{name} qb_{name} vdd 0 sg13g2_inv_1",
+                  shape.line(f"istrike_{name}", f"{WORST_NET.lower()}_{name}", 1000e-15, strike_at, -1)]
+    return "\n".join([*lines, *shape.grid([strike_at]), ".end"]) + "\n"
+
+
+def hand_run(folder, strike_at, closes):
+    nets = [f"{pin}_{name}" for name in ("open", "setup", "early") for pin in ("da", "gatea")]
+    nets += [f"xdut_{name}.{node}" for name in ("open", "setup", "early") for node in ("va", "va_b", "vb", "vb_b")]
+    session = spice.Session(folder, hand_deck(strike_at, closes), "hand")
+    try:
+        return session.transient(DATA_SOURCE + HARDENED_SETUP + 3.2e-9, 100e-12, [f"v({net})" for net in nets])
+    finally:
+        session.close()
+
+
+def crossing(data, net, rising, level=0.6):
+    """The first rising or the last falling crossing."""
+    found = crossings(data["time"], data[f"v({net})"], level, rising=rising)
+    assert len(found) >= 1, net
+    return found[0] if rising else found[-1]
+
+
+@needs_ngspice
+def test_worst_late_strike_by_hand_matches_the_hardened_setup_time(tmp_path):
+    """Each run moves the enable sources by its error, until the enables cross mid-rail at the pins the setup time
+    and a step less after DA does; the struck write itself moves the enable's edge a little. With the enables
+    open the struck write must take between those two. The value must be written at the setup time, and also a
+    step earlier, as the bench found: its rule gives a bound, not the edge at which the write is lost."""
+    setups = (HARDENED_SETUP, HARDENED_SETUP - 25e-12)
+    closes = [DATA_SOURCE + setup for setup in setups]
+    strike_at = DATA_SOURCE + 0.1e-9 + WORST_AFTER
+    for attempt in range(2):
+        data = hand_run(tmp_path / f"place{attempt}", strike_at, closes)
+        arrival = crossing(data, "da_open", rising=True)
+        strike_at = arrival + WORST_AFTER
+        closes = [close - (crossing(data, f"gatea_{name}", rising=False) - arrival - setup)
+                  for close, name, setup in zip(closes, ("setup", "early"), setups)]
+    data = hand_run(tmp_path / "placed", strike_at, closes)
+    arrival = crossing(data, "da_open", rising=True)
+    for name, setup in zip(("setup", "early"), setups):
+        assert crossing(data, f"gatea_{name}", rising=False) - crossing(data, f"da_{name}", rising=True) \
+            == pytest.approx(setup, abs=1e-12)
+    last = []
+    for node, rising in (("va", True), ("va_b", False), ("vb", True), ("vb_b", False)):
+        level = 0.9 * 1.2 if rising else 0.1 * 1.2
+        wave = data[f"v(xdut_open.{node})"]
+        assert (wave[-1] > level) if rising else (wave[-1] < level), node
+        last.append(crossings(data["time"], wave, level, rising=rising)[-1])
+    assert setups[1] < max(last) - arrival <= setups[0]
+    end = data["time"][-1]
+    for name in ("setup", "early"):
+        held = {node: float(np.interp(end, data["time"], data[f"v(xdut_{name}.{node})"])) for node in ("va", "va_b")}
+        assert held["va"] > 0.8 * 1.2 and held["va_b"] < 0.2 * 1.2, name

@@ -32,16 +32,23 @@ def seconds(entry, path):
     return value
 
 
+# the benches that write a CPU record for each cell, by name and folder under build/
+BENCHES = {
+    "wdx_dicelat_1": {"strikes": "seu"},
+    "wdx_duplat_1": {"strikes": "seu", "write path": "write"},
+}
+
+
 def spent(cell, characterisation, benches, corners):
-    """{part: CPU seconds} of one cell."""
+    """{part: CPU seconds} of one cell. benches: {name: folder of the cell's records}."""
     entries = [entry for entry in read_json(characterisation) if entry.get("cell") == cell]
     if not entries:
         raise BudgetError(f"{characterisation} holds no tables of {cell}")
     found = {"characterisation": sum(seconds(entry, characterisation) for entry in entries)}
-    for bench in benches:
+    for name, bench in benches.items():
         for corner in corners:
             path = Path(bench) / f"{corner}.json"
-            found[f"strikes {corner}"] = seconds(read_json(path), path)
+            found[f"{name} {corner}"] = seconds(read_json(path), path)
     return found
 
 
@@ -55,14 +62,16 @@ def line(cell, parts, limit=CELL_LIMIT_S):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wardix.budget")
     parser.add_argument("--characterisation", type=Path, default=Path("build/characterise/cpu.json"))
-    parser.add_argument("--benches", type=Path, default=Path("build/seu"))
+    parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         for cell in args.cells:
-            parts = spent(cell, args.characterisation, [args.benches / cell], args.corners.split(","))
-            print(line(cell, parts))
+            if cell not in BENCHES:
+                raise BudgetError(f"no list of benches for {cell}")
+            folders = {name: args.build / folder / cell for name, folder in BENCHES[cell].items()}
+            print(line(cell, spent(cell, args.characterisation, folders, args.corners.split(","))))
     except BudgetError as error:
         print(f"wardix.budget: {error}", file=sys.stderr)
         return 1

@@ -8,9 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from wardix import lef
-from wardix.cells import dicelat
+from wardix.cells import dicelat, duplat
 
-GENERATORS = {dicelat.NAME: dicelat}
+GENERATORS = {dicelat.NAME: dicelat, duplat.NAME: duplat}
 
 
 def build_gds(out):

@@ -27,8 +27,8 @@ class CellPlan:
         self.canvas = Canvas(layout, self.cell)
         self.rails = self.pcell("RailTap", {"sites": sites})
 
-    def pcell(self, name, params, x=0.0):
-        return place(self.layout, self.cell, name, params, x)
+    def pcell(self, name, params, x=0.0, mirror=False):
+        return place(self.layout, self.cell, name, params, x, mirror=mirror)
 
     def inverter(self, x, regions, contacts, wn, wp, n_offset, p_offset):
         """One inverter: supply region first, joined gate, output region, supply straps drawn."""

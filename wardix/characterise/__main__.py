@@ -32,12 +32,12 @@ def _cpu(usage):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_table(cell_name, corner, table, netlist, folder):
-    """One table in a worker: (results, runs, CPU seconds of ngspice and of this process)."""
+def run_table(cell_name, side, corner, table, netlist, folder):
+    """One table of one side in a worker: (results, runs, CPU seconds of ngspice and of this process)."""
     os.environ["PDK"] = "ihp-sg13g2"
     own = _cpu(resource.getrusage(resource.RUSAGE_SELF))
     children = _cpu(resource.getrusage(resource.RUSAGE_CHILDREN))
-    task = latch.Task(table, known.CELLS[cell_name], corner)
+    task = latch.Task(table, known.sides(cell_name)[side], corner)
     try:
         results = TABLES[table](task, netlist, folder)
     except SimulationError as error:
@@ -79,24 +79,27 @@ def main(argv=None):
 
     # longest tables first, so that the pool ends evenly
     order = ["setup", "data_delay", "enable_delay", "hold", "pins", "leakage"]
-    jobs = [(name, corner, table) for table in order for name in args.cells for corner in corners]
+    # leakage is a property of the cell, so only the first side runs it
+    jobs = [(name, side, corner, table) for table in order for name in args.cells
+            for side in range(len(known.sides(name))) for corner in corners if not (side and table == "leakage")]
     started = time.monotonic()
     results, failures, figures = {}, [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {}
-        for name, corner, table in jobs:
-            folder = (args.work / name / corner.name / table).resolve()
-            futures[(name, corner.name, table)] = pool.submit(run_table, name, corner, table,
-                                                              str((args.netlists / f"{name}.spice").resolve()), folder)
-        for (name, corner_name, table), future in futures.items():
+        for name, side, corner, table in jobs:
+            folder = (args.work / name / corner.name / f"{table}{side or ''}").resolve()
+            futures[(name, side, corner.name, table)] = pool.submit(
+                run_table, name, side, corner, table, str((args.netlists / f"{name}.spice").resolve()), folder)
+        for (name, side, corner_name, table), future in futures.items():
             found, runs, children, own, error = future.result()
             if error:
                 failures.append(error)
                 continue
-            results[(name, corner_name, table)] = found
-            figures.append({"cell": name, "corner": corner_name, "table": table, "runs": runs,
+            results[(name, side, corner_name, table)] = found
+            label = f"{table}{f' {known.sides(name)[side].output}' if side or len(known.sides(name)) > 1 else ''}"
+            figures.append({"cell": name, "corner": corner_name, "table": label, "runs": runs,
                             "cpu_s": round(children + own, 2)})
-            print(f"{name} {corner_name:3s} {table:13s} {runs:4d} runs {children + own:7.1f} CPU s")
+            print(f"{name} {corner_name:3s} {label:16s} {runs:4d} runs {children + own:7.1f} CPU s")
     if failures:
         for error in failures:
             print(f"wardix.characterise: {error}", file=sys.stderr)
@@ -104,8 +107,11 @@ def main(argv=None):
 
     args.out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        entries = [(known.CELLS[name], areas[name], {table: results[(name, corner.name, table)] for table in TABLES})
-                   for name in args.cells]
+        entries = []
+        for name in args.cells:
+            parts = [{table: results[(name, side, corner.name, table)] for table in TABLES
+                      if (name, side, corner.name, table) in results} for side in range(len(known.sides(name)))]
+            entries.append((known.sides(name), areas[name], parts))
         text = liberty.library(corner.library, corner, entries)
         title = f"/* {corner.library}: written by python -m wardix.characterise from the netlists of signoff extract */\n"
         path = args.out / f"{corner.library}.lib"

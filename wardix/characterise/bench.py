@@ -59,13 +59,17 @@ class Copy:
 
 
 class Deck:
-    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False):
+    """followers: {pin: leader} of inputs that take their leader's level and edges, as the A and B pins of a
+    duplexed cell do in use."""
+
+    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False, followers=None):
         self.cell, self.corner, self.inputs, self.outputs, self.grid = cell, corner, inputs, outputs, grid
+        self.followers = dict(followers or {})
         self.copies = {copy.name: copy for copy in copies}
         self.ports, text = subckt_ports(netlist, cell)
         self.netlist = Path(netlist).resolve()
         known = {port.upper() for port in self.ports}
-        missing = [pin for pin in [*inputs, *outputs, "VDD", "VSS"] if pin.upper() not in known]
+        missing = [pin for pin in [*inputs, *self.followers, *outputs, "VDD", "VSS"] if pin.upper() not in known]
         if missing:
             raise NetlistError(f"{cell}: the netlist has no port {', '.join(missing)}")
         nets = inner_nets(text)
@@ -80,8 +84,8 @@ class Deck:
                  f".include {self.netlist}"]
         for copy in self.copies.values():
             lines.append(f"{copy.supply()} {copy.node('vdd')} 0 {vdd:g}")
-            for pin in self.inputs:
-                level = copy.levels[pin] * vdd
+            for pin in [*self.inputs, *self.followers]:
+                level = copy.levels[self.followers.get(pin, pin)] * vdd
                 lines.append(f"{copy.source(pin)} {copy.node(pin)} 0 pwl(0 {level:g} 1 {level:g})")
             for pin in self.outputs:
                 lines.append(f"c{pin.lower()}_{copy.name} {copy.node(pin)} 0 1f")
@@ -114,10 +118,11 @@ class Deck:
             for pin, points in pins.items():
                 level = copy.levels[pin] * self.corner.vdd
                 points = [(0.0, level), *points, (points[-1][0] + 1.0, points[-1][1])]
-                lines.append(session.alter_pwl(copy.source(pin), points))
+                for driven in [pin, *(follower for follower, leader in self.followers.items() if leader == pin)]:
+                    lines.append(session.alter_pwl(copy.source(driven), points))
+        # the other side's output keeps its 1 fF, so its charge is not taken for this output's energy
         for name, farads in loads.items():
-            for pin in self.outputs:
-                lines.append(f"alter c{pin.lower()}_{name} = {farads:.6e}")
+            lines.append(f"alter c{self.outputs[0].lower()}_{name} = {farads:.6e}")
         return lines
 
     def vectors(self):

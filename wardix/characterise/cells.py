@@ -10,10 +10,24 @@ DICE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb
 
 CELLS = {"wdx_dicelat_1": Latch("wdx_dicelat_1", "D", "GATE", "Q", DICE)}
 
+# each side of a duplexed cell with the other side's pins following its own
+SIDES = {
+    "wdx_duplat_1": (
+        Latch("wdx_duplat_1", "DA", "GATEA", "QA", DICE, (("DB", "DA"), ("GATEB", "GATEA")), ("QB",)),
+        Latch("wdx_duplat_1", "DB", "GATEB", "QB", DICE, (("DA", "DB"), ("GATEA", "GATEB")), ("QA",)),
+    ),
+}
+CELLS.update({name: sides[0] for name, sides in SIDES.items()})
+
 # kit cells that the report sets beside ours, characterised the same way
 REFERENCE = {"sg13g2_dlhq_1": Latch("sg13g2_dlhq_1", "D", "GATE", "Q",
                                     {1: {"qint": 1, "qint_b": 0}, 0: {"qint": 0, "qint_b": 1}})}
 CELLS.update(REFERENCE)
+
+
+def sides(name):
+    """The sides of a cell to characterise: one for a plain latch, two for a duplexed one."""
+    return SIDES.get(name, (CELLS[name],))
 
 
 def lef_area(path, name):

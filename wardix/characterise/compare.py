@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from wardix import verilog
+from wardix.characterise.cells import sides
 from wardix.verilog import CONSTRAINT_POINT, Library, LibertyError
 
 # power tables name their slew axis apart from the delay tables
@@ -36,28 +37,29 @@ def value(library, cell, group, kind, point):
     return library.table(cell, tables[0]).at(point)
 
 
-def figures(path, name):
-    """{figure: value} of a latch, in ps, pW, fJ and um2."""
+def figures(path, name, pins=("D", "GATE", "Q")):
+    """{figure: value} of a latch side (data, enable and output pins), in ps, pW, fJ and um2."""
+    data, enable, output = pins
     library = Library(path, [name])
     cell = library.cell(name)
     found = {"area (um2)": float(cell.attributes["area"]),
              "leakage, mean of the states (pW)": float(cell.attributes["cell_leakage_power"])}
-    for related, kind, label in (("D", "combinational", "D to Q"), ("GATE", "rising_edge", "GATE to Q")):
-        _, arc = timing(library, cell, "Q", related, kind)
+    for related, kind, label in ((data, "combinational", "data to output"), (enable, "rising_edge", "enable to output")):
+        _, arc = timing(library, cell, output, related, kind)
         for table, words in (("cell_rise", "delay rise"), ("cell_fall", "delay fall"),
                              ("rise_transition", "slew rise"), ("fall_transition", "slew fall")):
             found[f"{label} {words} (ps)"] = 1000 * value(library, cell, arc, table, DELAY_POINT)
     for kind in ("setup_falling", "hold_falling"):
-        _, arc = timing(library, cell, "D", "GATE", kind)
-        for table, edge in (("rise_constraint", "D rise"), ("fall_constraint", "D fall")):
+        _, arc = timing(library, cell, data, enable, kind)
+        for table, edge in (("rise_constraint", "data rise"), ("fall_constraint", "data fall")):
             found[f"{kind.split('_')[0]}, {edge} (ps)"] = 1000 * value(library, cell, arc, table, CONSTRAINT_POINT)
-    q_pin = [group for group in cell.children("pin") if group.args == ["Q"]][0]
-    powers = [group for group in q_pin.children("internal_power")
-              if strip_quotes(group.attributes.get("related_pin", "")) == "D"]
+    output_pin = [group for group in cell.children("pin") if group.args == [output]][0]
+    powers = [group for group in output_pin.children("internal_power")
+              if strip_quotes(group.attributes.get("related_pin", "")) == data]
     if len(powers) != 1:
-        raise library.error("Q has no single internal_power from D", name)
+        raise library.error(f"{output} has no single internal_power from {data}", name)
     energies = [value(library, cell, powers[0], kind, DELAY_POINT) for kind in ("rise_power", "fall_power")]
-    found["D to Q internal energy, mean of rise and fall (fJ)"] = 1000 * sum(energies) / 2
+    found["data to output internal energy, mean of rise and fall (fJ)"] = 1000 * sum(energies) / 2
     return found
 
 
@@ -79,7 +81,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wardix.characterise.compare")
     parser.add_argument("--ours", type=Path, default=Path("lib"))
     parser.add_argument("--reference", type=Path, default=Path("build/lib-reference"))
-    parser.add_argument("--cell", default="wdx_dicelat_1")
+    parser.add_argument("cells", nargs="*", default=["wdx_dicelat_1", "wdx_duplat_1"])
     args = parser.parse_args(argv)
     kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
     corners = (("tt", "wardix_typ_1p20V_25C", "sg13g2_stdcell_typ_1p20V_25C"),
@@ -88,8 +90,13 @@ def main(argv=None):
           "   the kit's sg13g2_dlhq_1 in build/lib-reference/, and the kit's own Liberty. Do not edit.\n")
     try:
         for corner, ours, kits in corners:
-            columns = [(args.cell, figures(args.ours / f"{ours}.lib", args.cell)),
-                       ("sg13g2_dlhq_1, our runs", figures(args.reference / f"{ours}.lib", "sg13g2_dlhq_1")),
+            columns = []
+            for name in args.cells:
+                side = sides(name)[0]
+                heading = name if len(sides(name)) == 1 else f"{name}, {side.data} {side.enable} {side.output}"
+                columns.append((heading, figures(args.ours / f"{ours}.lib", name,
+                                                 (side.data, side.enable, side.output))))
+            columns += [("sg13g2_dlhq_1, our runs", figures(args.reference / f"{ours}.lib", "sg13g2_dlhq_1")),
                        ("sg13g2_dlhq_1, kit Liberty", figures(kit / f"{kits}.lib", "sg13g2_dlhq_1"))]
             print(table(f"{corner}: slew 0.0966 ns and load 0.0234 pF, constraints at 0.0186 ns", columns))
     except (LibertyError, KeyError, ValueError) as error:

@@ -22,15 +22,26 @@ INTRINSIC_LOAD = 5e-15
 
 @dataclass(frozen=True)
 class Latch:
+    """One side of a cell: its data, enable and output. A duplexed cell has two, each with the other side's
+    pins as followers that switch with its own, and the other side's output loaded alike."""
     name: str
     data: str
     enable: str
     output: str
     storage: dict          # stored level -> {storage net: level}
+    followers: tuple = ()  # (pin, leader)
+    others: tuple = ()     # outputs of the other side
 
     @property
     def inputs(self):
         return [self.data, self.enable]
+
+    @property
+    def outputs(self):
+        return [self.output, *self.others]
+
+    def deck(self, netlist, corner, copies, grid=False):
+        return Deck(self.name, netlist, corner, self.inputs, self.outputs, copies, grid, dict(self.followers))
 
 
 class Task:
@@ -132,8 +143,7 @@ def delay_table(task, decks, folder, related, start_levels):
 def _single_decks(task, netlist, copies):
     """A deck with fine windows for each copy alone."""
     cell = task.cell
-    return {copy.name: Deck(cell.name, netlist, task.corner, cell.inputs, [cell.output], [copy], grid=True)
-            for copy in copies}
+    return {copy.name: cell.deck(netlist, task.corner, [copy], grid=True) for copy in copies}
 
 
 def data_delay(task, netlist, folder):
@@ -281,7 +291,7 @@ def pin_table(task, netlist, folder):
         return energy
 
     # closed and quiet edges, every slew
-    deck = Deck(cell.name, netlist, task.corner, cell.inputs, [cell.output], quiet)
+    deck = cell.deck(netlist, task.corner, quiet)
     session = deck.open(folder, f"{task.name}_quiet")
     try:
         for index, slew in enumerate(SLEWS):
@@ -294,7 +304,7 @@ def pin_table(task, netlist, folder):
         session.close()
 
     # data edges while open, for the capacitance only
-    deck = Deck(cell.name, netlist, task.corner, cell.inputs, [cell.output], opening)
+    deck = cell.deck(netlist, task.corner, opening)
     session = deck.open(folder, f"{task.name}_open")
     try:
         task.point = f"open data edges at slew {SLEWS[0] * 1e9:g} ns"
@@ -312,7 +322,7 @@ def leakage_table(task, netlist, folder):
     states = [(0, 1, 0), (1, 1, 1), (0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1)]
     copies = [Copy(f"s{data}{enable}{stored}", {cell.data: data, cell.enable: enable},
                    cell.storage[stored] if not enable else {}) for data, enable, stored in states]
-    deck = Deck(cell.name, netlist, task.corner, cell.inputs, [cell.output], copies)
+    deck = cell.deck(netlist, task.corner, copies)
     session = deck.open(folder, task.name)
     stop = 4e-9
     task.point = "all six states"

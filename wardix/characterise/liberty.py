@@ -139,21 +139,21 @@ def _capacitance(writer, found):
     writer.line(f"max_transition : {_number(SLEWS[-1], NS)};")
 
 
-def latch_cell(writer, cell, area, results):
-    """A high-transparent latch: data_in and enable, Q the stored value."""
-    data, enable, output = cell.data, cell.enable, cell.output
-    writer.open(f"cell ({cell.name})")
-    writer.line(f"area : {area:.6g};")
-
-    leakage = results["leakage"]
+def _leakage(writer, leakage, pins):
+    """leakage: {(data, enable, stored): watts}; pins: (data pins, enable pins, output pins) named in when."""
     writer.line(f"cell_leakage_power : {_number(sum(leakage.values()) / len(leakage), PW)};")
     for (level, gate, stored), watts in sorted(leakage.items()):
-        when = "&".join(f"{'' if value else '!'}{pin}" for pin, value in ((data, level), (enable, gate), (output, stored)))
+        terms = [(pin, level) for pin in pins[0]] + [(pin, gate) for pin in pins[1]] + [(pin, stored) for pin in pins[2]]
+        when = "&".join(f"{'' if value else '!'}{pin}" for pin, value in terms)
         writer.open("leakage_power ()")
         writer.line(f"value : {_number(watts, PW)};")
         writer.line(f'when : "{when}";')
         writer.close()
 
+
+def _side_pins(writer, side, results):
+    """The output and the two inputs of one side, with their arcs, constraints and pin energies."""
+    data, enable, output = side.data, side.enable, side.output
     writer.open(f"pin ({output})")
     writer.line('direction : "output";')
     writer.line('function : "IQ";')
@@ -192,18 +192,30 @@ def latch_cell(writer, cell, area, results):
     writer.close()
     writer.close()
 
+
+def cell_group(writer, sides, area, parts):
+    """A latch of one side, or a duplexed latch whose sides each have their own pins and arcs.
+
+    Both outputs of a duplexed latch are the one stored value, written when both enables are high."""
+    first = sides[0]
+    writer.open(f"cell ({first.name})")
+    writer.line(f"area : {area:.6g};")
+    _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], [side.enable for side in sides],
+                                           [side.output for side in sides]))
+    for side, results in zip(sides, parts):
+        _side_pins(writer, side, results)
     writer.open("latch (IQ,IQN)")
-    writer.line(f'data_in : "{data}";')
-    writer.line(f'enable : "{enable}";')
+    writer.line(f'data_in : "{first.data}";')
+    writer.line(f'enable : "{" & ".join(side.enable for side in sides)}";')
     writer.close()
     writer.close()
 
 
 def library(name, corner, cells):
-    """cells: [(cell, area, results)]."""
+    """cells: [(sides, area, [results of each side])]."""
     writer = Writer()
     header(writer, name, corner)
-    for cell, area, results in cells:
-        latch_cell(writer, cell, area, results)
+    for sides, area, parts in cells:
+        cell_group(writer, sides, area, parts)
     writer.close()
     return writer.text()

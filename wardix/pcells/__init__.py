@@ -271,8 +271,11 @@ def library():
     return _library
 
 
-def place(layout, parent, name, params, x=0.0, y=0.0):
-    """Instantiate a Wardix PCell, checking its parameters first so that a bad one raises here."""
+def place(layout, parent, name, params, x=0.0, y=0.0, mirror=False):
+    """Instantiate a Wardix PCell, checking its parameters first so that a bad one raises here.
+
+    With mirror, the PCell is reflected about the vertical line through x, so its own x runs leftwards.
+    """
     if name not in GEOMETRY:
         raise ParameterError(f"no PCell {name!r} in the {LIBRARY_NAME} library")
     geometry = GEOMETRY[name](params)
@@ -280,5 +283,6 @@ def place(layout, parent, name, params, x=0.0, y=0.0):
     variant = layout.create_cell(name, LIBRARY_NAME, params)
     if variant is None:
         raise ParameterError(f"the {LIBRARY_NAME} library did not make {name}")
-    parent.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(tech.dbu(x), tech.dbu(y))))
+    rotation = kdb.Trans.M90 if mirror else kdb.Trans.R0
+    parent.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(rotation, tech.dbu(x), tech.dbu(y))))
     return geometry

@@ -12,7 +12,7 @@ from pathlib import Path
 from wardix.characterise import corners as specification, spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError
-from wardix.seu import cells as known, pairs, strike, table
+from wardix.seu import cells as known, late, pairs, strike, table
 from wardix.seu.search import RATIO
 
 BENCH_ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
@@ -32,38 +32,78 @@ def number(name, text, unit=""):
         raise ValueError(f"{name} is not a number ('{text}'{unit})") from error
 
 
-def run_bench(cell_name, ratio=RATIO):
+def signoff_setting():
+    """What the bench needs from the environment that signoff sets for one corner."""
     missing = [name for name in BENCH_ENVIRONMENT if not os.environ.get(name)]
     if missing:
         raise ValueError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
     environment = os.environ
-    if cell_name not in known.CELLS:
-        raise ValueError(f"no strike plan for {cell_name}")
-    cell = known.CELLS[cell_name]
-    corner = environment["SIGNOFF_CORNER"]
     header = Path(environment["SIGNOFF_HEADER"])
     if not header.is_file():
         raise ValueError(f"no header at {header}")
-    ceiling = number("SIGNOFF_SEU_QMAX_FC", environment["SIGNOFF_SEU_QMAX_FC"])
-    rise = number("SIGNOFF_SEU_RISE_PS", environment["SIGNOFF_SEU_RISE_PS"]) * 1e-12
-    fall = number("SIGNOFF_SEU_FALL_PS", environment["SIGNOFF_SEU_FALL_PS"]) * 1e-12
-    vdd = number("SIGNOFF_VDD", environment["SIGNOFF_VDD"])
+    return {"netlist": environment["SIGNOFF_NETLIST"], "corner": environment["SIGNOFF_CORNER"],
+            "header": [f".include {header}"],
+            "ceiling": number("SIGNOFF_SEU_QMAX_FC", environment["SIGNOFF_SEU_QMAX_FC"]),
+            "rise": number("SIGNOFF_SEU_RISE_PS", environment["SIGNOFF_SEU_RISE_PS"]) * 1e-12,
+            "fall": number("SIGNOFF_SEU_FALL_PS", environment["SIGNOFF_SEU_FALL_PS"]) * 1e-12,
+            "vdd": number("SIGNOFF_VDD", environment["SIGNOFF_VDD"]),
+            "work": Path(environment["SIGNOFF_DIR"]) / "strikes", "out": Path("build/seu")}
+
+
+def local_setting(netlist, corner_name, config, work):
+    """The same from the specification, for a netlist of our choosing (a schematic while the layout is drawn)."""
+    found = [corner for corner in specification.read(config) if corner.name == corner_name]
+    if not found:
+        raise ValueError(f"{config} has no corner {corner_name}")
+    corner = found[0]
+    return {"netlist": str(netlist), "corner": corner.name, "header": spice.model_lines(corner),
+            "ceiling": float(corner.parameter("seu_qmax_fc")), "rise": float(corner.parameter("seu_rise_ps")) * 1e-12,
+            "fall": float(corner.parameter("seu_fall_ps")) * 1e-12, "vdd": corner.vdd,
+            "work": Path(work) / corner.name / "strikes", "out": Path(work)}
+
+
+def run_bench(cell_name, setting, ratio=RATIO):
+    if cell_name not in known.CELLS:
+        raise ValueError(f"no strike plan for {cell_name}")
+    cell = known.CELLS[cell_name]
+    corner, ceiling = setting["corner"], setting["ceiling"]
 
     started = cpu()
-    bench = strike.Bench(cell, environment["SIGNOFF_NETLIST"], corner, vdd, [f".include {header}"],
-                         strike.Exponential(rise, fall), ceiling, Path(environment["SIGNOFF_DIR"]) / "strikes",
-                         ratio=ratio)
-    result = bench.run()
+    bench = strike.Bench(cell, setting["netlist"], corner, setting["vdd"], setting["header"],
+                         strike.Exponential(setting["rise"], setting["fall"]), ceiling, setting["work"], ratio=ratio)
+    result = late.run(bench) if cell.duplexed else bench.run()
+    figures = table.figures(result, cell, strike.conditions(cell))
     spent = cpu() - started
 
-    folder = Path("build/seu") / cell_name
+    folder = setting["out"] / cell_name
     table.write(folder / f"{corner}.csv", table.rows(result, cell, ceiling))
-    (folder / f"{corner}.json").write_text(json.dumps({"cell": cell_name, "corner": corner, "runs": result.runs,
-                                                        "cpu_s": round(spent, 2)}) + "\n")
-    for name, value in table.figures(result, cell, strike.conditions(cell)).items():
+    record = {"cell": cell_name, "corner": corner, "runs": result.runs, "cpu_s": round(spent, 2)}
+    if result.late:
+        table.write(folder / f"{corner}-late.csv", table.late_rows(result), table.LATE_COLUMNS)
+        record["hardened_setup_ps"] = figures["hardened_setup_ps"]
+    (folder / f"{corner}.json").write_text(json.dumps(record) + "\n")
+    for name, value in figures.items():
         print(f"{name} = {value}")
+    if result.late:
+        for line in late_notes(result.late, cell):
+            print(line)
     print(f"cpu_s = {spent:.1f}")
     return 0
+
+
+def late_notes(found, cell):
+    """Words on the worst late strike and the run a setup step early."""
+    worst = found.worst
+    early = (found.setup - late.SETUP_STEP) * 1e12
+    lines = [f"late: the longest write is struck on {worst.net}, written {worst.condition.data}, "
+             f"{worst.condition.after * 1e12:.0f} ps after {' and '.join(cell.data_pins)} arrive: "
+             f"{worst.completion * 1e12:.1f} ps with the clock open, {found.setup * 1e12:.0f} ps rounded up"]
+    if found.short_lost:
+        lines.append(f"late: with the closing edge {early:.0f} ps after the data, that strike loses the write")
+    else:
+        lines.append(f"late: with the closing edge {early:.0f} ps after the data, that strike still leaves the new "
+                     f"value written, so the figure is not shown to be the least; it stays as found")
+    return lines
 
 
 def report_corners(config):
@@ -207,6 +247,10 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="strike one cell at the corner that signoff sets")
     bench.add_argument("cell")
     bench.add_argument("--ratio", type=float, default=RATIO, help="the search ends once the bracket is this narrow")
+    bench.add_argument("--netlist", type=Path, help="strike this netlist at --corner, outside signoff")
+    bench.add_argument("--corner", help="with --netlist: a corner of --config")
+    bench.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
+    bench.add_argument("--work", type=Path, default=Path("build/seu-local"))
     report = commands.add_parser("report", help="critical charge of every net, every corner, into doc/")
     report.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
     report.add_argument("--netlists", type=Path, default=Path("build/extracted"))
@@ -229,7 +273,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
-            return run_bench(args.cell, args.ratio)
+            if args.netlist is None:
+                return run_bench(args.cell, signoff_setting(), args.ratio)
+            if args.corner is None:
+                raise ValueError("--netlist needs --corner")
+            return run_bench(args.cell, local_setting(args.netlist, args.corner, args.config, args.work), args.ratio)
         if args.command == "pairs":
             return run_pairs(args)
         return run_report(args)

@@ -13,26 +13,44 @@ class Stage:
     name: str
     levels: dict               # stored value -> {net: level}
     transparent: int           # clock level at which the stage follows its source
-    source: str = "D"          # the data pin, or an earlier stage
+    source: str = None         # an earlier stage, or None for the data pins
 
     def nets(self):
         return list(self.levels[1])
 
 
+def pins(names):
+    return (names,) if isinstance(names, str) else tuple(names)
+
+
 @dataclass(frozen=True)
 class Cell:
+    """data and clock are a pin each, or a tuple of pins that switch together (DA with DB)."""
     name: str
-    data: str
-    clock: str
+    data: object
+    clock: object
     outputs: tuple
     stages: tuple
     static: dict = field(default_factory=dict)     # other inputs, held at a level
     hold_clock: tuple = (0,)                       # clock levels of the hold strikes
     closing_edges: tuple = (1,)                    # clock level before each closing edge
+    other_side: tuple = ()                         # the B pins and the nets that only they drive
+
+    @property
+    def data_pins(self):
+        return pins(self.data)
+
+    @property
+    def clock_pins(self):
+        return pins(self.clock)
+
+    @property
+    def duplexed(self):
+        return bool(self.other_side)
 
     @property
     def inputs(self):
-        return (self.data, self.clock, *self.static)
+        return (*self.data_pins, *self.clock_pins, *self.static)
 
     def storage_nets(self):
         return [net for stage in self.stages for net in stage.nets()]
@@ -46,7 +64,7 @@ class Cell:
         found = {}
         for stage in self.stages:
             if stage.transparent == clock:
-                found[stage.name] = data if stage.source == self.data else found[stage.source]
+                found[stage.name] = data if stage.source is None else found[stage.source]
             else:
                 found[stage.name] = before[stage.name]
         return found
@@ -69,6 +87,8 @@ DICE_PAIRS = {
 
 CELLS = {
     "wdx_dicelat_1": Cell("wdx_dicelat_1", "D", "GATE", ("Q",), (Stage("core", DICE, 1),)),
+    "wdx_duplat_1": Cell("wdx_duplat_1", ("DA", "DB"), ("GATEA", "GATEB"), ("QA", "QB"), (Stage("core", DICE, 1),),
+                         other_side=("DB", "db_b", "GATEB", "gateb_b")),
     # the kit's reference cells, for the report
     "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", "D", "GATE", ("Q",), (Stage("latch", pair("qint", "qint_b"), 1),)),
     "sg13g2_dfrbp_1": Cell("sg13g2_dfrbp_1", "D", "CLK", ("Q", "Q_N"),

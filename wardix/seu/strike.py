@@ -1,6 +1,6 @@
 """Strikes on every net of one cell at one corner, in hold and before each closing edge."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +18,9 @@ CLOCK_RAMP = 50e-12
 READ_AFTER = 3e-9
 EDGE_OFFSETS = (100e-12, 300e-12)
 MAX_STEP = 100e-12
+# late data: the source's mid-point, and how long the runs with the clock held open last after it
+DATA_AT = 0.5e-9
+OPEN_RUN = 2.5e-9
 
 # a struck net must move this far at the ceiling, volts
 LEAST_MOVE = 0.1
@@ -95,22 +98,30 @@ class Rectangle:
 
 @dataclass(frozen=True)
 class Condition:
-    kind: str              # hold or edge
-    clock: int             # hold: the static clock level; edge: the level before the edge
-    data: int
+    kind: str              # hold, edge or late
+    clock: int             # hold: the static clock level; edge and late: the level before the edge
+    data: int              # late: the value written
     stored: int
     before: float = 0.0    # edge: strike time ahead of the edge
+    after: float = 0.0     # late: strike time after the data's arrival at the pins
+    setup: float = None    # late: closing edge this long after the data's arrival; None holds the clock open
 
     def label(self, cell):
+        clock, data = "=".join(cell.clock_pins), "=".join(cell.data_pins)
         if self.kind == "hold":
-            return f"hold {cell.clock}={self.clock} stored={self.stored} {cell.data}={self.data}"
+            return f"hold {clock}={self.clock} stored={self.stored} {data}={self.data}"
+        if self.kind == "late":
+            words = f"{self.after * 1e12:.0f} ps after {data} arrive at {self.data}"
+            if self.setup is None:
+                return f"{words}, {clock} held open"
+            return f"{words}, {clock} closing {self.setup * 1e12:.0f} ps after the arrival"
         sense = "falls" if self.clock else "rises"
-        return f"{self.before * 1e12:.0f} ps before {cell.clock} {sense}, {cell.data}={self.data}"
+        return f"{self.before * 1e12:.0f} ps before {clock} {sense}, {data}={self.data}"
 
     @property
     def base(self):
         """The same condition without its strike time, which the control run shares."""
-        return Condition(self.kind, self.clock, self.data, self.stored)
+        return replace(self, before=0.0, after=0.0)
 
 
 def conditions(cell):
@@ -122,10 +133,14 @@ def conditions(cell):
 
 
 def start_levels(cell, condition):
+    if condition.kind == "late":
+        return cell.levels({stage.name: condition.stored for stage in cell.stages})
     return cell.levels(cell.values(condition.clock, condition.stored, condition.data))
 
 
 def final_levels(cell, condition):
+    if condition.kind == "late":
+        return cell.levels({stage.name: condition.data for stage in cell.stages})
     values = cell.values(condition.clock, condition.stored, condition.data)
     if condition.kind == "edge":
         values = cell.after_edge(values, condition.data, 1 - condition.clock)
@@ -143,6 +158,8 @@ class Strike:
     excursion: float = None            # largest move of the net at the ceiling, volts
     undecided: bool = False
     partner: tuple = ()                # (net, sign, level) struck with the same charge at the same time
+    completion: float = None           # late: time the write takes with the clock open, from the data's arrival
+    lost: bool = None                  # late: the write lost with the closing edge at the hardened setup time
 
     def targets(self):
         """(net, sign, level) of every net this strike hits."""
@@ -167,6 +184,7 @@ class Result:
     nets: list
     strikes: list
     runs: int = 0
+    late: object = None                # late.Late of a duplexed cell
 
 
 class Bench:
@@ -193,6 +211,8 @@ class Bench:
         self.drivers = reader.kit_subckts(spice.pdk_root(), DRIVERS)
         self.runs = 0
         self.edge_time = {}
+        self.arrival = {}        # late: written value -> the data's arrival at the pins
+        self.clock_delay = {}    # late: written value -> closing edge at the pins less its source's mid-point
 
     def conditions(self):
         found = conditions(self.cell)
@@ -201,19 +221,34 @@ class Bench:
     # deck
 
     def pin_points(self, condition, pin):
-        if pin == self.cell.clock:
+        if pin in self.cell.clock_pins:
             level = condition.clock * self.vdd
-            if condition.kind == "hold":
+            if condition.kind == "hold" or (condition.kind == "late" and condition.setup is None):
                 return [(0.0, level)]
             closed = (1 - condition.clock) * self.vdd
-            return [(0.0, level), (EDGE_AT - CLOCK_RAMP / 2, level), (EDGE_AT + CLOCK_RAMP / 2, closed)]
-        if pin == self.cell.data:
+            edge = self.close_source(condition) if condition.kind == "late" else EDGE_AT
+            return [(0.0, level), (edge - CLOCK_RAMP / 2, level), (edge + CLOCK_RAMP / 2, closed)]
+        if pin in self.cell.data_pins:
+            if condition.kind == "late":
+                old, new = condition.stored * self.vdd, condition.data * self.vdd
+                return [(0.0, old), (DATA_AT - CLOCK_RAMP / 2, old), (DATA_AT + CLOCK_RAMP / 2, new)]
             return [(0.0, condition.data * self.vdd)]
         return [(0.0, self.cell.static[pin] * self.vdd)]
+
+    def close_source(self, condition):
+        """Mid-point of the clock source's fall that puts the edge at the pins the setup time after the data."""
+        if condition.data not in self.arrival or condition.data not in self.clock_delay:
+            raise RefusedRun(f"{self.cell.name} at {self.corner}: no control run has timed the data and the clock "
+                             f"for '{condition.label(self.cell)}'")
+        return self.arrival[condition.data] + condition.setup - self.clock_delay[condition.data]
 
     @staticmethod
     def source(copy, number):
         return f"is{number}_{copy.suffix}"
+
+    @staticmethod
+    def pin_source(copy, pin):
+        return f"src_{pin.lower()}_{copy.suffix}"
 
     def node(self, copy, net):
         return reader.node_name(net, copy.suffix)
@@ -226,7 +261,7 @@ class Bench:
         for pin in [*self.cell.inputs, *self.cell.outputs]:
             connections[pin] = self.node(copy, pin)
         for pin in self.cell.inputs:
-            source = f"src_{pin.lower()}_{copy.suffix}"
+            source = self.pin_source(copy, pin)
             points = " ".join(f"{time:.6e} {level:.6g}" for time, level in self.pin_points(copy.condition, pin))
             lines.append(f"v{source} {source} 0 pwl({points})")
             lines.append(f"xdrv_{pin.lower()}_{copy.suffix} {connections[pin]} {source} vdd 0 sg13g2_buf_1")
@@ -274,6 +309,10 @@ class Bench:
     def read_time(self, condition):
         if condition.kind == "hold":
             return HOLD_STRIKE + READ_AFTER
+        if condition.kind == "late":
+            if condition.setup is None:
+                return DATA_AT + OPEN_RUN
+            return self.arrival[condition.data] + max(condition.setup, condition.after) + READ_AFTER
         # until the control run has found the edge, allow for the driver's delay
         return self.edge_time.get(condition.base, EDGE_AT + 0.2e-9) + READ_AFTER
 
@@ -299,7 +338,7 @@ class Bench:
         bases = list(dict.fromkeys(condition.base for condition in self.conditions()))
         copies = [Copy(index, condition) for index, condition in enumerate(bases)]
         watched = dict.fromkeys([*self.nets, *(net.lower() for net in self.cell.storage_nets()),
-                                 self.cell.clock.lower()])
+                                 self.cell.clock_pins[0].lower()])
         vectors = [f"v({self.node(copy, net)})" for copy in copies for net in watched]
         session = spice.Session(self.folder / "control", self.deck(copies, "control"), "control")
         try:
@@ -308,11 +347,11 @@ class Bench:
             session.close()
         for copy in copies:
             if copy.condition.kind == "edge":
-                clock = data[f"v({self.node(copy, self.cell.clock)})"]
+                clock = data[f"v({self.node(copy, self.cell.clock_pins[0])})"]
                 found = crossings(data["time"], clock, self.vdd / 2, rising=not copy.condition.clock)
                 if len(found) != 1:
-                    raise RefusedRun(f"{self.cell.name} at {self.corner}: the unstruck {self.cell.clock} edge of "
-                                     f"'{copy.condition.label(self.cell)}' crosses mid-rail {len(found)} times")
+                    raise RefusedRun(f"{self.cell.name} at {self.corner}: the unstruck {self.cell.clock_pins[0]} edge "
+                                     f"of '{copy.condition.label(self.cell)}' crosses mid-rail {len(found)} times")
                 self.edge_time[copy.condition] = found[0]
         for copy in copies:
             upset, _ = self.judge(data, copy)
@@ -331,6 +370,8 @@ class Bench:
         """On a 0.1 ps grid, so that strikes of nearly equal time share their breakpoints."""
         if condition.kind == "hold":
             return HOLD_STRIKE
+        if condition.kind == "late":
+            return round(self.arrival[condition.data] + condition.after, 13)
         return round(self.edge_time[condition.base] - condition.before, 13)
 
     def run(self):

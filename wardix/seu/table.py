@@ -6,6 +6,8 @@ from pathlib import Path
 from wardix.seu.search import least
 
 COLUMNS = ["net", "condition", "strike_ps", "corner", "critical_fc", "excursion_v", "level_v"]
+LATE_COLUMNS = ["net", "written", "after_ps", "strike_ps", "corner", "open_write_ps", "at_setup", "excursion_v",
+                "level_v"]
 
 
 def critical_text(strike, ceiling):
@@ -29,18 +31,33 @@ def rows(result, cell, ceiling):
     return found
 
 
-def write(path, table):
+def late_rows(result):
+    """One row for each late strike: the write's time with the clock open, and its fate at the setup time."""
+    found = []
+    for strike in result.late.strikes:
+        fate = "lost" if strike.lost else "kept"
+        if strike.undecided:
+            fate += " (undecided)"
+        found.append({"net": strike.net, "written": strike.condition.data,
+                      "after_ps": f"{strike.condition.after * 1e12:.0f}", "strike_ps": f"{strike.time * 1e12:.1f}",
+                      "corner": result.corner, "open_write_ps": f"{strike.completion * 1e12:.1f}", "at_setup": fate,
+                      "excursion_v": f"{strike.excursion:.3f}", "level_v": f"{strike.level:.3f}"})
+    return found
+
+
+def write(path, table, columns=COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS)
+        writer = csv.DictWriter(handle, columns)
         writer.writeheader()
         writer.writerows(table)
 
 
 def figures(result, cell, named):
     """Counts that the specification bounds, from the strikes that were run. named: the conditions in which
-    every net must be struck."""
+    every net must be struck. A duplexed cell must also have every net but the other side's write path struck
+    at each late-data instant."""
     storage = set(net.lower() for net in cell.storage_nets())
     hold = [strike for strike in result.strikes if strike.condition.kind == "hold"]
     edge = [strike for strike in result.strikes if strike.condition.kind == "edge"]
@@ -53,10 +70,25 @@ def figures(result, cell, named):
     for strike in result.strikes:
         struck.setdefault(strike.condition, set()).add(strike.net)
     unstruck = {net for condition in named for net in result.nets if net not in struck.get(condition, set())}
-    return {"storage_upsets": upset(on_storage), "storage_strikes": len(on_storage),
-            "hold_upsets": upset(hold), "hold_strikes": len(hold),
-            "edge_upsets": upset(edge), "edge_strikes": len(edge),
-            "upsets": upset(hold) + upset(edge), "unstruck_nets": len(unstruck), "runs": result.runs}
+    found = {"storage_upsets": upset(on_storage), "storage_strikes": len(on_storage),
+             "hold_upsets": upset(hold), "hold_strikes": len(hold),
+             "edge_upsets": upset(edge), "edge_strikes": len(edge)}
+    if not cell.duplexed:
+        return {**found, "upsets": upset(hold) + upset(edge), "unstruck_nets": len(unstruck), "runs": result.runs}
+
+    late = result.late
+    if late is None or late.setup is None:
+        raise ValueError(f"{cell.name}: the late-data strikes did not run")
+    judged = [strike for strike in late.strikes if strike.lost is not None]
+    losses = sum(1 for strike in judged if strike.lost)
+    other = {net.lower() for net in cell.other_side}
+    confirmed = {}
+    for strike in judged:
+        confirmed.setdefault(strike.condition, set()).add(strike.net)
+    unstruck |= {net for condition in late.conditions for net in result.nets
+                 if net not in other and net not in confirmed.get(condition, set())}
+    return {**found, "late_strikes": len(judged), "late_losses": losses, "upsets": upset(hold) + upset(edge) + losses,
+            "unstruck_nets": len(unstruck), "hardened_setup_ps": round(late.setup * 1e12), "runs": result.runs}
 
 
 def least_by_net(result, kind):

@@ -1,0 +1,706 @@
+"""Write-path bench of the duplexed latch: one-sided writes, read droop and the A-to-B enable skew."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from wardix.characterise import corners as specification, spice
+from wardix.characterise.bench import NetlistError
+from wardix.characterise.measure import MeasureError, Search, crossings, excursion, transition
+from wardix.seu import netlist as reader
+
+CELLS = ("wdx_duplat_1",)
+SIDES = {"A": ("DA", "GATEA"), "B": ("DB", "GATEB")}
+INPUTS = ("DA", "DB", "GATEA", "GATEB")
+OUTPUTS = ("QA", "QB")
+STORAGE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb": 0, "vb_b": 1}}
+READ_NODES = ("va", "vb")
+WATCHED = (*INPUTS, *OUTPUTS, *STORAGE[1])
+DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
+CONFIG = Path("signoff/wardix.toml")
+ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
+
+# sources and solver, seconds
+RAMP = 50e-12
+MAX_STEP = 250e-12
+
+# timeline at the cell's pins, seconds
+READ_AFTER = 3e-9
+ONE_SIDED_DATA = 0.3e-9
+ONE_SIDED_OPEN = 0.5e-9
+ONE_SIDED_WIDTH = 2.1e-9
+LEAST_WIDTH = 2e-9
+WRITE_OPEN = 0.2e-9
+WRITE_WIDTH = 1e-9
+OPEN_BEFORE_DATA = 0.3e-9
+LEAD_MARGIN = 50e-12
+SKEW_REACH = 200e-12
+
+# judging, shares of vdd
+UNDECIDED = (0.2, 0.8)
+OUTPUT_SHARE = 0.1
+SWING = 0.9
+
+# searches: skews in ps; the setup search tries 240 ps and then 80 ps or 400 ps, and five halvings of the
+# 160 ps bracket end at 5 ps
+SKEW_GRID_PS = (0, 50, 100, 150, 200)
+RESOLUTION_PS = 5
+SETUP_GUESS = 160e-12
+SETUP_WIDTH = 160e-12
+SETUP_HALVINGS = 5
+SETUP_WIDEN = 3
+
+# A driven pin's edge must land this close to where the bench placed it, seconds. The drivers are timed on the
+# one-sided writes, and an enable edge that meets its data's edge at the pass gates moves by a few ps at ss.
+PLACEMENT = 10e-12
+
+COLUMNS = ["group", "run", "case", "stored", "written", "skew_ps", "lead_a_ps", "lead_b_ps", "measured_skew_ps",
+           "measured_lead_a_ps", "measured_lead_b_ps", "droop_pct", "qa_pct", "qb_pct", "outcome", "detail"]
+
+
+class RefusedRun(RuntimeError):
+    """A run whose waveforms do not show the case that the bench meant to simulate."""
+
+
+class LibertyError(ValueError):
+    """A Liberty file that holds the cell but not a readable setup arc."""
+
+
+# judging
+
+def finite(volts, what):
+    volts = np.asarray(volts, float)
+    if volts.size == 0 or not np.isfinite(volts).all():
+        raise MeasureError(f"{what} holds no samples or a nan")
+    return volts
+
+
+def at(time, volts, moment, what):
+    """The wave's value at a moment inside the run."""
+    time = finite(time, "time")
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{what}: {moment * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(moment, time, finite(volts, what)))
+
+
+def read_droop_pct(time, waves, vdd, stored, after=-math.inf):
+    """Largest departure of va and vb from the rails of the stored value, per cent of vdd."""
+    worst = 0.0
+    for net in READ_NODES:
+        volts = finite(waves[net], net)
+        worst = max(worst, excursion(finite(time, "time"), volts, vdd, STORAGE[stored][net], after))
+    return 100.0 * worst
+
+
+def fraction_at(values, net, vdd):
+    fraction = values[net] / vdd
+    if not math.isfinite(fraction):
+        raise MeasureError(f"{net} is not a number at the read time")
+    return fraction
+
+
+def one_sided_problems(values, vdd, stored, outputs):
+    """What a one-sided write changed: a storage node on the wrong side of mid-rail or undecided at the read
+    time, or an output that left its rail by more than the output share at any time."""
+    problems = []
+    for net, level in STORAGE[stored].items():
+        fraction = fraction_at(values, net, vdd)
+        if UNDECIDED[0] < fraction < UNDECIDED[1] or (fraction > 0.5) != bool(level):
+            problems.append(f"{net} at {values[net]:.3f} V")
+    for pin, share in outputs.items():
+        if not share <= OUTPUT_SHARE:
+            problems.append(f"{pin} left its rail by {100 * share:.1f} %")
+    return problems
+
+
+def write_problems(values, vdd, written):
+    """What keeps a write from being complete at the read time: a storage node short of 90 % of the swing, or
+    an output more than the output share from the new value's rail."""
+    problems = []
+    for net, level in dict(STORAGE[written], qa=written, qb=written).items():
+        fraction = fraction_at(values, net, vdd)
+        share = SWING if net in STORAGE[written] else 1 - OUTPUT_SHARE
+        if not (fraction >= share if level else fraction <= 1 - share):
+            problems.append(f"{net} at {values[net]:.3f} V")
+    return problems
+
+
+# searches
+
+class Bisection:
+    """Narrows a passing and a failing value to the resolution, trying multiples of the resolution."""
+
+    def __init__(self, good, bad, resolution=RESOLUTION_PS):
+        self.good, self.bad, self.resolution = good, bad, resolution
+
+    @property
+    def done(self):
+        return abs(self.good - self.bad) <= self.resolution * 1.0001
+
+    def next(self):
+        low, high = sorted((self.good, self.bad))
+        middle = self.resolution * round((low + high) / 2 / self.resolution)
+        return middle if low < middle < high else (low + high) / 2
+
+    def record(self, value, passed):
+        if passed:
+            self.good = value
+        else:
+            self.bad = value
+
+
+def tolerated_skew(judge, grid=SKEW_GRID_PS, resolution=RESOLUTION_PS):
+    """Largest skew, ps, at which judge passes in both orders and so does every smaller grid skew, or None when
+    the least grid skew fails. The grid is tried in order up to its first failure, then bisected. judge takes
+    signed skews and returns {skew: passed}."""
+
+    def passes(magnitude):
+        skews = sorted({magnitude, -magnitude})
+        found = judge(skews)
+        absent = [skew for skew in skews if skew not in found]
+        if absent:
+            raise MeasureError(f"no result for a skew of {absent[0]:g} ps")
+        return all(bool(found[skew]) for skew in skews)
+
+    good = None
+    for magnitude in grid:
+        if not passes(magnitude):
+            break
+        good = magnitude
+    else:
+        return grid[-1]
+    if good is None:
+        return None
+    search = Bisection(good, magnitude, resolution)
+    while not search.done:
+        value = search.next()
+        search.record(value, passes(value))
+    return search.good
+
+
+# Liberty
+
+def braced(text, start):
+    """The text between the brace that opens at or after start and its partner."""
+    opening = text.index("{", start)
+    depth = 0
+    for position in range(opening, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:position]
+    raise LibertyError("unbalanced braces")
+
+
+def group(text, kind, name):
+    found = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    return None if found is None else braced(text, found.start())
+
+
+def numbers(text, key, where):
+    """Rows of numbers of a complex attribute: key ("1, 2", "3, 4");"""
+    found = re.search(rf"\b{key}\s*\(([^)]*)\)", text)
+    if not found or not re.fullmatch(r'(\s|\\|,|"[^"]*")*', found.group(1)) or '"' not in found.group(1):
+        raise LibertyError(f"{where} has no {key}")
+    rows = []
+    for row in re.findall(r'"([^"]*)"', found.group(1)):
+        try:
+            rows.append([float(word) for word in row.replace(",", " ").split()])
+        except ValueError as error:
+            raise LibertyError(f"{where}: {key} holds '{row}'") from error
+    return rows
+
+
+def axis(index, x):
+    """(lower, upper, weight of the upper) of x along a rising index, reaching past its ends linearly."""
+    if len(index) == 1:
+        return 0, 0, 0.0
+    upper = next((position for position in range(1, len(index)) if index[position] >= x), len(index) - 1)
+    return upper - 1, upper, (x - index[upper - 1]) / (index[upper] - index[upper - 1])
+
+
+def table_value(index_1, index_2, values, first, second):
+    row_low, row_high, row_weight = axis(index_1, first)
+    column_low, column_high, column_weight = axis(index_2, second)
+
+    def along(row):
+        return values[row][column_low] * (1 - column_weight) + values[row][column_high] * column_weight
+
+    return along(row_low) * (1 - row_weight) + along(row_high) * row_weight
+
+
+def constraint(arc, kind, first, second, where):
+    found = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{", arc)
+    if found is None:
+        raise LibertyError(f"{where} has no {kind}")
+    body = braced(arc, found.start())
+    index_1 = numbers(body, "index_1", f"{where} {kind}")[0]
+    index_2 = numbers(body, "index_2", f"{where} {kind}")[0]
+    values = numbers(body, "values", f"{where} {kind}")
+    for index in (index_1, index_2):
+        if not index or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{where} {kind}: an index does not rise")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyError(f"{where} {kind}: the values do not fit the indexes")
+    return table_value(index_1, index_2, values, first, second)
+
+
+def time_scale(text):
+    found = re.search(r'\btime_unit\s*:\s*"?\s*(1|10|100)\s*(ns|ps)\s*"?\s*;', text)
+    if not found:
+        raise LibertyError("the library has no time_unit")
+    return int(found.group(1)) * (1e-9 if found.group(2) == "ns" else 1e-12)
+
+
+def liberty_setup(path, cell, slews):
+    """{side: setup time} of each side's data-to-enable-falling arc, the larger of its rise and fall constraints
+    at the pins' slews {(pin, rising): seconds}, or None when the file or the cell is absent."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    body = group(text, "cell", cell)
+    if body is None:
+        return None
+    scale = time_scale(text)
+    found = {}
+    for side, (data, enable) in SIDES.items():
+        pin = group(body, "pin", data)
+        if pin is None:
+            raise LibertyError(f"{path.name}: {cell} has no pin {data}")
+        where = f"{path.name}: {cell} {data} to {enable}"
+        arcs = []
+        for start in (match.start() for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)):
+            arc = braced(pin, start)
+            if (re.search(rf'\brelated_pin\s*:\s*"?{enable}"?\s*;', arc)
+                    and re.search(r"\btiming_type\s*:\s*setup_falling\s*;", arc)):
+                arcs.append(arc)
+        if len(arcs) != 1:
+            raise LibertyError(f"{where}: {len(arcs)} setup_falling arcs")
+        values = []
+        for rising, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
+            value = constraint(arcs[0], kind, slews[(data, rising)] / scale, slews[(enable, False)] / scale, where)
+            if not math.isfinite(value):
+                raise LibertyError(f"{where} {kind} is not a number")
+            values.append(value * scale)
+        found[side] = max(values)
+    return found
+
+
+# bench
+
+@dataclass
+class Copy:
+    label: str
+    group: str
+    stored: int
+    start: dict                       # pin -> level at time 0
+    edges: dict                       # pin -> [(time of the 50 % point at the pin, new level)]
+    case: dict = field(default_factory=dict)
+
+
+def pin_edges(time, volts, vdd):
+    """(time, rising) of every mid-rail crossing, in order."""
+    found = [(moment, True) for moment in crossings(time, volts, vdd / 2, True)]
+    found += [(moment, False) for moment in crossings(time, volts, vdd / 2, False)]
+    return sorted(found)
+
+
+class Bench:
+    def __init__(self, cell, netlist, corner, vdd, header, folder, library=None):
+        if cell not in CELLS:
+            raise ValueError(f"no write bench for {cell}")
+        self.cell, self.corner, self.vdd, self.header = cell, corner, vdd, header
+        self.folder, self.library = Path(folder), library
+        self.subckt = reader.read_subckt(netlist, cell)
+        nets = self.subckt.nets()
+        missing = [net for net in STORAGE[1] if net not in nets]
+        if missing:
+            raise NetlistError(f"{cell}: the netlist has no storage net {', '.join(missing)} (the labels are lost)")
+        ports = {port.lower() for port in self.subckt.ports}
+        absent = [pin for pin in [*INPUTS, *OUTPUTS, "VDD", "VSS"] if pin.lower() not in ports]
+        if absent:
+            raise NetlistError(f"{cell}: the netlist has no port {', '.join(absent)}")
+        self.drivers = reader.kit_subckts(spice.pdk_root(), DRIVERS)
+        self.delay, self.slew = {}, {}
+        self.runs = 0
+        self.misplaced = 0.0
+        self.rows = []
+        self.setups, self.setup_library = {}, None
+        self.sessions = {}
+        self.width = WRITE_WIDTH
+
+    # deck
+
+    @staticmethod
+    def node(copy_index, net):
+        return reader.node_name(net, f"c{copy_index}")
+
+    def source_points(self, copy, pin):
+        level = copy.start[pin]
+        points = [(0.0, level * self.vdd)]
+        for moment, new in copy.edges.get(pin, []):
+            middle = moment - self.delay.get((pin, new > level), 0.0)
+            if middle - RAMP / 2 <= points[-1][0]:
+                raise ValueError(f"{copy.label}: the edges of {pin} come too close together or before the start")
+            points += [(middle - RAMP / 2, level * self.vdd), (middle + RAMP / 2, new * self.vdd)]
+            level = new
+        return points
+
+    def copy_lines(self, index, copy):
+        lines = [f"* copy {index}: {copy.label}"]
+        connections = {"VDD": "vdd", "VSS": "0"}
+        for pin in [*INPUTS, *OUTPUTS]:
+            connections[pin] = self.node(index, pin)
+        for pin in INPUTS:
+            source = f"src_{pin.lower()}_c{index}"
+            points = " ".join(f"{moment:.6e} {level:.6g}" for moment, level in self.source_points(copy, pin))
+            lines.append(f"v{source} {source} 0 pwl({points})")
+            lines.append(f"xdrv_{pin.lower()}_c{index} {connections[pin]} {source} vdd 0 sg13g2_buf_1")
+        for pin in OUTPUTS:
+            lines.append(f"xload_{pin.lower()}_c{index} load_{pin.lower()}_c{index} {connections[pin]} vdd 0 "
+                         f"sg13g2_inv_1")
+        lines += reader.flatten(self.subckt, f"c{index}", connections)
+        lines += [f".ic v({self.node(index, net)})={level * self.vdd:g}" for net, level in STORAGE[copy.stored].items()]
+        return lines
+
+    def deck(self, copies, title):
+        lines = [f"* {self.cell} write bench at {self.corner}: {title}", *self.header, OPTIONS, self.drivers,
+                 f"vsupply vdd 0 {self.vdd:g}"]
+        for index, copy in enumerate(copies):
+            lines += self.copy_lines(index, copy)
+        lines.append(".end")
+        names = [line.split()[0].lower() for line in lines if line[:1] and line[0].lower() in "cmrvx"]
+        if len(names) != len(set(names)):
+            raise NetlistError(f"{self.cell}: two elements of the {title} deck share a name")
+        return "\n".join(lines) + "\n"
+
+    def vectors(self, copies):
+        return [f"v({self.node(index, net)})" for index in range(len(copies)) for net in WATCHED]
+
+    # runs
+
+    def simulate(self, name, copies, stop):
+        """One transient of the copies in the group's ngspice process. A group keeps its process while its copies
+        keep their count and start states, and then only the sources change."""
+        shape = [copy.stored for copy in copies]
+        entry = self.sessions.get(name)
+        setup = []
+        if entry is None or entry[1] != shape or entry[2] != stop:
+            if entry is not None:
+                entry[0].close()
+            session = spice.Session(self.folder / name, self.deck(copies, name), name)
+            self.sessions[name] = (session, shape, stop)
+        else:
+            session = entry[0]
+            for index, copy in enumerate(copies):
+                for pin in INPUTS:
+                    setup.append(session.alter_pwl(f"vsrc_{pin.lower()}_c{index}", self.source_points(copy, pin)))
+        self.runs += 1
+        data = session.transient(stop, MAX_STEP, self.vectors(copies), setup)
+        found = {}
+        for index in range(len(copies)):
+            found[index] = {net.lower(): data[f"v({self.node(index, net)})"] for net in WATCHED}
+            found[index]["time"] = data["time"]
+        return found
+
+    def close(self):
+        for session, _, _ in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+    def edges_at_pins(self, waves, copy):
+        """{pin: [(measured time, rising)]}, refused unless every pin shows exactly the edges that it was given."""
+        found = {}
+        for pin in INPUTS:
+            edges = pin_edges(waves["time"], waves[pin.lower()], self.vdd)
+            level, expected = copy.start[pin], []
+            for _, new in copy.edges.get(pin, []):
+                expected.append(new > level)
+                level = new
+            if [rising for _, rising in edges] != expected:
+                raise RefusedRun(f"{self.cell} at {self.corner}: {pin} of '{copy.label}' crosses mid-rail "
+                                 f"{len(edges)} times, and the bench drove {len(expected)} edges")
+            found[pin] = edges
+        return found
+
+    def check_placement(self, waves, copy):
+        measured = self.edges_at_pins(waves, copy)
+        for pin, edges in copy.edges.items():
+            for (wanted, _), (moment, _) in zip(edges, measured[pin]):
+                self.misplaced = max(self.misplaced, abs(moment - wanted))
+                if abs(moment - wanted) > PLACEMENT:
+                    raise RefusedRun(f"{self.cell} at {self.corner}: {pin} of '{copy.label}' reaches mid-rail "
+                                     f"{(moment - wanted) * 1e12:+.1f} ps from its place")
+        return measured
+
+    def values_at(self, waves, moment, copy):
+        return {net: at(waves["time"], waves[net], moment, f"{net} of '{copy.label}'")
+                for net in [*STORAGE[1], "qa", "qb"]}
+
+    def row(self, copy, outcome, detail="", **figures):
+        entry = {"group": copy.group, "run": self.runs, "case": copy.label, "stored": copy.stored,
+                 "written": copy.case.get("written", ""), "outcome": outcome, "detail": detail}
+        for key, value in copy.case.items():
+            if key in COLUMNS and key != "written":
+                entry[key] = f"{value:.1f}" if isinstance(value, float) else value
+        for key, value in figures.items():
+            entry[key] = f"{value:.2f}"
+        self.rows.append(entry)
+
+    # one-sided writes
+
+    def one_sided_copies(self):
+        """Each stored value, each side alone: its data turns opposite to the state 0.2 ns before its enable rises
+        for 2.1 ns. The other side's enable stays low, and its data either holds the stored value or turns
+        opposite together with the writing side's data."""
+        copies = []
+        for stored in (1, 0):
+            for side, (data, enable) in SIDES.items():
+                other_data, other_enable = SIDES["B" if side == "A" else "A"]
+                for other in ("held", "opposite"):
+                    edges = {data: [(ONE_SIDED_DATA, 1 - stored)],
+                             enable: [(ONE_SIDED_OPEN, 1), (ONE_SIDED_OPEN + ONE_SIDED_WIDTH, 0)]}
+                    if other == "opposite":
+                        edges[other_data] = [(ONE_SIDED_DATA, 1 - stored)]
+                    copies.append(Copy(f"stored {stored}, {side} alone writes {1 - stored}, {other_data} {other}",
+                                       "one-sided", stored, {data: stored, other_data: stored, enable: 0,
+                                                             other_enable: 0}, edges, {"enable": enable}))
+        return copies
+
+    def one_sided(self):
+        """The one-sided writes, and the drivers' delays and slews from their edges: (flips, droop per cent,
+        cases)."""
+        copies = self.one_sided_copies()
+        stop = ONE_SIDED_OPEN + ONE_SIDED_WIDTH + 0.2e-9 + READ_AFTER
+        results = self.simulate("one-sided", copies, stop)
+        self.close()
+        delays, slews, flips, droop = {}, {}, 0, 0.0
+        for index, copy in enumerate(copies):
+            waves = results[index]
+            measured = self.edges_at_pins(waves, copy)
+            for pin, edges in copy.edges.items():
+                for (wanted, _), (moment, rising) in zip(edges, measured[pin]):
+                    delays.setdefault((pin, rising), []).append(moment - wanted)
+                    _, slew = transition(waves["time"], waves[pin.lower()], self.vdd, rising, wanted - RAMP, pin)
+                    slews.setdefault((pin, rising), []).append(slew)
+            enable = copy.case["enable"]
+            (opened, _), (closed, _) = measured[enable]
+            if closed - opened < LEAST_WIDTH:
+                raise RefusedRun(f"{self.cell} at {self.corner}: {enable} of '{copy.label}' is high only "
+                                 f"{(closed - opened) * 1e12:.0f} ps")
+            outputs = {pin: excursion(waves["time"], finite(waves[pin.lower()], pin), self.vdd, copy.stored)
+                       for pin in OUTPUTS}
+            case_droop = read_droop_pct(waves["time"], waves, self.vdd, copy.stored, ONE_SIDED_DATA)
+            problems = one_sided_problems(self.values_at(waves, closed + READ_AFTER, copy), self.vdd, copy.stored,
+                                          outputs)
+            flips += bool(problems)
+            droop = max(droop, case_droop)
+            self.row(copy, "changed" if problems else "kept", "; ".join(problems), droop_pct=case_droop,
+                     qa_pct=100 * outputs["QA"], qb_pct=100 * outputs["QB"])
+        self.delay = {key: float(np.mean(values)) for key, values in delays.items()}
+        self.slew = {key: float(np.mean(values)) for key, values in slews.items()}
+        missing = [f"{pin} {'rising' if rising else 'falling'}" for pin in INPUTS for rising in (True, False)
+                   if (pin, rising) not in self.delay]
+        if missing:
+            raise RefusedRun(f"the one-sided writes drove no {', '.join(missing)} edge to time the drivers by")
+        return flips, droop, len(copies)
+
+    # paired writes
+
+    def write_copy(self, group, written, skew, leads):
+        """Both sides write; B's enable edges and its data come skew later than A's, each side's data leads its
+        own closing edge by its lead. The earlier side starts first in either order, so that a skew and its
+        negative put their edges at the same times and share the solver's steps."""
+        stored = 1 - written
+        start = {"DA": stored, "DB": stored, "GATEA": 0, "GATEB": 0}
+        edges = {}
+        for side, shift in (("A", max(0.0, -skew)), ("B", max(0.0, skew))):
+            data, enable = SIDES[side]
+            opened, closed = WRITE_OPEN + shift, WRITE_OPEN + self.width + shift
+            if leads[side] > self.width - 4 * RAMP:
+                raise MeasureError(f"a data lead of {leads[side] * 1e12:.0f} ps does not fit inside the "
+                                   f"{self.width * 1e12:.0f} ps enable pulse")
+            edges[enable] = [(opened, 1), (closed, 0)]
+            edges[data] = [(closed - leads[side], written)]
+        label = (f"write {written}, B {skew * 1e12:+.0f} ps, leads A {leads['A'] * 1e12:.0f} ps "
+                 f"B {leads['B'] * 1e12:.0f} ps")
+        return Copy(label, group, stored, start, edges,
+                    {"written": written, "skew_ps": skew * 1e12, "lead_a_ps": leads["A"] * 1e12,
+                     "lead_b_ps": leads["B"] * 1e12})
+
+    def write_stop(self):
+        return WRITE_OPEN + SKEW_REACH + self.width + READ_AFTER + 0.1e-9
+
+    def writes(self, copies):
+        """{copy index: completed} of paired writes, judged 3 ns after the later closing edge. Each count of copies
+        has its own ngspice process."""
+        results = self.simulate(f"paired{len(copies)}", copies, self.write_stop())
+        found = {}
+        for index, copy in enumerate(copies):
+            waves = results[index]
+            measured = self.check_placement(waves, copy)
+            closed = {side: measured[enable][-1][0] for side, (_, enable) in SIDES.items()}
+            leads = {side: closed[side] - measured[data][-1][0] for side, (data, _) in SIDES.items()}
+            problems = write_problems(self.values_at(waves, max(closed.values()) + READ_AFTER, copy), self.vdd,
+                                      copy.case["written"])
+            found[index] = not problems
+            self.row(copy, "complete" if not problems else "incomplete", "; ".join(problems),
+                     measured_skew_ps=1e12 * (closed["B"] - closed["A"]), measured_lead_a_ps=1e12 * leads["A"],
+                     measured_lead_b_ps=1e12 * leads["B"])
+        return found
+
+    def measured_setup(self):
+        """Least lead at which the paired write of either value completes without skew, seconds."""
+        search = Search(SETUP_GUESS, SETUP_WIDTH, RESOLUTION_PS * 1e-12, SETUP_HALVINGS, SETUP_WIDEN)
+        while (lead := search.next()) is not None:
+            done = self.writes([self.write_copy("setup", written, 0.0, dict.fromkeys(SIDES, lead))
+                                for written in (1, 0)])
+            search.record(lead, all(done.values()))
+        return search.result()
+
+    def setup_times(self):
+        """({side: setup time}, the Liberty file it was read from or None when the bench measured it)."""
+        if self.library is not None:
+            found = liberty_setup(self.library, self.cell, self.slew)
+            if found is not None:
+                return found, Path(self.library)
+        return dict.fromkeys(SIDES, self.measured_setup()), None
+
+    def skew(self, setups):
+        leads = {side: setups[side] + LEAD_MARGIN for side in SIDES}
+        self.width = max(WRITE_WIDTH, max(leads.values()) + OPEN_BEFORE_DATA)
+
+        def judge(skews):
+            done = self.writes([self.write_copy("skew", written, skew * 1e-12, leads)
+                                for skew in skews for written in (1, 0)])
+            return {skew: done[2 * index] and done[2 * index + 1] for index, skew in enumerate(skews)}
+
+        return tolerated_skew(judge)
+
+    def run(self):
+        """Figures of the bench, by name."""
+        try:
+            flips, droop, cases = self.one_sided()
+            setups, library = self.setup_times()
+            skew = self.skew(setups)
+        finally:
+            self.close()
+        self.setups, self.setup_library = setups, library
+        return {"single_path_flips": flips, "single_path_cases": cases, "read_droop_pct": droop,
+                "tolerated_skew_ps": skew, "setup_ps": 1e12 * max(setups.values()),
+                "setup_from_liberty": int(library is not None), "placement_error_ps": 1e12 * float(self.misplaced),
+                "runs": self.runs}
+
+
+# records
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_records(folder, cell, corner, rows, runs, seconds):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with (folder / f"{corner}.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    (folder / f"{corner}.json").write_text(json.dumps({"cell": cell, "corner": corner, "runs": runs,
+                                                       "cpu_s": round(seconds, 2)}) + "\n")
+
+
+def library_of(corner_name, config=CONFIG):
+    """The committed Liberty of a corner of the specification."""
+    for corner in specification.read(config):
+        if corner.name == corner_name:
+            return corner, Path("lib") / f"{corner.library}.lib"
+    raise ValueError(f"{config} has no corner {corner_name}")
+
+
+def number(name, text, positive=True):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise ValueError(f"{name} is not a number ('{text}')") from error
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"{name} is {text}")
+    return value
+
+
+def from_signoff(cell):
+    """(bench, corner name) from the signoff environment."""
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise ValueError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise ValueError(f"no header at {header}")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not netlist.is_file():
+        raise NetlistError(f"{cell}: no netlist at {netlist}")
+    name = os.environ["SIGNOFF_CORNER"]
+    vdd = number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
+    number("SIGNOFF_TEMP", os.environ["SIGNOFF_TEMP"], positive=False)
+    _, library = library_of(name)
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "write"
+    return Bench(cell, netlist, name, vdd, [f".include {header.resolve()}"], folder, library), name
+
+
+def standalone(cell, netlist, corner_name, out):
+    """(bench, corner name) on a netlist at a corner of the specification, without signoff."""
+    corner, library = library_of(corner_name)
+    folder = (out / cell / corner_name).resolve()
+    return Bench(cell, netlist, corner_name, corner.vdd, spice.model_lines(corner), folder, library), corner_name
+
+
+def main(argv=None):
+    os.environ["PDK"] = "ihp-sg13g2"
+    parser = argparse.ArgumentParser(prog="python -m wardix.write")
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", type=Path, help="run without signoff on this netlist")
+    parser.add_argument("--corner", help="with --netlist: a corner of signoff/wardix.toml")
+    parser.add_argument("--out", type=Path, default=Path("build/write"))
+    args = parser.parse_args(argv)
+    try:
+        if args.netlist is not None:
+            if not args.corner:
+                raise ValueError("--netlist needs --corner")
+            bench, corner = standalone(args.cell, args.netlist, args.corner, args.out)
+        else:
+            bench, corner = from_signoff(args.cell)
+        started = cpu()
+        figures = bench.run()
+        spent = cpu() - started
+        write_records(args.out / args.cell, args.cell, corner, bench.rows, bench.runs, spent)
+    except (*FAILURES, RefusedRun) as error:
+        print(f"wardix.write: {error}", file=sys.stderr)
+        return 1
+    if figures["tolerated_skew_ps"] is None:
+        print("wardix.write: the paired write fails even without skew", file=sys.stderr)
+        figures["tolerated_skew_ps"] = 0
+    source = f"read from {bench.setup_library}" if bench.setup_library else "measured in the bench"
+    detail = ", ".join(f"{side} {value * 1e12:.1f} ps" for side, value in bench.setups.items())
+    print(f"wardix.write: setup time {source}: {detail}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spent:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
