@@ -94,8 +94,9 @@ No requirement was eased in any of the three reviews. The storage nodes are
      - The A and B skew is bounded to 50 ps, which the block's SDC adds to
        the setup and hold uncertainty and the routed block checks. The skew
        bench drives each side's data at its own setup time.
-     - Not built yet. Comes with the write-path bench (skew tolerance) and
-       the routed block with its independence bench.
+     - The write-path bench of ``wdx_duplat_1`` (write completes up to
+       90 ps of skew at tt and 110 ps at ss). The block's part comes with
+       the routed block and its independence bench.
    * - 6
      - QA was read from ``va_b``, the node that the A path forces. With
        GATEA high alone and DA opposite to the state, ``va_b`` sat at
@@ -108,8 +109,9 @@ No requirement was eased in any of the three reviews. The storage nodes are
      - QA and QB are buffered from ``va`` and ``vb``, which no write path
        forces. The write path uses two fingers and has a lower and an upper
        strength bound.
-     - Not built yet. Comes with the write-path bench (single-path write),
-       which also checks both outputs.
+     - The write-path bench of ``wdx_duplat_1``: no one-sided write moves
+       the state or an output, and the read droop is 11 % at tt and ss.
+       The sizing runs of the two fingers are described in Cells.
    * - 7
      - ``signoff`` probes inner nets under a layout fault only where they
        are labelled in the top cell. With labels on the pins alone, the
@@ -176,8 +178,8 @@ No requirement was eased in any of the three reviews. The storage nodes are
        19. The hardened setup time is bounded at 2000 ps at ss, stated in
        Cells as a condition of use, and added to the setup uncertainty in
        the block's SDC.
-     - Locked rows ``*_hardened_setup`` and ``*_late_strikes``. Not built
-       yet. Comes with the SEU bench of the duplexed cells, and the SDC
+     - Locked rows ``*_hardened_setup`` and ``*_late_strikes``, met by
+       ``wdx_duplat_1`` (1650 ps at ss, 204 late strikes). The SDC comes
        with the routed block.
    * - 12
      - When CLKB is 50 ps after CLKA at a launching flip-flop, its slave
@@ -193,10 +195,10 @@ No requirement was eased in any of the three reviews. The storage nodes are
        capture) on the whole clock domain of the duplexed cells, as
        widened by finding 21. The skew bench drives each side's data at its
        own setup time plus 50 ps, measured from its own clock.
-     - Locked ``*_skew`` rows, which now carry the extra 50 ps, and
-       ``block_ab_skew``. Not built yet. The skew rows come with the
-       write-path bench, and the SDC and ``block_ab_skew`` with the routed
-       block and its independence bench.
+     - Locked ``*_skew`` rows, which now carry the extra 50 ps, met by
+       ``wdx_duplat_1``, and ``block_ab_skew``. The SDC and
+       ``block_ab_skew`` come with the routed block and its independence
+       bench.
    * - 13
      - Seven of the ten cells had no spacing, strike or write-path row in
        the locked limits. A reset flip-flop with two storage nodes 0.8 um
@@ -335,8 +337,10 @@ keeps 20 ps more overlap than it needs.
        every net except the other side's write path. A hardened setup time
        t is confirmed with the closing edge at t and shown lost at t less
        25 ps, with the worst net and instant.
-     - Locked rows ``*_hardened_setup`` (ss) and ``*_late_strikes``. Not
-       built yet. Comes with the SEU bench of the duplexed cells.
+     - Locked rows ``*_hardened_setup`` (ss) and ``*_late_strikes``, met
+       by ``wdx_duplat_1``. The run 25 ps short still keeps the write, so
+       the figure is not shown to be the least (listed in
+       ``signoff/pending``).
    * - 20
      - The slave write of a duplexed flip-flop was bounded nowhere. At ss
        with an 800 ps high phase, a strike on the A master read inverter
@@ -412,6 +416,5 @@ takes ``d_buf`` below VSS turns on the nMOS of the write gates into both
      - Hold strikes take both values of every data input.
      - Hold strikes of every SEU bench. The locked ``*_upsets`` rows judge
        them in the duplexed cells, and in the plain DICE cells the
-       data-line strikes go to the report beside the storage rows. Not
-       built yet. Comes with the SEU bench of each cell, ``wdx_dicelat_1``
-       first.
+       data-line strikes go to the report beside the storage rows. Built
+       in the SEU bench of ``wdx_dicelat_1`` and ``wdx_duplat_1``.

@@ -281,9 +281,9 @@ Critical charge beside the kit's cells
 ``make report`` strikes every net of ``wdx_dicelat_1``, sg13g2_dlhq_1 and
 sg13g2_dfrbp_1, each extracted by ``signoff extract``, with a shorter pulse
 (tr = 5 ps, tf = 50 ps) at tt and ss, and a search ratio of 1.05. The
-figures below come from that run on this revision (``python -m
-wardix.seu report``, 43 CPU minutes, most of it the flip-flop's 16
-conditions).
+figures below come from that run on this revision, with
+``wdx_duplat_1`` added (``python -m wardix.seu report``, 34 CPU minutes on
+six cores, most of it the flip-flop's 16 conditions).
 
 .. list-table:: Hold strikes, 5 ps and 50 ps pulse (upsets of strikes up to 1000 fC, least critical charge)
    :header-rows: 1
@@ -298,6 +298,11 @@ conditions).
      - 0 of 16
      - 6 of 40, 36.5 fC (``gate_b``)
      - 4 of 40, 30.5 fC (``gate_b``)
+   * - wdx_duplat_1
+     - 0 of 16
+     - 0 of 16
+     - 0 of 64
+     - 0 of 64
    * - sg13g2_dlhq_1
      - 8 of 8, 9.0 fC (``qint``)
      - 8 of 8, 7.2 fC (``qint``)
@@ -310,9 +315,10 @@ conditions).
      - 58 of 160, 8.4 fC (``net2``)
 
 The kit's latch loses its value to 9 fC on its storage node, and the
-kit's flip-flop to 11 fC. No storage node of our latch upsets it up to
-1000 fC, and its least critical charge in hold, on the enable, is about
-four times the kit latch's. For sg13g2_dfrbp_1 the storage nodes are the
+kit's flip-flop to 11 fC. No storage node of our plain latch upsets it up
+to 1000 fC, and its least critical charge in hold, on the enable, is about
+four times the kit latch's. No net of the duplexed latch upsets it up to
+1000 fC, in hold or before the closing edge, at either corner. For sg13g2_dfrbp_1 the storage nodes are the
 master's ``net4`` and ``net6`` and the slave's ``net5`` and ``net2``.
 
 Each cell's table gives the least critical charge of each net over the

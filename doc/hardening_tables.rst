@@ -104,6 +104,163 @@
      - 52.3
      - 300 ps before GATE falls, D=0
 
+.. list-table:: wdx_duplat_1, least critical charge (fC) and the condition that gives it
+   :header-rows: 1
+
+   * - Net
+     - tt, hold
+     - tt, condition
+     - tt, before the closing edge
+     - tt, condition
+     - ss, hold
+     - ss, condition
+     - ss, before the closing edge
+     - ss, condition
+   * - vb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - va_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - gatea
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - da_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - gateb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - gateb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - vb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - va
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - da
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qa_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qa
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - db_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - db
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - gatea_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+
 .. list-table:: sg13g2_dlhq_1, least critical charge (fC) and the condition that gives it
    :header-rows: 1
 
