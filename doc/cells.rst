@@ -334,11 +334,11 @@ The Liberty setup time knows nothing of strikes. A strike on the A write
 path, or on a storage node, while a new value is written holds the write
 back, and side B alone cannot finish it. The data must therefore arrive
 at ``DA`` and ``DB`` together at least the hardened setup time before the
-enables close, which is 1275 ps at tt and 1650 ps at ss
+enables close, which is 1100 ps at tt and 1450 ps at ss
 (``signoff sim signoff/wardix.toml seu_duplat`` on this revision). A block
 adds it to the setup uncertainty of every path that ends at the cell. The
-figure is an upper bound, because the search counts a struck node's
-recovery as part of the write (see the hardening document).
+figure is an upper bound, because a write counts as finished only when
+every node is past 90 % of its swing (see the hardening document).
 
 ``GATEA`` and ``GATEB`` must reach the cell within 50 ps of each other at
 both corners. The write-path bench shows the write completing up to 90 ps

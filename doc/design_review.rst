@@ -179,7 +179,7 @@ No requirement was eased in any of the three reviews. The storage nodes are
        Cells as a condition of use, and added to the setup uncertainty in
        the block's SDC.
      - Locked rows ``*_hardened_setup`` and ``*_late_strikes``, met by
-       ``wdx_duplat_1`` (1650 ps at ss, 204 late strikes). The SDC comes
+       ``wdx_duplat_1`` (1450 ps at ss, 204 late strikes). The SDC comes
        with the routed block.
    * - 12
      - When CLKB is 50 ps after CLKA at a launching flip-flop, its slave

@@ -198,7 +198,8 @@ each corner:
    path (``DB``, ``db_b``, ``GATEB`` and ``gateb_b``, which the cell's
    description names) is struck at Qmax at every instant, for each
    written value, one deck for each strike time. Each struck write's time
-   is counted the same way from the arrival.
+   is counted the same way from the arrival, leaving out the struck node
+   when it is a storage node.
 #. The hardened setup time is the longest of these writes rounded up to
    the next 25 ps: a write of 1000.0 ps gives 1000 ps and one of
    1000.1 ps gives 1025 ps. No margin is added for the enable's own fall.
@@ -225,9 +226,7 @@ with the enables open, whether the write was kept at the setup time, and
 the peak excursion and level of the struck net.
 
 The figures below come from ``signoff sim signoff/wardix.toml seu_duplat``
-on the extracted netlist of this revision, the tt run before and the ss run
-after the edge-placement bound was widened from 1 ps to 5 ps (the ss run
-had refused an unstruck edge at the narrower bound).
+on the extracted netlist of this revision.
 
 .. list-table:: wdx_duplat_1, strikes at Qmax (tr = 20 ps, tf = 200 ps)
    :header-rows: 1
@@ -248,32 +247,36 @@ had refused an unstruck edge at the narrower bound).
      - 0 of 120
      - 0 of 204
    * - longest struck write
-     - ``va``, writing 1, 200 ps after the arrival: 1266 ps
-     - ``va``, writing 1, 400 ps after the arrival: 1637 ps
+     - ``DA``, writing 1, 150 ps after the arrival: 1085 ps
+     - ``DA``, writing 1, 300 ps after the arrival: 1449 ps
    * - hardened setup time
-     - 1275 ps
-     - 1650 ps (bound 2000 ps)
+     - 1100 ps
+     - 1450 ps (bound 2000 ps)
    * - that strike with the edge 25 ps earlier
-     - not kept from this run
+     - write kept
      - write kept
    * - runs, CPU s
-     - 28, 292
-     - 42, 289
+     - 28, 265
+     - 42, 382
 
 No strike on any net upsets the duplexed latch up to 1000 fC in hold or
 100 ps and 300 ps before the closing edge, at either corner, including the
 enables and data lines that upset the plain latch. A late strike can only
-delay the write, and the data must arrive 1.65 ns before the closing edge
+delay the write, and the data must arrive 1.45 ns before the closing edge
 at ss for every such write to finish.
 
-The 90 % rule counts a struck node's own recovery as part of the write.
-The longest writes are on ``va`` and ``vb`` struck at the last instants,
-when they are already past mid-rail, and most of the time is their return
-after the strike. On the schematic, at both corners, and on the extracted
-netlist at ss, the strike with the longest write still leaves the new
-value written with the edge 25 ps earlier, so the figure is a bound, not
-shown to be the least setup time. The case is listed in
-``signoff/pending``.
+A struck storage node is left out of its own write's end. Once the other
+three nodes hold the new value it returns by itself, as from any single
+upset of the core, and the confirmation run checks that it does. Counted
+in, ``va`` struck at the last instant set the figure at 1275 ps (tt) and
+1650 ps (ss), most of it the node's return after the strike.
+
+The 90 % rule still gives a bound. Once enough nodes are past their
+switching points the core finishes the flip by itself, so a write can be
+kept with the edge before all four nodes reach 90 %. At both corners the
+strike with the longest write, on ``DA``, still leaves the new value
+written with the edge 25 ps earlier, so the figure is not shown to be the
+least setup time. The case is listed in ``signoff/pending``.
 
 Critical charge beside the kit's cells
 --------------------------------------

@@ -496,3 +496,12 @@ def test_worst_late_strike_by_hand_matches_the_hardened_setup_time(tmp_path):
     for name in ("setup", "early"):
         held = {node: float(np.interp(end, data["time"], data[f"v(xdut_{name}.{node})"])) for node in ("va", "va_b")}
         assert held["va"] > 0.8 * 1.2 and held["va_b"] < 0.2 * 1.2, name
+
+
+def test_a_struck_storage_node_is_left_out_of_its_write():
+    duplexed = cells.CELLS["wdx_duplat_1"]
+    condition = strike.Condition("late", 1, 1, 0)
+    struck = strike.Copy(0, condition, strike.Strike("va", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
+    assert set(late.write_levels(duplexed, struck)) == {"va_b", "vb", "vb_b"}
+    line = strike.Copy(1, condition, strike.Strike("da", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
+    assert set(late.write_levels(duplexed, line)) == {"va", "va_b", "vb", "vb_b"}

@@ -159,10 +159,22 @@ def control(bench):
 
 
 def written(bench, data, copy, arrival):
-    """Time the write of one copy takes from the data's arrival, or None."""
-    levels = final_levels(bench.cell, copy.condition)
+    """Time the write of one copy takes from the data's arrival, or None.
+
+    A struck storage node is left out. Once the other three hold the new value it returns by itself, as from any
+    single upset of the core, and the confirmation run with the closing edge at the hardened setup time checks
+    that it does."""
+    levels = write_levels(bench.cell, copy)
     waves = {net: data[f"v({bench.node(copy, net)})"] for net in levels}
     return completion(data["time"], waves, levels, bench.vdd, arrival)
+
+
+def write_levels(cell, copy):
+    """Storage nodes whose levels mark the end of a copy's write."""
+    levels = final_levels(cell, copy.condition)
+    if copy.strike is not None and copy.strike.net in levels:
+        levels = {net: level for net, level in levels.items() if net != copy.strike.net}
+    return levels
 
 
 def moved(bench, data, copy):
