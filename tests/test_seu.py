@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wardix import dice
 from wardix.characterise import spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.corners import Corner
@@ -303,8 +304,8 @@ def test_listed_pair_that_never_flips_is_named():
 def test_dice_pair_table_names_every_pair_once_or_twice():
     nets = ["va", "va_b", "vb", "vb_b"]
     every = {frozenset((a, b)) for index, a in enumerate(nets) for b in nets[index + 1:]}
-    assert cells.DICE_PAIRS[1] | cells.DICE_PAIRS[0] == every
-    assert len(cells.DICE_PAIRS[1]) == len(cells.DICE_PAIRS[0]) == 4
+    assert dice.DICE_PAIRS[1] | dice.DICE_PAIRS[0] == every
+    assert len(dice.DICE_PAIRS[1]) == len(dice.DICE_PAIRS[0]) == 4
 
 
 # duplexed latch

@@ -69,7 +69,7 @@ def test_droop_with_no_samples_in_its_window_is_not_measured():
 # verdicts
 
 def levels(stored, vdd=1.2, **changes):
-    values = {net: level * vdd for net, level in write.STORAGE[stored].items()}
+    values = {net: level * vdd for net, level in write.DICE[stored].items()}
     values.update(qa=stored * vdd, qb=stored * vdd)
     values.update(changes)
     return values

@@ -10,18 +10,17 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
+from wardix.dice import DICE
+
 DECK = Path(__file__).resolve().parent.parent / "qa" / "storage_spacing.lvs"
 LIMIT_UM = 2.0
 KINDS = ("n+", "p+")
 STORED = (1, 0)
 
-# storage node levels of one DICE core while it holds 1
-DICE = {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}
-
-
 def core(prefix=""):
-    """One DICE core's storage levels, its nets named with the prefix (m_, s_ for master and slave)."""
-    return {f"{prefix}{net}": level for net, level in DICE.items()}
+    """One DICE core's storage levels while it holds 1, its nets named with the prefix (m_, s_ for master and
+    slave)."""
+    return {f"{prefix}{net}": level for net, level in DICE[1].items()}
 
 
 STORAGE = {

@@ -16,15 +16,15 @@ import numpy as np
 from wardix.characterise import corners as specification, spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError, Search, crossings, excursion, transition
+from wardix.dice import DICE
 from wardix.seu import netlist as reader
 
 CELLS = ("wdx_duplat_1",)
 SIDES = {"A": ("DA", "GATEA"), "B": ("DB", "GATEB")}
 INPUTS = ("DA", "DB", "GATEA", "GATEB")
 OUTPUTS = ("QA", "QB")
-STORAGE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb": 0, "vb_b": 1}}
 READ_NODES = ("va", "vb")
-WATCHED = (*INPUTS, *OUTPUTS, *STORAGE[1])
+WATCHED = (*INPUTS, *OUTPUTS, *DICE[1])
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
 CONFIG = Path("signoff/wardix.toml")
@@ -99,7 +99,7 @@ def read_droop_pct(time, waves, vdd, stored, after=-math.inf):
     worst = 0.0
     for net in READ_NODES:
         volts = finite(waves[net], net)
-        worst = max(worst, excursion(finite(time, "time"), volts, vdd, STORAGE[stored][net], after))
+        worst = max(worst, excursion(finite(time, "time"), volts, vdd, DICE[stored][net], after))
     return 100.0 * worst
 
 
@@ -114,7 +114,7 @@ def one_sided_problems(values, vdd, stored, outputs):
     """What a one-sided write changed: a storage node on the wrong side of mid-rail or undecided at the read
     time, or an output that left its rail by more than the output share at any time."""
     problems = []
-    for net, level in STORAGE[stored].items():
+    for net, level in DICE[stored].items():
         fraction = fraction_at(values, net, vdd)
         if UNDECIDED[0] < fraction < UNDECIDED[1] or (fraction > 0.5) != bool(level):
             problems.append(f"{net} at {values[net]:.3f} V")
@@ -128,9 +128,9 @@ def write_problems(values, vdd, written):
     """What keeps a write from being complete at the read time: a storage node short of 90 % of the swing, or
     an output more than the output share from the new value's rail."""
     problems = []
-    for net, level in dict(STORAGE[written], qa=written, qb=written).items():
+    for net, level in dict(DICE[written], qa=written, qb=written).items():
         fraction = fraction_at(values, net, vdd)
-        share = SWING if net in STORAGE[written] else 1 - OUTPUT_SHARE
+        share = SWING if net in DICE[written] else 1 - OUTPUT_SHARE
         if not (fraction >= share if level else fraction <= 1 - share):
             problems.append(f"{net} at {values[net]:.3f} V")
     return problems
@@ -327,7 +327,7 @@ class Bench:
         self.folder, self.library = Path(folder), library
         self.subckt = reader.read_subckt(netlist, cell)
         nets = self.subckt.nets()
-        missing = [net for net in STORAGE[1] if net not in nets]
+        missing = [net for net in DICE[1] if net not in nets]
         if missing:
             raise NetlistError(f"{cell}: the netlist has no storage net {', '.join(missing)} (the labels are lost)")
         ports = {port.lower() for port in self.subckt.ports}
@@ -374,7 +374,7 @@ class Bench:
             lines.append(f"xload_{pin.lower()}_c{index} load_{pin.lower()}_c{index} {connections[pin]} vdd 0 "
                          f"sg13g2_inv_1")
         lines += reader.flatten(self.subckt, f"c{index}", connections)
-        lines += [f".ic v({self.node(index, net)})={level * self.vdd:g}" for net, level in STORAGE[copy.stored].items()]
+        lines += [f".ic v({self.node(index, net)})={level * self.vdd:g}" for net, level in DICE[copy.stored].items()]
         return lines
 
     def deck(self, copies, title):
@@ -449,7 +449,7 @@ class Bench:
 
     def values_at(self, waves, moment, copy):
         return {net: at(waves["time"], waves[net], moment, f"{net} of '{copy.label}'")
-                for net in [*STORAGE[1], "qa", "qb"]}
+                for net in [*DICE[1], "qa", "qb"]}
 
     def row(self, copy, outcome, detail="", **figures):
         entry = {"group": copy.group, "run": self.runs, "case": copy.label, "stored": copy.stored,

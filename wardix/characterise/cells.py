@@ -4,9 +4,8 @@ import re
 from pathlib import Path
 
 from wardix.characterise.latch import Latch
+from wardix.dice import DICE
 
-# stored 1 is va = vb = 1 in every DICE core
-DICE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb": 0, "vb_b": 1}}
 
 CELLS = {"wdx_dicelat_1": Latch("wdx_dicelat_1", "D", "GATE", "Q", DICE)}
 

@@ -240,6 +240,20 @@ def run_pairs(args):
     return status
 
 
+def report_parser(commands, name, words, work, out):
+    """A make report command: the short pulse on extracted netlists at every corner, into doc/."""
+    parser = commands.add_parser(name, help=words)
+    parser.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--work", type=Path, default=Path(work))
+    parser.add_argument("--rise", type=float, default=5.0, help="ps")
+    parser.add_argument("--fall", type=float, default=50.0, help="ps")
+    parser.add_argument("--out", type=Path, default=Path(out))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("cells", nargs="+")
+    return parser
+
+
 def main(argv=None):
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser(prog="python -m wardix.seu")
@@ -251,25 +265,11 @@ def main(argv=None):
     bench.add_argument("--corner", help="with --netlist: a corner of --config")
     bench.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
     bench.add_argument("--work", type=Path, default=Path("build/seu-local"))
-    report = commands.add_parser("report", help="critical charge of every net, every corner, into doc/")
-    report.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
-    report.add_argument("--netlists", type=Path, default=Path("build/extracted"))
-    report.add_argument("--work", type=Path, default=Path("build/seu-report"))
-    report.add_argument("--rise", type=float, default=5.0, help="ps")
-    report.add_argument("--fall", type=float, default=50.0, help="ps")
-    report.add_argument("--out", type=Path, default=Path("doc/hardening_tables.rst"))
+    report = report_parser(commands, "report", "critical charge of every net, every corner, into doc/",
+                           "build/seu-report", "doc/hardening_tables.rst")
     report.add_argument("--chart", type=Path, default=Path("doc/critical_charge.png"))
-    report.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    report.add_argument("cells", nargs="+")
-    pair = commands.add_parser("pairs", help="storage nodes struck in pairs, against the table of the DICE core")
-    pair.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
-    pair.add_argument("--netlists", type=Path, default=Path("build/extracted"))
-    pair.add_argument("--work", type=Path, default=Path("build/seu-pairs"))
-    pair.add_argument("--rise", type=float, default=5.0, help="ps")
-    pair.add_argument("--fall", type=float, default=50.0, help="ps")
-    pair.add_argument("--out", type=Path, default=Path("doc/hardening_pairs.rst"))
-    pair.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    pair.add_argument("cells", nargs="+")
+    report_parser(commands, "pairs", "storage nodes struck in pairs, against the table of the DICE core",
+                  "build/seu-pairs", "doc/hardening_pairs.rst")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from wardix.dice import DICE
+
 
 def pair(true, complement):
     return {1: {true: 1, complement: 0}, 0: {true: 0, complement: 1}}
@@ -76,14 +78,6 @@ class Cell:
             found.update(stage.levels[values[stage.name]])
         return found
 
-
-DICE = {1: {"va": 1, "va_b": 0, "vb": 1, "vb_b": 0}, 0: {"va": 0, "va_b": 1, "vb": 0, "vb_b": 1}}
-
-# pairs of storage nodes that flip a DICE core when struck together, by stored value
-DICE_PAIRS = {
-    1: {frozenset(pair) for pair in (("va", "vb"), ("va_b", "vb_b"), ("va_b", "vb"), ("vb_b", "va"))},
-    0: {frozenset(pair) for pair in (("va", "vb"), ("va_b", "vb_b"), ("va", "va_b"), ("vb", "vb_b"))},
-}
 
 CELLS = {
     "wdx_dicelat_1": Cell("wdx_dicelat_1", "D", "GATE", ("Q",), (Stage("core", DICE, 1),)),

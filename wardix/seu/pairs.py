@@ -2,7 +2,7 @@
 
 from itertools import combinations
 
-from wardix.seu import cells as known
+from wardix.dice import DICE_PAIRS
 from wardix.seu.search import LogSearch
 from wardix.seu.strike import Bench, Result, Strike, conditions
 
@@ -42,19 +42,19 @@ def least_by_pair(result):
     return found
 
 
-def unlisted(result, table=known.DICE_PAIRS):
+def unlisted(result, table=DICE_PAIRS):
     """(pair, stored) of every pair that flips the cell and that the table does not list."""
     return sorted((tuple(sorted(pair)), stored) for (pair, stored), charge in least_by_pair(result).items()
                   if charge is not None and pair not in table[stored])
 
 
-def silent(result, table=known.DICE_PAIRS):
+def silent(result, table=DICE_PAIRS):
     """(pair, stored) of every pair in the table that did not flip the cell up to the ceiling."""
     return sorted((tuple(sorted(pair)), stored) for (pair, stored), charge in least_by_pair(result).items()
                   if charge is None and pair in table[stored])
 
 
-def table_text(results, ceiling, table=known.DICE_PAIRS):
+def table_text(results, ceiling, table=DICE_PAIRS):
     """A list-table of pair critical charges from {corner: Result}."""
     corners = list(results)
     first = results[corners[0]]
