@@ -1,5 +1,6 @@
 """Strike bench: pulse charge, the second method, the search, the figures and the bad inputs."""
 
+import csv
 import os
 import shutil
 from pathlib import Path
@@ -130,7 +131,8 @@ def test_latch_hold_keeps_the_stored_value_and_the_edge_takes_the_data():
     hold = strike.Condition("hold", 0, data=0, stored=1)
     assert strike.final_levels(LATCH, hold) == cells.DICE[1]
     edge = strike.Condition("edge", 1, data=0, stored=1, before=100e-12)
-    assert strike.start_levels(LATCH, edge) == cells.DICE[0]
+    # the slot starts from the stored value, and the data moves 0.3 ns in
+    assert strike.start_levels(LATCH, edge) == cells.DICE[1]
     assert strike.final_levels(LATCH, edge) == cells.DICE[0]
 
 
@@ -329,7 +331,7 @@ def late_strikes(table_ps, value=1):
 def test_late_worst_is_found_at_the_last_or_the_first_instant(longest_after):
     table_ps = {(net, after): 300.0 + after / 10 for net in ("va_b", "da") for after in (0, 50, 100, 150)}
     table_ps[("da", longest_after)] = 980.0
-    found = late.Late([], late_strikes(table_ps), {1: 0.6e-9}, {1: 190e-12})
+    found = late.Late("late", [], late_strikes(table_ps), {1: 0.6e-9}, {1: 190e-12})
     worst = late.worst(found.strikes)
     assert (worst.net, round(worst.condition.after * 1e12)) == ("da", longest_after)
     assert found.longest == pytest.approx(980e-12)
@@ -373,7 +375,7 @@ def test_a_late_net_left_unstruck_is_counted_once():
                                          lost=False))
     nets = LATE_NETS + [net.lower() for net in DUPLEX.other_side]
     result = strike.Result("wdx_duplat_1", "tt", nets, [])
-    result.late = late.Late(conditions, strikes, {1: 0.6e-9}, {1: 60e-12}, setup=325e-12)
+    result.late = late.Late("late", conditions, strikes, {1: 0.6e-9}, {1: 60e-12}, setup=325e-12)
     figures = table.figures(result, DUPLEX, [])
     assert figures["unstruck_nets"] == 1
     assert figures["late_strikes"] == 2 * len(LATE_NETS) - 1
@@ -415,12 +417,14 @@ def test_other_side_is_driven_by_the_b_pins_alone():
 @needs_ngspice
 def test_duplexed_pins_of_a_pair_are_driven_alike(tmp_path):
     bench = strike.Bench(DUPLEX, SCHEMATIC, "tt", 1.2, [], strike.Exponential(20e-12, 200e-12), 1000, tmp_path)
-    bench.arrival, bench.clock_delay = {1: 0.56e-9, 0: 0.56e-9}, {1: 62e-12, 0: 61e-12}
+    bench.arrival = {("late", 1): 0.56e-9, ("late", 0): 0.56e-9}
+    bench.clock_delay = {("late", 1): 62e-12, ("late", 0): 61e-12}
     for condition in [*strike.conditions(DUPLEX), strike.Condition("late", 1, 1, 0),
                       strike.Condition("late", 1, 0, 1, after=50e-12, setup=1.05e-9)]:
+        copy = strike.single(0, condition)
         for first, second in (DUPLEX.data_pins, DUPLEX.clock_pins):
-            assert bench.pin_points(condition, first) == bench.pin_points(condition, second)
-    closing = bench.pin_points(strike.Condition("late", 1, 1, 0, setup=1.05e-9), "GATEA")
+            assert bench.pin_points(copy, first) == bench.pin_points(copy, second)
+    closing = bench.pin_points(strike.single(0, strike.Condition("late", 1, 1, 0, setup=1.05e-9)), "GATEA")
     assert closing[1][0] + strike.CLOCK_RAMP / 2 == pytest.approx(0.56e-9 + 1.05e-9 - 62e-12)
 
 
@@ -502,7 +506,76 @@ def test_worst_late_strike_by_hand_matches_the_hardened_setup_time(tmp_path):
 def test_a_struck_storage_node_is_left_out_of_its_write():
     duplexed = cells.CELLS["wdx_duplat_1"]
     condition = strike.Condition("late", 1, 1, 0)
-    struck = strike.Copy(0, condition, strike.Strike("va", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
+    struck = strike.Slot(condition, strike.Strike("va", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
     assert set(late.write_levels(duplexed, struck)) == {"va_b", "vb", "vb_b"}
-    line = strike.Copy(1, condition, strike.Strike("da", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
+    line = strike.Slot(condition, strike.Strike("da", condition, 1e-9, -1, 1.2, LogSearch(1000.0)))
     assert set(late.write_levels(duplexed, line)) == {"va", "va_b", "vb", "vb_b"}
+
+
+# slave writes of the flip-flop
+
+FLOP = cells.CELLS["wdx_dupdff_1"]
+
+
+def slave_strikes(rows):
+    found = []
+    for row in rows:
+        condition = strike.Condition("slave", 1, int(row["written"]), 1 - int(row["written"]),
+                                     after=float(row["after_ps"]) * 1e-12)
+        took = float(row["write_ps"]) * 1e-12 if row["write_ps"] else None
+        found.append(strike.Strike(row["net"], condition, 1.55e-9 + condition.after, 1, 0.0, None, 1.0,
+                                   completion=took))
+    return found
+
+
+def slave_case():
+    with open(CASES / "slave_writes.csv") as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hardened_high_time_is_the_least_that_every_struck_write_meets(order):
+    rows = [row for row in slave_case() if row["write_ps"]][::order]
+    found = late.Late("slave", [], slave_strikes(rows), {1: 1.55e-9, 0: 1.55e-9}, {1: 180e-12, 0: 190e-12})
+    high, worst = late.hardened(found)
+    assert high == pytest.approx(650e-12)
+    assert (worst.net, round(worst.condition.after * 1e12)) == ("ma_b", 100)
+
+
+def test_a_slave_write_that_never_completes_gives_no_high_time():
+    found = late.Late("slave", [], slave_strikes(slave_case()), {1: 1.55e-9, 0: 1.55e-9}, {1: 180e-12, 0: 190e-12})
+    with pytest.raises(strike.RefusedRun, match="did not complete"):
+        late.hardened(found)
+    with pytest.raises(strike.RefusedRun):
+        late.hardened(late.Late("slave", [], [], {}, {1: 180e-12}))
+
+
+def core(prefix, value):
+    return {f"{prefix}{net}": level for net, level in cells.DICE[value].items()}
+
+
+def test_flip_flop_slave_write_starts_old_and_ends_new():
+    writing = strike.Condition("slave", 1, data=1, stored=0, after=50e-12)
+    assert strike.start_levels(FLOP, writing)["s_va"] == 0
+    assert strike.final_levels(FLOP, writing) == {**core("m_", 1),
+                                                   **core("s_", 1)}
+    assert set(late.write_levels(FLOP, strike.Slot(writing))) == set(core("m_", 1)) | set(
+        core("s_", 1))
+    master = strike.Condition("late", 0, data=1, stored=0)
+    assert strike.final_levels(FLOP, master) == {**core("m_", 1),
+                                                  **core("s_", 0)}
+    placed = strike.replace(master, setup=1e-9)
+    assert strike.final_levels(FLOP, placed) == {**core("m_", 1),
+                                                  **core("s_", 1)}
+    assert late.opening(FLOP, "late", 1).clock == 0 and late.opening(FLOP, "slave", 1).clock == 1
+
+
+def test_edge_strikes_alternate_the_data_so_each_slot_starts_from_the_last():
+    conditions = [strike.Condition("edge", 0, data, 1 - data, 100e-12) for data in (1, 0)]
+    strikes = [strike.Strike(net, condition, 1.5e-9, 1, 0.0, None) for net in ("a", "b", "c")
+               for condition in conditions[:1]] + [strike.Strike("a", conditions[1], 1.5e-9, 1, 0.0, None)]
+    slots = strike.alternate(strikes)
+    assert [slot.condition.data for slot in slots] == [1, 0, 1, 0, 1]
+    assert [slot.strike.net if slot.strike else None for slot in slots] == ["a", "a", "b", None, "c"]
+    for previous, slot in zip(slots, slots[1:]):
+        assert slot.condition.stored == previous.condition.data

@@ -36,6 +36,7 @@ def seconds(entry, path):
 BENCHES = {
     "wdx_dicelat_1": {"strikes": "seu"},
     "wdx_duplat_1": {"strikes": "seu", "write path": "write"},
+    "wdx_dupdff_1": {"strikes": "seu", "write path": "write"},
 }
 
 

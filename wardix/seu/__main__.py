@@ -78,31 +78,39 @@ def run_bench(cell_name, setting, ratio=RATIO):
     folder = setting["out"] / cell_name
     table.write(folder / f"{corner}.csv", table.rows(result, cell, ceiling))
     record = {"cell": cell_name, "corner": corner, "runs": result.runs, "cpu_s": round(spent, 2)}
-    if result.late:
-        table.write(folder / f"{corner}-late.csv", table.late_rows(result), table.LATE_COLUMNS)
-        record["hardened_setup_ps"] = figures["hardened_setup_ps"]
+    for kind, found in (("late", result.late), ("slave", result.slave)):
+        if found:
+            table.write(folder / f"{corner}-{kind}.csv", table.late_rows(found, corner), table.LATE_COLUMNS)
+    for name in ("hardened_setup_ps", "hardened_high_ps"):
+        if name in figures:
+            record[name] = figures[name]
     (folder / f"{corner}.json").write_text(json.dumps(record) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if result.late:
-        for line in late_notes(result.late, cell):
-            print(line)
+    for found in (result.late, result.slave):
+        if found:
+            for line in late_notes(found, cell):
+                print(line)
     print(f"cpu_s = {spent:.1f}")
     return 0
 
 
 def late_notes(found, cell):
-    """Words on the worst late strike and the run a setup step early."""
-    worst = found.worst
+    """Words on the worst late or slave-write strike and the run a step early."""
+    worst, kind = found.worst, found.kind
     early = (found.setup - late.SETUP_STEP) * 1e12
-    lines = [f"late: the longest write is struck on {worst.net}, written {worst.condition.data}, "
-             f"{worst.condition.after * 1e12:.0f} ps after {' and '.join(cell.data_pins)} arrive: "
+    if kind == "late":
+        opening, closing = f"{' and '.join(cell.data_pins)} arrive", "the data"
+    else:
+        opening, closing = f"{' and '.join(cell.clock_pins)} rise", "the rising edge"
+    lines = [f"{kind}: the longest write is struck on {worst.net}, written {worst.condition.data}, "
+             f"{worst.condition.after * 1e12:.0f} ps after {opening}: "
              f"{worst.completion * 1e12:.1f} ps with the clock open, {found.setup * 1e12:.0f} ps rounded up"]
     if found.short_lost:
-        lines.append(f"late: with the closing edge {early:.0f} ps after the data, that strike loses the write")
+        lines.append(f"{kind}: with the closing edge {early:.0f} ps after {closing}, that strike loses the write")
     else:
-        lines.append(f"late: with the closing edge {early:.0f} ps after the data, that strike still leaves the new "
-                     f"value written, so the figure is not shown to be the least; it stays as found")
+        lines.append(f"{kind}: with the closing edge {early:.0f} ps after {closing}, that strike still leaves the "
+                     f"new value written, so the figure is not shown to be the least; it stays as found")
     return lines
 
 

@@ -21,6 +21,10 @@ class Stage:
         return list(self.levels[1])
 
 
+def prefixed(levels, prefix):
+    return {value: {f"{prefix}{net}": level for net, level in nets.items()} for value, nets in levels.items()}
+
+
 def pins(names):
     return (names,) if isinstance(names, str) else tuple(names)
 
@@ -37,6 +41,7 @@ class Cell:
     hold_clock: tuple = (0,)                       # clock levels of the hold strikes
     closing_edges: tuple = (1,)                    # clock level before each closing edge
     other_side: tuple = ()                         # the B pins and the nets that only they drive
+    slave_path: tuple = ()                         # a duplexed flip-flop's slave write path, side A
 
     @property
     def data_pins(self):
@@ -83,6 +88,12 @@ CELLS = {
     "wdx_dicelat_1": Cell("wdx_dicelat_1", "D", "GATE", ("Q",), (Stage("core", DICE, 1),)),
     "wdx_duplat_1": Cell("wdx_duplat_1", ("DA", "DB"), ("GATEA", "GATEB"), ("QA", "QB"), (Stage("core", DICE, 1),),
                          other_side=("DB", "db_b", "GATEB", "gateb_b")),
+    "wdx_dupdff_1": Cell("wdx_dupdff_1", ("DA", "DB"), ("CLKA", "CLKB"), ("QA", "QB"),
+                         (Stage("master", prefixed(DICE, "m_"), 0),
+                          Stage("slave", prefixed(DICE, "s_"), 1, source="master")),
+                         hold_clock=(0, 1), closing_edges=(0, 1),
+                         other_side=("DB", "db_b", "CLKB", "clkb_b", "clkb_bb"),
+                         slave_path=("CLKA", "clka_b", "clka_bb", "ma_b", "s_va", "s_va_b", "s_vb", "s_vb_b")),
     # the kit's reference cells, for the report
     "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", "D", "GATE", ("Q",), (Stage("latch", pair("qint", "qint_b"), 1),)),
     "sg13g2_dfrbp_1": Cell("sg13g2_dfrbp_1", "D", "CLK", ("Q", "Q_N"),

@@ -1,22 +1,22 @@
-"""Late data on a duplexed cell: strikes while a new value is written, and the hardened setup time."""
+"""Strikes while a duplexed cell writes: late data at the closing edge, and the slave's write in a flip-flop."""
 
 import math
 from dataclasses import dataclass, replace
 
 import numpy as np
 
-from wardix.characterise import spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import crossings
-from wardix.seu.strike import EDGE_AT, Condition, Copy, RefusedRun, Strike, check_moved, final_levels
+from wardix.seu.strike import (DATA_AT, EDGE_AT, OPEN_RUN, SLAVE_OPEN, Condition, RefusedRun, Slot, Strike,
+                               alternate, check_moved, final_levels, single)
 
-# strike instants after the data's arrival
+# strike instants after the data's arrival or the opening edge
 STEP = 50e-12
-# the hardened setup time is a whole number of these
+# the hardened setup and high times are whole numbers of these
 SETUP_STEP = 25e-12
 # a storage node has switched once past this share of the swing
 DONE = 0.9
-# the data pins must cross this close together
+# the data pins, or the clock pins, must cross this close together
 PLACEMENT = 1e-12
 # A closing edge must land this close to where the setup time puts it, a fifth of the setup step. The clock
 # driver's delay is taken from a run with settled data, and a write in flight moves it by a picosecond or two,
@@ -26,11 +26,12 @@ EDGE_PLACEMENT = 5e-12
 
 @dataclass
 class Late:
+    kind: str                   # late: data arriving before the closing edge; slave: the slave's write
     conditions: list            # clock held open, each written value and strike instant
     strikes: list
-    arrival: dict               # written value -> the data's arrival at the pins, s
+    arrival: dict               # written value -> the data's arrival (or the opening edge) from the slot's start, s
     unstruck: dict              # written value -> time the unstruck write takes from the arrival, s
-    setup: float = None
+    setup: float = None         # the hardened setup time (late) or high time (slave)
     worst: Strike = None
     short_lost: bool = None     # the worst strike with the closing edge a setup step earlier
     levels: dict = None         # condition -> {net: unstruck level at the strike instant}
@@ -59,7 +60,7 @@ def completion(times, waves, levels, vdd, start):
 
 
 def instants(unstruck):
-    """Strike times after the data's arrival: every STEP until the unstruck write has completed."""
+    """Strike times after the arrival: every STEP until the unstruck write has completed."""
     count = math.floor(round(unstruck / STEP, 6))
     return [round(index * STEP, 13) for index in range(count + 1)]
 
@@ -74,204 +75,273 @@ def worst(strikes):
     return max(strikes, key=lambda strike: strike.completion)
 
 
-def late_nets(bench):
-    """Every net of the netlist but the other side's write path."""
-    other = {net.lower() for net in bench.cell.other_side}
-    missing = sorted(other - set(bench.subckt.nets()))
+def hardened(late):
+    """(hardened time, worst strike) from the open-clock writes. A write that never completed gives no figure."""
+    unfinished = [strike for strike in late.strikes if strike.completion is None]
+    unfinished += [None for took in late.unstruck.values() if took is None]
+    if unfinished or not late.strikes:
+        raise RefusedRun(f"{len(unfinished)} {late.kind} writes did not complete with the clock open, and "
+                         f"{len(late.strikes)} were struck, so there is no hardened time")
+    return setup_time(late.longest), worst(late.strikes)
+
+
+def struck_nets(bench, kind):
+    """late: every net of the netlist but the other side's write path. slave: the slave's write path."""
+    cell = bench.cell
+    if kind == "late":
+        other = {net.lower() for net in cell.other_side}
+        missing = sorted(other - set(bench.subckt.nets()))
+        if missing:
+            raise NetlistError(f"{cell.name}: the netlist has no net {', '.join(missing)} of the other side's "
+                               f"write path")
+        return [net for net in bench.nets if net not in other]
+    path = [net.lower() for net in cell.slave_path]
+    missing = [net for net in path if net not in bench.nets]
     if missing:
-        raise NetlistError(f"{bench.cell.name}: the netlist has no net {', '.join(missing)} of the other side's "
-                           f"write path")
-    return [net for net in bench.nets if net not in other]
+        raise NetlistError(f"{cell.name}: the netlist has no net {', '.join(missing)} of the slave's write path")
+    return path
 
 
-def opening(value):
-    return Condition("late", 1, value, 1 - value)
+def opening(cell, kind, value):
+    """The write of one value with the clock held open: the first stage for late data, the last for the slave."""
+    stage = cell.stages[0] if kind == "late" else cell.stages[-1]
+    return Condition(kind, stage.transparent, value, 1 - value)
 
 
 def run(bench):
-    """Hold and closing-edge strikes, then the late data: the open-clock control, every strike with the clock
-    open, the hardened setup time from the longest write, and the confirmation with the closing edge placed."""
+    """Hold and closing-edge strikes, then the late data and, in a flip-flop, the slave's write."""
     result = bench.run()
-    for value in (1, 0):
-        edge = Condition("edge", 1, value, 1 - value)
-        if edge not in bench.edge_time:
-            raise RefusedRun(f"{bench.cell.name} at {bench.corner}: no closing edge was timed with the data at "
-                             f"{value}, so the late data cannot be placed")
-        bench.clock_delay[value] = bench.edge_time[edge] - EDGE_AT
-    late = control(bench)
-    groups = []
-    try:
-        open_strikes(bench, late, groups)
-        late.setup = setup_time(late.longest)
-        late.worst = worst(late.strikes)
-        for session, copies in groups:
-            confirm(bench, late, session, copies)
-    finally:
-        for session, _ in groups:
-            session.close()
-    short(bench, late)
-    result.late = late
-    result.runs = bench.runs
+    result.late = search(bench, "late")
+    if bench.cell.slave_path:
+        result.slave = search(bench, "slave")
+    result.runs, result.reruns = bench.runs, bench.reruns
     return result
 
 
-def control(bench):
-    """The unstruck write of each value with the clock held open: the arrival, the time the write takes and
-    each net's level at each strike instant."""
+def search(bench, kind):
+    """The open-clock control, every strike with the clock held open, the hardened time from the longest write,
+    every strike again with the closing edge placed, and the worst strike a step earlier."""
     cell = bench.cell
-    copies = [Copy(index, opening(value)) for index, value in enumerate((1, 0))]
-    watched = dict.fromkeys([*bench.nets, *(net.lower() for net in cell.storage_nets()),
-                             *(pin.lower() for pin in cell.data_pins)])
+    for value in (1, 0):
+        edge = Condition("edge", opening(cell, kind, value).clock, value, 1 - value)
+        if edge not in bench.edge_offset:
+            raise RefusedRun(f"{cell.name} at {bench.corner}: no closing edge was timed with the data at {value}, "
+                             f"so the {kind} strikes cannot be placed")
+        bench.clock_delay[(kind, value)] = bench.edge_offset[edge] - EDGE_AT
+    late = control(bench, kind)
+    open_strikes(bench, late)
+    late.setup, late.worst = hardened(late)
+    confirm(bench, late)
+    short(bench, late)
+    return late
+
+
+def window(data, copy, number, bench):
+    """Arrays of one slot, from its start to its read."""
+    start = copy.start(number)
+    end = start + bench.read_time(copy.slots[number].condition)
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    return {name: values[inside] for name, values in data.items()}
+
+
+def arrival_pins(cell, kind):
+    return cell.data_pins if kind == "late" else cell.clock_pins
+
+
+def control(bench, kind):
+    """The unstruck write of each value with the clock held open: the arrival, the time the write takes, and each
+    net's level at each strike instant and at the read."""
+    cell = bench.cell
+    copies = [single(index, opening(cell, kind, value)) for index, value in enumerate((1, 0))]
+    pins = arrival_pins(cell, kind)
+    watched = dict.fromkeys([*bench.watched(), *(pin.lower() for pin in pins)])
     vectors = [f"v({bench.node(copy, net)})" for copy in copies for net in watched]
-    session = spice.Session(bench.folder / "late-control", bench.deck(copies, "late control"), "late-control")
-    try:
-        data = bench.simulate(session, copies, vectors)
-    finally:
-        session.close()
-    nets = late_nets(bench)
+    data = bench.run_copies(copies, f"{kind}-control", vectors)
+    nets = struck_nets(bench, kind)
     arrival, unstruck, conditions, levels = {}, {}, [], {}
     for copy in copies:
-        value, label = copy.condition.data, copy.condition.label(cell)
+        condition = copy.condition
+        value, label = condition.data, condition.label(cell)
+        rising = bool(value) if kind == "late" else bool(condition.clock)
         times = []
-        for pin in cell.data_pins:
-            found = crossings(data["time"], data[f"v({bench.node(copy, pin)})"], bench.vdd / 2, rising=bool(value))
+        for pin in pins:
+            found = crossings(data["time"], data[f"v({bench.node(copy, pin)})"], bench.vdd / 2, rising=rising)
             if len(found) != 1:
                 raise RefusedRun(f"{cell.name} at {bench.corner}: {pin} crosses mid-rail {len(found)} times in the "
                                  f"unstruck '{label}'")
             times.append(found[0])
         if max(times) - min(times) > PLACEMENT:
-            raise RefusedRun(f"{cell.name} at {bench.corner}: {' and '.join(cell.data_pins)} arrive "
+            raise RefusedRun(f"{cell.name} at {bench.corner}: {' and '.join(pins)} arrive "
                              f"{(max(times) - min(times)) * 1e12:.1f} ps apart")
-        arrival[value] = bench.arrival[value] = times[0]
-        took = written(bench, data, copy, times[0])
+        arrival[value] = bench.arrival[(kind, value)] = times[0]
+        took = written(bench, data, copy, 0)
         upset, _ = bench.judge(data, copy)
         if took is None or upset:
             raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck write of {value} does not complete with "
-                             f"the clock held open")
+                             f"the clock held open ({label})")
         unstruck[value] = took
+        at = bench.read_time(condition)
+        bench.settled[condition] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
+                                    for net in bench.watched()}
         for after in instants(took):
-            condition = replace(copy.condition, after=after)
-            conditions.append(condition)
-            at = bench.strike_time(condition)
-            levels[condition] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
-                                 for net in nets}
-    return Late(conditions, [], arrival, unstruck, levels=levels)
+            struck = replace(condition, after=after)
+            conditions.append(struck)
+            at = bench.strike_time(struck)
+            levels[struck] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
+                              for net in nets}
+    return Late(kind, conditions, [], arrival, unstruck, levels=levels)
 
 
-def written(bench, data, copy, arrival):
-    """Time the write of one copy takes from the data's arrival, or None.
+def written(bench, data, copy, number):
+    """Time one slot's write takes from the arrival, or None.
 
     A struck storage node is left out. Once the other three hold the new value it returns by itself, as from any
-    single upset of the core, and the confirmation run with the closing edge at the hardened setup time checks
-    that it does."""
-    levels = write_levels(bench.cell, copy)
-    waves = {net: data[f"v({bench.node(copy, net)})"] for net in levels}
-    return completion(data["time"], waves, levels, bench.vdd, arrival)
+    single upset of the core, and the run with the closing edge at the hardened time checks that it does."""
+    slot = copy.slots[number]
+    levels = write_levels(bench.cell, slot)
+    part = window(data, copy, number, bench)
+    waves = {net: part[f"v({bench.node(copy, net)})"] for net in levels}
+    arrival = copy.start(number) + bench.arrival[bench.key(slot.condition)]
+    return completion(part["time"], waves, levels, bench.vdd, arrival)
 
 
-def write_levels(cell, copy):
-    """Storage nodes whose levels mark the end of a copy's write."""
-    levels = final_levels(cell, copy.condition)
-    if copy.strike is not None and copy.strike.net in levels:
-        levels = {net: level for net, level in levels.items() if net != copy.strike.net}
+def write_levels(cell, slot):
+    """Storage nodes whose levels mark the end of a slot's write: the nodes of the stage being written."""
+    before = cell.levels({stage.name: slot.condition.stored for stage in cell.stages})
+    levels = {net: level for net, level in final_levels(cell, slot.condition).items() if before[net] != level}
+    if slot.strike is not None and slot.strike.net in levels:
+        levels = {net: level for net, level in levels.items() if net != slot.strike.net}
     return levels
 
 
-def moved(bench, data, copy):
-    strike = copy.strike
-    window = data["time"] >= strike.time
-    excursion = float(np.max(np.abs(data[f"v({bench.node(copy, strike.net)})"][window] - strike.level)))
+def moved(bench, data, copy, number):
+    strike = copy.slots[number].strike
+    part = window(data, copy, number, bench)
+    after = part["time"] >= copy.start(number) + strike.time
+    excursion = float(np.max(np.abs(part[f"v({bench.node(copy, strike.net)})"][after] - strike.level)))
     check_moved(excursion, f"{bench.cell.name} at {bench.corner}: a {bench.ceiling:g} fC strike on {strike.net} "
-                           f"({copy.condition.label(bench.cell)})")
+                           f"({strike.condition.label(bench.cell)})")
     return excursion
 
 
-def open_strikes(bench, late, groups):
-    """Every late strike at the ceiling with the clock held open, one deck for each strike time: the time each
-    write takes. Each deck's session stays open in groups for the confirmation."""
-    nets = late_nets(bench)
+def open_strikes(bench, late):
+    """Every strike at the ceiling with the clock held open, slot after slot: the time each write takes."""
     for condition in late.conditions:
-        for net in nets:
+        for net in struck_nets(bench, late.kind):
             level = late.levels[condition][net]
             late.strikes.append(Strike(net, condition, bench.strike_time(condition), bench.sign(level), level, None))
-    by_time = {}
-    for strike in late.strikes:
-        by_time.setdefault(strike.time, []).append(strike)
-    for number, strikes in enumerate(by_time.values()):
-        name = f"late{number}"
-        copies = [Copy(index, strike.condition, strike) for index, strike in enumerate(strikes)]
-        session = spice.Session(bench.folder / name, bench.deck(copies, name), name)
-        groups.append((session, copies))
-        data = bench.simulate(session, copies, bench.strike_vectors(copies))
-        for copy in copies:
-            strike = copy.strike
-            strike.excursion = moved(bench, data, copy)
-            strike.completion = written(bench, data, copy, late.arrival[strike.condition.data])
-            if strike.completion is None:
-                raise RefusedRun(f"{bench.cell.name} at {bench.corner}: the write struck on {strike.net} "
-                                 f"({strike.condition.label(bench.cell)}) has not completed at the end of the "
-                                 f"open-clock run")
+
+    def judge(data, copy, number):
+        strike = copy.slots[number].strike
+        strike.excursion = moved(bench, data, copy, number)
+        strike.completion = written(bench, data, copy, number)
+        if strike.completion is None:
+            raise RefusedRun(f"{bench.cell.name} at {bench.corner}: the write struck on {strike.net} "
+                             f"({strike.condition.label(bench.cell)}) has not completed at the end of its "
+                             f"open-clock slot")
+        return not bench.judge(data, copy, number)[0]
+
+    run_trains(bench, alternate(late.strikes), f"{late.kind}-open", judge)
 
 
-def closing(bench, session, copy, condition):
-    """Lines that give a copy's clock sources the closing edge of a condition."""
-    return [session.alter_pwl(f"v{bench.pin_source(copy, pin)}", bench.pin_points(condition, pin))
-            for pin in bench.cell.clock_pins]
+def run_trains(bench, slots, name, judge):
+    """Slots one after another in one copy, run again from the slot after any that ends unclean."""
+    part = 0
+    while slots:
+        copy = bench.laid(0, slots)
+        data = bench.run_copies([copy], f"{name}-{part}", bench.strike_vectors([copy]) + clock_vectors(bench, copy))
+        done = len(slots)
+        for number, slot in enumerate(copy.slots):
+            clean = judge(data, copy, number) if slot.strike else not bench.judge(data, copy, number)[0]
+            if not (clean and bench.recovered(data, copy, number)):
+                done = number + 1
+                break
+        slots = slots[done:]
+        if slots:
+            bench.reruns += 1
+        part += 1
 
 
-def confirm(bench, late, session, copies):
-    """One deck's strikes again, with the closing edge the hardened setup time after the data's arrival. Every
-    copy's clock must have closed, and where a storage node is struck the edge must land where it was put."""
+def clock_vectors(bench, copy):
+    return [f"v({bench.node(copy, bench.cell.clock_pins[0])})"]
+
+
+def placed_control(bench, late):
+    """Unstruck one-slot copies of each value with the closing edge placed: where the edge lands, that the plain
+    write survives it, and each net at the read."""
     cell = bench.cell
-    placed = [Copy(copy.index, replace(copy.condition, setup=late.setup), copy.strike) for copy in copies]
-    setup = [line for copy in placed for line in closing(bench, session, copy, copy.condition)]
-    clock = cell.clock_pins[0]
-    vectors = list(dict.fromkeys(bench.strike_vectors(placed) + [f"v({bench.node(copy, clock)})" for copy in placed]))
-    data = bench.simulate(session, placed, vectors, setup)
+    copies = [single(index, replace(opening(cell, late.kind, value), setup=late.setup))
+              for index, value in enumerate((1, 0))]
+    vectors = [f"v({bench.node(copy, net)})" for copy in copies
+               for net in dict.fromkeys([*bench.watched(), cell.clock_pins[0].lower()])]
+    data = bench.run_copies(copies, f"{late.kind}-placed", vectors)
+    for copy in copies:
+        condition = copy.condition
+        check_edge(bench, late, data, copy, 0, always=True)
+        if bench.judge(data, copy)[0]:
+            raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{condition.label(cell)}' loses the write")
+        at = bench.read_time(condition)
+        bench.settled[condition] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
+                                    for net in bench.watched()}
+
+
+def check_edge(bench, late, data, copy, number, always=False):
+    """The slot's closing edge at the clock pin lands the hardened time after the arrival. Where a storage node is
+    struck (or always, for an unstruck copy) it must land within EDGE_PLACEMENT; elsewhere it must only be there."""
+    cell = bench.cell
+    slot = copy.slots[number]
+    condition = slot.condition
+    part = window(data, copy, number, bench)
+    arrival = copy.start(number) + bench.arrival[bench.key(condition)]
+    edges = [edge for edge in crossings(part["time"], part[f"v({bench.node(copy, cell.clock_pins[0])})"],
+                                        bench.vdd / 2, rising=not condition.clock) if edge > arrival]
+    wanted = arrival + condition.setup
     storage = {net.lower() for net in cell.storage_nets()}
-    for copy in placed:
-        edges = crossings(data["time"], data[f"v({bench.node(copy, clock)})"], bench.vdd / 2, rising=False)
-        wanted = late.arrival[copy.condition.data] + late.setup
-        if not len(edges) or (copy.strike.net in storage and abs(edges[-1] - wanted) > EDGE_PLACEMENT):
-            raise RefusedRun(f"{cell.name} at {bench.corner}: the clock of '{copy.condition.label(cell)}', struck "
-                             f"on {copy.strike.net}, does not close {late.setup * 1e12:.0f} ps after the data")
-        moved(bench, data, copy)
-        copy.strike.lost, copy.strike.undecided = bench.judge(data, copy)
+    exact = always or (slot.strike is not None and slot.strike.net in storage)
+    if not edges or (exact and abs(edges[-1] - wanted) > EDGE_PLACEMENT):
+        landed = ", ".join(f"{(edge - wanted + condition.setup) * 1e12:.1f}" for edge in edges) or "none"
+        raise RefusedRun(f"{cell.name} at {bench.corner}: the clock of '{condition.label(cell)}'"
+                         + (f", struck on {slot.strike.net}," if slot.strike else "")
+                         + f" does not close {condition.setup * 1e12:.0f} ps after the arrival (it closes at "
+                         f"{landed} ps)")
+
+
+def confirm(bench, late):
+    """Every strike again with the closing edge the hardened time after the arrival."""
+    placed_control(bench, late)
+    slots = [Slot(replace(slot.condition, setup=late.setup), slot.strike) for slot in alternate(late.strikes)]
+
+    def judge(data, copy, number):
+        strike = copy.slots[number].strike
+        check_edge(bench, late, data, copy, number)
+        moved(bench, data, copy, number)
+        strike.lost, strike.undecided = bench.judge(data, copy, number)
+        return not strike.lost
+
+    run_trains(bench, slots, f"{late.kind}-placed", judge)
+    unjudged = [strike for strike in late.strikes if strike.lost is None]
+    if unjudged:
+        raise RefusedRun(f"{bench.cell.name} at {bench.corner}: {len(unjudged)} {late.kind} strikes were not run "
+                         f"with the closing edge placed")
 
 
 def short(bench, late):
-    """The worst strike with the closing edge a setup step early, beside unstruck copies at both setup times
-    that check where the edge lands and that the plain write survives it."""
+    """The worst strike with the closing edge a setup step early, beside an unstruck copy that checks where the
+    edge lands and that the plain write survives it."""
     cell, value = bench.cell, late.worst.condition.data
     early = late.setup - SETUP_STEP
-    copies = [Copy(0, replace(late.worst.condition, setup=early), late.worst),
-              Copy(1, replace(opening(value), setup=early)),
-              *(Copy(2 + index, replace(opening(written_value), setup=late.setup))
-                for index, written_value in enumerate((1, 0)))]
+    copies = [single(0, replace(late.worst.condition, setup=early), late.worst),
+              single(1, replace(opening(cell, late.kind, value), setup=early))]
     vectors = []
     for copy in copies:
-        nets = list(final_levels(cell, copy.condition))
+        nets = [cell.clock_pins[0].lower(), *final_levels(cell, copy.condition)]
         if copy.strike:
             nets = [copy.strike.net, *nets]
-        else:
-            nets = [cell.data_pins[0].lower(), cell.clock_pins[0].lower(), *nets]
         vectors += [f"v({bench.node(copy, net)})" for net in dict.fromkeys(nets)]
-    session = spice.Session(bench.folder / "late-short", bench.deck(copies, "late short"), "late-short")
-    try:
-        data = bench.simulate(session, copies, vectors)
-    finally:
-        session.close()
-    for copy in copies[1:]:
-        condition = copy.condition
-        label = condition.label(cell)
-        edges = crossings(data["time"], data[f"v({bench.node(copy, cell.clock_pins[0])})"], bench.vdd / 2,
-                          rising=False)
-        if len(edges) != 1 or abs(edges[0] - late.arrival[condition.data] - condition.setup) > EDGE_PLACEMENT:
-            landed = ", ".join(f"{(edge - late.arrival[condition.data]) * 1e12:.1f}" for edge in edges) or "none"
-            raise RefusedRun(f"{cell.name} at {bench.corner}: the closing edge of the unstruck '{label}' does not "
-                             f"land {condition.setup * 1e12:.0f} ps after the data (it lands at {landed} ps)")
-        upset, _ = bench.judge(data, copy)
-        if upset:
-            raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{label}' loses the write")
-    moved(bench, data, copies[0])
+    data = bench.run_copies(copies, f"{late.kind}-short", vectors)
+    check_edge(bench, late, data, copies[1], 0, always=True)
+    if bench.judge(data, copies[1])[0]:
+        raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{copies[1].condition.label(cell)}' loses "
+                         f"the write")
+    moved(bench, data, copies[0], 0)
     late.short_lost, _ = bench.judge(data, copies[0])

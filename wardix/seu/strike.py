@@ -1,6 +1,6 @@
 """Strikes on every net of one cell at one corner, in hold and before each closing edge."""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,21 +11,37 @@ from wardix.characterise.measure import crossings
 from wardix.seu import netlist as reader, pulse
 from wardix.seu.search import RATIO, LogSearch
 
-# timeline, seconds
+# Timeline of one slot, seconds from its start. A copy runs its slots one after another, each with one strike.
 HOLD_STRIKE = 0.5e-9
-EDGE_AT = 1.5e-9
-CLOCK_RAMP = 50e-12
 READ_AFTER = 3e-9
+HOLD_PERIOD = HOLD_STRIKE + READ_AFTER + 0.1e-9
+CLOCK_RAMP = 50e-12
+# edge slots: the clock goes back to its level before the edge at the start, the data takes its new value, and
+# the closing edge's source crosses mid-rail at EDGE_AT
+DATA_SWITCH = 0.3e-9
+EDGE_AT = 1.6e-9
+EDGE_PERIOD = 4.9e-9
 EDGE_OFFSETS = (100e-12, 300e-12)
 MAX_STEP = 100e-12
-# late data: the source's mid-point, and how long the runs with the clock held open last after it
+# late data: the data's source crosses mid-rail at DATA_AT, and a slot with the clock held open lasts OPEN_RUN more;
+# slave writes: the data moves at DATA_SWITCH and the opening clock edge comes at SLAVE_OPEN
 DATA_AT = 0.5e-9
+SLAVE_OPEN = 1.5e-9
 OPEN_RUN = 2.5e-9
+SLOT_GAP = 0.1e-9
+# A flip-flop's slave is closed while late data is written into the master with the clock held open. After each
+# such slot the clock pulses shut for FLUSH so the slave takes the value too, and the next slot starts with every
+# stage at its stored value, as its one-slot control does.
+FLUSH = (0.1e-9, 0.8e-9)
+FLUSH_TAIL = 1.0e-9
 
 # a struck net must move this far at the ceiling, volts
 LEAST_MOVE = 0.1
 # a storage node this far from both rails, as a share of vdd, is undecided
 UNDECIDED = (0.2, 0.8)
+# At each read every net must be this close to the unstruck copy, as a share of vdd, before the next slot's strike
+# counts; otherwise the copy is run again from the next slot.
+RECOVERED = 0.1
 
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
@@ -98,23 +114,28 @@ class Rectangle:
 
 @dataclass(frozen=True)
 class Condition:
-    kind: str              # hold, edge or late
-    clock: int             # hold: the static clock level; edge and late: the level before the edge
-    data: int              # late: the value written
+    kind: str              # hold, edge, late (data arriving late) or slave (the slave's write after the rising edge)
+    clock: int             # hold: the static clock level; edge: the level before the edge; late, slave: the level
+                           # at which the written stage is open
+    data: int              # late, slave: the value written
     stored: int
     before: float = 0.0    # edge: strike time ahead of the edge
-    after: float = 0.0     # late: strike time after the data's arrival at the pins
-    setup: float = None    # late: closing edge this long after the data's arrival; None holds the clock open
+    after: float = 0.0     # late, slave: strike time after the data's arrival or the opening edge
+    setup: float = None    # late, slave: closing edge this long after the arrival; None holds the clock open
 
     def label(self, cell):
         clock, data = "=".join(cell.clock_pins), "=".join(cell.data_pins)
         if self.kind == "hold":
             return f"hold {clock}={self.clock} stored={self.stored} {data}={self.data}"
-        if self.kind == "late":
-            words = f"{self.after * 1e12:.0f} ps after {data} arrive at {self.data}"
+        if self.kind in ("late", "slave"):
+            if self.kind == "late":
+                words = f"{self.after * 1e12:.0f} ps after {data} arrive at {self.data}"
+            else:
+                words = f"{self.after * 1e12:.0f} ps after {clock} rise, writing {self.data} into the slave"
             if self.setup is None:
                 return f"{words}, {clock} held open"
-            return f"{words}, {clock} closing {self.setup * 1e12:.0f} ps after the arrival"
+            return f"{words}, {clock} closing {self.setup * 1e12:.0f} ps after the " + (
+                "arrival" if self.kind == "late" else "rise")
         sense = "falls" if self.clock else "rises"
         return f"{self.before * 1e12:.0f} ps before {clock} {sense}, {data}={self.data}"
 
@@ -133,33 +154,41 @@ def conditions(cell):
 
 
 def start_levels(cell, condition):
-    if condition.kind == "late":
-        return cell.levels({stage.name: condition.stored for stage in cell.stages})
-    return cell.levels(cell.values(condition.clock, condition.stored, condition.data))
+    """Storage levels at the start of a slot, set by .ic on a copy's first slot."""
+    if condition.kind == "hold":
+        return cell.levels(cell.values(condition.clock, condition.stored, condition.data))
+    return cell.levels({stage.name: condition.stored for stage in cell.stages})
+
+
+def final_values(cell, condition):
+    """Stage values at the read."""
+    if condition.kind == "hold":
+        return cell.values(condition.clock, condition.stored, condition.data)
+    if condition.kind == "slave":
+        return {stage.name: condition.data for stage in cell.stages}
+    before = cell.values(condition.clock, condition.stored, condition.data)
+    if condition.kind == "late" and condition.setup is None:
+        return before
+    return cell.after_edge(before, condition.data, 1 - condition.clock)
 
 
 def final_levels(cell, condition):
-    if condition.kind == "late":
-        return cell.levels({stage.name: condition.data for stage in cell.stages})
-    values = cell.values(condition.clock, condition.stored, condition.data)
-    if condition.kind == "edge":
-        values = cell.after_edge(values, condition.data, 1 - condition.clock)
-    return cell.levels(values)
+    return cell.levels(final_values(cell, condition))
 
 
 @dataclass
 class Strike:
     net: str
     condition: Condition
-    time: float
+    time: float                        # from the start of its slot
     sign: int
     level: float                       # the net's voltage at the strike time, unstruck
     search: LogSearch
     excursion: float = None            # largest move of the net at the ceiling, volts
     undecided: bool = False
     partner: tuple = ()                # (net, sign, level) struck with the same charge at the same time
-    completion: float = None           # late: time the write takes with the clock open, from the data's arrival
-    lost: bool = None                  # late: the write lost with the closing edge at the hardened setup time
+    completion: float = None           # late, slave: time the write takes with the clock open, from the arrival
+    lost: bool = None                  # late, slave: the write lost with the closing edge placed
 
     def targets(self):
         """(net, sign, level) of every net this strike hits."""
@@ -167,14 +196,36 @@ class Strike:
 
 
 @dataclass
-class Copy:
-    index: int
+class Slot:
     condition: Condition
     strike: Strike = None
+
+
+@dataclass
+class Copy:
+    """One flat copy of the cell, run through its slots one period apart."""
+    index: int
+    slots: list
+    period: float = 0.0
 
     @property
     def suffix(self):
         return f"c{self.index}"
+
+    @property
+    def condition(self):
+        return self.slots[0].condition
+
+    @property
+    def strike(self):
+        return self.slots[0].strike
+
+    def start(self, number):
+        return number * self.period
+
+
+def single(index, condition, strike=None):
+    return Copy(index, [Slot(condition, strike)])
 
 
 @dataclass
@@ -185,6 +236,8 @@ class Result:
     strikes: list
     runs: int = 0
     late: object = None                # late.Late of a duplexed cell
+    slave: object = None               # late.Late of the slave write of a duplexed flip-flop
+    reruns: int = 0                    # copies run again from a slot after an upset or a slow recovery
 
 
 class Bench:
@@ -210,41 +263,107 @@ class Bench:
             raise NetlistError(f"{cell.name}: the netlist lacks a net of {', '.join(nets)}")
         self.drivers = reader.kit_subckts(spice.pdk_root(), DRIVERS)
         self.runs = 0
-        self.edge_time = {}
-        self.arrival = {}        # late: written value -> the data's arrival at the pins
-        self.clock_delay = {}    # late: written value -> closing edge at the pins less its source's mid-point
+        self.reruns = 0
+        self.edge_offset = {}    # edge condition base -> closing edge at the pins, from the slot's start
+        self.arrival = {}        # (kind, written value) -> the data's arrival or the opening edge, from the start
+        self.clock_delay = {}    # (kind, written value) -> closing edge at the pins less its source's mid-point
+        self.settled = {}        # condition base -> {net: unstruck volts at the read}
 
     def conditions(self):
         found = conditions(self.cell)
         return found if self.only is None else [condition for condition in found if condition in self.only]
 
-    # deck
+    # timeline
 
-    def pin_points(self, condition, pin):
-        if pin in self.cell.clock_pins:
-            level = condition.clock * self.vdd
-            if condition.kind == "hold" or (condition.kind == "late" and condition.setup is None):
-                return [(0.0, level)]
-            closed = (1 - condition.clock) * self.vdd
-            edge = self.close_source(condition) if condition.kind == "late" else EDGE_AT
-            return [(0.0, level), (edge - CLOCK_RAMP / 2, level), (edge + CLOCK_RAMP / 2, closed)]
-        if pin in self.cell.data_pins:
-            if condition.kind == "late":
-                old, new = condition.stored * self.vdd, condition.data * self.vdd
-                return [(0.0, old), (DATA_AT - CLOCK_RAMP / 2, old), (DATA_AT + CLOCK_RAMP / 2, new)]
-            return [(0.0, condition.data * self.vdd)]
-        return [(0.0, self.cell.static[pin] * self.vdd)]
+    def slot_moves(self, condition, pin, start):
+        """(level at the slot's start, [(time, level)] of each move in it) of one input pin, levels 0 or 1."""
+        cell, kind = self.cell, condition.kind
+        if pin not in cell.clock_pins and pin not in cell.data_pins:
+            return cell.static[pin], []
+        if kind == "hold":
+            return (condition.clock if pin in cell.clock_pins else condition.data), []
+        if pin in cell.data_pins:
+            return condition.stored, [(start + (DATA_AT if kind == "late" else DATA_SWITCH), condition.data)]
+
+        # clock pins
+        opened, closed = condition.clock, 1 - condition.clock
+        if kind == "edge":
+            return opened, [(start, opened), (start + EDGE_AT, closed)]
+        if kind == "late":
+            moves = [(start, opened)]
+            if condition.setup is None and self.flushed(condition):
+                read = start + self.read_time(condition)
+                return opened, moves + [(read + FLUSH[0], closed), (read + FLUSH[1], opened)]
+        else:
+            moves = [(start, closed), (start + SLAVE_OPEN, opened)]
+        if condition.setup is not None:
+            moves.append((start + self.close_source(condition), closed))
+        return moves[0][1] if kind == "late" else closed, moves
+
+    def pin_points(self, copy, pin):
+        """PWL points of one input pin over every slot: straight ramps of CLOCK_RAMP between levels."""
+        ramp = CLOCK_RAMP / 2
+        level, _ = self.slot_moves(copy.condition, pin, 0.0)
+        points = [(0.0, level * self.vdd)]
+        for number, slot in enumerate(copy.slots):
+            _, moves = self.slot_moves(slot.condition, pin, copy.start(number))
+            for time, new in moves:
+                if new == level:
+                    continue
+                if time - ramp <= points[-1][0]:
+                    raise RefusedRun(f"{self.cell.name}: {pin} moves twice within a ramp at {time * 1e12:.1f} ps")
+                points += [(time - ramp, level * self.vdd), (time + ramp, new * self.vdd)]
+                level = new
+        return points
+
+    def key(self, condition):
+        return condition.kind, condition.data
 
     def close_source(self, condition):
-        """Mid-point of the clock source's fall that puts the edge at the pins the setup time after the data."""
-        if condition.data not in self.arrival or condition.data not in self.clock_delay:
+        """Mid-point of the clock source's closing edge, from the slot's start, that puts the edge at the pins the
+        setup (or high) time after the arrival."""
+        key = self.key(condition)
+        if key not in self.arrival or key not in self.clock_delay:
             raise RefusedRun(f"{self.cell.name} at {self.corner}: no control run has timed the data and the clock "
                              f"for '{condition.label(self.cell)}'")
-        return self.arrival[condition.data] + condition.setup - self.clock_delay[condition.data]
+        return self.arrival[key] + condition.setup - self.clock_delay[key]
+
+    def strike_time(self, condition):
+        """From the slot's start, on a 0.1 ps grid, so that strikes of nearly equal time share their breakpoints."""
+        if condition.kind == "hold":
+            return HOLD_STRIKE
+        if condition.kind in ("late", "slave"):
+            return round(self.arrival[self.key(condition)] + condition.after, 13)
+        return round(self.edge_offset[condition.base] - condition.before, 13)
+
+    def read_time(self, condition):
+        """From the slot's start."""
+        if condition.kind == "hold":
+            return HOLD_STRIKE + READ_AFTER
+        if condition.kind in ("late", "slave"):
+            opening = DATA_AT if condition.kind == "late" else SLAVE_OPEN
+            if condition.setup is None:
+                return opening + OPEN_RUN
+            return self.arrival[self.key(condition)] + max(condition.setup, condition.after) + READ_AFTER
+        # until the control run has found the edge, allow for the driver's delay
+        return self.edge_offset.get(condition.base, EDGE_AT + 0.2e-9) + READ_AFTER
+
+    def flushed(self, condition):
+        return condition.kind == "late" and condition.setup is None and len(self.cell.stages) > 1
+
+    def period(self, slots):
+        return max(self.read_time(slot.condition) + (FLUSH_TAIL if self.flushed(slot.condition) else SLOT_GAP)
+                   for slot in slots)
+
+    def laid(self, index, slots):
+        """A copy whose slots are one period apart."""
+        return Copy(index, slots, self.period(slots))
+
+    # deck
 
     @staticmethod
-    def source(copy, number):
-        return f"is{number}_{copy.suffix}"
+    def source(copy, slot, number):
+        return f"is{number}_s{slot}_{copy.suffix}"
 
     @staticmethod
     def pin_source(copy, pin):
@@ -254,15 +373,15 @@ class Bench:
         return reader.node_name(net, copy.suffix)
 
     def copy_lines(self, copy):
-        lines = [f"* copy {copy.index}: {copy.condition.label(self.cell)}"
-                 + (f", strike on {' and '.join(net for net, _, _ in copy.strike.targets())}"
-                    if copy.strike else "")]
+        struck = [slot.strike for slot in copy.slots if slot.strike]
+        lines = [f"* copy {copy.index}: {copy.condition.label(self.cell)}, {len(copy.slots)} slots, "
+                 f"{len(struck)} strikes"]
         connections = {"VDD": "vdd", "VSS": "0"}
         for pin in [*self.cell.inputs, *self.cell.outputs]:
             connections[pin] = self.node(copy, pin)
         for pin in self.cell.inputs:
             source = self.pin_source(copy, pin)
-            points = " ".join(f"{time:.6e} {level:.6g}" for time, level in self.pin_points(copy.condition, pin))
+            points = " ".join(f"{time:.6e} {level:.6g}" for time, level in self.pin_points(copy, pin))
             lines.append(f"v{source} {source} 0 pwl({points})")
             lines.append(f"xdrv_{pin.lower()}_{copy.suffix} {connections[pin]} {source} vdd 0 sg13g2_buf_1")
         for pin in self.cell.outputs:
@@ -271,10 +390,11 @@ class Bench:
         lines += reader.flatten(self.subckt, copy.suffix, connections)
         for net, level in start_levels(self.cell, copy.condition).items():
             lines.append(f".ic v({self.node(copy, net)})={level * self.vdd:g}")
-        if copy.strike:
-            for number, (net, sign, _) in enumerate(copy.strike.targets()):
-                lines.append(self.shape.line(self.source(copy, number), self.node(copy, net), self.ceiling * 1e-15,
-                                             copy.strike.time, sign))
+        for number, slot in enumerate(copy.slots):
+            if slot.strike:
+                for target, (net, sign, _) in enumerate(slot.strike.targets()):
+                    lines.append(self.shape.line(self.source(copy, number, target), self.node(copy, net),
+                                                 self.ceiling * 1e-15, copy.start(number) + slot.strike.time, sign))
         return lines
 
     def deck(self, copies, title):
@@ -282,7 +402,8 @@ class Bench:
                  f"vsupply vdd 0 {self.vdd:g}"]
         for copy in copies:
             lines += self.copy_lines(copy)
-        times = sorted({copy.strike.time for copy in copies if copy.strike})
+        times = sorted({round(copy.start(number) + slot.strike.time, 13) for copy in copies
+                        for number, slot in enumerate(copy.slots) if slot.strike})
         lines += self.shape.grid(times)
         lines.append(".end")
         text = "\n".join(lines) + "\n"
@@ -304,17 +425,8 @@ class Bench:
             seen.add(name)
 
     def stop(self, copies):
-        return max(self.read_time(copy.condition) for copy in copies) + 20e-12
-
-    def read_time(self, condition):
-        if condition.kind == "hold":
-            return HOLD_STRIKE + READ_AFTER
-        if condition.kind == "late":
-            if condition.setup is None:
-                return DATA_AT + OPEN_RUN
-            return self.arrival[condition.data] + max(condition.setup, condition.after) + READ_AFTER
-        # until the control run has found the edge, allow for the driver's delay
-        return self.edge_time.get(condition.base, EDGE_AT + 0.2e-9) + READ_AFTER
+        return max(copy.start(len(copy.slots) - 1) + self.read_time(copy.slots[-1].condition)
+                   for copy in copies) + 20e-12
 
     # runs
 
@@ -322,29 +434,43 @@ class Bench:
         self.runs += 1
         return session.transient(self.stop(copies), MAX_STEP, vectors, setup)
 
-    def judge(self, data, copy):
-        """(upset, undecided) of one copy from its storage nodes at the read time."""
-        at = self.read_time(copy.condition)
+    def run_copies(self, copies, name, vectors, setup=()):
+        session = spice.Session(self.folder / name, self.deck(copies, name), name)
+        try:
+            return self.simulate(session, copies, vectors, setup)
+        finally:
+            session.close()
+
+    def judge(self, data, copy, number=0):
+        """(upset, undecided) of one slot from its storage nodes at its read time."""
+        condition = copy.slots[number].condition
+        at = copy.start(number) + self.read_time(condition)
         upset = undecided = False
-        for net, level in final_levels(self.cell, copy.condition).items():
+        for net, level in final_levels(self.cell, condition).items():
             volts = float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"]))
             wrong, unclear = read_state(volts, self.vdd, level)
             upset, undecided = upset or wrong, undecided or unclear
         return upset, undecided
 
+    def recovered(self, data, copy, number):
+        """Whether every net is back near its unstruck level at the slot's read, so the next slot starts clean."""
+        condition = copy.slots[number].condition
+        at = copy.start(number) + self.read_time(condition)
+        settled = self.settled[condition.base]
+        return all(abs(float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"])) - volts)
+                   <= RECOVERED * self.vdd for net, volts in settled.items())
+
+    def watched(self):
+        return list(dict.fromkeys([*self.nets, *(net.lower() for net in self.cell.storage_nets())]))
+
     def control(self):
-        """Unstruck copies of every condition: the edge times, each net's level at each strike time, and a
-        check that every copy holds what it should."""
+        """Unstruck one-slot copies of every condition: the edge times, each net's level at each strike time and at
+        the read, and a check that every copy holds what it should."""
         bases = list(dict.fromkeys(condition.base for condition in self.conditions()))
-        copies = [Copy(index, condition) for index, condition in enumerate(bases)]
-        watched = dict.fromkeys([*self.nets, *(net.lower() for net in self.cell.storage_nets()),
-                                 self.cell.clock_pins[0].lower()])
+        copies = [single(index, condition) for index, condition in enumerate(bases)]
+        watched = dict.fromkeys([*self.watched(), self.cell.clock_pins[0].lower()])
         vectors = [f"v({self.node(copy, net)})" for copy in copies for net in watched]
-        session = spice.Session(self.folder / "control", self.deck(copies, "control"), "control")
-        try:
-            data = self.simulate(session, copies, vectors)
-        finally:
-            session.close()
+        data = self.run_copies(copies, "control", vectors)
         for copy in copies:
             if copy.condition.kind == "edge":
                 clock = data[f"v({self.node(copy, self.cell.clock_pins[0])})"]
@@ -352,12 +478,15 @@ class Bench:
                 if len(found) != 1:
                     raise RefusedRun(f"{self.cell.name} at {self.corner}: the unstruck {self.cell.clock_pins[0]} edge "
                                      f"of '{copy.condition.label(self.cell)}' crosses mid-rail {len(found)} times")
-                self.edge_time[copy.condition] = found[0]
+                self.edge_offset[copy.condition] = found[0]
         for copy in copies:
             upset, _ = self.judge(data, copy)
             if upset:
                 raise RefusedRun(f"{self.cell.name} at {self.corner}: the unstruck copy of "
                                  f"'{copy.condition.label(self.cell)}' does not hold its value")
+            at = self.read_time(copy.condition)
+            self.settled[copy.condition] = {net: float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"]))
+                                            for net in self.watched()}
         levels = {}
         for condition in self.conditions():
             copy = next(copy for copy in copies if copy.condition == condition.base)
@@ -365,14 +494,6 @@ class Bench:
             levels[condition] = {net: float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"]))
                                  for net in self.nets}
         return levels
-
-    def strike_time(self, condition):
-        """On a 0.1 ps grid, so that strikes of nearly equal time share their breakpoints."""
-        if condition.kind == "hold":
-            return HOLD_STRIKE
-        if condition.kind == "late":
-            return round(self.arrival[condition.data] + condition.after, 13)
-        return round(self.edge_time[condition.base] - condition.before, 13)
 
     def run(self):
         levels = self.control()
@@ -383,56 +504,75 @@ class Bench:
                 strikes.append(Strike(net, condition, self.strike_time(condition), self.sign(level), level,
                                       LogSearch(self.ceiling, ratio=self.ratio)))
         self.strike(strikes)
-        return Result(self.cell.name, self.corner, self.nets, strikes, self.runs)
+        return Result(self.cell.name, self.corner, self.nets, strikes, self.runs, reruns=self.reruns)
 
     def sign(self, level):
         """Discharge a net at 1, charge a net at 0."""
         return -1 if level > self.vdd / 2 else 1
 
     def strike(self, strikes):
-        """Every strike at the ceiling, then the search on those that upset, one deck for each strike time."""
+        """Every strike at the ceiling, slot after slot, then the search on those that upset, one deck for each
+        strike time."""
+        for number, slots in enumerate(trains(strikes)):
+            self.ceiling_train(slots, f"ceiling{number}")
         groups = {}
         for strike in strikes:
-            groups.setdefault(strike.time, []).append(strike)
+            if not strike.search.done:
+                groups.setdefault(strike.time, []).append(strike)
         for number, group in enumerate(groups.values()):
-            self.ceiling_run(group, f"ceiling{number}")
-        for number, group in enumerate(groups.values()):
-            searching = [strike for strike in group if not strike.search.done]
-            if searching:
-                self.bisect([Copy(index, strike.condition, strike) for index, strike in enumerate(searching)],
-                            f"search{number}")
+            self.bisect([single(index, strike.condition, strike) for index, strike in enumerate(group)],
+                        f"search{number}")
 
-    def ceiling_run(self, strikes, name):
-        copies = [Copy(index, strike.condition, strike) for index, strike in enumerate(strikes)]
-        data = self.strike_run(copies, name)
-        for copy in copies:
-            strike = copy.strike
-            times = data["time"]
-            window = (times >= strike.time) & (times <= self.read_time(copy.condition))
-            moves = []
-            for net, _, level in strike.targets():
-                volts = data[f"v({self.node(copy, net)})"]
-                moves.append(float(np.max(np.abs(volts[window] - level))))
-                check_moved(moves[-1], f"{self.cell.name} at {self.corner}: a {self.ceiling:g} fC strike on "
-                                       f"{net} ({copy.condition.label(self.cell)})")
-            strike.excursion = moves[0]
-            upset, strike.undecided = self.judge(data, copy)
-            strike.search.record(self.ceiling, upset)
+    def ceiling_train(self, slots, name):
+        """The slots one after another in one copy. An upset, or a net not back at its level by the read, ends the
+        copy's useful part, and the rest runs again in a new copy from its own initial state."""
+        part = 0
+        while slots:
+            copy = self.laid(0, slots)
+            data = self.run_copies([copy], f"{name}-{part}", self.strike_vectors([copy]))
+            done = len(slots)
+            for number, slot in enumerate(copy.slots):
+                clean = self.ceiling_slot(data, copy, number) if slot.strike else self.quiet_slot(data, copy, number)
+                if not clean:
+                    done = number + 1
+                    break
+            slots = slots[done:]
+            if slots:
+                self.reruns += 1
+            part += 1
+
+    def ceiling_slot(self, data, copy, number):
+        strike = copy.slots[number].strike
+        start = copy.start(number)
+        times = data["time"]
+        window = (times >= start + strike.time) & (times <= start + self.read_time(strike.condition))
+        moves = []
+        for net, _, level in strike.targets():
+            volts = data[f"v({self.node(copy, net)})"]
+            moves.append(float(np.max(np.abs(volts[window] - level))))
+            check_moved(moves[-1], f"{self.cell.name} at {self.corner}: a {self.ceiling:g} fC strike on "
+                                   f"{net} ({strike.condition.label(self.cell)})")
+        strike.excursion = moves[0]
+        upset, strike.undecided = self.judge(data, copy, number)
+        strike.search.record(self.ceiling, upset)
+        return not upset and self.recovered(data, copy, number)
+
+    def quiet_slot(self, data, copy, number):
+        upset, _ = self.judge(data, copy, number)
+        return not upset and self.recovered(data, copy, number)
 
     def strike_vectors(self, copies):
         vectors = []
         for copy in copies:
-            nets = dict.fromkeys([*(net for net, _, _ in copy.strike.targets()),
-                                  *final_levels(self.cell, copy.condition)])
-            vectors += [f"v({self.node(copy, net)})" for net in nets]
+            nets = []
+            for slot in copy.slots:
+                if slot.strike:
+                    nets += [net for net, _, _ in slot.strike.targets()]
+                nets += list(final_levels(self.cell, slot.condition))
+            if len(copy.slots) > 1:
+                nets += self.watched()
+            vectors += [f"v({self.node(copy, net)})" for net in dict.fromkeys(nets)]
         return vectors
-
-    def strike_run(self, copies, name):
-        session = spice.Session(self.folder / name, self.deck(copies, name), name)
-        try:
-            return self.simulate(session, copies, self.strike_vectors(copies))
-        finally:
-            session.close()
 
     def bisect(self, copies, name):
         session = spice.Session(self.folder / name, self.deck(copies, name), name)
@@ -443,10 +583,48 @@ class Bench:
                     strike = copy.strike
                     charge = strike.search.next() if copy in active else 0.0
                     for number, (_, sign, _) in enumerate(strike.targets()):
-                        setup.append(self.shape.alter(self.source(copy, number), charge * 1e-15, strike.time, sign))
+                        setup.append(self.shape.alter(self.source(copy, 0, number), charge * 1e-15, strike.time,
+                                                      sign))
                 data = self.simulate(session, copies, self.strike_vectors(copies), setup)
                 for copy in active:
                     upset, _ = self.judge(data, copy)
                     copy.strike.search.record(copy.strike.search.next(), upset)
         finally:
             session.close()
+
+
+def trains(strikes):
+    """Strikes in the order they run, one list of slots per copy. Hold strikes of one condition share a copy. Edge
+    strikes of one edge and offset share a copy with the data going 1, 0, 1, ..., so that each slot starts from
+    the value the slot before it wrote."""
+    groups = {}
+    for strike in strikes:
+        condition = strike.condition
+        if condition.kind == "hold":
+            key = condition
+        else:
+            key = (condition.kind, condition.clock, condition.before)
+        groups.setdefault(key, []).append(strike)
+    found = []
+    for group in groups.values():
+        if group[0].condition.kind == "hold":
+            found.append([Slot(strike.condition, strike) for strike in group])
+        else:
+            found.append(alternate(group))
+    return found
+
+
+def alternate(strikes):
+    """Slots with the written value going 1, 0, 1, ...; an unstruck slot fills a gap where one value runs out."""
+    by_value = {1: [strike for strike in strikes if strike.condition.data == 1],
+                0: [strike for strike in strikes if strike.condition.data == 0]}
+    slots, value = [], 1
+    while by_value[1] or by_value[0]:
+        if by_value[value]:
+            strike = by_value[value].pop(0)
+            slots.append(Slot(strike.condition, strike))
+        else:
+            other = by_value[1 - value][0].condition
+            slots.append(Slot(replace(other, data=value, stored=1 - value, before=0.0, after=0.0)))
+        value = 1 - value
+    return slots

@@ -31,16 +31,17 @@ def rows(result, cell, ceiling):
     return found
 
 
-def late_rows(result):
-    """One row for each late strike: the write's time with the clock open, and its fate at the setup time."""
+def late_rows(late, corner):
+    """One row for each late or slave-write strike: the write's time with the clock open, and its fate at the
+    hardened time."""
     found = []
-    for strike in result.late.strikes:
+    for strike in late.strikes:
         fate = "lost" if strike.lost else "kept"
         if strike.undecided:
             fate += " (undecided)"
         found.append({"net": strike.net, "written": strike.condition.data,
                       "after_ps": f"{strike.condition.after * 1e12:.0f}", "strike_ps": f"{strike.time * 1e12:.1f}",
-                      "corner": result.corner, "open_write_ps": f"{strike.completion * 1e12:.1f}", "at_setup": fate,
+                      "corner": corner, "open_write_ps": f"{strike.completion * 1e12:.1f}", "at_setup": fate,
                       "excursion_v": f"{strike.excursion:.3f}", "level_v": f"{strike.level:.3f}"})
     return found
 
@@ -87,8 +88,18 @@ def figures(result, cell, named):
         confirmed.setdefault(strike.condition, set()).add(strike.net)
     unstruck |= {net for condition in late.conditions for net in result.nets
                  if net not in other and net not in confirmed.get(condition, set())}
-    return {**found, "late_strikes": len(judged), "late_losses": losses, "upsets": upset(hold) + upset(edge) + losses,
-            "unstruck_nets": len(unstruck), "hardened_setup_ps": round(late.setup * 1e12), "runs": result.runs}
+    found.update({"late_strikes": len(judged), "late_losses": losses, "hardened_setup_ps": round(late.setup * 1e12)})
+    if cell.slave_path:
+        slave = result.slave
+        if slave is None or slave.setup is None:
+            raise ValueError(f"{cell.name}: the slave-write strikes did not run")
+        written = [strike for strike in slave.strikes if strike.lost is not None]
+        slave_losses = sum(1 for strike in written if strike.lost)
+        losses += slave_losses
+        found.update({"slave_strikes": len(written), "slave_losses": slave_losses,
+                      "hardened_high_ps": round(slave.setup * 1e12)})
+    return {**found, "upsets": upset(hold) + upset(edge) + losses, "unstruck_nets": len(unstruck),
+            "runs": result.runs, "reruns": result.reruns}
 
 
 def least_by_net(result, kind):
