@@ -1,4 +1,4 @@
-"""Write-path bench of the duplexed latch: one-sided writes, read droop and the A-to-B enable skew."""
+"""Write-path bench of the duplexed latch and flip-flop: one-sided writes, read droop and the A-to-B clock skew."""
 
 import argparse
 import csv
@@ -19,12 +19,35 @@ from wardix.characterise.measure import MeasureError, Search, crossings, excursi
 from wardix.dice import DICE
 from wardix.seu import netlist as reader
 
-CELLS = ("wdx_duplat_1",)
-SIDES = {"A": ("DA", "GATEA"), "B": ("DB", "GATEB")}
-INPUTS = ("DA", "DB", "GATEA", "GATEB")
+
+@dataclass(frozen=True)
+class Kind:
+    """Pins and storage of a duplexed cell."""
+    sides: dict                       # side -> (data pin, enable or clock pin)
+    cores: tuple                      # storage net prefix of each DICE core, the master first
+    closing: str                      # the enable or clock edge that ends a write: "falling" or "rising"
+
+    @property
+    def inputs(self):
+        return tuple(pin for pins in zip(*self.sides.values()) for pin in pins)
+
+    @property
+    def storage(self):
+        return tuple(prefix + net for prefix in self.cores for net in DICE[1])
+
+    @property
+    def watched(self):
+        return (*self.inputs, *OUTPUTS, *self.storage)
+
+    def levels(self, stored):
+        """Every storage node's level, every core holding the stored value."""
+        return {prefix + net: level for prefix in self.cores for net, level in DICE[stored].items()}
+
+
 OUTPUTS = ("QA", "QB")
 READ_NODES = ("va", "vb")
-WATCHED = (*INPUTS, *OUTPUTS, *DICE[1])
+LATCH = Kind({"A": ("DA", "GATEA"), "B": ("DB", "GATEB")}, ("",), "falling")
+FLIP_FLOP = Kind({"A": ("DA", "CLKA"), "B": ("DB", "CLKB")}, ("m_", "s_"), "rising")
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
 CONFIG = Path("signoff/wardix.toml")
@@ -46,6 +69,12 @@ WRITE_WIDTH = 1e-9
 OPEN_BEFORE_DATA = 0.3e-9
 LEAD_MARGIN = 50e-12
 SKEW_REACH = 200e-12
+
+# flip-flop timeline, seconds
+ONE_SIDED_RISE = 1.3e-9
+ONE_SIDED_RETURN = 4.4e-9
+WRITE_RISE = 1e-9
+WRITE_HIGH = 1e-9
 
 # judging, shares of vdd
 UNDECIDED = (0.2, 0.8)
@@ -74,7 +103,7 @@ class RefusedRun(RuntimeError):
 
 
 class LibertyError(ValueError):
-    """A Liberty file that holds the cell but not a readable setup arc."""
+    """A Liberty file that is missing, or that does not give the setup arcs the bench asks it for."""
 
 
 # judging
@@ -94,11 +123,11 @@ def at(time, volts, moment, what):
     return float(np.interp(moment, time, finite(volts, what)))
 
 
-def read_droop_pct(time, waves, vdd, stored, after=-math.inf):
-    """Largest departure of va and vb from the rails of the stored value, per cent of vdd."""
+def read_droop_pct(time, waves, vdd, stored, after=-math.inf, core=""):
+    """Largest departure of a core's va and vb from the rails of the stored value, per cent of vdd."""
     worst = 0.0
     for net in READ_NODES:
-        volts = finite(waves[net], net)
+        volts = finite(waves[core + net], core + net)
         worst = max(worst, excursion(finite(time, "time"), volts, vdd, DICE[stored][net], after))
     return 100.0 * worst
 
@@ -110,11 +139,12 @@ def fraction_at(values, net, vdd):
     return fraction
 
 
-def one_sided_problems(values, vdd, stored, outputs):
+def one_sided_problems(values, vdd, levels, outputs):
     """What a one-sided write changed: a storage node on the wrong side of mid-rail or undecided at the read
-    time, or an output that left its rail by more than the output share at any time."""
+    time, against levels {net: level}, or an output that left its rail by more than the output share at any
+    time."""
     problems = []
-    for net, level in DICE[stored].items():
+    for net, level in levels.items():
         fraction = fraction_at(values, net, vdd)
         if UNDECIDED[0] < fraction < UNDECIDED[1] or (fraction > 0.5) != bool(level):
             problems.append(f"{net} at {values[net]:.3f} V")
@@ -124,13 +154,14 @@ def one_sided_problems(values, vdd, stored, outputs):
     return problems
 
 
-def write_problems(values, vdd, written):
-    """What keeps a write from being complete at the read time: a storage node short of 90 % of the swing, or
-    an output more than the output share from the new value's rail."""
+def write_problems(values, vdd, written, kind=LATCH):
+    """What keeps a write from being complete at the read time: a storage node of any core short of 90 % of
+    the swing, or an output more than the output share from the new value's rail."""
     problems = []
-    for net, level in dict(DICE[written], qa=written, qb=written).items():
+    storage = kind.levels(written)
+    for net, level in dict(storage, qa=written, qb=written).items():
         fraction = fraction_at(values, net, vdd)
-        share = SWING if net in DICE[written] else 1 - OUTPUT_SHARE
+        share = SWING if net in storage else 1 - OUTPUT_SHARE
         if not (fraction >= share if level else fraction <= 1 - share):
             problems.append(f"{net} at {values[net]:.3f} V")
     return problems
@@ -265,36 +296,38 @@ def time_scale(text):
     return int(found.group(1)) * (1e-9 if found.group(2) == "ns" else 1e-12)
 
 
-def liberty_setup(path, cell, slews):
-    """{side: setup time} of each side's data-to-enable-falling arc, the larger of its rise and fall constraints
-    at the pins' slews {(pin, rising): seconds}, or None when the file or the cell is absent."""
+def liberty_setup(path, cell, slews, kind=LATCH):
+    """{side: setup time} of each side's data-to-closing-edge arc, the larger of its rise and fall constraints
+    at the pins' slews {(pin, rising): seconds}, or None when the file does not hold the cell."""
     path = Path(path)
     if not path.is_file():
-        return None
+        raise LibertyError(f"no Liberty at {path}")
     text = path.read_text()
     body = group(text, "cell", cell)
     if body is None:
         return None
     scale = time_scale(text)
+    arc_type = f"setup_{kind.closing}"
     found = {}
-    for side, (data, enable) in SIDES.items():
+    for side, (data, clock) in kind.sides.items():
         pin = group(body, "pin", data)
         if pin is None:
             raise LibertyError(f"{path.name}: {cell} has no pin {data}")
-        where = f"{path.name}: {cell} {data} to {enable}"
+        where = f"{path.name}: {cell} {data} to {clock}"
         arcs = []
         for start in (match.start() for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)):
             arc = braced(pin, start)
-            if (re.search(rf'\brelated_pin\s*:\s*"?{enable}"?\s*;', arc)
-                    and re.search(r"\btiming_type\s*:\s*setup_falling\s*;", arc)):
+            if (re.search(rf'\brelated_pin\s*:\s*"?{clock}"?\s*;', arc)
+                    and re.search(rf"\btiming_type\s*:\s*{arc_type}\s*;", arc)):
                 arcs.append(arc)
         if len(arcs) != 1:
-            raise LibertyError(f"{where}: {len(arcs)} setup_falling arcs")
+            raise LibertyError(f"{where}: {len(arcs)} {arc_type} arcs")
+        clock_slew = slews[(clock, kind.closing == "rising")] / scale
         values = []
-        for rising, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
-            value = constraint(arcs[0], kind, slews[(data, rising)] / scale, slews[(enable, False)] / scale, where)
+        for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+            value = constraint(arcs[0], table, slews[(data, rising)] / scale, clock_slew, where)
             if not math.isfinite(value):
-                raise LibertyError(f"{where} {kind} is not a number")
+                raise LibertyError(f"{where} {table} is not a number")
             values.append(value * scale)
         found[side] = max(values)
     return found
@@ -320,18 +353,26 @@ def pin_edges(time, volts, vdd):
 
 
 class Bench:
-    def __init__(self, cell, netlist, corner, vdd, header, folder, library=None):
-        if cell not in CELLS:
-            raise ValueError(f"no write bench for {cell}")
+    """wdx_duplat_1, whose sides write while their enables are high, and what the flip-flop shares with it:
+    decks, runs, edge checks, records and the searches."""
+
+    kind = LATCH
+    width = WRITE_WIDTH
+
+    def __init__(self, cell, netlist, corner, vdd, header, folder, library=None, liberty_given=False):
         self.cell, self.corner, self.vdd, self.header = cell, corner, vdd, header
         self.folder, self.library = Path(folder), library
+        if library is not None and not Path(library).is_file():
+            raise LibertyError(f"no Liberty at {library}")
+        if liberty_given and group(Path(library).read_text(), "cell", cell) is None:
+            raise LibertyError(f"{Path(library).name} has no cell {cell}")
         self.subckt = reader.read_subckt(netlist, cell)
         nets = self.subckt.nets()
-        missing = [net for net in DICE[1] if net not in nets]
+        missing = [net for net in self.kind.storage if net not in nets]
         if missing:
             raise NetlistError(f"{cell}: the netlist has no storage net {', '.join(missing)} (the labels are lost)")
         ports = {port.lower() for port in self.subckt.ports}
-        absent = [pin for pin in [*INPUTS, *OUTPUTS, "VDD", "VSS"] if pin.lower() not in ports]
+        absent = [pin for pin in [*self.kind.inputs, *OUTPUTS, "VDD", "VSS"] if pin.lower() not in ports]
         if absent:
             raise NetlistError(f"{cell}: the netlist has no port {', '.join(absent)}")
         self.drivers = reader.kit_subckts(spice.pdk_root(), DRIVERS)
@@ -341,7 +382,6 @@ class Bench:
         self.rows = []
         self.setups, self.setup_library = {}, None
         self.sessions = {}
-        self.width = WRITE_WIDTH
 
     # deck
 
@@ -363,9 +403,9 @@ class Bench:
     def copy_lines(self, index, copy):
         lines = [f"* copy {index}: {copy.label}"]
         connections = {"VDD": "vdd", "VSS": "0"}
-        for pin in [*INPUTS, *OUTPUTS]:
+        for pin in [*self.kind.inputs, *OUTPUTS]:
             connections[pin] = self.node(index, pin)
-        for pin in INPUTS:
+        for pin in self.kind.inputs:
             source = f"src_{pin.lower()}_c{index}"
             points = " ".join(f"{moment:.6e} {level:.6g}" for moment, level in self.source_points(copy, pin))
             lines.append(f"v{source} {source} 0 pwl({points})")
@@ -374,7 +414,8 @@ class Bench:
             lines.append(f"xload_{pin.lower()}_c{index} load_{pin.lower()}_c{index} {connections[pin]} vdd 0 "
                          f"sg13g2_inv_1")
         lines += reader.flatten(self.subckt, f"c{index}", connections)
-        lines += [f".ic v({self.node(index, net)})={level * self.vdd:g}" for net, level in DICE[copy.stored].items()]
+        lines += [f".ic v({self.node(index, net)})={level * self.vdd:g}"
+                  for net, level in self.kind.levels(copy.stored).items()]
         return lines
 
     def deck(self, copies, title):
@@ -389,7 +430,7 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def vectors(self, copies):
-        return [f"v({self.node(index, net)})" for index in range(len(copies)) for net in WATCHED]
+        return [f"v({self.node(index, net)})" for index in range(len(copies)) for net in self.kind.watched]
 
     # runs
 
@@ -407,13 +448,13 @@ class Bench:
         else:
             session = entry[0]
             for index, copy in enumerate(copies):
-                for pin in INPUTS:
+                for pin in self.kind.inputs:
                     setup.append(session.alter_pwl(f"vsrc_{pin.lower()}_c{index}", self.source_points(copy, pin)))
         self.runs += 1
         data = session.transient(stop, MAX_STEP, self.vectors(copies), setup)
         found = {}
         for index in range(len(copies)):
-            found[index] = {net.lower(): data[f"v({self.node(index, net)})"] for net in WATCHED}
+            found[index] = {net.lower(): data[f"v({self.node(index, net)})"] for net in self.kind.watched}
             found[index]["time"] = data["time"]
         return found
 
@@ -425,7 +466,7 @@ class Bench:
     def edges_at_pins(self, waves, copy):
         """{pin: [(measured time, rising)]}, refused unless every pin shows exactly the edges that it was given."""
         found = {}
-        for pin in INPUTS:
+        for pin in self.kind.inputs:
             edges = pin_edges(waves["time"], waves[pin.lower()], self.vdd)
             level, expected = copy.start[pin], []
             for _, new in copy.edges.get(pin, []):
@@ -449,7 +490,7 @@ class Bench:
 
     def values_at(self, waves, moment, copy):
         return {net: at(waves["time"], waves[net], moment, f"{net} of '{copy.label}'")
-                for net in [*DICE[1], "qa", "qb"]}
+                for net in [*self.kind.storage, "qa", "qb"]}
 
     def row(self, copy, outcome, detail="", **figures):
         entry = {"group": copy.group, "run": self.runs, "case": copy.label, "stored": copy.stored,
@@ -468,9 +509,10 @@ class Bench:
         for 2.1 ns. The other side's enable stays low, and its data either holds the stored value or turns
         opposite together with the writing side's data."""
         copies = []
+        sides = self.kind.sides
         for stored in (1, 0):
-            for side, (data, enable) in SIDES.items():
-                other_data, other_enable = SIDES["B" if side == "A" else "A"]
+            for side, (data, enable) in sides.items():
+                other_data, other_enable = sides["B" if side == "A" else "A"]
                 for other in ("held", "opposite"):
                     edges = {data: [(ONE_SIDED_DATA, 1 - stored)],
                              enable: [(ONE_SIDED_OPEN, 1), (ONE_SIDED_OPEN + ONE_SIDED_WIDTH, 0)]}
@@ -485,8 +527,7 @@ class Bench:
         """The one-sided writes, and the drivers' delays and slews from their edges: (flips, droop per cent,
         cases)."""
         copies = self.one_sided_copies()
-        stop = ONE_SIDED_OPEN + ONE_SIDED_WIDTH + 0.2e-9 + READ_AFTER
-        results = self.simulate("one-sided", copies, stop)
+        results = self.simulate("one-sided", copies, self.one_sided_stop())
         self.close()
         delays, slews, flips, droop = {}, {}, 0, 0.0
         for index, copy in enumerate(copies):
@@ -497,27 +538,39 @@ class Bench:
                     delays.setdefault((pin, rising), []).append(moment - wanted)
                     _, slew = transition(waves["time"], waves[pin.lower()], self.vdd, rising, wanted - RAMP, pin)
                     slews.setdefault((pin, rising), []).append(slew)
-            enable = copy.case["enable"]
-            (opened, _), (closed, _) = measured[enable]
-            if closed - opened < LEAST_WIDTH:
-                raise RefusedRun(f"{self.cell} at {self.corner}: {enable} of '{copy.label}' is high only "
-                                 f"{(closed - opened) * 1e12:.0f} ps")
             outputs = {pin: excursion(waves["time"], finite(waves[pin.lower()], pin), self.vdd, copy.stored)
                        for pin in OUTPUTS}
-            case_droop = read_droop_pct(waves["time"], waves, self.vdd, copy.stored, ONE_SIDED_DATA)
-            problems = one_sided_problems(self.values_at(waves, closed + READ_AFTER, copy), self.vdd, copy.stored,
-                                          outputs)
+            problems, case_droop = self.one_sided_verdict(waves, measured, copy, outputs)
             flips += bool(problems)
             droop = max(droop, case_droop)
             self.row(copy, "changed" if problems else "kept", "; ".join(problems), droop_pct=case_droop,
                      qa_pct=100 * outputs["QA"], qb_pct=100 * outputs["QB"])
         self.delay = {key: float(np.mean(values)) for key, values in delays.items()}
         self.slew = {key: float(np.mean(values)) for key, values in slews.items()}
-        missing = [f"{pin} {'rising' if rising else 'falling'}" for pin in INPUTS for rising in (True, False)
-                   if (pin, rising) not in self.delay]
+        missing = [f"{pin} {'rising' if rising else 'falling'}" for pin in self.kind.inputs
+                   for rising in (True, False) if (pin, rising) not in self.delay]
         if missing:
             raise RefusedRun(f"the one-sided writes drove no {', '.join(missing)} edge to time the drivers by")
         return flips, droop, len(copies)
+
+    def pulse_width(self, measured, copy, clock):
+        (opened, _), (closed, _) = measured[clock]
+        if closed - opened < LEAST_WIDTH:
+            raise RefusedRun(f"{self.cell} at {self.corner}: {clock} of '{copy.label}' is high only "
+                             f"{(closed - opened) * 1e12:.0f} ps")
+        return opened, closed
+
+    def one_sided_stop(self):
+        return ONE_SIDED_OPEN + ONE_SIDED_WIDTH + 0.2e-9 + READ_AFTER
+
+    def one_sided_verdict(self, waves, measured, copy, outputs):
+        """(problems, droop per cent) of one copy: the state read 3 ns after the enable closes, the droop of va
+        and vb from the data's edge on."""
+        _, closed = self.pulse_width(measured, copy, copy.case["enable"])
+        droop = read_droop_pct(waves["time"], waves, self.vdd, copy.stored, ONE_SIDED_DATA)
+        problems = one_sided_problems(self.values_at(waves, closed + READ_AFTER, copy), self.vdd,
+                                      self.kind.levels(copy.stored), outputs)
+        return problems, droop
 
     # paired writes
 
@@ -529,7 +582,7 @@ class Bench:
         start = {"DA": stored, "DB": stored, "GATEA": 0, "GATEB": 0}
         edges = {}
         for side, shift in (("A", max(0.0, -skew)), ("B", max(0.0, skew))):
-            data, enable = SIDES[side]
+            data, enable = self.kind.sides[side]
             opened, closed = WRITE_OPEN + shift, WRITE_OPEN + self.width + shift
             if leads[side] > self.width - 4 * RAMP:
                 raise MeasureError(f"a data lead of {leads[side] * 1e12:.0f} ps does not fit inside the "
@@ -545,18 +598,22 @@ class Bench:
     def write_stop(self):
         return WRITE_OPEN + SKEW_REACH + self.width + READ_AFTER + 0.1e-9
 
+    def closing_edge(self, edges):
+        rising = self.kind.closing == "rising"
+        return next(moment for moment, sense in edges if sense == rising)
+
     def writes(self, copies):
-        """{copy index: completed} of paired writes, judged 3 ns after the later closing edge. Each count of copies
-        has its own ngspice process."""
+        """{copy index: completed} of paired writes, judged 3 ns after the later last edge of the enables or
+        clocks. Each count of copies has its own ngspice process."""
         results = self.simulate(f"paired{len(copies)}", copies, self.write_stop())
         found = {}
         for index, copy in enumerate(copies):
             waves = results[index]
             measured = self.check_placement(waves, copy)
-            closed = {side: measured[enable][-1][0] for side, (_, enable) in SIDES.items()}
-            leads = {side: closed[side] - measured[data][-1][0] for side, (data, _) in SIDES.items()}
-            problems = write_problems(self.values_at(waves, max(closed.values()) + READ_AFTER, copy), self.vdd,
-                                      copy.case["written"])
+            closed = {side: self.closing_edge(measured[clock]) for side, (_, clock) in self.kind.sides.items()}
+            leads = {side: closed[side] - measured[data][-1][0] for side, (data, _) in self.kind.sides.items()}
+            read = max(measured[clock][-1][0] for _, clock in self.kind.sides.values()) + READ_AFTER
+            problems = write_problems(self.values_at(waves, read, copy), self.vdd, copy.case["written"], self.kind)
             found[index] = not problems
             self.row(copy, "complete" if not problems else "incomplete", "; ".join(problems),
                      measured_skew_ps=1e12 * (closed["B"] - closed["A"]), measured_lead_a_ps=1e12 * leads["A"],
@@ -567,7 +624,7 @@ class Bench:
         """Least lead at which the paired write of either value completes without skew, seconds."""
         search = Search(SETUP_GUESS, SETUP_WIDTH, RESOLUTION_PS * 1e-12, SETUP_HALVINGS, SETUP_WIDEN)
         while (lead := search.next()) is not None:
-            done = self.writes([self.write_copy("setup", written, 0.0, dict.fromkeys(SIDES, lead))
+            done = self.writes([self.write_copy("setup", written, 0.0, dict.fromkeys(self.kind.sides, lead))
                                 for written in (1, 0)])
             search.record(lead, all(done.values()))
         return search.result()
@@ -575,14 +632,14 @@ class Bench:
     def setup_times(self):
         """({side: setup time}, the Liberty file it was read from or None when the bench measured it)."""
         if self.library is not None:
-            found = liberty_setup(self.library, self.cell, self.slew)
+            found = liberty_setup(self.library, self.cell, self.slew, self.kind)
             if found is not None:
                 return found, Path(self.library)
-        return dict.fromkeys(SIDES, self.measured_setup()), None
+        return dict.fromkeys(self.kind.sides, self.measured_setup()), None
 
     def skew(self, setups):
-        leads = {side: setups[side] + LEAD_MARGIN for side in SIDES}
-        self.width = max(WRITE_WIDTH, max(leads.values()) + OPEN_BEFORE_DATA)
+        leads = {side: setups[side] + LEAD_MARGIN for side in self.kind.sides}
+        self.make_room(leads)
 
         def judge(skews):
             done = self.writes([self.write_copy("skew", written, skew * 1e-12, leads)
@@ -590,6 +647,9 @@ class Bench:
             return {skew: done[2 * index] and done[2 * index + 1] for index, skew in enumerate(skews)}
 
         return tolerated_skew(judge)
+
+    def make_room(self, leads):
+        self.width = max(WRITE_WIDTH, max(leads.values()) + OPEN_BEFORE_DATA)
 
     def run(self):
         """Figures of the bench, by name."""
@@ -604,6 +664,101 @@ class Bench:
                 "tolerated_skew_ps": skew, "setup_ps": 1e12 * max(setups.values()),
                 "setup_from_liberty": int(library is not None), "placement_error_ps": 1e12 * float(self.misplaced),
                 "runs": self.runs}
+
+
+class FlipFlopBench(Bench):
+    """wdx_dupdff_1: the master is written while both clocks are low and the slave while both are high. A side
+    whose clock is low offers its data to the master, and a side whose clock is high offers the master's value
+    to the slave."""
+
+    kind = FLIP_FLOP
+    rise = WRITE_RISE
+
+    def one_sided_copies(self):
+        """Each stored value, each side, three cases. The data turn opposite to the state at 0.3 ns and go back
+        1 ns after the clocks fall, and the clocks that pulse are high from 1.3 ns for 2.1 ns. With one data pin
+        changed and both clocks pulsing, the master sees the new value on one side. With both data changed and
+        one clock pulsing while the other stays low, the master takes the new value and the pulse offers it to
+        the slave through one side. With the other clock high instead, the master sees the new value on the
+        pulsing side alone, before and after the pulse."""
+        copies = []
+        sides = self.kind.sides
+        pulse = [(ONE_SIDED_RISE, 1), (ONE_SIDED_RISE + ONE_SIDED_WIDTH, 0)]
+        for stored in (1, 0):
+            new = 1 - stored
+            offer = [(ONE_SIDED_DATA, new), (ONE_SIDED_RETURN, stored)]
+            for side, (data, clock) in sides.items():
+                other_data, other_clock = sides["B" if side == "A" else "A"]
+                start = {data: stored, other_data: stored, clock: 0, other_clock: 0}
+                copies.append(Copy(f"stored {stored}, {data} alone offers {new}, both clocks pulse", "one-sided",
+                                   stored, start, {data: offer, clock: pulse, other_clock: pulse},
+                                   {"clock": clock, "core": "m_"}))
+                copies.append(Copy(f"stored {stored}, both data offer {new}, {clock} pulses, {other_clock} low",
+                                   "one-sided", stored, start, {data: offer, other_data: offer, clock: pulse},
+                                   {"clock": clock, "core": "s_", "master": new}))
+                copies.append(Copy(f"stored {stored}, both data offer {new}, {clock} pulses, {other_clock} high",
+                                   "one-sided", stored, dict(start, **{other_clock: 1}),
+                                   {data: offer, other_data: offer, clock: pulse}, {"clock": clock, "core": "m_"}))
+        return copies
+
+    def one_sided_stop(self):
+        return ONE_SIDED_RETURN + 0.2e-9 + READ_AFTER
+
+    def one_sided_verdict(self, waves, measured, copy, outputs):
+        """(problems, droop per cent) of one copy: both cores read 3 ns after the data go back, the droop of the
+        offered core's va and vb from the data's edge on. A copy that should offer the slave a new value is
+        refused unless the master holds that value as the clock rises."""
+        pulsing = [clock for _, clock in self.kind.sides.values() if clock in copy.edges]
+        for clock in pulsing:
+            self.pulse_width(measured, copy, clock)
+        rise, _ = measured[copy.case["clock"]][0]
+        if "master" in copy.case:
+            master = {f"m_{net}": level for net, level in DICE[copy.case["master"]].items()}
+            wrong = one_sided_problems(self.values_at(waves, rise, copy), self.vdd, master, {})
+            if wrong:
+                raise RefusedRun(f"{self.cell} at {self.corner}: the master of '{copy.label}' does not hold the "
+                                 f"new value as {copy.case['clock']} rises ({'; '.join(wrong)})")
+        droop = read_droop_pct(waves["time"], waves, self.vdd, copy.stored, ONE_SIDED_DATA, copy.case["core"])
+        read = max(edges[-1][0] for edges in measured.values() if edges) + READ_AFTER
+        problems = one_sided_problems(self.values_at(waves, read, copy), self.vdd, self.kind.levels(copy.stored),
+                                      outputs)
+        return problems, droop
+
+    def write_copy(self, group, written, skew, leads):
+        """Both sides write; CLKB comes skew later than CLKA, and each side's data lead its own rising edge by
+        their lead. The clocks stay high for 1 ns. The earlier side starts first in either order, as in the
+        latch."""
+        stored = 1 - written
+        start = {"DA": stored, "DB": stored, "CLKA": 0, "CLKB": 0}
+        edges = {}
+        for side, shift in (("A", max(0.0, -skew)), ("B", max(0.0, skew))):
+            data, clock = self.kind.sides[side]
+            rise = self.rise + shift
+            if leads[side] > self.rise - WRITE_OPEN:
+                raise MeasureError(f"a data lead of {leads[side] * 1e12:.0f} ps does not fit before the clocks "
+                                   f"rise at {self.rise * 1e12:.0f} ps")
+            edges[clock] = [(rise, 1), (rise + WRITE_HIGH, 0)]
+            edges[data] = [(rise - leads[side], written)]
+        label = (f"write {written}, B {skew * 1e12:+.0f} ps, leads A {leads['A'] * 1e12:.0f} ps "
+                 f"B {leads['B'] * 1e12:.0f} ps")
+        return Copy(label, group, stored, start, edges,
+                    {"written": written, "skew_ps": skew * 1e12, "lead_a_ps": leads["A"] * 1e12,
+                     "lead_b_ps": leads["B"] * 1e12})
+
+    def write_stop(self):
+        return self.rise + SKEW_REACH + WRITE_HIGH + READ_AFTER + 0.1e-9
+
+    def make_room(self, leads):
+        self.rise = max(WRITE_RISE, max(leads.values()) + WRITE_OPEN)
+
+
+BENCHES = {"wdx_duplat_1": Bench, "wdx_dupdff_1": FlipFlopBench}
+
+
+def bench_of(cell, *arguments, **options):
+    if cell not in BENCHES:
+        raise ValueError(f"no write bench for {cell}")
+    return BENCHES[cell](cell, *arguments, **options)
 
 
 # records
@@ -642,7 +797,7 @@ def number(name, text, positive=True):
     return value
 
 
-def from_signoff(cell):
+def from_signoff(cell, liberty=None):
     """(bench, corner name) from the signoff environment."""
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
@@ -658,14 +813,16 @@ def from_signoff(cell):
     number("SIGNOFF_TEMP", os.environ["SIGNOFF_TEMP"], positive=False)
     _, library = library_of(name)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "write"
-    return Bench(cell, netlist, name, vdd, [f".include {header.resolve()}"], folder, library), name
+    return bench_of(cell, netlist, name, vdd, [f".include {header.resolve()}"], folder, liberty or library,
+                    liberty is not None), name
 
 
-def standalone(cell, netlist, corner_name, out):
+def standalone(cell, netlist, corner_name, out, liberty=None):
     """(bench, corner name) on a netlist at a corner of the specification, without signoff."""
     corner, library = library_of(corner_name)
     folder = (out / cell / corner_name).resolve()
-    return Bench(cell, netlist, corner_name, corner.vdd, spice.model_lines(corner), folder, library), corner_name
+    return bench_of(cell, netlist, corner_name, corner.vdd, spice.model_lines(corner), folder, liberty or library,
+                    liberty is not None), corner_name
 
 
 def main(argv=None):
@@ -674,15 +831,17 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--netlist", type=Path, help="run without signoff on this netlist")
     parser.add_argument("--corner", help="with --netlist: a corner of signoff/wardix.toml")
+    parser.add_argument("--liberty", type=Path,
+                        help="take the setup times from this Liberty, which must hold the cell, not the corner's")
     parser.add_argument("--out", type=Path, default=Path("build/write"))
     args = parser.parse_args(argv)
     try:
         if args.netlist is not None:
             if not args.corner:
                 raise ValueError("--netlist needs --corner")
-            bench, corner = standalone(args.cell, args.netlist, args.corner, args.out)
+            bench, corner = standalone(args.cell, args.netlist, args.corner, args.out, args.liberty)
         else:
-            bench, corner = from_signoff(args.cell)
+            bench, corner = from_signoff(args.cell, args.liberty)
         started = cpu()
         figures = bench.run()
         spent = cpu() - started
