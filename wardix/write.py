@@ -1,4 +1,5 @@
-"""Write-path bench of the duplexed latch and flip-flop: one-sided writes, read droop and the A-to-B clock skew."""
+"""Write-path bench of the duplexed latch and flip-flop: one-sided writes, read droop and the A-to-B enable or clock
+skew."""
 
 import argparse
 import csv
@@ -832,7 +833,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, help="run without signoff on this netlist")
     parser.add_argument("--corner", help="with --netlist: a corner of signoff/wardix.toml")
     parser.add_argument("--liberty", type=Path,
-                        help="take the setup times from this Liberty, which must hold the cell, not the corner's")
+                        help="read the setup times from this Liberty in place of the corner's; it must hold the cell")
     parser.add_argument("--out", type=Path, default=Path("build/write"))
     args = parser.parse_args(argv)
     try:
