@@ -27,13 +27,25 @@ bench CELL --netlist FILE --corner NAME`` strikes any netlist of the cell
 parameters from ``signoff/wardix.toml``, and writes under
 ``build/seu-local``.
 
-Every strike gets its own copy of the cell in the deck. The copy's body
-is written out flat with its nets renamed (``va`` becomes ``va_c12``), so
-the strike source reaches an inner net by a plain node name and no
-top-level node can share a name with an inner one. Each input is driven
-by the kit's sg13g2_buf_1 and each output loads one sg13g2_inv_1, so a
-strike on ``D`` or ``GATE`` is a transient on a real line. The storage
-nodes start from ``.ic`` and settle for 0.5 ns before the strike.
+The deck holds flat copies of the cell. A copy's body is written out with
+its nets renamed (``va`` becomes ``va_c12``), so the strike source reaches
+an inner net by a plain node name and no top-level node can share a name
+with an inner one. Each input is driven by the kit's sg13g2_buf_1 and each
+output loads one sg13g2_inv_1, so a strike on ``D`` or ``GATE`` is a
+transient on a real line. The storage nodes start from ``.ic``.
+
+Strikes at Qmax run one after another in one copy, a slot each. A slot
+is a strike and its read 3 ns later, so every slot is judged exactly as a
+run of its own would be. Hold slots of one condition share a copy, and
+closing-edge slots of one edge and one offset share a copy with the data
+going 1, 0, 1 and so on, so that each slot starts from the value the slot
+before it wrote. At each read every storage node must also be within
+10 % of the supply of its rail. A slot that upsets the cell or fails that
+check ends the copy, and the slots after it run again in a new copy from
+``.ic``. On the extracted ``wdx_duplat_1`` at tt this takes 154 CPU s for
+the whole bench, against 265 CPU s with a copy for every strike, with the
+same figures (``python -m wardix.seu bench wdx_duplat_1 --netlist
+build/extracted/wdx_duplat_1.spice --corner tt --ratio 1.2``).
 
 .. list-table:: Strike conditions of a latch
    :header-rows: 1
@@ -45,9 +57,9 @@ nodes start from ``.ic`` and settle for 0.5 ns before the strike.
      - ``GATE`` low, stored 0 and 1, each with ``D`` at 0 and 1
      - storage nodes 3 ns after the strike, against the stored value
    * - closing edge
-     - ``GATE`` high with ``D`` settled since the start, the ``GATE``
-       source falls at 1.5 ns, strike 100 ps or 300 ps before the edge
-       reaches mid-rail at the cell's pin
+     - ``GATE`` high, ``D`` takes its new value 0.3 ns into the slot and
+       the ``GATE`` source falls at 1.6 ns, strike 100 ps or 300 ps
+       before the edge reaches mid-rail at the cell's pin
      - storage nodes 3 ns after the edge, against ``D``
 
 A flip-flop is also struck in hold at both clock levels, and before both
@@ -91,9 +103,9 @@ charge or "no upset up to 1000 fC", peak excursion) to
    * - ``hardened_setup_ps``
      - duplexed cells: the hardened setup time
 
-All strikes with one strike time share a deck, and the search runs all
-its open nets in each transient, so a corner of ``wdx_dicelat_1`` takes
-22 runs. Breakpoints at a quarter of the rise time and a tenth of the
+A net that upsets at Qmax is searched in a copy of its own, and all such
+copies with one strike time share a deck, whose transients run every open
+search at once. Breakpoints at a quarter of the rise time and a tenth of the
 fall time cover the pulse out to six fall times. Without them the solver
 strides over the tail, and a 5 ps, 50 ps pulse into a 10 fF capacitor
 delivers 9 % too much charge. With them a 10 fF capacitor reaches Q/C to
@@ -197,7 +209,8 @@ each corner:
 #. Strikes with the enables open. Every net but the other side's write
    path (``DB``, ``db_b``, ``GATEB`` and ``gateb_b``, which the cell's
    description names) is struck at Qmax at every instant, for each
-   written value, one deck for each strike time. Each struck write's time
+   written value, in slots of 3 ns with the written value going 1, 0, 1
+   and so on. Each struck write's time
    is counted the same way from the arrival, leaving out the struck node
    when it is a storage node.
 #. The hardened setup time is the longest of these writes rounded up to
@@ -206,11 +219,12 @@ each corner:
    The closing edge is where the enable crosses mid-rail at its pin, and
    its source is placed from the driver's delay in the closing-edge
    control run.
-#. Confirmation. The same decks run again, their enable sources altered to
-   close the hardened setup time after the arrival. Each strike must
+#. Confirmation. The same slots run again, the enables reopening at the
+   start of each slot and closing the hardened setup time after the
+   arrival. Each strike must
    leave the new value written 3 ns after the edge. These are
    ``late_strikes``, and a loss counts in ``late_losses`` and ``upsets``.
-   The bench refuses a copy whose enable did not close, or one struck on
+   The bench refuses a slot whose enable did not close, or one struck on
    a storage node whose edge lands more than 5 ps from its place (the
    struck node reaches the enable through the write gate's overlap
    capacitance).

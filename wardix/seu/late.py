@@ -150,7 +150,7 @@ def arrival_pins(cell, kind):
 
 def control(bench, kind):
     """The unstruck write of each value with the clock held open: the arrival, the time the write takes, and each
-    net's level at each strike instant and at the read."""
+    net's level at each strike instant."""
     cell = bench.cell
     copies = [single(index, opening(cell, kind, value)) for index, value in enumerate((1, 0))]
     pins = arrival_pins(cell, kind)
@@ -180,9 +180,6 @@ def control(bench, kind):
             raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck write of {value} does not complete with "
                              f"the clock held open ({label})")
         unstruck[value] = took
-        at = bench.read_time(condition)
-        bench.settled[condition] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
-                                    for net in bench.watched()}
         for after in instants(took):
             struck = replace(condition, after=after)
             conditions.append(struck)
@@ -241,34 +238,12 @@ def open_strikes(bench, late):
                              f"open-clock slot")
         return not bench.judge(data, copy, number)[0]
 
-    run_trains(bench, alternate(late.strikes), f"{late.kind}-open", judge)
-
-
-def run_trains(bench, slots, name, judge):
-    """Slots one after another in one copy, run again from the slot after any that ends unclean."""
-    part = 0
-    while slots:
-        copy = bench.laid(0, slots)
-        data = bench.run_copies([copy], f"{name}-{part}", bench.strike_vectors([copy]) + clock_vectors(bench, copy))
-        done = len(slots)
-        for number, slot in enumerate(copy.slots):
-            clean = judge(data, copy, number) if slot.strike else not bench.judge(data, copy, number)[0]
-            if not (clean and bench.recovered(data, copy, number)):
-                done = number + 1
-                break
-        slots = slots[done:]
-        if slots:
-            bench.reruns += 1
-        part += 1
-
-
-def clock_vectors(bench, copy):
-    return [f"v({bench.node(copy, bench.cell.clock_pins[0])})"]
+    bench.run_train(alternate(late.strikes), f"{late.kind}-open", judge)
 
 
 def placed_control(bench, late):
-    """Unstruck one-slot copies of each value with the closing edge placed: where the edge lands, that the plain
-    write survives it, and each net at the read."""
+    """Unstruck one-slot copies of each value with the closing edge placed: where the edge lands, and that the
+    plain write survives it."""
     cell = bench.cell
     copies = [single(index, replace(opening(cell, late.kind, value), setup=late.setup))
               for index, value in enumerate((1, 0))]
@@ -280,9 +255,6 @@ def placed_control(bench, late):
         check_edge(bench, late, data, copy, 0, always=True)
         if bench.judge(data, copy)[0]:
             raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{condition.label(cell)}' loses the write")
-        at = bench.read_time(condition)
-        bench.settled[condition] = {net: float(np.interp(at, data["time"], data[f"v({bench.node(copy, net)})"]))
-                                    for net in bench.watched()}
 
 
 def check_edge(bench, late, data, copy, number, always=False):
@@ -318,7 +290,7 @@ def confirm(bench, late):
         strike.lost, strike.undecided = bench.judge(data, copy, number)
         return not strike.lost
 
-    run_trains(bench, slots, f"{late.kind}-placed", judge)
+    bench.run_train(slots, f"{late.kind}-placed", judge)
     unjudged = [strike for strike in late.strikes if strike.lost is None]
     if unjudged:
         raise RefusedRun(f"{bench.cell.name} at {bench.corner}: {len(unjudged)} {late.kind} strikes were not run "

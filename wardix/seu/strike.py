@@ -39,8 +39,8 @@ FLUSH_TAIL = 1.0e-9
 LEAST_MOVE = 0.1
 # a storage node this far from both rails, as a share of vdd, is undecided
 UNDECIDED = (0.2, 0.8)
-# At each read every net must be this close to the unstruck copy, as a share of vdd, before the next slot's strike
-# counts; otherwise the copy is run again from the next slot.
+# At each read every storage node must be this close to its rail, as a share of vdd, before the next slot's strike
+# counts; otherwise the slots after it run again in copies of their own.
 RECOVERED = 0.1
 
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
@@ -267,7 +267,6 @@ class Bench:
         self.edge_offset = {}    # edge condition base -> closing edge at the pins, from the slot's start
         self.arrival = {}        # (kind, written value) -> the data's arrival or the opening edge, from the start
         self.clock_delay = {}    # (kind, written value) -> closing edge at the pins less its source's mid-point
-        self.settled = {}        # condition base -> {net: unstruck volts at the read}
 
     def conditions(self):
         found = conditions(self.cell)
@@ -453,12 +452,15 @@ class Bench:
         return upset, undecided
 
     def recovered(self, data, copy, number):
-        """Whether every net is back near its unstruck level at the slot's read, so the next slot starts clean."""
+        """Whether every storage node is within RECOVERED of its rail at the slot's read, so the next slot starts
+        from a clean state."""
         condition = copy.slots[number].condition
         at = copy.start(number) + self.read_time(condition)
-        settled = self.settled[condition.base]
-        return all(abs(float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"])) - volts)
-                   <= RECOVERED * self.vdd for net, volts in settled.items())
+        for net, level in final_levels(self.cell, condition).items():
+            volts = float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"]))
+            if abs(volts - level * self.vdd) > RECOVERED * self.vdd:
+                return False
+        return True
 
     def watched(self):
         return list(dict.fromkeys([*self.nets, *(net.lower() for net in self.cell.storage_nets())]))
@@ -484,9 +486,6 @@ class Bench:
             if upset:
                 raise RefusedRun(f"{self.cell.name} at {self.corner}: the unstruck copy of "
                                  f"'{copy.condition.label(self.cell)}' does not hold its value")
-            at = self.read_time(copy.condition)
-            self.settled[copy.condition] = {net: float(np.interp(at, data["time"], data[f"v({self.node(copy, net)})"]))
-                                            for net in self.watched()}
         levels = {}
         for condition in self.conditions():
             copy = next(copy for copy in copies if copy.condition == condition.base)
@@ -524,22 +523,36 @@ class Bench:
                         f"search{number}")
 
     def ceiling_train(self, slots, name):
-        """The slots one after another in one copy. An upset, or a net not back at its level by the read, ends the
-        copy's useful part, and the rest runs again in a new copy from its own initial state."""
-        part = 0
-        while slots:
-            copy = self.laid(0, slots)
-            data = self.run_copies([copy], f"{name}-{part}", self.strike_vectors([copy]))
-            done = len(slots)
-            for number, slot in enumerate(copy.slots):
-                clean = self.ceiling_slot(data, copy, number) if slot.strike else self.quiet_slot(data, copy, number)
-                if not clean:
-                    done = number + 1
-                    break
-            slots = slots[done:]
-            if slots:
-                self.reruns += 1
-            part += 1
+        """The slots one after another in one copy. An upset, or a storage node not back at its rail by the read,
+        ends the copy's useful part, and the slots after it run again in copies of their own."""
+        def judge(data, copy, number):
+            if copy.slots[number].strike:
+                return self.ceiling_slot(data, copy, number)
+            return not self.judge(data, copy, number)[0]
+
+        self.run_train(slots, name, judge)
+
+    def run_train(self, slots, name, judge):
+        """judge(data, copy, slot number) records a slot's result and says whether the cell came through it."""
+        copy = self.laid(0, slots)
+        data = self.run_copies([copy], name, unique(self.strike_vectors([copy]) + self.clock_vectors(copy)))
+        for number in range(len(slots)):
+            if not (judge(data, copy, number) and self.recovered(data, copy, number)):
+                rest = slots[number + 1:]
+                break
+        else:
+            return
+        if not rest:
+            return
+        self.reruns += 1
+        copies = [self.laid(index, [slot]) for index, slot in enumerate(rest)]
+        data = self.run_copies(copies, f"{name}-rest", unique(
+            self.strike_vectors(copies) + [vector for copy in copies for vector in self.clock_vectors(copy)]))
+        for copy in copies:
+            judge(data, copy, 0)
+
+    def clock_vectors(self, copy):
+        return [f"v({self.node(copy, self.cell.clock_pins[0])})"]
 
     def ceiling_slot(self, data, copy, number):
         strike = copy.slots[number].strike
@@ -569,8 +582,6 @@ class Bench:
                 if slot.strike:
                     nets += [net for net, _, _ in slot.strike.targets()]
                 nets += list(final_levels(self.cell, slot.condition))
-            if len(copy.slots) > 1:
-                nets += self.watched()
             vectors += [f"v({self.node(copy, net)})" for net in dict.fromkeys(nets)]
         return vectors
 
@@ -591,6 +602,10 @@ class Bench:
                     copy.strike.search.record(copy.strike.search.next(), upset)
         finally:
             session.close()
+
+
+def unique(vectors):
+    return list(dict.fromkeys(vectors))
 
 
 def trains(strikes):
