@@ -579,3 +579,21 @@ def test_edge_strikes_alternate_the_data_so_each_slot_starts_from_the_last():
     assert [slot.strike.net if slot.strike else None for slot in slots] == ["a", "a", "b", None, "c"]
     for previous, slot in zip(slots, slots[1:]):
         assert slot.condition.stored == previous.condition.data
+
+
+@needs_ngspice
+@pytest.mark.parametrize("share, clean", [(0.09, True), (0.11, False)])
+def test_a_slot_is_recovered_only_with_every_storage_node_near_its_rail(tmp_path, share, clean):
+    bench = strike.Bench(DUPLEX, SCHEMATIC, "tt", 1.2, [], strike.Exponential(20e-12, 200e-12), 1000, tmp_path)
+    hold = strike.Condition("hold", 0, data=1, stored=1)
+    copy = bench.laid(0, [strike.Slot(hold), strike.Slot(hold)])
+    times = np.array([0.0, copy.period, 2 * copy.period])
+    data = {"time": times}
+    for net, level in cells.DICE[1].items():
+        data[f"v({bench.node(copy, net)})"] = np.full(3, 1.2 * level)
+    # the second slot's read, with vb_b short of its rail by the share
+    read = copy.start(1) + bench.read_time(hold)
+    data["time"] = np.array([0.0, read, read + 1e-12])
+    data[f"v({bench.node(copy, 'vb_b')})"] = np.array([0.0, share * 1.2, share * 1.2])
+    assert bench.recovered(data, copy, 0)
+    assert bench.recovered(data, copy, 1) is clean
