@@ -57,16 +57,19 @@ views: lef lib
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m wardix.verilog --lib $(TYPICAL) $(CELLS:%=cells/%.v)
 
-# the latch beside the kit's sg13g2_dlhq_1, characterised the same way, and the kit's own Liberty
+# the latches beside the kit's sg13g2_dlhq_1 and the flip-flop beside its sg13g2_dfrbp_1, characterised the
+# same way, and the kit's own Liberty
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+FLIP_FLOPS := wdx_dupdff_1
 
 # and the critical charge of every net of the latch and two kit cells, under the report's short pulse
 REFERENCE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_1
 
 report: lib $(REFERENCE_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m wardix.characterise --out build/lib-reference --work build/characterise-reference \
-		--lef $(KIT_LEF) sg13g2_dlhq_1
+		--lef $(KIT_LEF) $(REFERENCE_CELLS)
 	$(PYTHON) -m wardix.characterise.compare > doc/latch_comparison.rst
+	$(PYTHON) -m wardix.characterise.compare $(FLIP_FLOPS) > doc/flipflop_comparison.rst
 	$(PYTHON) -m wardix.seu report --rise 5 --fall 50 --out doc/hardening_tables.rst \
 		--chart doc/critical_charge.png $(CELLS) $(REFERENCE_CELLS)
 	$(PYTHON) -m wardix.seu pairs --rise 5 --fall 50 --out doc/hardening_pairs.rst $(CELLS)

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import resource
 import sys
@@ -10,19 +11,34 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from wardix.characterise import cells as known, corners as specification, latch, liberty
+from wardix.characterise import cells as known, corners as specification, flipflop, latch, liberty
 from wardix.characterise.bench import NetlistError
+from wardix.characterise.flipflop import FlipFlop
+from wardix.characterise.latch import Latch
 from wardix.characterise.measure import MeasureError
 from wardix.characterise.spice import SimulationError
 
+# each table runs for every side, for the first side alone (a property of the cell), or once for all sides
 TABLES = {
-    "data_delay": latch.data_delay,
-    "enable_delay": latch.enable_delay,
-    "setup": latch.setup_table,
-    "hold": latch.hold_table,
-    "pins": latch.pin_table,
-    "leakage": latch.leakage_table,
+    Latch: {
+        "data_delay": (latch.data_delay, "side"),
+        "enable_delay": (latch.enable_delay, "side"),
+        "setup": (latch.setup_table, "side"),
+        "hold": (latch.hold_table, "side"),
+        "pins": (latch.pin_table, "side"),
+        "leakage": (latch.leakage_table, "first"),
+    },
+    FlipFlop: {
+        "clock_delay": (flipflop.clock_delay, "side"),
+        "setup": (flipflop.setup_table, "shared"),
+        "hold": (flipflop.hold_table, "shared"),
+        "pins": (flipflop.pin_table, "shared"),
+        "leakage": (flipflop.leakage_table, "first"),
+    },
 }
+
+# longest tables first, so that the pool ends evenly
+ORDER = ["setup", "clock_delay", "data_delay", "enable_delay", "hold", "pins", "leakage"]
 
 # characterisation and benches together, CPU seconds of one cell at both corners
 CELL_LIMIT_S = 360
@@ -32,14 +48,33 @@ def _cpu(usage):
     return usage.ru_utime + usage.ru_stime
 
 
+def plan(name):
+    return TABLES[type(known.sides(name)[0])]
+
+
+def jobs(names, corners):
+    """(cell, side, corner, table) of every run of tables, in the pool's order."""
+    found = []
+    for table in ORDER:
+        for name in names:
+            if table not in plan(name):
+                continue
+            scope = plan(name)[table][1]
+            count = len(known.sides(name)) if scope == "side" else 1
+            found += [(name, side, corner, table) for side in range(count) for corner in corners]
+    return found
+
+
 def run_table(cell_name, side, corner, table, netlist, folder):
-    """One table of one side in a worker: (results, runs, CPU seconds of ngspice and of this process)."""
+    """One table of one side in a worker: (results, runs, CPU seconds of ngspice and of this process). A shared
+    table gives a list with the results of each side."""
     os.environ["PDK"] = "ihp-sg13g2"
     own = _cpu(resource.getrusage(resource.RUSAGE_SELF))
     children = _cpu(resource.getrusage(resource.RUSAGE_CHILDREN))
-    task = latch.Task(table, known.sides(cell_name)[side], corner)
+    sides = known.sides(cell_name)
+    task = latch.Task(table, sides[side], corner, sides)
     try:
-        results = TABLES[table](task, netlist, folder)
+        results = plan(cell_name)[table][0](task, netlist, folder)
     except SimulationError as error:
         return None, task.runs, 0.0, 0.0, f"{cell_name} at {corner.name}, table {table}, {task.point}: {error}"
     except (MeasureError, NetlistError, OSError) as error:
@@ -51,12 +86,34 @@ def run_table(cell_name, side, corner, table, netlist, folder):
     return results, task.runs, spent_children, spent_own, None
 
 
+def assignments(items, option, cells, kind):
+    """{cell: value} of NAME=VALUE arguments, for cells that are being characterised."""
+    found = {}
+    for item in items:
+        name, sign, value = item.partition("=")
+        if not sign or not value:
+            raise ValueError(f"{option} {item!r} is not CELL=VALUE")
+        if name not in cells:
+            raise ValueError(f"{option} names {name}, which is not being characterised")
+        try:
+            found[name] = kind(value)
+        except ValueError as error:
+            raise ValueError(f"{option} {item!r}: {error}") from error
+        if kind is float and not (math.isfinite(found[name]) and found[name] > 0):
+            raise ValueError(f"{option} {item!r}: an area must be positive")
+    return found
+
+
 def main(argv=None):
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser(prog="python -m wardix.characterise")
     parser.add_argument("--config", type=Path, default=Path("signoff/wardix.toml"))
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                        help="a cell's netlist from elsewhere than --netlists, such as its schematic")
     parser.add_argument("--lef", type=Path, default=Path("build/lef"), help="a folder of CELL.lef, or one LEF file")
+    parser.add_argument("--area", action="append", default=[], metavar="CELL=UM2",
+                        help="the area of a cell that has no layout yet, in place of its LEF")
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -68,35 +125,45 @@ def main(argv=None):
         unknown = [name for name in args.cells if name not in known.CELLS]
         if unknown:
             raise ValueError(f"no characterisation plan for {', '.join(unknown)}")
-        areas = {name: known.lef_area(args.lef if args.lef.is_file() else args.lef / f"{name}.lef", name)
+        netlists = assignments(args.netlist, "--netlist", args.cells, Path)
+        given = assignments(args.area, "--area", args.cells, float)
+        areas = {name: given[name] if name in given else
+                 known.lef_area(args.lef if args.lef.is_file() else args.lef / f"{name}.lef", name)
                  for name in args.cells}
         for name in args.cells:
-            if not (args.netlists / f"{name}.spice").is_file():
+            if name in netlists:
+                if not netlists[name].is_file():
+                    raise NetlistError(f"{name}: no netlist at {netlists[name]}")
+            elif not (args.netlists / f"{name}.spice").is_file():
                 raise NetlistError(f"{name}: no extracted netlist in {args.netlists} (run signoff extract first)")
+            netlists.setdefault(name, args.netlists / f"{name}.spice")
     except (OSError, ValueError, NetlistError) as error:
         print(f"wardix.characterise: {error}", file=sys.stderr)
         return 1
 
-    # longest tables first, so that the pool ends evenly
-    order = ["setup", "data_delay", "enable_delay", "hold", "pins", "leakage"]
-    # leakage is a property of the cell, so only the first side runs it
-    jobs = [(name, side, corner, table) for table in order for name in args.cells
-            for side in range(len(known.sides(name))) for corner in corners if not (side and table == "leakage")]
     started = time.monotonic()
     results, failures, figures = {}, [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {}
-        for name, side, corner, table in jobs:
+        for name, side, corner, table in jobs(args.cells, corners):
             folder = (args.work / name / corner.name / f"{table}{side or ''}").resolve()
             futures[(name, side, corner.name, table)] = pool.submit(
-                run_table, name, side, corner, table, str((args.netlists / f"{name}.spice").resolve()), folder)
+                run_table, name, side, corner, table, str(netlists[name].resolve()), folder)
         for (name, side, corner_name, table), future in futures.items():
             found, runs, children, own, error = future.result()
             if error:
                 failures.append(error)
                 continue
-            results[(name, side, corner_name, table)] = found
-            label = f"{table}{f' {known.sides(name)[side].output}' if side or len(known.sides(name)) > 1 else ''}"
+            sides = known.sides(name)
+            if plan(name)[table][1] == "shared":
+                if len(found) != len(sides):
+                    failures.append(f"{name} at {corner_name}, table {table}: {len(found)} results for {len(sides)} sides")
+                    continue
+                results.update({(name, index, corner_name, table): part for index, part in enumerate(found)})
+                label = table
+            else:
+                results[(name, side, corner_name, table)] = found
+                label = f"{table}{f' {sides[side].output}' if side or len(sides) > 1 else ''}"
             figures.append({"cell": name, "corner": corner_name, "table": label, "runs": runs,
                             "cpu_s": round(children + own, 2)})
             print(f"{name} {corner_name:3s} {label:16s} {runs:4d} runs {children + own:7.1f} CPU s")
@@ -109,11 +176,15 @@ def main(argv=None):
     for corner in corners:
         entries = []
         for name in args.cells:
-            parts = [{table: results[(name, side, corner.name, table)] for table in TABLES
+            parts = [{table: results[(name, side, corner.name, table)] for table in plan(name)
                       if (name, side, corner.name, table) in results} for side in range(len(known.sides(name)))]
             entries.append((known.sides(name), areas[name], parts))
         text = liberty.library(corner.library, corner, entries)
         title = f"/* {corner.library}: written by python -m wardix.characterise from the netlists of signoff extract */\n"
+        if args.netlist or args.area:
+            sources = ", ".join(f"{name} from {netlists[name]}" + (f" with area {areas[name]:g}" if name in given else "")
+                                for name in args.cells)
+            title = f"/* {corner.library}: written by python -m wardix.characterise, {sources} */\n"
         path = args.out / f"{corner.library}.lib"
         path.write_text(title + text)
         print(f"wrote {path}")

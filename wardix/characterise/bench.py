@@ -60,18 +60,23 @@ class Copy:
 
 class Deck:
     """followers: {pin: leader} of inputs that take their leader's level and edges, as the A and B pins of a
-    duplexed cell do in use."""
+    duplexed cell do in use. ties: {pin: level} of inputs held for the whole run, such as an inactive reset."""
 
-    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False, followers=None):
+    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False, followers=None, ties=None):
         self.cell, self.corner, self.inputs, self.outputs, self.grid = cell, corner, inputs, outputs, grid
         self.followers = dict(followers or {})
+        self.ties = dict(ties or {})
         self.copies = {copy.name: copy for copy in copies}
         self.ports, text = subckt_ports(netlist, cell)
         self.netlist = Path(netlist).resolve()
         known = {port.upper() for port in self.ports}
-        missing = [pin for pin in [*inputs, *self.followers, *outputs, "VDD", "VSS"] if pin.upper() not in known]
+        named = [*inputs, *self.followers, *self.ties, *outputs, "VDD", "VSS"]
+        missing = [pin for pin in named if pin.upper() not in known]
         if missing:
             raise NetlistError(f"{cell}: the netlist has no port {', '.join(missing)}")
+        floating = [port for port in self.ports if port.upper() not in {pin.upper() for pin in named}]
+        if floating:
+            raise NetlistError(f"{cell}: port {', '.join(floating)} would float, as the bench neither drives nor loads it")
         nets = inner_nets(text)
         for copy in copies:
             absent = [net for net in copy.state if net.lower() not in nets]
@@ -87,6 +92,8 @@ class Deck:
             for pin in [*self.inputs, *self.followers]:
                 level = copy.levels[self.followers.get(pin, pin)] * vdd
                 lines.append(f"{copy.source(pin)} {copy.node(pin)} 0 pwl(0 {level:g} 1 {level:g})")
+            for pin, level in self.ties.items():
+                lines.append(f"{copy.source(pin)} {copy.node(pin)} 0 {level * vdd:g}")
             for pin in self.outputs:
                 lines.append(f"c{pin.lower()}_{copy.name} {copy.node(pin)} 0 1f")
             nodes = []

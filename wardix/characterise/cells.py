@@ -3,8 +3,17 @@
 import re
 from pathlib import Path
 
+from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import Latch
 from wardix.dice import DICE
+
+
+def prefixed(prefix, storage):
+    return {level: {prefix + net: value for net, value in nets.items()} for level, nets in storage.items()}
+
+
+def pair(true, complement):
+    return {1: {true: 1, complement: 0}, 0: {true: 0, complement: 1}}
 
 
 CELLS = {"wdx_dicelat_1": Latch("wdx_dicelat_1", "D", "GATE", "Q", DICE)}
@@ -15,12 +24,21 @@ SIDES = {
         Latch("wdx_duplat_1", "DA", "GATEA", "QA", DICE, (("DB", "DA"), ("GATEB", "GATEA")), ("QB",)),
         Latch("wdx_duplat_1", "DB", "GATEB", "QB", DICE, (("DA", "DB"), ("GATEA", "GATEB")), ("QA",)),
     ),
+    "wdx_dupdff_1": (
+        FlipFlop("wdx_dupdff_1", "DA", "CLKA", "QA", prefixed("m_", DICE), prefixed("s_", DICE),
+                 (("DB", "DA"), ("CLKB", "CLKA")), ("QB",)),
+        FlipFlop("wdx_dupdff_1", "DB", "CLKB", "QB", prefixed("m_", DICE), prefixed("s_", DICE),
+                 (("DA", "DB"), ("CLKA", "CLKB")), ("QA",)),
+    ),
 }
 CELLS.update({name: sides[0] for name, sides in SIDES.items()})
 
 # kit cells that the report sets beside ours, characterised the same way
-REFERENCE = {"sg13g2_dlhq_1": Latch("sg13g2_dlhq_1", "D", "GATE", "Q",
-                                    {1: {"qint": 1, "qint_b": 0}, 0: {"qint": 0, "qint_b": 1}})}
+REFERENCE = {
+    "sg13g2_dlhq_1": Latch("sg13g2_dlhq_1", "D", "GATE", "Q", pair("qint", "qint_b")),
+    "sg13g2_dfrbp_1": FlipFlop("sg13g2_dfrbp_1", "D", "CLK", "Q", pair("net4", "net6"), pair("net5", "net2"),
+                               others=("Q_N",), ties=(("RESET_B", 1),)),
+}
 CELLS.update(REFERENCE)
 
 

@@ -45,10 +45,12 @@ class Latch:
 
 
 class Task:
-    """Runs and CPU of one table, for the printout."""
+    """Runs and CPU of one table, for the printout. sides are all the sides of the cell, for a table that serves
+    them from the same runs."""
 
-    def __init__(self, name, cell, corner):
+    def __init__(self, name, cell, corner, sides=None):
         self.name, self.cell, self.corner = name, cell, corner
+        self.sides = tuple(sides or (cell,))
         self.runs = 0
         self.point = "set-up"
 

@@ -2,6 +2,7 @@
 
 import math
 
+from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import CONSTRAINT_SLEWS, LOADS, SLEWS
 
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -151,6 +152,17 @@ def _leakage(writer, leakage, pins):
         writer.close()
 
 
+def _constraints(writer, related, edge, results):
+    for kind in ("setup", "hold"):
+        found = results[kind]
+        writer.open("timing ()")
+        writer.line(f'related_pin : "{related}";')
+        writer.line(f"timing_type : {kind}_{edge};")
+        writer.table("rise_constraint", "constraint_2x2", found["rise"], NS, CONSTRAINT_INDEXES)
+        writer.table("fall_constraint", "constraint_2x2", found["fall"], NS, CONSTRAINT_INDEXES)
+        writer.close()
+
+
 def _side_pins(writer, side, results):
     """The output and the two inputs of one side, with their arcs, constraints and pin energies."""
     data, enable, output = side.data, side.enable, side.output
@@ -167,14 +179,7 @@ def _side_pins(writer, side, results):
     writer.open(f"pin ({data})")
     writer.line('direction : "input";')
     _capacitance(writer, results["pins"]["capacitance"][data])
-    for kind in ("setup", "hold"):
-        found = results[kind]
-        writer.open("timing ()")
-        writer.line(f'related_pin : "{enable}";')
-        writer.line(f"timing_type : {kind}_falling;")
-        writer.table("rise_constraint", "constraint_2x2", found["rise"], NS, CONSTRAINT_INDEXES)
-        writer.table("fall_constraint", "constraint_2x2", found["fall"], NS, CONSTRAINT_INDEXES)
-        writer.close()
+    _constraints(writer, enable, "falling", results)
     writer.open("internal_power ()")
     writer.line(f'when : "!{enable}";')
     writer.table("rise_power", "passive_power_5", results["pins"]["data"][0], PJ, PASSIVE_INDEXES)
@@ -193,11 +198,66 @@ def _side_pins(writer, side, results):
     writer.close()
 
 
+def _flip_flop_pins(writer, side, results):
+    """The output and the two inputs of one side of a flip-flop, with the clock arc, constraints and pin energies.
+
+    Data edges move no output at either clock level, so the data pin has an energy for each."""
+    data, clock, output = side.data, side.clock, side.output
+    writer.open(f"pin ({output})")
+    writer.line('direction : "output";')
+    writer.line('function : "IQ";')
+    writer.line(f"max_capacitance : {_number(LOADS[-1], PF)};")
+    _arc(writer, clock, "non_unate", "rising_edge", results["clock_delay"])
+    _output_power(writer, clock, results["clock_delay"])
+    writer.close()
+
+    writer.open(f"pin ({data})")
+    writer.line('direction : "input";')
+    _capacitance(writer, results["pins"]["capacitance"][data])
+    _constraints(writer, clock, "rising", results)
+    for level, when in ((0, f"!{clock}"), (1, clock)):
+        writer.open("internal_power ()")
+        writer.line(f'when : "{when}";')
+        writer.table("rise_power", "passive_power_5", results["pins"]["data"][level][0], PJ, PASSIVE_INDEXES)
+        writer.table("fall_power", "passive_power_5", results["pins"]["data"][level][1], PJ, PASSIVE_INDEXES)
+        writer.close()
+    writer.close()
+
+    writer.open(f"pin ({clock})")
+    writer.line("clock : true;")
+    writer.line('direction : "input";')
+    _capacitance(writer, results["pins"]["capacitance"][clock])
+    writer.open("internal_power ()")
+    writer.table("rise_power", "passive_power_5", results["pins"]["clock"][0], PJ, PASSIVE_INDEXES)
+    writer.table("fall_power", "passive_power_5", results["pins"]["clock"][1], PJ, PASSIVE_INDEXES)
+    writer.close()
+    writer.close()
+
+
+def flip_flop_group(writer, sides, area, parts):
+    """A flip-flop of one side, or a duplexed one whose sides each have their own pins and arcs, storing on the
+    rising edge of all its clocks together."""
+    first = sides[0]
+    writer.open(f"cell ({first.name})")
+    writer.line(f"area : {area:.6g};")
+    _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], [side.clock for side in sides],
+                                           [side.output for side in sides]))
+    for side, results in zip(sides, parts):
+        _flip_flop_pins(writer, side, results)
+    writer.open("ff (IQ,IQN)")
+    writer.line(f'clocked_on : "{" & ".join(side.clock for side in sides)}";')
+    writer.line(f'next_state : "{first.data}";')
+    writer.close()
+    writer.close()
+
+
 def cell_group(writer, sides, area, parts):
     """A latch of one side, or a duplexed latch whose sides each have their own pins and arcs.
 
     Both outputs of a duplexed latch are the one stored value, written when both enables are high."""
     first = sides[0]
+    if isinstance(first, FlipFlop):
+        return flip_flop_group(writer, sides, area, parts)
     writer.open(f"cell ({first.name})")
     writer.line(f"area : {area:.6g};")
     _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], [side.enable for side in sides],

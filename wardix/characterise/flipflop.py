@@ -1,0 +1,294 @@
+"""Tables of a rising-edge flip-flop: clock to output, constraints, pin figures and leakage."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from wardix.characterise.bench import Copy, Deck, ramp
+from wardix.characterise.latch import CONSTRAINT_SLEWS, PASS_FAIL_STEP, SLEWS, START, delay_table
+from wardix.characterise.measure import (MeasureError, Search, charge, excursion, hold_passes, ramp_length, settled,
+                                         setup_passes, transition)
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """One side of a flip-flop: its data, clock and output, and the storage nets of its master and slave. A
+    duplexed cell has two, each with the other side's pins as followers that switch with its own."""
+    name: str
+    data: str
+    clock: str
+    output: str
+    master: dict           # stored level -> {storage net: level}
+    slave: dict
+    followers: tuple = ()  # (pin, leader)
+    others: tuple = ()     # outputs of the other side, or an inverted output
+    ties: tuple = ()       # (pin, level)
+
+    @property
+    def inputs(self):
+        return [self.data, self.clock]
+
+    @property
+    def outputs(self):
+        return [self.output, *self.others]
+
+    def state(self, master, slave):
+        """Storage net levels for the values held by the master and the slave."""
+        return {**self.master[master], **self.slave[slave]}
+
+    def deck(self, netlist, corner, copies, grid=False):
+        return Deck(self.name, netlist, corner, self.inputs, self.outputs, copies, grid, dict(self.followers),
+                    dict(self.ties))
+
+
+# clock to output
+
+def clock_delay(task, netlist, folder):
+    cell = task.cell
+    copies = [Copy("rise", {cell.data: 1, cell.clock: 0}, cell.state(1, 0)),
+              Copy("fall", {cell.data: 0, cell.clock: 0}, cell.state(0, 1))]
+    decks = {copy.name: cell.deck(netlist, task.corner, [copy], grid=True) for copy in copies}
+    return delay_table(task, decks, folder, cell.clock, {"rise": 0, "fall": 0})
+
+
+# setup and hold on the rising edge
+
+def race(cell, vdd, data_level, gap, data_slew, clock_slew):
+    """Sources for a rising clock edge at a fixed time and a data edge gap after it (negative: before), and the
+    time of the clock edge."""
+    data_length, clock_length = ramp_length(data_slew), ramp_length(clock_slew)
+    edge = START + max(clock_length / 2, data_length / 2 - gap)
+    data_middle = edge + gap
+    return {cell.clock: ramp(0, 1, edge - clock_length / 2, clock_slew, vdd),
+            cell.data: ramp(data_level, 1 - data_level, data_middle - data_length / 2, data_slew, vdd)}, edge
+
+
+def clock_to_output(time, volts, vdd, rising, edge):
+    """Delay from the clock edge to the output's last edge of the given sense, or None if it has none."""
+    try:
+        time_50, _ = transition(time, volts, vdd, rising, edge, "output")
+    except MeasureError:
+        return None
+    return time_50 - edge
+
+
+def setup_outcome(time, volts, vdd, rising, edge, reference):
+    """The output ends at the new value, no more than 10 % later after the clock edge than the reference."""
+    return bool(setup_passes(clock_to_output(time, volts, vdd, rising, edge), reference, settled(volts, vdd, rising)))
+
+
+def hold_outcome(time, volts, vdd, level):
+    """The output keeps the old value and never leaves its rail by more than 10 %."""
+    return bool(hold_passes(excursion(time, volts, vdd, level, START), settled(volts, vdd, level)))
+
+
+def shared_search(guess, outputs, judge):
+    """The least passing time of each output, each searched from the same guess. judge(time) runs once for each
+    time and gives the pass or fail of every output there."""
+    outcomes, found = {}, []
+    for index, output in enumerate(outputs):
+        search = Search(guess)
+        try:
+            while (value := search.next()) is not None:
+                if value not in outcomes:
+                    outcomes[value] = judge(value)
+                search.record(value, outcomes[value][index])
+            found.append(search.result())
+        except MeasureError as error:
+            raise MeasureError(f"{output}: {error}") from error
+    return found
+
+
+def constraint_table(task, netlist, folder, kind):
+    """rise and fall constraint of the data pin against the rising clock, on the 2 by 2 grid, for every side.
+
+    The sides of a duplexed cell switch together and every output keeps the deck's 1 fF, so one set of runs
+    serves them all. Each side searches on its own output from the first side's guess, and a time that an
+    earlier search has run is not run again. Every run starts with the data, both stages and the output at the
+    old value. A setup run moves the data before the edge and solves the output's edge with steps of at most
+    5 ps, where its delay from the clock edge is read. A hold run moves the data after the edge and reads only
+    the final value and the largest excursion, so it takes the solver's own steps."""
+    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
+    found = [{edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge in ("rise", "fall")}
+             for _ in sides]
+    for name, level in (("rise", 0), ("fall", 1)):
+        rising = not level
+        copy = Copy(name, {cell.data: level, cell.clock: 0}, cell.state(level, level))
+        deck = cell.deck(netlist, task.corner, [copy], grid=True)
+        nodes = [f"v({copy.node(side.output)})" for side in sides]
+        session = deck.open(folder, f"{task.name}_{name}")
+        try:
+            for data_index, clock_index in ((0, 0), (1, 0), (0, 1), (1, 1)):
+                data_slew, clock_slew = CONSTRAINT_SLEWS[data_index], CONSTRAINT_SLEWS[clock_index]
+                point = f"{name}, data slew {data_slew * 1e9:g} ns, clock slew {clock_slew * 1e9:g} ns"
+                task.point = point
+
+                def trial(gap, settle, window=None):
+                    waves, edge = race(cell, vdd, level, gap, data_slew, clock_slew)
+                    stop = edge + ramp_length(clock_slew) / 2 + settle
+                    windows = [(edge + window[0], edge + window[1], PASS_FAIL_STEP)] if window else []
+                    task.runs += 1
+                    data = session.transient(stop, stop / 50, deck.vectors(),
+                                             deck.setup(session, {name: waves}, {}, windows))
+                    return data, edge
+
+                # reference delay with the data long before the edge
+                early = ramp_length(data_slew) + ramp_length(clock_slew) + 3e-9
+                data, edge = trial(-early, 1e-9)
+                references = []
+                for node, side in zip(nodes, sides):
+                    time_50, _ = transition(data["time"], data[node], vdd, rising, edge,
+                                            task.where(f"reference of {side.output}, {point}"))
+                    references.append(time_50 - edge)
+                settle = 2 * max(references) + 300e-12
+                window = (0.8 * min(references), 1.3 * max(references))
+
+                def judge(value):
+                    if kind == "setup":
+                        data, edge = trial(-value, settle, window)
+                        return [setup_outcome(data["time"], data[node], vdd, rising, edge, reference)
+                                for node, reference in zip(nodes, references)]
+                    data, _ = trial(value, settle)
+                    return [hold_outcome(data["time"], data[node], vdd, level) for node in nodes]
+
+                if (data_index, clock_index) == (0, 0):
+                    guess = 0.3 * references[0] if kind == "setup" else 0.0
+                else:
+                    guess = found[0][name][(0, clock_index) if data_index else (data_index, 0)]
+                try:
+                    results = shared_search(guess, [side.output for side in sides], judge)
+                except MeasureError as error:
+                    raise MeasureError(task.where(f"{point}: {error}")) from error
+                for part, result in zip(found, results):
+                    part[name][data_index, clock_index] = result
+        finally:
+            session.close()
+    return found
+
+
+def setup_table(task, netlist, folder):
+    return constraint_table(task, netlist, folder, "setup")
+
+
+def hold_table(task, netlist, folder):
+    return constraint_table(task, netlist, folder, "hold")
+
+
+# pin capacitance and the energy of edges that move no output
+
+def pin_table(task, netlist, folder):
+    """Per input slew, the energy of data edges at either clock level and of clock edges with the data at the
+    stored value, none of which moves an output, for every side from the same runs.
+
+    Capacitance is the charge over swing of every edge at the first slew, with clock edges that store a new
+    value among them."""
+    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
+    quiet, capturing, ends, moved = [], [], {}, {}
+
+    def add(group, copy, kind, end):
+        group.append(copy)
+        moved[copy.name], ends[copy.name] = kind, end
+
+    for stored in (0, 1):
+        for clock in (0, 1):
+            for level in (0, 1):
+                # an open master follows the data
+                add(quiet, Copy(f"data{clock}{stored}{level}", {cell.data: level, cell.clock: clock},
+                                cell.state(stored if clock else level, stored)), "data", stored)
+        add(quiet, Copy(f"clockrise{stored}", {cell.data: stored, cell.clock: 0}, cell.state(stored, stored)),
+            "clock", stored)
+        add(quiet, Copy(f"clockfall{stored}", {cell.data: stored, cell.clock: 1}, cell.state(stored, stored)),
+            "clock", stored)
+    for level in (0, 1):
+        add(capturing, Copy(f"capture{level}", {cell.data: level, cell.clock: 0}, cell.state(level, 1 - level)),
+            "clock", level)
+    found = [{"data": np.zeros((2, 2, len(SLEWS))), "clock": np.zeros((2, len(SLEWS))),
+              "capacitance": {pin: {"rise": [], "fall": []} for pin in side.inputs}} for side in sides]
+
+    def run(session, deck, copies, slew, settle):
+        waves = {}
+        for copy in copies:
+            pin = getattr(cell, moved[copy.name])
+            waves[copy.name] = {pin: ramp(copy.levels[pin], 1 - copy.levels[pin], START, slew, vdd)}
+        stop = START + ramp_length(slew) + settle
+        vectors = []
+        for copy in copies:
+            vectors += [f"v({copy.node(side.output)})" for side in sides] + [f"i({copy.supply()})"]
+            vectors += [f"i({copy.source(getattr(side, moved[copy.name]))})" for side in sides]
+        task.runs += 1
+        data = session.transient(stop, stop / 50, vectors, deck.setup(session, waves, {}))
+        energy = {}
+        for copy in copies:
+            where = f"copy {copy.name} at slew {slew * 1e9:g} ns"
+            for side in sides:
+                volts = data[f"v({copy.node(side.output)})"]
+                if not settled(volts, vdd, ends[copy.name]):
+                    raise MeasureError(task.where(f"{where} ends with {side.output} wrong"))
+                if copy in quiet and excursion(data["time"], volts, vdd, ends[copy.name], START) > 0.5:
+                    raise MeasureError(task.where(f"{where} moved {side.output}"))
+            energy[copy.name] = vdd * charge(data["time"], -data[f"i({copy.supply()})"], START)
+            if slew == SLEWS[0]:
+                edge = "fall" if copy.levels[getattr(cell, moved[copy.name])] else "rise"
+                for index, side in enumerate(sides):
+                    pin = getattr(side, moved[copy.name])
+                    pulled = abs(charge(data["time"], -data[f"i({copy.source(pin)})"], START)) / vdd
+                    found[index]["capacitance"][pin][edge].append(pulled)
+        return energy
+
+    # quiet edges, every slew
+    deck = cell.deck(netlist, task.corner, quiet)
+    session = deck.open(folder, f"{task.name}_quiet")
+    try:
+        for index, slew in enumerate(SLEWS):
+            task.point = f"quiet edges at slew {slew * 1e9:g} ns"
+            energy = run(session, deck, quiet, slew, 1e-9)
+            for side in found:
+                for clock in (0, 1):
+                    side["data"][clock, :, index] = [np.mean([energy[f"data{clock}{stored}{level}"] for stored in (0, 1)])
+                                                     for level in (0, 1)]
+                side["clock"][:, index] = [np.mean([energy[f"clock{edge}{stored}"] for stored in (0, 1)])
+                                           for edge in ("rise", "fall")]
+    finally:
+        session.close()
+
+    # clock edges that store a new value, for the capacitance only
+    deck = cell.deck(netlist, task.corner, capturing)
+    session = deck.open(folder, f"{task.name}_capture")
+    try:
+        task.point = f"capturing clock edges at slew {SLEWS[0] * 1e9:g} ns"
+        run(session, deck, capturing, SLEWS[0], 1e-9)
+    finally:
+        session.close()
+    return found
+
+
+# leakage in every state
+
+def leakage_table(task, netlist, folder):
+    """{(data, clock, stored): watts} from the supply current once the state has settled."""
+    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
+    states = [(data, clock, stored) for data in (0, 1) for clock in (0, 1) for stored in (0, 1)]
+    copies = [Copy(f"s{data}{clock}{stored}", {cell.data: data, cell.clock: clock},
+                   cell.state(stored if clock else data, stored)) for data, clock, stored in states]
+    deck = cell.deck(netlist, task.corner, copies)
+    session = deck.open(folder, task.name)
+    stop = 4e-9
+    task.point = "all eight states"
+    try:
+        task.runs += 1
+        data = session.transient(stop, 20e-12, deck.vectors(), [])
+    finally:
+        session.close()
+    found = {}
+    window = data["time"] >= 0.75 * stop
+    for (level, clock, stored), copy in zip(states, copies):
+        for side in sides:
+            if not settled(data[f"v({copy.node(side.output)})"], vdd, stored):
+                raise MeasureError(task.where(f"state {copy.name} lost its stored value at {side.output}"))
+        amperes = -data[f"i({copy.supply()})"][window]
+        watts = vdd * float(np.mean(amperes))
+        if not math.isfinite(watts) or watts <= 0:
+            raise MeasureError(task.where(f"state {copy.name} draws {watts:.3g} W from the supply"))
+        found[(level, clock, stored)] = watts
+    return found
