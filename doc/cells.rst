@@ -344,3 +344,100 @@ every node is past 90 % of its swing (see the hardening document).
 both corners. The write-path bench shows the write completing up to 90 ps
 of skew at tt and 110 ps at ss with each side's data at its own setup
 time plus 50 ps.
+
+wdx_dupdff_1
+------------
+
+``wdx_dupdff_1`` is a rising-edge flip-flop made of two write-duplexed
+DICE latches. The master (``m_`` nets) is written while ``CLKA`` and
+``CLKB`` are both low, and the slave (``s_`` nets) while both are high,
+each only when the A and B sides agree. ``QA`` is read from ``s_va`` and
+``QB`` from ``s_vb``, each through its own buffer.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - DA, DB
+     - input
+     - data of side A and side B
+   * - CLKA, CLKB
+     - input
+     - clocks, rising edge, each for its own side
+   * - QA, QB
+     - output
+     - stored value, read from ``s_va`` and ``s_vb``
+   * - VDD, VSS
+     - supply
+     - rails
+
+The Verilog model keeps a master and a slave. The master takes the data
+while both clocks are low, or X while ``DA`` and ``DB`` disagree, and the
+slave takes the master once both clocks are high. One clock rising alone
+therefore holds the state and both outputs, and with skewed clocks the
+slave is written at the later rising edge, with the data as it stood when
+the first clock rose.
+
+Timing and power
+~~~~~~~~~~~~~~~~
+
+As for the duplexed latch, each side has its own arcs: ``CLKA`` to ``QA``
+on the rising edge, setup and hold of ``DA`` against rising ``CLKA``, and
+the same for B. The ``ff`` group is clocked on ``CLKA & CLKB`` with
+``DA`` as the next state. Each arc was characterised with the other
+side's pins switching with its own.
+
+A setup time is the least data-to-edge time at which the output takes the
+new value and arrives no more than 10 % later after the clock edge than
+with the data long before the edge. A hold time is the least edge-to-data
+time at which the output, already holding the old value, keeps it and
+never moves by more than 10 % of VDD. The data pin has an internal energy
+for each clock level, since its edges move no output at either, and the
+clock's energy is taken with the data at the stored value. Leakage is
+given in all eight states of data, clock and stored value.
+
+The constraint and pin runs load both outputs with 1 fF, and the two sides
+switch together, so one set of runs serves both sides. Each side still
+searches on its own output, and a time that the other side's search has
+simulated is not simulated again. Only the clock-to-output tables, which
+load one output at a time, run for each side.
+
+Until the layout exists, the cell is characterised from its schematic::
+
+    python -m wardix.characterise --netlist wdx_dupdff_1=cells/wdx_dupdff_1.spice \
+        --area wdx_dupdff_1=AREA --out build/lib-schematic \
+        --work build/characterise-schematic wdx_dupdff_1
+
+The ``specify`` block of ``cells/wdx_dupdff_1.v`` comes from that typical
+Liberty, and ``make views`` rewrites it from ``lib/`` once the cell is
+drawn. A configuration of kind ``models`` that points ``signoff`` at the
+schematic, with the cell's ``legal`` input set, passes ``logic``,
+``liberty`` and ``arcs`` at tt and ss on this Liberty.
+
+.. list-table:: On the schematic: slew 0.0966 ns and load 0.0234 pF, constraints at 0.0186 ns
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``CLKA`` to ``QA``, rise and fall
+     - 339 and 331 ps
+     - 540 and 494 ps
+   * - setup of ``DA``, rise and fall
+     - 150 and 154 ps
+     - 269 and 236 ps
+   * - hold of ``DA``, rise and fall
+     - -118 and -96 ps
+     - -216 and -139 ps
+
+``make report`` sets the cell beside sg13g2_dfrbp_1 in
+``doc/flipflop_comparison.rst`` once it is in ``lib/``, with ``RESET_B``
+held high in every run. For sg13g2_dfrbp_1 our runs and the kit's Liberty
+differ more than for the latch. At tt our clock to ``Q`` delay is 255 ps
+rising and 244 ps falling, against 287 and 262 ps in the kit's Liberty,
+and a run of the extracted netlist with a 0.2 ps step gives 257 ps
+rising. Our setup times are 32 to 53 ps longer and our hold times 53 to
+83 ps more negative than the kit's. The kit's figures were taken with a
+driver, waveform or netlist that we do not know.
