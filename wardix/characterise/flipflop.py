@@ -42,6 +42,12 @@ class FlipFlop:
                     dict(self.ties))
 
 
+# After each breakpoint ngspice cuts its step to a tenth of the interval and at most doubles it from there, so no
+# step is longer than about 0.55 of the interval. Breakpoints 1.6 fine steps apart keep every step within one, and
+# each run's longest step is still checked; at 1.8 some runs already fail that check and are run again.
+BREAKPOINT_SHARE = 1.6
+
+
 # clock to output
 
 def clock_delay(task, netlist, folder):
@@ -49,7 +55,7 @@ def clock_delay(task, netlist, folder):
     copies = [Copy("rise", {cell.data: 1, cell.clock: 0}, cell.state(1, 0)),
               Copy("fall", {cell.data: 0, cell.clock: 0}, cell.state(0, 1))]
     decks = {copy.name: cell.deck(netlist, task.corner, [copy], grid=True) for copy in copies}
-    return delay_table(task, decks, folder, cell.clock, {"rise": 0, "fall": 0})
+    return delay_table(task, decks, folder, cell.clock, {"rise": 0, "fall": 0}, BREAKPOINT_SHARE)
 
 
 # setup and hold on the rising edge

@@ -17,6 +17,7 @@ START = 50e-12
 LEAST_STEP = 0.5e-12
 STEPS_PER_SLEW = 20
 PASS_FAIL_STEP = 5e-12
+BREAKPOINT_SHARE = 0.9
 INTRINSIC_LOAD = 5e-15
 
 
@@ -80,13 +81,15 @@ def fine_step(slew):
     return max(LEAST_STEP, slew / STEPS_PER_SLEW)
 
 
-def delay_table(task, decks, folder, related, start_levels):
+def delay_table(task, decks, folder, related, start_levels, spacing=BREAKPOINT_SHARE):
     """Output delay, slew and energy against a ramp on the related pin, for each copy in its own session.
 
     decks maps a copy name ('rise' or 'fall', the sense of the output) to a deck holding that copy alone, and
     start_levels gives the copy's level of the related pin before its edge. The output edge must be solved with no
     step longer than a twentieth of its slew (at least 0.5 ps), so a run whose edge fell outside its fine window is
-    run again with the window on the edge found."""
+    run again with the window on the edge found. spacing is the share of that step between the window's
+    breakpoints; a run whose edge lay inside the window and still took longer steps is run again at the usual
+    share."""
     vdd = task.corner.vdd
     output = task.cell.output
     found = {name: {key: np.zeros((len(SLEWS), len(LOADS))) for key in ("delay", "slew", "energy")} for name in decks}
@@ -109,7 +112,7 @@ def delay_table(task, decks, folder, related, start_levels):
                     delay, edge = _estimate(previous, load)
                     spread += 0.05 * delay if column or row else 0.25 * delay
                     window = (middle + delay - 1.5 * edge - spread - 10e-12, middle + delay + 1.5 * edge + spread + 10e-12,
-                              0.9 * fine_step(edge))
+                              spacing * fine_step(edge))
                     stop = window[1] + 2 * edge
                     waves = {name: {related: ramp(start_levels[name], 1 - start_levels[name], START, slew, vdd)}}
                     point = f"slew {slew * 1e9:g} ns, load {load * 1e12:g} pF, output {name}"
@@ -125,8 +128,10 @@ def delay_table(task, decks, folder, related, start_levels):
                         time_50, out_slew = transition(data["time"], volts, vdd, rising, START, task.where(point))
                         if largest_step(data["time"], time_50 - out_slew, time_50 + out_slew) <= fine_step(out_slew) * 1.0001:
                             break
+                        covered = window[0] <= time_50 - out_slew and time_50 + out_slew <= window[1]
+                        share = BREAKPOINT_SHARE if covered else spacing
                         window = (time_50 - 1.5 * out_slew - 10e-12, time_50 + 1.5 * out_slew + 10e-12,
-                                  0.9 * fine_step(out_slew))
+                                  share * fine_step(out_slew))
                         stop = max(stop, window[1] + 2 * out_slew)
                     else:
                         raise MeasureError(task.where(f"{point}: no settled run with a fine edge within {stop * 1e9:.3g} ns"))
