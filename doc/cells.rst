@@ -402,7 +402,10 @@ The constraint and pin runs load both outputs with 1 fF, and the two sides
 switch together, so one set of runs serves both sides. Each side still
 searches on its own output, and a time that the other side's search has
 simulated is not simulated again. Only the clock-to-output tables, which
-load one output at a time, run for each side.
+load one output at a time, run for each side. Their fine windows have
+breakpoints 1.6 fine steps apart instead of 0.9, which takes about 15 %
+fewer time points, and every run's longest step around the output edge is
+still held to a twentieth of the output slew.
 
 Until the layout exists, the cell is characterised from its schematic::
 
@@ -414,7 +417,7 @@ The ``specify`` block of ``cells/wdx_dupdff_1.v`` comes from that typical
 Liberty, and ``make views`` rewrites it from ``lib/`` once the cell is
 drawn. A configuration of kind ``models`` that points ``signoff`` at the
 schematic, with the cell's ``legal`` input set, passes ``logic``,
-``liberty`` and ``arcs`` at tt and ss on this Liberty.
+``liberty`` and ``arcs`` at tt and ss on that Liberty.
 
 .. list-table:: On the schematic: slew 0.0966 ns and load 0.0234 pF, constraints at 0.0186 ns
    :header-rows: 1
