@@ -8,7 +8,7 @@ else
 PYTHON ?= python3
 endif
 
-CELLS := wdx_dicelat_1 wdx_duplat_1
+CELLS := wdx_dicelat_1 wdx_duplat_1 wdx_dupdff_1
 TYPICAL := lib/wardix_typ_1p20V_25C.lib
 LAYOUT_SOURCES := $(wildcard wardix/*.py wardix/cells/*.py wardix/pcells/*.py)
 CHARACTERISER := $(wildcard wardix/characterise/*.py) signoff/wardix.toml signoff/wardix.limits.toml

@@ -8,9 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from wardix import lef
-from wardix.cells import dicelat, duplat
+from wardix.cells import dicelat, dupdff, duplat
 
-GENERATORS = {dicelat.NAME: dicelat, duplat.NAME: duplat}
+GENERATORS = {dicelat.NAME: dicelat, duplat.NAME: duplat, dupdff.NAME: dupdff}
 
 
 def build_gds(out):

@@ -26,6 +26,7 @@ def core(prefix=""):
 STORAGE = {
     "wdx_dicelat_1": [core()],
     "wdx_duplat_1": [core()],
+    "wdx_dupdff_1": [core("m_"), core("s_")],
 }
 
 

@@ -1,0 +1,505 @@
+"""wdx_dupdff_1: the write-duplexed DICE flip-flop, a master and a slave core, each kept whole in one half."""
+
+import math
+
+from wardix import tech
+from wardix.cells.common import CellPlan, poly_bar
+from wardix.pcells import GEOMETRY
+
+NAME = "wdx_dupdff_1"
+PINS = {"DA": "INPUT", "DB": "INPUT", "CLKA": "INPUT", "CLKB": "INPUT", "QA": "OUTPUT", "QB": "OUTPUT"}
+STORAGE = ("m_va", "m_va_b", "m_vb", "m_vb_b", "s_va", "s_va_b", "s_vb", "s_vb_b")
+
+# Each half is drawn in its own x, called u, from the cell edge to the middle:
+# the data strip (data inverter and master or slave write gate), the clock
+# inverters, the read strip (read inverter and the other write gate), one
+# DICE core, and the output inverters. Half B is half A mirrored, but the
+# cores are not: the master core sits in half A and the slave core in half B,
+# both drawn left to right in ring order, so that only four storage nets
+# cross the middle.
+HALF_NETS = {
+    "A": {"data": "DA", "clock": "CLKA", "output": "QA",
+          "core": ("m_va", "m_va_b", "m_vb", "m_vb_b")},
+    "B": {"data": "DB", "clock": "CLKB", "output": "QB",
+          "core": ("s_va", "s_va_b", "s_vb", "s_vb_b")},
+}
+
+# strips: data or read inverter on the outer gates, write gates inside
+STRIP_WN = 0.42
+STRIP_WP = 1.00
+STRIP_N_OFFSET = 0.23
+STRIP_P_OFFSET = 0.01
+STRIP_P_CUTS = 2
+DATA_REGIONS = ((0.34, "c"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.44, "l"))
+READ_REGIONS = ((0.44, "r"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.34, "c"))
+NODE_REGION = 2
+
+GATE_BUS_Y = 0.285
+GATE_B_BUS_Y = 3.495
+# The inverted-data links run more than 1 um beside the rails, so they keep the 0.22 um space of M1.e.
+DATA_B_LOW_Y = tech.RAIL_WIDTH / 2 + 0.22 + tech.METAL1_WIDTH / 2
+DATA_B_HIGH_Y = tech.HEIGHT - DATA_B_LOW_Y
+DATA_BAR_Y = 1.60
+DATA_PIN_Y = 1.72
+READ_LINK_Y = 1.72
+WRITTEN_LINK_Y = 1.31
+PIN_HEIGHT = 0.30
+
+# clock inverters, CLK to clk_b and clk_b to clk_bb, outputs at the ends
+CLOCK_WN = 0.74
+CLOCK_WP = 1.12
+CLOCK_REGIONS = ((0.34, "c"), (0.58, "c"), (0.34, "c"))
+CLOCK_PAD_Y = 1.44
+CLOCK_LINK_Y = 1.84
+CLOCK_PIN = (1.34, 1.53)
+# Bus pads sit in the gaps beside the clock inverters, where no Activ is under them.
+BOTTOM_PAD_Y = 0.48
+TOP_PAD_Y = tech.HEIGHT - tech.RAIL_WIDTH / 2 - tech.METAL1_SPACE - tech.CONT_SIZE / 2
+PAD_SETBACK = 0.22
+JUMPER_Y = 3.20
+
+# core: two stage pairs sharing their supply, 0.90 um apart
+CORE_WN = 0.42
+CORE_WP = 0.60
+CORE_P_OFFSET = 0.64
+PAIR_REGIONS = ((0.34, "c"), (0.64, "c"), (0.34, "c"))
+PAIR_GAP = 0.90
+GATE_PAD_SETBACK = 0.15
+VIA_SETBACK = 0.11
+LOW_LINK_Y = 1.12
+HIGH_LINK_Y = 1.55
+FAR_LOW_LINK_Y = 1.925
+FAR_HIGH_LINK_Y = 2.35
+GAP_PAD_SETBACK = 0.25
+LABEL_Y = 2.60
+
+# output inverters: read inverter then output inverter, sharing a wide supply
+READ_WN = 0.42
+READ_WP = 0.60
+OUTPUT_WN = 0.74
+OUTPUT_WP = 1.12
+OUTPUT_REGIONS = ((0.34, "c"), (0.64, "c"))
+OUTPUT_STEP = 0.24
+OUTPUT_GATE_LINK_Y = 1.10
+OUTPUT_GATE_PAD_Y = 1.50
+EXTENSION_Y = 1.30
+OUTPUT_PIN = (3.10, 3.38)
+
+# u of each block in a half
+EDGE = 0.15
+GAP_CLOCK = 0.36
+GAP_CORE = 0.21
+GAP_OUTPUT = 0.44
+GAP_MIDDLE = 0.21
+
+# Metal2 tracks
+LONG_N_Y = 1.52
+LONG_P_Y = 1.96
+TRACK_MASTER_B = 2.37
+TRACK_MASTER_VB_B = 2.78
+TRACK_SLAVE_B = 0.955
+TRACK_SLAVE_VB = 0.545
+METAL1_ENCLOSE_VIA1 = 0.01
+
+
+def stack_params(kind, width, offset, regions, cuts=0):
+    return {"type": kind, "w": width, "offset": offset, "cuts": cuts,
+            "regions": ",".join(f"{size:g}" for size, _ in regions),
+            "contacts": ",".join(place for _, place in regions)}
+
+
+def length(regions):
+    return sum(size for size, _ in regions) + (len(regions) - 1) * tech.GATE_LENGTH
+
+
+STRIP_LENGTH = length(DATA_REGIONS)
+CLOCK_LENGTH = length(CLOCK_REGIONS)
+PAIR_LENGTH = length(PAIR_REGIONS)
+CORE_LENGTH = 2 * PAIR_LENGTH + PAIR_GAP
+OUTPUT_LENGTH = length(OUTPUT_REGIONS) + tech.GATE_LENGTH + 0.34
+
+U_DATA = EDGE
+U_CLOCK = U_DATA + STRIP_LENGTH + GAP_CLOCK
+U_READ = U_CLOCK + CLOCK_LENGTH + GAP_CLOCK
+U_CORE = U_READ + length(READ_REGIONS) + GAP_CORE
+U_OUTPUT = U_CORE + CORE_LENGTH + GAP_OUTPUT
+HALF = U_OUTPUT + OUTPUT_LENGTH + GAP_MIDDLE / 2
+SITES = math.ceil(2 * HALF / tech.SITE - 1e-9)
+
+
+def track_via(canvas, x, y):
+    """Via1 on a Metal2 track, its Metal1 landing only as wide as the Via1 enclosure needs."""
+    half = tech.VIA1_SIZE / 2
+    canvas.box(tech.VIA1, x - half, y - half, x + half, y + half)
+    canvas.box(tech.METAL1, x - half - METAL1_ENCLOSE_VIA1, y - half - tech.METAL1_END,
+               x + half + METAL1_ENCLOSE_VIA1, y + half + tech.METAL1_END)
+
+
+def track(canvas, x0, x1, y):
+    end = tech.VIA1_SIZE / 2 + tech.METAL2_END
+    canvas.hbar(tech.METAL2, min(x0, x1) - end, max(x0, x1) + end, y, tech.METAL2_WIDTH)
+
+
+def gate_via(canvas, contact_x, via_x, y):
+    """Poly contact and Via1 side by side, their Metal1 one box that meets the area rule."""
+    canvas.poly_contact(contact_x, y, "v")
+    track_via(canvas, via_x, y)
+    landing = tech.VIA1_SIZE / 2 + tech.METAL1_END
+    # Reach past the via landing until the box holds 0.09 um2.
+    reach = tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1 + 0.03
+    if abs(via_x - contact_x) < 1e-9:
+        canvas.box(tech.METAL1, via_x - 0.16, y - landing, via_x + 0.16, y + landing)
+        return
+    direction = 1 if via_x > contact_x else -1
+    outer = via_x + direction * reach
+    inner = contact_x - direction * tech.CONT_SIZE / 2
+    canvas.box(tech.METAL1, min(inner, outer), y - landing, max(inner, outer), y + landing)
+
+
+class Half:
+    def __init__(self, plan, name, origin, sign):
+        self.plan = plan
+        self.canvas = plan.canvas
+        self.name = name
+        self.nets = HALF_NETS[name]
+        self.origin = origin
+        self.sign = sign
+        self.ports = {}
+
+    def x(self, u):
+        return self.origin + self.sign * u
+
+    def pcell(self, name, params, u):
+        return self.plan.pcell(name, params, self.x(u), mirror=self.sign < 0)
+
+    def box(self, spec, u0, y0, u1, y1):
+        left, right = sorted((self.x(u0), self.x(u1)))
+        self.canvas.box(spec, left, y0, right, y1)
+
+    def hbar(self, spec, u0, u1, yc, width):
+        self.canvas.hbar(spec, self.x(u0), self.x(u1), yc, width)
+
+    def wall(self, u, y0, y1):
+        self.canvas.vbar(tech.METAL1, self.x(u), y0, y1, tech.METAL1_WIDTH)
+
+    def metal_row(self, u0, u1, yc):
+        self.hbar(tech.METAL1, u0, u1, yc, tech.METAL1_WIDTH)
+
+    def poly_contact(self, u, yc, metal="v"):
+        self.canvas.poly_contact(self.x(u), yc, metal)
+
+    def site_pin(self, name, low_u, high_u, anchor_u, y0, y1):
+        """One site wide pin between low_u and high_u, placed so that a site grid line lies furthest inside it."""
+        low, high = sorted((self.x(low_u), self.x(high_u)))
+        best = None
+        for line in range(int(low / tech.SITE), int(high / tech.SITE) + 2):
+            grid = line * tech.SITE
+            left = min(max(grid - tech.SITE / 2, low), high - tech.SITE)
+            margin = min(grid - left, left + tech.SITE - grid)
+            if best is None or margin > best[0]:
+                best = (margin, left)
+        margin, left = best
+        if margin < tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1:
+            raise ValueError(f"{NAME}: pin {name} holds no site grid line between x = {low:.3f} and {high:.3f}")
+        self.canvas.pin(name, left, y0, left + tech.SITE, y1)
+        if anchor_u is not None:
+            self.canvas.hbar(tech.METAL1, self.x(anchor_u), left + tech.SITE / 2, (y0 + y1) / 2,
+                             tech.METAL1_WIDTH)
+
+
+def draw_strip(half, u0, regions, walled, joined):
+    """Two inverter fingers outside, two write gates inside, sharing the inverted-data diffusions."""
+    n = half.pcell("MosStack", stack_params("n", STRIP_WN, STRIP_N_OFFSET, regions), u0)
+    p = half.pcell("MosStack", stack_params("p", STRIP_WP, STRIP_P_OFFSET, regions, STRIP_P_CUTS), u0)
+    gates = [(u0 + left, u0 + right) for left, right in n.gate_x]
+    contacts = [u0 + n.contact_x(index) for index in range(len(regions))]
+    n_bottom, n_top = n.gate_span()
+    p_bottom, p_top = p.gate_span()
+    n_row = n.contact_y()[0]
+    p_rows = p.contact_y()
+
+    # inverter gates joined, write gates to the buses
+    for gate in (gates[0], gates[3]):
+        half.box(tech.GATPOLY, gate[0], n_top, gate[1], p_bottom)
+    for gate in (gates[1], gates[2]):
+        half.box(tech.GATPOLY, gate[0], GATE_BUS_Y - tech.GATE_LENGTH / 2, gate[1], n_bottom)
+        half.box(tech.GATPOLY, gate[0], p_top, gate[1], GATE_B_BUS_Y + tech.GATE_LENGTH / 2)
+    poly_bar(half.canvas, half.x(gates[0][0]), half.x(gates[3][1]), DATA_BAR_Y)
+
+    # supply straps
+    for index in (0, len(regions) - 1):
+        half.wall(contacts[index], 0, n_row)
+        half.wall(contacts[index], p_rows[-1], tech.HEIGHT)
+
+    # Wall one inverted-data diffusion and join the other below and above the rows,
+    # which leaves the channel on that side free for links.
+    half.wall(contacts[walled], DATA_B_LOW_Y, DATA_B_HIGH_Y)
+    half.wall(contacts[joined], DATA_B_LOW_Y, n_row)
+    half.wall(contacts[joined], p_rows[0], DATA_B_HIGH_Y)
+    low, high = sorted((contacts[walled], contacts[joined]))
+    for yc in (DATA_B_LOW_Y, DATA_B_HIGH_Y):
+        half.metal_row(low - tech.METAL1_WIDTH / 2, high + tech.METAL1_WIDTH / 2, yc)
+
+    # written node
+    node = contacts[NODE_REGION]
+    half.wall(node, n_row, p_rows[-1])
+    return {"gates": gates, "contacts": contacts, "node": node, "end": u0 + n.length,
+            "n_bottom": n_bottom, "p_top": p_top}
+
+
+def draw_clock(half, u0):
+    """Clock inverters, CLK to clk_b at the data strip side and clk_b to clk_bb at the read strip side."""
+    nets = half.nets
+    n = half.pcell("MosStack", stack_params("n", CLOCK_WN, 0.0, CLOCK_REGIONS), u0)
+    p = half.pcell("MosStack", stack_params("p", CLOCK_WP, 0.0, CLOCK_REGIONS, 2), u0)
+    first, second = [(u0 + left, u0 + right) for left, right in n.gate_x]
+    _, n_top = n.gate_span()
+    p_bottom, p_top = p.gate_span()
+    clk_b, supply, clk_bb = (u0 + n.contact_x(index) for index in range(3))
+    n_rows = n.contact_y()
+    p_rows = p.contact_y()
+
+    for gate in (first, second):
+        half.box(tech.GATPOLY, gate[0], n_top, gate[1], p_bottom)
+    # clk_b also drives the read strip's top bus, straight up from the second gate
+    half.box(tech.GATPOLY, second[0], p_top, second[1], GATE_B_BUS_Y + tech.GATE_LENGTH / 2)
+
+    half.wall(supply, 0, n_rows[0])
+    half.wall(supply, p_rows[-1], tech.HEIGHT)
+    half.wall(clk_b, BOTTOM_PAD_Y - tech.CONT_SIZE / 2, p_rows[-1])
+    half.wall(clk_bb, BOTTOM_PAD_Y - tech.CONT_SIZE / 2, JUMPER_Y + tech.VIA1_SIZE / 2 + tech.METAL1_END)
+
+    # CLK pin on the first gate
+    pin_u = first[0] + 0.21
+    half.poly_contact(pin_u, CLOCK_PAD_Y, "h")
+    clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
+    half.site_pin(nets["clock"], clk_b + clear, clk_bb - clear, None, *CLOCK_PIN)
+
+    # clk_b to the second gate
+    second_pad = second[1] - GATE_PAD_SETBACK
+    half.poly_contact(second_pad, CLOCK_LINK_Y, "v")
+    half.metal_row(clk_b, second_pad, CLOCK_LINK_Y)
+    return {"clk_b": clk_b, "clk_bb": clk_bb, "second": second, "end": u0 + n.length}
+
+
+def bus_pad(half, u, yc, wall_u=None):
+    half.poly_contact(u, yc, "h")
+    if wall_u is not None:
+        half.metal_row(u, wall_u, yc)
+
+
+def draw_output(half, u0):
+    """Read inverter from the slave core and the output inverter, the second stepped in on the shared supply."""
+    nets = half.nets
+    read_n = half.pcell("MosStack", stack_params("n", READ_WN, 0.0, OUTPUT_REGIONS), u0)
+    read_p = half.pcell("MosStack", stack_params("p", READ_WP, 0.0, OUTPUT_REGIONS), u0)
+    step = read_n.region_x[1][0] + OUTPUT_STEP
+    out_regions = ((read_n.region_x[1][1] - step, "-"), (0.34, "c"))
+    out_n = half.pcell("MosStack", stack_params("n", OUTPUT_WN, 0.0, out_regions), u0 + step)
+    out_p = half.pcell("MosStack", stack_params("p", OUTPUT_WP, 0.0, out_regions, 2), u0 + step)
+    read_gate = (u0 + read_n.gate_x[0][0], u0 + read_n.gate_x[0][1])
+    out_gate = (u0 + step + out_n.gate_x[0][0], u0 + step + out_n.gate_x[0][1])
+    read_wall = u0 + read_n.contact_x(0)
+    supply = u0 + read_n.contact_x(1)
+    out_wall = u0 + step + out_n.contact_x(1)
+    _, read_top = read_n.gate_span()
+    _, out_top = out_n.gate_span()
+    p_bottom, _ = read_p.gate_span()
+
+    half.box(tech.GATPOLY, read_gate[0], read_top, read_gate[1], p_bottom)
+    half.box(tech.GATPOLY, out_gate[0], out_top, out_gate[1], p_bottom)
+    half.wall(supply, 0, read_n.contact_y()[0])
+    half.wall(supply, read_p.contact_y()[-1], tech.HEIGHT)
+    half.wall(read_wall, read_n.contact_y()[0], read_p.contact_y()[-1])
+    half.wall(out_wall, out_n.contact_y()[0], OUTPUT_PIN[1])
+
+    # read output to the output gate, below the read gate's own contact
+    pad = out_gate[1] - GATE_PAD_SETBACK
+    half.poly_contact(pad, OUTPUT_GATE_PAD_Y, "v")
+    corner = tech.METAL1_WIDTH / 2
+    half.metal_row(read_wall, pad + corner, OUTPUT_GATE_LINK_Y)
+    half.wall(pad, OUTPUT_GATE_LINK_Y - corner, OUTPUT_GATE_PAD_Y)
+
+    # output pin above the Metal2 tracks
+    clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
+    half.site_pin(nets["output"], supply + clear, u0 + OUTPUT_LENGTH + GAP_MIDDLE / 2 - tech.METAL1_SPACE / 2,
+                  None, *OUTPUT_PIN)
+    return {"read_gate": read_gate, "read_wall": read_wall}
+
+
+def draw_core(plan, x0, names):
+    """Four DICE stages in ring order, two pairs 0.90 um apart; each stage's nMOS gate takes the next node and
+    its pMOS gate the previous one. Returns the wall x of each node."""
+    canvas = plan.canvas
+    stage = {}
+    origins = (x0, x0 + PAIR_LENGTH + PAIR_GAP)
+    for origin in origins:
+        n = plan.pcell("MosStack", stack_params("n", CORE_WN, 0.0, PAIR_REGIONS), origin)
+        plan.pcell("MosStack", stack_params("p", CORE_WP, CORE_P_OFFSET, PAIR_REGIONS), origin)
+        p = GEOMETRY["MosStack"](stack_params("p", CORE_WP, CORE_P_OFFSET, PAIR_REGIONS))
+        stage.setdefault("walls", []).extend([origin + n.contact_x(0), origin + n.contact_x(2)])
+        stage.setdefault("gates", []).extend([(origin + g0, origin + g1) for g0, g1 in n.gate_x])
+        supply = origin + n.contact_x(1)
+        canvas.vbar(tech.METAL1, supply, 0, n.contact_y()[0], tech.METAL1_WIDTH)
+        canvas.vbar(tech.METAL1, supply, p.contact_y()[-1], tech.HEIGHT, tech.METAL1_WIDTH)
+        n_row, p_row = n.contact_y()[0], p.contact_y()[-1]
+        _, n_top = n.gate_span()
+        p_bottom, _ = p.gate_span()
+    walls, gates = stage["walls"], stage["gates"]
+    for wall, name in zip(walls, names):
+        canvas.vbar(tech.METAL1, wall, n_row, p_row, tech.METAL1_WIDTH)
+        canvas.text(tech.METAL1_TEXT, name, wall, LABEL_Y)
+
+    # pads on the supply side of each gate
+    left_pad = [gates[0][0] + GATE_PAD_SETBACK, gates[2][0] + GATE_PAD_SETBACK]
+    right_pad = [gates[1][1] - GATE_PAD_SETBACK, gates[3][1] - GATE_PAD_SETBACK]
+
+    def stub(gate, y0, y1):
+        canvas.box(tech.GATPOLY, gate[0], min(y0, y1), gate[1], max(y0, y1))
+
+    # first pair: stage 0 nMOS from node 1, stage 1 pMOS from node 0
+    stub(gates[0], n_top, LOW_LINK_Y)
+    canvas.poly_contact(left_pad[0], LOW_LINK_Y, "v")
+    canvas.hbar(tech.METAL1, left_pad[0], walls[1], LOW_LINK_Y, tech.METAL1_WIDTH)
+    stub(gates[1], HIGH_LINK_Y, p_bottom)
+    canvas.poly_contact(right_pad[0], HIGH_LINK_Y, "v")
+    canvas.hbar(tech.METAL1, walls[0], right_pad[0], HIGH_LINK_Y, tech.METAL1_WIDTH)
+
+    # second pair: stage 2 nMOS from node 3, stage 3 pMOS from node 2
+    stub(gates[2], n_top, FAR_LOW_LINK_Y)
+    canvas.poly_contact(left_pad[1], FAR_LOW_LINK_Y, "v")
+    canvas.hbar(tech.METAL1, left_pad[1], walls[3], FAR_LOW_LINK_Y, tech.METAL1_WIDTH)
+    stub(gates[3], FAR_HIGH_LINK_Y, p_bottom)
+    canvas.poly_contact(right_pad[1], FAR_HIGH_LINK_Y, "v")
+    canvas.hbar(tech.METAL1, walls[2], right_pad[1], FAR_HIGH_LINK_Y, tech.METAL1_WIDTH)
+
+    # across the gap: stage 1 nMOS from node 2 and stage 2 pMOS from node 1, each on a poly bar under a wall
+    pad_reach = tech.CONT_SIZE / 2 + tech.METAL1_END
+    low_pad = walls[2] - GAP_PAD_SETBACK
+    stub(gates[1], n_top, LOW_LINK_Y)
+    poly_bar(canvas, gates[1][0], low_pad, LOW_LINK_Y)
+    canvas.poly_contact(low_pad, LOW_LINK_Y, "v")
+    canvas.box(tech.METAL1, low_pad, LOW_LINK_Y - pad_reach, walls[2], LOW_LINK_Y + pad_reach)
+    high_pad = walls[1] + GAP_PAD_SETBACK
+    stub(gates[2], FAR_HIGH_LINK_Y, p_bottom)
+    poly_bar(canvas, high_pad, gates[2][1], FAR_HIGH_LINK_Y)
+    canvas.poly_contact(high_pad, FAR_HIGH_LINK_Y, "v")
+    canvas.box(tech.METAL1, walls[1], FAR_HIGH_LINK_Y - pad_reach, high_pad, FAR_HIGH_LINK_Y + pad_reach)
+
+    # ends of the ring on Metal2: stage 0 pMOS from node 3, stage 3 nMOS from node 0
+    stub(gates[0], LONG_P_Y, p_bottom)
+    gate_via(canvas, left_pad[0], left_pad[0] + VIA_SETBACK, LONG_P_Y)
+    track_via(canvas, walls[3], LONG_P_Y)
+    track(canvas, left_pad[0] + VIA_SETBACK, walls[3], LONG_P_Y)
+    stub(gates[3], n_top, LONG_N_Y)
+    gate_via(canvas, right_pad[1], right_pad[1] - VIA_SETBACK, LONG_N_Y)
+    track_via(canvas, walls[0], LONG_N_Y)
+    track(canvas, walls[0], right_pad[1] - VIA_SETBACK, LONG_N_Y)
+    return {"walls": walls, "gates": gates, "long_n_end": right_pad[1] - VIA_SETBACK}
+
+
+def wall_via(canvas, x, y, wall_y0=None, wall_y1=None):
+    if wall_y0 is not None:
+        canvas.vbar(tech.METAL1, x, wall_y0, wall_y1, tech.METAL1_WIDTH)
+    track_via(canvas, x, y)
+
+
+def draw_half(plan, name, origin, sign):
+    half = Half(plan, name, origin, sign)
+    nets = half.nets
+    data = draw_strip(half, U_DATA, DATA_REGIONS, walled=3, joined=1)
+    clock = draw_clock(half, U_CLOCK)
+    read = draw_strip(half, U_READ, READ_REGIONS, walled=1, joined=3)
+    output = draw_output(half, U_OUTPUT)
+
+    # data pin on the outer data gate
+    outer = data["gates"][0]
+    pad_u = (outer[0] + outer[1]) / 2
+    half.poly_contact(pad_u, DATA_PIN_Y)
+    clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
+    half.site_pin(nets["data"], tech.METAL1_SPACE / 2, data["node"] - clear, pad_u,
+                  DATA_PIN_Y - PIN_HEIGHT / 2, DATA_PIN_Y + PIN_HEIGHT / 2)
+
+    # clock buses: clk_b under the data strip, clk_bb over it through a Metal2 jumper, clk_bb under the read
+    # strip, and clk_b over it from the second clock gate
+    data_pad = U_CLOCK - PAD_SETBACK
+    read_pad = U_READ - PAD_SETBACK + 0.08
+    bus_pad(half, data_pad, BOTTOM_PAD_Y, clock["clk_b"])
+    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), GATE_BUS_Y)
+    bus_pad(half, data_pad, TOP_PAD_Y)
+    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), GATE_B_BUS_Y)
+    # one Metal1 box under pad and jumper via, large enough for the area rule
+    half.box(tech.METAL1, data_pad - 0.13, JUMPER_Y - tech.VIA1_SIZE / 2 - tech.METAL1_END, data_pad + 0.17,
+             TOP_PAD_Y + tech.CONT_SIZE / 2)
+    track_via(plan.canvas, half.x(data_pad), JUMPER_Y)
+    track_via(plan.canvas, half.x(clock["clk_bb"]), JUMPER_Y)
+    track(plan.canvas, half.x(data_pad), half.x(clock["clk_bb"]), JUMPER_Y)
+    bus_pad(half, read_pad, BOTTOM_PAD_Y, clock["clk_bb"])
+    poly_bar(plan.canvas, half.x(read_pad), half.x(read["gates"][2][1]), GATE_BUS_Y)
+    poly_bar(plan.canvas, half.x(clock["second"][0]), half.x(read["gates"][2][1]), GATE_B_BUS_Y)
+    return half, data, read, output
+
+
+def build(layout):
+    plan = CellPlan(layout, NAME, SITES)
+    canvas = plan.canvas
+    width = SITES * tech.SITE
+
+    a, a_data, a_read, a_output = draw_half(plan, "A", 0.0, 1)
+    b, b_data, b_read, b_output = draw_half(plan, "B", width, -1)
+    master = draw_core(plan, U_CORE, HALF_NETS["A"]["core"])
+    slave_x = width - U_CORE - CORE_LENGTH
+    slave = draw_core(plan, slave_x, HALF_NETS["B"]["core"])
+    mw, sw = master["walls"], slave["walls"]
+
+    # m_va to the read strip's inverter gates
+    read_gate = a_read["gates"][3]
+    pad_u = (read_gate[0] + read_gate[1]) / 2
+    a.poly_contact(pad_u, READ_LINK_Y, "h")
+    canvas.hbar(tech.METAL1, a.x(pad_u), mw[0], READ_LINK_Y, tech.METAL1_WIDTH)
+
+    # s_vb_b from the slave read strip's write node
+    canvas.hbar(tech.METAL1, b.x(b_read["node"]), sw[3], WRITTEN_LINK_Y, tech.METAL1_WIDTH)
+
+    # m_va_b: data strip A to master node 1
+    track_via(canvas, a.x(a_data["node"]), TRACK_MASTER_B)
+    track_via(canvas, mw[1], TRACK_MASTER_B)
+    track(canvas, a.x(a_data["node"]), mw[1], TRACK_MASTER_B)
+
+    # m_vb: master node 2 to the slave side's read inverter gates
+    sb_gate = b_read["gates"][3]
+    sb_pad = b.x((sb_gate[0] + sb_gate[1]) / 2)
+    sb_y = READ_LINK_Y + 0.055
+    gate_via(canvas, sb_pad, sb_pad, sb_y)
+    track_via(canvas, mw[2], TRACK_MASTER_B)
+    track(canvas, mw[2], sb_pad, TRACK_MASTER_B)
+    canvas.vbar(tech.METAL2, sb_pad, sb_y - tech.VIA1_SIZE / 2 - tech.METAL2_END,
+                TRACK_MASTER_B + tech.METAL2_WIDTH / 2, tech.METAL2_WIDTH)
+
+    # m_vb_b: data strip B to master node 3
+    track_via(canvas, b.x(b_data["node"]), TRACK_MASTER_VB_B)
+    track_via(canvas, mw[3], TRACK_MASTER_VB_B)
+    track(canvas, mw[3], b.x(b_data["node"]), TRACK_MASTER_VB_B)
+
+    # s_va_b: read strip A to slave node 1
+    track_via(canvas, a.x(a_read["node"]), TRACK_SLAVE_B)
+    track_via(canvas, sw[1], TRACK_SLAVE_B)
+    track(canvas, a.x(a_read["node"]), sw[1], TRACK_SLAVE_B)
+
+    # s_va: slave node 0 to the A read inverter, on the slave core's long nMOS track
+    oa_gate = a_output["read_gate"]
+    oa_pad = a.x(oa_gate[0] + GATE_PAD_SETBACK)
+    gate_via(canvas, oa_pad, oa_pad + VIA_SETBACK, LONG_N_Y)
+    track(canvas, oa_pad + VIA_SETBACK, sw[0], LONG_N_Y)
+
+    # s_vb: slave node 2 to the B read inverter, through a pad beside it
+    ob_gate = b_output["read_gate"]
+    pad_x = b.x(U_OUTPUT - GAP_OUTPUT / 2)
+    poly_bar(canvas, pad_x, b.x(ob_gate[1]), EXTENSION_Y)
+    canvas.poly_contact(pad_x, EXTENSION_Y, "v")
+    canvas.vbar(tech.METAL1, pad_x, TRACK_SLAVE_VB, EXTENSION_Y, tech.METAL1_WIDTH)
+    track_via(canvas, pad_x, TRACK_SLAVE_VB)
+    wall_via(canvas, sw[2], TRACK_SLAVE_VB, TRACK_SLAVE_VB - 0.145, 0.70)
+    track(canvas, pad_x, sw[2], TRACK_SLAVE_VB)
+
+    return plan.finish()
