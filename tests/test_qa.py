@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+from itertools import combinations
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,7 @@ from wardix import qa
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "qa"
 LATCH = "wdx_dicelat_1"
+FLIP_FLOP = "wdx_dupdff_1"
 
 needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is needed")
 
@@ -55,6 +57,27 @@ def chain(tmp_path, monkeypatch, capsys):
         return code, figures(captured.out), captured.err, table
 
     return run
+
+
+@pytest.fixture
+def two_chains(tmp_path, monkeypatch, capsys):
+    """The same as chain, for a cell with a master and a slave core."""
+    monkeypatch.setitem(qa.STORAGE, draw.TWO_CORE_CELL, [qa.core("m_"), qa.core("s_")])
+
+    def run(case):
+        gds = draw.draw_two(tmp_path / f"{case}.gds", **draw.TWO_CORE_CASES[case])
+        out = tmp_path / case
+        code = qa.main([draw.TWO_CORE_CELL, "--gds", str(gds), "--schematic", str(CASES / "chain_two.spice"),
+                        "--out", str(out)])
+        captured = capsys.readouterr()
+        table = qa.read_table(out / "storage_spacing.txt") if code == 0 else None
+        return code, figures(captured.out), captured.err, table
+
+    return run
+
+
+def prefix(net):
+    return net.split("_", 1)[0]
 
 
 def line(table, first, second, stored):
@@ -112,6 +135,55 @@ def test_least_pair_in_either_order(chain, case, closer, farther):
     assert {(item.first, item.second) for item in table.least_pairs()} == {closer}
     assert line(table, *farther, 1).um == pytest.approx(2.60)
     assert f"least spacing 2.300 um, {closer[0]}-{closer[1]} at 1" in err
+
+
+# two cores
+
+def test_two_cores_count_and_argument():
+    cores = [qa.core("m_"), qa.core("s_")]
+    assert qa.expected_count(cores) == 24
+    assert qa.storage_argument(cores) == "m_va:1,m_va_b:0,m_vb:1,m_vb_b:0;s_va:1,s_va_b:0,s_vb:1,s_vb_b:0"
+
+
+@needs_klayout
+def test_two_cores_measure_each_core_alone(two_chains):
+    code, found, err, table = two_chains("two_cores_201")
+    assert code == 0
+    assert found == {"spacing_min_um": 2.01, "measurements": 24}
+    assert "below" not in err
+    assert all(prefix(item.first) == prefix(item.second) for item in table.measurements)
+    assert sum(prefix(item.first) == "m" for item in table.measurements) == 12
+    assert {(item.first, item.second) for item in table.least_pairs()} == {("m_va", "m_vb"), ("s_va", "s_vb")}
+
+
+@needs_klayout
+def test_short_pair_in_the_slave_core_is_reported(two_chains):
+    code, found, err, table = two_chains("two_cores_slave_199")
+    assert code == 0
+    assert found == {"spacing_min_um": 1.99, "measurements": 24}
+    assert "s_va s_vb 1 n+ n+ 1.990 um is below 2.0 um" in err
+    assert table.violations == 2
+    assert line(table, "m_va", "m_vb", 1).um == pytest.approx(2.01)
+
+
+@needs_klayout
+def test_pairs_across_the_cores_are_not_bound(two_chains):
+    # m_vb_b n+ drain: x 4.85 + 0.47 to 4.85 + 0.81 = 5.66; s_va n+ drain starts at 6.20 + 0.47 = 6.67
+    across = (6.20 + draw.DRAIN_X[0]) - (draw.MASTER[-1] + draw.DRAIN_X[1])
+    assert across < qa.LIMIT_UM
+    code, found, _, table = two_chains("two_cores_close")
+    assert code == 0
+    assert found == {"spacing_min_um": 2.01, "measurements": 24}
+    assert table.violations == 0
+    assert all(prefix(item.first) == prefix(item.second) for item in table.measurements)
+
+
+@needs_klayout
+def test_label_missing_from_the_slave_core_fails(two_chains):
+    code, found, err, _ = two_chains("two_cores_label_missing")
+    assert code == 1
+    assert found == {}
+    assert "storage net s_vb_b is missing from the layout" in err
 
 
 # failures
@@ -220,6 +292,22 @@ def test_driver_fails_on_a_crash_and_ignores_the_last_table(tmp_path, monkeypatc
     assert message in captured.err
 
 
+def test_driver_refuses_one_core_for_a_flip_flop(tmp_path, monkeypatch, capsys):
+    levels = qa.core()
+    lines = [f"{first} {second} {stored} n+ n+ 3.000" for first, second in combinations(levels, 2) for stored in (1, 0)]
+    table = tmp_path / "one_core.txt"
+    table.write_text("\n".join(lines) + "\nsummary measurements=12 min=3.000 violations=0 errors=0\n")
+    gds = tmp_path / "flip_flop.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path / "bin", 0, table)))
+    code = qa.main([FLIP_FLOP, "--gds", str(gds), "--schematic", str(ROOT / "cells" / f"{FLIP_FLOP}.spice"),
+                    "--out", str(tmp_path / "out")])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert captured.out == ""
+    assert "12 measurements, 24 expected for 2 cores" in captured.err
+
+
 # the latch, as signoff runs it
 
 @needs_klayout
@@ -240,6 +328,25 @@ def test_latch_storage_spacing():
     print(completed.stderr.strip())
 
 
+@needs_klayout
+def test_flip_flop_storage_spacing():
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    if not (ROOT / "build" / "gds" / f"{FLIP_FLOP}.gds").is_file():
+        subprocess.run([sys.executable, "-m", "wardix.build", "gds", "--out", "build/gds"], cwd=ROOT,
+                       env=environment, check=True)
+    completed = subprocess.run([sys.executable, "-m", "wardix.qa", FLIP_FLOP], cwd=ROOT, env=environment,
+                               capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    found = figures(completed.stdout)
+    assert found["measurements"] == 24
+    assert found["spacing_min_um"] >= qa.LIMIT_UM
+    table = qa.read_table(ROOT / "build" / "qa" / FLIP_FLOP / "storage_spacing.txt")
+    assert all(item.um >= qa.LIMIT_UM for item in table.measurements)
+    assert all(prefix(item.first) == prefix(item.second) for item in table.measurements)
+    assert {(prefix(item.first), item.stored) for item in table.measurements} == {("m", 0), ("m", 1), ("s", 0), ("s", 1)}
+    print(completed.stderr.strip())
+
+
 # the extracted netlist that signoff simulates
 
 def test_extracted_netlist_with_every_storage_net_passes():
@@ -252,3 +359,15 @@ def test_extracted_netlist_with_every_storage_net_passes():
 def test_extracted_netlist_without_the_storage_nets_fails(netlist):
     with pytest.raises(qa.QaError):
         qa.check_extracted(LATCH, netlist)
+
+
+def test_extracted_flip_flop_with_both_cores_passes():
+    qa.check_extracted(FLIP_FLOP, CASES / "extracted_two_cores.spice")
+
+
+def test_extracted_flip_flop_without_a_slave_net_fails(tmp_path):
+    text = (CASES / "extracted_two_cores.spice").read_text()
+    netlist = tmp_path / "no_s_vb_b.spice"
+    netlist.write_text("".join(row for row in text.splitlines(keepends=True) if "s_vb_b" not in row))
+    with pytest.raises(qa.QaError, match="no net s_vb_b"):
+        qa.check_extracted(FLIP_FLOP, netlist)

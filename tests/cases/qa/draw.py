@@ -1,4 +1,5 @@
-"""Test layouts for the storage-spacing deck: four inverters in a chain, a -> va -> va_b -> vb -> vb_b."""
+"""Test layouts for the storage-spacing deck: four inverters in a chain, a -> va -> va_b -> vb -> vb_b, and two
+such chains for the two cores of a flip-flop."""
 
 import argparse
 from pathlib import Path
@@ -36,6 +37,22 @@ CASES = {
     "label_moved": {"origins": (0.0, 1.16, 2.35, 4.85), "labels": {"va": 1}},
     "label_missing": {"origins": (0.0, 1.16, 2.35, 4.85), "labels": {"vb_b": None}},
 }
+
+
+# Two chains in one cell, one for each core of a flip-flop, named with the
+# core prefixes. Each entry is (prefix, input, origins); the chains stand side
+# by side, and a pair of nodes from different chains is not a pair of the deck.
+TWO_CORE_CELL = "qa_chain_two"
+MASTER = (0.0, 1.16, 2.35, 4.85)
+TWO_CORE_CASES = {
+    "two_cores_201": {"chains": (("m_", "a", MASTER), ("s_", "b", (6.40, 7.56, 8.75, 11.25)))},
+    "two_cores_slave_199": {"chains": (("m_", "a", MASTER), ("s_", "b", (6.40, 7.56, 8.73, 11.23)))},
+    "two_cores_close": {"chains": (("m_", "a", MASTER), ("s_", "b", (6.20, 7.36, 8.55, 11.05)))},
+    "two_cores_label_missing": {"chains": (("m_", "a", MASTER), ("s_", "b", (6.40, 7.56, 8.75, 11.25))),
+                                "labels": {"s_vb_b": None}},
+}
+# The second chain's input starts this far left of its first stage.
+INPUT_LEAD = 0.40
 
 
 class Drawing:
@@ -83,15 +100,21 @@ def draw_stage(drawing, x, input_from):
 
 def draw(path, origins, labels=None):
     """One chain cell in a GDS file. labels maps a node to the stage that carries its text, or None for none."""
-    places = {node: index for index, node in enumerate(NODES)}
-    places.update(labels or {})
+    return draw_chains(path, CELL, (("", "a", origins),), labels)
 
+
+def draw_two(path, chains, labels=None):
+    """Two chains in one cell, for the two cores of a flip-flop."""
+    return draw_chains(path, TWO_CORE_CELL, chains, labels)
+
+
+def draw_chains(path, cell_name, chains, labels=None):
     layout = kdb.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(cell_name)
     drawing = Drawing(layout, cell)
-    left = origins[0] - 0.60
-    right = origins[-1] + DRAIN_X[1] + 0.40
+    left = chains[0][2][0] - 0.60
+    right = chains[-1][2][-1] + DRAIN_X[1] + 0.40
 
     # rails, taps, well and implant
     drawing.box(METAL1, left, -0.22, right, 0.22)
@@ -101,24 +124,28 @@ def draw(path, origins, labels=None):
     drawing.box(PSD, left - 0.07, -0.25, right + 0.07, 0.25)
     drawing.box(PSD, left, P_ACTIV_Y[0] - 0.30, right, P_ACTIV_Y[1] + 0.30)
     drawing.box(NWELL, left - 0.24, WELL_EDGE_Y, right + 0.24, VDD_Y + 0.40)
-    for x in origins:
-        drawing.contact(x + SOURCE_CONTACT_X, 0.0)
-        drawing.contact(x + SOURCE_CONTACT_X, VDD_Y)
+    for _, _, origins in chains:
+        for x in origins:
+            drawing.contact(x + SOURCE_CONTACT_X, 0.0)
+            drawing.contact(x + SOURCE_CONTACT_X, VDD_Y)
     drawing.text("VSS", (left + right) / 2, 0.0)
     drawing.text("VDD", (left + right) / 2, VDD_Y)
 
-    # the chain
-    input_from = left
-    for x in origins:
-        draw_stage(drawing, x, input_from)
-        input_from = x + DRAIN_CONTACT_X - 0.08
-    drawing.text("a", left + 0.10, INPUT_Y)
+    # the chains
+    for number, (prefix, input_name, origins) in enumerate(chains):
+        input_from = left if number == 0 else origins[0] - INPUT_LEAD
+        drawing.text(input_name, input_from + 0.10, INPUT_Y)
+        for x in origins:
+            draw_stage(drawing, x, input_from)
+            input_from = x + DRAIN_CONTACT_X - 0.08
 
-    for node, stage in places.items():
-        if stage is None:
-            continue
-        y = LABEL_Y["own"] if stage == NODES.index(node) else LABEL_Y["moved"]
-        drawing.text(node, origins[stage] + DRAIN_CONTACT_X, y)
+        places = {prefix + node: index for index, node in enumerate(NODES)}
+        places.update({node: stage for node, stage in (labels or {}).items() if node in places})
+        for node, stage in places.items():
+            if stage is None:
+                continue
+            y = LABEL_Y["own"] if prefix + NODES[stage] == node else LABEL_Y["moved"]
+            drawing.text(node, origins[stage] + DRAIN_CONTACT_X, y)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -132,6 +159,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for name, case in CASES.items():
         print(f"wrote {draw(args.out / f'{name}.gds', case['origins'], case.get('labels'))}")
+    for name, case in TWO_CORE_CASES.items():
+        print(f"wrote {draw_two(args.out / f'{name}.gds', case['chains'], case.get('labels'))}")
 
 
 if __name__ == "__main__":
