@@ -31,7 +31,7 @@ STRIP_N_OFFSET = 0.23
 STRIP_P_OFFSET = 0.01
 STRIP_P_CUTS = 2
 DATA_REGIONS = ((0.34, "c"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.44, "l"))
-READ_REGIONS = ((0.44, "r"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.34, "c"))
+READ_REGIONS = ((0.34, "c"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.34, "c"))
 NODE_REGION = 2
 
 GATE_BUS_Y = 0.285
@@ -48,7 +48,11 @@ PIN_HEIGHT = 0.30
 # clock inverters, CLK to clk_b and clk_b to clk_bb, outputs at the ends
 CLOCK_WN = 0.74
 CLOCK_WP = 1.12
-CLOCK_REGIONS = ((0.34, "c"), (0.58, "c"), (0.34, "c"))
+CLOCK_REGIONS = ((0.34, "c"), (0.56, "c"), (0.34, "c"))
+# The second inverter's nMOS sits at the top of its window, from this far into the shared supply, so that the
+# read strip's bus pad fits under it; the first stays low for the CLK pin above it.
+CLOCK_STEP = 0.30
+CLOCK_RAISED = 0.22
 CLOCK_PAD_Y = 1.44
 CLOCK_LINK_Y = 1.84
 CLOCK_PIN = (1.34, 1.53)
@@ -88,7 +92,10 @@ OUTPUT_PIN = (3.10, 3.38)
 # u of each block in a half
 EDGE = 0.15
 GAP_CLOCK = 0.36
+GAP_READ = 0.23
 GAP_CORE = 0.21
+# The gap before the output inverters holds, in half B, the pad that lifts s_vb from its low track to the
+# read gate.
 GAP_OUTPUT = 0.44
 GAP_MIDDLE = 0.21
 
@@ -120,11 +127,10 @@ OUTPUT_LENGTH = length(OUTPUT_REGIONS) + tech.GATE_LENGTH + 0.34
 
 U_DATA = EDGE
 U_CLOCK = U_DATA + STRIP_LENGTH + GAP_CLOCK
-U_READ = U_CLOCK + CLOCK_LENGTH + GAP_CLOCK
+U_READ = U_CLOCK + CLOCK_LENGTH + GAP_READ
 U_CORE = U_READ + length(READ_REGIONS) + GAP_CORE
 U_OUTPUT = U_CORE + CORE_LENGTH + GAP_OUTPUT
-HALF = U_OUTPUT + OUTPUT_LENGTH + GAP_MIDDLE / 2
-SITES = math.ceil(2 * HALF / tech.SITE - 1e-9)
+SITES = math.ceil((2 * (U_OUTPUT + OUTPUT_LENGTH) + GAP_MIDDLE) / tech.SITE - 1e-9)
 
 
 def track_via(canvas, x, y):
@@ -250,17 +256,22 @@ def draw_strip(half, u0, regions, walled, joined):
 def draw_clock(half, u0):
     """Clock inverters, CLK to clk_b at the data strip side and clk_b to clk_bb at the read strip side."""
     nets = half.nets
-    n = half.pcell("MosStack", stack_params("n", CLOCK_WN, 0.0, CLOCK_REGIONS), u0)
+    # the low stack's supply ends short of the second gate, which comes down past its edge
+    low = (CLOCK_REGIONS[0], (CLOCK_STEP + 0.10, "c"))
+    step = CLOCK_REGIONS[0][0] + tech.GATE_LENGTH + CLOCK_STEP
+    raised = ((CLOCK_REGIONS[1][0] - CLOCK_STEP, "-"), CLOCK_REGIONS[2])
+    n = half.pcell("MosStack", stack_params("n", CLOCK_WN, 0.0, low), u0)
+    n_raised = half.pcell("MosStack", stack_params("n", CLOCK_WN, CLOCK_RAISED, raised), u0 + step)
     p = half.pcell("MosStack", stack_params("p", CLOCK_WP, 0.0, CLOCK_REGIONS, 2), u0)
-    first, second = [(u0 + left, u0 + right) for left, right in n.gate_x]
-    _, n_top = n.gate_span()
+    first, second = [(u0 + left, u0 + right) for left, right in p.gate_x]
     p_bottom, p_top = p.gate_span()
-    clk_b, supply, clk_bb = (u0 + n.contact_x(index) for index in range(3))
+    clk_b, supply = (u0 + n.contact_x(index) for index in range(2))
+    clk_bb = u0 + step + n_raised.contact_x(1)
     n_rows = n.contact_y()
     p_rows = p.contact_y()
 
-    for gate in (first, second):
-        half.box(tech.GATPOLY, gate[0], n_top, gate[1], p_bottom)
+    for gate, stack in ((first, n), (second, n_raised)):
+        half.box(tech.GATPOLY, gate[0], stack.gate_span()[1], gate[1], p_bottom)
     # clk_b also drives the read strip's top bus, straight up from the second gate
     half.box(tech.GATPOLY, second[0], p_top, second[1], GATE_B_BUS_Y + tech.GATE_LENGTH / 2)
 
@@ -279,7 +290,7 @@ def draw_clock(half, u0):
     second_pad = second[1] - GATE_PAD_SETBACK
     half.poly_contact(second_pad, CLOCK_LINK_Y, "v")
     half.metal_row(clk_b, second_pad, CLOCK_LINK_Y)
-    return {"clk_b": clk_b, "clk_bb": clk_bb, "second": second, "end": u0 + n.length}
+    return {"clk_b": clk_b, "clk_bb": clk_bb, "second": second, "end": u0 + p.length}
 
 
 def bus_pad(half, u, yc, wall_u=None):
@@ -322,9 +333,11 @@ def draw_output(half, u0):
 
     # output pin above the Metal2 tracks
     clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
-    half.site_pin(nets["output"], supply + clear, u0 + OUTPUT_LENGTH + GAP_MIDDLE / 2 - tech.METAL1_SPACE / 2,
-                  None, *OUTPUT_PIN)
-    return {"read_gate": read_gate, "read_wall": read_wall}
+    middle = SITES * tech.SITE / 2
+    half.site_pin(nets["output"], supply + clear, middle - tech.METAL1_SPACE / 2, None, *OUTPUT_PIN)
+    pad = read_gate[0] + GATE_PAD_SETBACK
+    return {"read_gate": (half.x(read_gate[0]), half.x(read_gate[1])), "pad": half.x(pad),
+            "via": half.x(pad + VIA_SETBACK)}
 
 
 def draw_core(plan, x0, names):
@@ -423,7 +436,7 @@ def draw_half(plan, name, origin, sign):
     # clock buses: clk_b under the data strip, clk_bb over it through a Metal2 jumper, clk_bb under the read
     # strip, and clk_b over it from the second clock gate
     data_pad = U_CLOCK - PAD_SETBACK
-    read_pad = U_READ - PAD_SETBACK + 0.08
+    read_pad = U_READ - GAP_READ - 0.01
     bus_pad(half, data_pad, BOTTOM_PAD_Y, clock["clk_b"])
     poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), GATE_BUS_Y)
     bus_pad(half, data_pad, TOP_PAD_Y)
@@ -487,15 +500,13 @@ def build(layout):
     track(canvas, a.x(a_read["node"]), sw[1], TRACK_SLAVE_B)
 
     # s_va: slave node 0 to the A read inverter, on the slave core's long nMOS track
-    oa_gate = a_output["read_gate"]
-    oa_pad = a.x(oa_gate[0] + GATE_PAD_SETBACK)
-    gate_via(canvas, oa_pad, oa_pad + VIA_SETBACK, LONG_N_Y)
-    track(canvas, oa_pad + VIA_SETBACK, sw[0], LONG_N_Y)
+    gate_via(canvas, a_output["pad"], a_output["via"], LONG_N_Y)
+    track(canvas, a_output["via"], sw[0], LONG_N_Y)
 
     # s_vb: slave node 2 to the B read inverter, through a pad beside it
     ob_gate = b_output["read_gate"]
     pad_x = b.x(U_OUTPUT - GAP_OUTPUT / 2)
-    poly_bar(canvas, pad_x, b.x(ob_gate[1]), EXTENSION_Y)
+    poly_bar(canvas, pad_x, ob_gate[1], EXTENSION_Y)
     canvas.poly_contact(pad_x, EXTENSION_Y, "v")
     canvas.vbar(tech.METAL1, pad_x, TRACK_SLAVE_VB, EXTENSION_Y, tech.METAL1_WIDTH)
     track_via(canvas, pad_x, TRACK_SLAVE_VB)
