@@ -344,3 +344,102 @@ every node is past 90 % of its swing (see the hardening document).
 both corners. The write-path bench shows the write completing up to 90 ps
 of skew at tt and 110 ps at ss with each side's data at its own setup
 time plus 50 ps.
+
+wdx_dupdff_1
+------------
+
+``wdx_dupdff_1`` is a rising-edge flip-flop made of two write-duplexed DICE
+cores. The master (``m_va``, ``m_va_b``, ``m_vb``, ``m_vb_b``) is written
+from ``DA`` and ``DB`` while ``CLKA`` and ``CLKB`` are both low, and the
+slave (``s_va`` ... ``s_vb_b``) from the master's read inverters
+``ma_b`` and ``mb_b`` while both clocks are high. ``QA`` and ``QB`` are
+buffered from ``s_va`` and ``s_vb``. Each side has its own data inverter,
+clock inverters, master and slave write gates and output, as in
+``wdx_duplat_1``.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - DA, DB
+     - input
+     - data of side A and side B, two inverter fingers each
+   * - CLKA, CLKB
+     - input
+     - clocks, each for its own side, one inverter gate each
+   * - QA, QB
+     - output
+     - stored value, read from ``s_va`` and ``s_vb``
+   * - VDD, VSS
+     - supply
+     - rails
+
+The schematic lists the ports as ``DA DB CLKA CLKB QA QB VDD VSS``, and
+the LEF lists its pins in name order, so the cell's entry in the
+sign-off configuration must state its ``ports``.
+
+Floor plan
+~~~~~~~~~~
+
+Each half holds, from its cell edge inwards, the data strip (data
+inverter fingers outside, master write gates inside, sharing the
+inverted-data diffusions), the two clock inverters, the read strip (the
+master read inverter and the slave write gates, drawn the same way), one
+DICE core and the output inverters. Half B is half A mirrored, except for
+the cores: the master core sits in half A and the slave core in half B.
+The two write paths stay on their own sides, and only the cores' storage
+nets cross the middle.
+
+A core split between the halves, as in ``wdx_duplat_1``, sends four ring
+links across the middle, and two such cores would need eight Metal2
+tracks there, more than fit under the output pins. With each core whole
+in one half, four nets cross: ``m_vb_b`` and ``m_vb`` to the master core,
+``s_va_b`` and ``s_va`` to the slave core.
+
+Each core is two stage pairs that share their supply diffusion, in ring
+order from left to right, so that every stage's nMOS gate takes the node
+to its right and its pMOS gate the node to its left. The nMOS sit at the
+bottom of their window and the pMOS at the top, 1.80 um apart. Ring
+neighbours hold opposite values and are 0.90 um apart in x, and nodes of
+the same value are 2.14 um apart. Six links run on Metal1 and GatPoly
+inside the core, and the two that close the ring run on Metal2 at
+y = 1.52 and 1.96 um.
+
+The clock inverters feed the write gates' buses through poly pads in the
+gaps beside them. ``clk_b`` also drives the read strip's upper bus
+straight up from the second clock gate, and ``clk_bb`` reaches the data
+strip's upper bus over a short Metal2 jumper. The second clock inverter's
+nMOS sits at the top of its window, so that the read strip's lower bus
+pad fits under it.
+
+The data and clock pins lie inside the outer part of each half with no
+Metal2 below them, and the output pins lie above the Metal2 tracks in the
+middle. The LEF covers all Metal2 with OBS.
+
+.. list-table:: Layout and spacing (``signoff run`` and ``python -m wardix.qa wdx_dupdff_1`` on this revision)
+   :header-rows: 1
+
+   * - Figure
+     - wdx_dupdff_1
+     - sg13g2_dfrbp_1
+   * - Width
+     - 26.88 um (56 sites)
+     - 13.92 um (29 sites)
+   * - Area
+     - 101.61 um\ :sup:`2`
+     - 52.62 um\ :sup:`2`
+   * - ring neighbours in one core, n+ to p+
+     - 2.012 um
+     - not applicable
+   * - same value in one core (``va`` to ``vb``, ``va_b`` to ``vb_b``)
+     - 2.140 um
+     -
+   * - across the ring (``va`` to ``vb_b``)
+     - 3.829 um
+     -
+
+The figures are the same for the master and the slave core. Pairs with
+one node in each core are not bound, and the deck does not measure them.
+

@@ -136,4 +136,7 @@ walls on GatPoly. When more nets must pass a wall than there are poly
 lanes, the cell uses Metal2, and the LEF covers that Metal2 with OBS. The
 pins stay outside the Metal2 span, so the router reaches them from Metal2.
 The DICE latch needs four such tracks (Design review, finding 15), and the
-flip-flops are expected to need them too.
+flip-flops are expected to need them too. Where a pin has to sit inside the
+Metal2 span, as in ``wdx_dupdff_1``, every track over it runs on one side
+of it, so that the router still reaches it on a site grid line from the
+top or the bottom of the row.
