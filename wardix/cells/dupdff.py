@@ -4,16 +4,15 @@ import math
 
 from wardix import tech
 from wardix.cells.common import CellPlan, poly_bar
-from wardix.pcells import GEOMETRY
 
 NAME = "wdx_dupdff_1"
 PINS = {"DA": "INPUT", "DB": "INPUT", "CLKA": "INPUT", "CLKB": "INPUT", "QA": "OUTPUT", "QB": "OUTPUT"}
 STORAGE = ("m_va", "m_va_b", "m_vb", "m_vb_b", "s_va", "s_va_b", "s_vb", "s_vb_b")
 
 # Each half is drawn in its own x, called u, from the cell edge to the middle:
-# the data strip (data inverter and master or slave write gate), the clock
-# inverters, the read strip (read inverter and the other write gate), one
-# DICE core, and the output inverters. Half B is half A mirrored, but the
+# the data strip (data inverter and master write gate), the clock inverters,
+# the read strip (master read inverter and slave write gate), one DICE core,
+# and the output inverters. Half B is half A mirrored, but the
 # cores are not: the master core sits in half A and the slave core in half B,
 # both drawn left to right in ring order, so that only four storage nets
 # cross the middle.
@@ -34,8 +33,8 @@ DATA_REGIONS = ((0.34, "c"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.44, "l"))
 READ_REGIONS = ((0.34, "c"), (0.38, "c"), (0.38, "c"), (0.38, "c"), (0.34, "c"))
 NODE_REGION = 2
 
-GATE_BUS_Y = 0.285
-GATE_B_BUS_Y = 3.495
+BOTTOM_BUS_Y = 0.285
+TOP_BUS_Y = 3.495
 # The inverted-data links run more than 1 um beside the rails, so they keep the 0.22 um space of M1.e.
 DATA_B_LOW_Y = tech.RAIL_WIDTH / 2 + 0.22 + tech.METAL1_WIDTH / 2
 DATA_B_HIGH_Y = tech.HEIGHT - DATA_B_LOW_Y
@@ -54,12 +53,13 @@ CLOCK_REGIONS = ((0.34, "c"), (0.56, "c"), (0.34, "c"))
 CLOCK_STEP = 0.30
 CLOCK_RAISED = 0.22
 CLOCK_PAD_Y = 1.44
+# right of the gate's middle, so that the pad's Metal1 keeps clear of the clk_b wall
+CLOCK_PAD_SETBACK = 0.21
 CLOCK_LINK_Y = 1.84
 CLOCK_PIN = (1.34, 1.53)
 # Bus pads sit in the gaps beside the clock inverters, where no Activ is under them.
 BOTTOM_PAD_Y = 0.48
 TOP_PAD_Y = tech.HEIGHT - tech.RAIL_WIDTH / 2 - tech.METAL1_SPACE - tech.CONT_SIZE / 2
-PAD_SETBACK = 0.22
 JUMPER_Y = 3.20
 
 # core: two stage pairs sharing their supply, 0.90 um apart
@@ -87,6 +87,7 @@ OUTPUT_STEP = 0.24
 OUTPUT_GATE_LINK_Y = 1.10
 OUTPUT_GATE_PAD_Y = 1.50
 EXTENSION_Y = 1.30
+SLAVE_READ_PAD_Y = 1.775
 OUTPUT_PIN = (3.10, 3.38)
 
 # u of each block in a half
@@ -154,12 +155,12 @@ def gate_via(canvas, contact_x, via_x, y):
     # Reach past the via landing until the box holds 0.09 um2.
     reach = tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1 + 0.03
     if abs(via_x - contact_x) < 1e-9:
-        canvas.box(tech.METAL1, via_x - 0.16, y - landing, via_x + 0.16, y + landing)
-        return
-    direction = 1 if via_x > contact_x else -1
-    outer = via_x + direction * reach
-    inner = contact_x - direction * tech.CONT_SIZE / 2
-    canvas.box(tech.METAL1, min(inner, outer), y - landing, max(inner, outer), y + landing)
+        left, right = via_x - reach - 0.025, via_x + reach + 0.025
+    elif via_x > contact_x:
+        left, right = contact_x - tech.CONT_SIZE / 2, via_x + reach
+    else:
+        left, right = via_x - reach, contact_x + tech.CONT_SIZE / 2
+    canvas.box(tech.METAL1, left, y - landing, right, y + landing)
 
 
 class Half:
@@ -170,7 +171,6 @@ class Half:
         self.nets = HALF_NETS[name]
         self.origin = origin
         self.sign = sign
-        self.ports = {}
 
     def x(self, u):
         return self.origin + self.sign * u
@@ -228,8 +228,8 @@ def draw_strip(half, u0, regions, walled, joined):
     for gate in (gates[0], gates[3]):
         half.box(tech.GATPOLY, gate[0], n_top, gate[1], p_bottom)
     for gate in (gates[1], gates[2]):
-        half.box(tech.GATPOLY, gate[0], GATE_BUS_Y - tech.GATE_LENGTH / 2, gate[1], n_bottom)
-        half.box(tech.GATPOLY, gate[0], p_top, gate[1], GATE_B_BUS_Y + tech.GATE_LENGTH / 2)
+        half.box(tech.GATPOLY, gate[0], BOTTOM_BUS_Y - tech.GATE_LENGTH / 2, gate[1], n_bottom)
+        half.box(tech.GATPOLY, gate[0], p_top, gate[1], TOP_BUS_Y + tech.GATE_LENGTH / 2)
     poly_bar(half.canvas, half.x(gates[0][0]), half.x(gates[3][1]), DATA_BAR_Y)
 
     # supply straps
@@ -249,8 +249,7 @@ def draw_strip(half, u0, regions, walled, joined):
     # written node
     node = contacts[NODE_REGION]
     half.wall(node, n_row, p_rows[-1])
-    return {"gates": gates, "contacts": contacts, "node": node, "end": u0 + n.length,
-            "n_bottom": n_bottom, "p_top": p_top}
+    return {"gates": gates, "node": node}
 
 
 def draw_clock(half, u0):
@@ -273,7 +272,7 @@ def draw_clock(half, u0):
     for gate, stack in ((first, n), (second, n_raised)):
         half.box(tech.GATPOLY, gate[0], stack.gate_span()[1], gate[1], p_bottom)
     # clk_b also drives the read strip's top bus, straight up from the second gate
-    half.box(tech.GATPOLY, second[0], p_top, second[1], GATE_B_BUS_Y + tech.GATE_LENGTH / 2)
+    half.box(tech.GATPOLY, second[0], p_top, second[1], TOP_BUS_Y + tech.GATE_LENGTH / 2)
 
     half.wall(supply, 0, n_rows[0])
     half.wall(supply, p_rows[-1], tech.HEIGHT)
@@ -281,8 +280,7 @@ def draw_clock(half, u0):
     half.wall(clk_bb, BOTTOM_PAD_Y - tech.CONT_SIZE / 2, JUMPER_Y + tech.VIA1_SIZE / 2 + tech.METAL1_END)
 
     # CLK pin on the first gate
-    pin_u = first[0] + 0.21
-    half.poly_contact(pin_u, CLOCK_PAD_Y, "h")
+    half.poly_contact(first[0] + CLOCK_PAD_SETBACK, CLOCK_PAD_Y, "h")
     clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
     half.site_pin(nets["clock"], clk_b + clear, clk_bb - clear, None, *CLOCK_PIN)
 
@@ -290,7 +288,7 @@ def draw_clock(half, u0):
     second_pad = second[1] - GATE_PAD_SETBACK
     half.poly_contact(second_pad, CLOCK_LINK_Y, "v")
     half.metal_row(clk_b, second_pad, CLOCK_LINK_Y)
-    return {"clk_b": clk_b, "clk_bb": clk_bb, "second": second, "end": u0 + p.length}
+    return {"clk_b": clk_b, "clk_bb": clk_bb, "second": second}
 
 
 def bus_pad(half, u, yc, wall_u=None):
@@ -307,7 +305,7 @@ def draw_output(half, u0):
     step = read_n.region_x[1][0] + OUTPUT_STEP
     out_regions = ((read_n.region_x[1][1] - step, "-"), (0.34, "c"))
     out_n = half.pcell("MosStack", stack_params("n", OUTPUT_WN, 0.0, out_regions), u0 + step)
-    out_p = half.pcell("MosStack", stack_params("p", OUTPUT_WP, 0.0, out_regions, 2), u0 + step)
+    half.pcell("MosStack", stack_params("p", OUTPUT_WP, 0.0, out_regions, 2), u0 + step)
     read_gate = (u0 + read_n.gate_x[0][0], u0 + read_n.gate_x[0][1])
     out_gate = (u0 + step + out_n.gate_x[0][0], u0 + step + out_n.gate_x[0][1])
     read_wall = u0 + read_n.contact_x(0)
@@ -342,23 +340,20 @@ def draw_output(half, u0):
 
 def draw_core(plan, x0, names):
     """Four DICE stages in ring order, two pairs 0.90 um apart; each stage's nMOS gate takes the next node and
-    its pMOS gate the previous one. Returns the wall x of each node."""
+    its pMOS gate the previous one."""
     canvas = plan.canvas
-    stage = {}
-    origins = (x0, x0 + PAIR_LENGTH + PAIR_GAP)
-    for origin in origins:
+    walls, gates = [], []
+    for origin in (x0, x0 + PAIR_LENGTH + PAIR_GAP):
         n = plan.pcell("MosStack", stack_params("n", CORE_WN, 0.0, PAIR_REGIONS), origin)
-        plan.pcell("MosStack", stack_params("p", CORE_WP, CORE_P_OFFSET, PAIR_REGIONS), origin)
-        p = GEOMETRY["MosStack"](stack_params("p", CORE_WP, CORE_P_OFFSET, PAIR_REGIONS))
-        stage.setdefault("walls", []).extend([origin + n.contact_x(0), origin + n.contact_x(2)])
-        stage.setdefault("gates", []).extend([(origin + g0, origin + g1) for g0, g1 in n.gate_x])
+        p = plan.pcell("MosStack", stack_params("p", CORE_WP, CORE_P_OFFSET, PAIR_REGIONS), origin)
+        walls += [origin + n.contact_x(0), origin + n.contact_x(2)]
+        gates += [(origin + left, origin + right) for left, right in n.gate_x]
         supply = origin + n.contact_x(1)
         canvas.vbar(tech.METAL1, supply, 0, n.contact_y()[0], tech.METAL1_WIDTH)
         canvas.vbar(tech.METAL1, supply, p.contact_y()[-1], tech.HEIGHT, tech.METAL1_WIDTH)
-        n_row, p_row = n.contact_y()[0], p.contact_y()[-1]
-        _, n_top = n.gate_span()
-        p_bottom, _ = p.gate_span()
-    walls, gates = stage["walls"], stage["gates"]
+    n_row, p_row = n.contact_y()[0], p.contact_y()[-1]
+    _, n_top = n.gate_span()
+    p_bottom, _ = p.gate_span()
     for wall, name in zip(walls, names):
         canvas.vbar(tech.METAL1, wall, n_row, p_row, tech.METAL1_WIDTH)
         canvas.text(tech.METAL1_TEXT, name, wall, LABEL_Y)
@@ -408,13 +403,7 @@ def draw_core(plan, x0, names):
     gate_via(canvas, right_pad[1], right_pad[1] - VIA_SETBACK, LONG_N_Y)
     track_via(canvas, walls[0], LONG_N_Y)
     track(canvas, walls[0], right_pad[1] - VIA_SETBACK, LONG_N_Y)
-    return {"walls": walls, "gates": gates, "long_n_end": right_pad[1] - VIA_SETBACK}
-
-
-def wall_via(canvas, x, y, wall_y0=None, wall_y1=None):
-    if wall_y0 is not None:
-        canvas.vbar(tech.METAL1, x, wall_y0, wall_y1, tech.METAL1_WIDTH)
-    track_via(canvas, x, y)
+    return {"walls": walls, "n_row": n_row}
 
 
 def draw_half(plan, name, origin, sign):
@@ -435,21 +424,24 @@ def draw_half(plan, name, origin, sign):
 
     # clock buses: clk_b under the data strip, clk_bb over it through a Metal2 jumper, clk_bb under the read
     # strip, and clk_b over it from the second clock gate
-    data_pad = U_CLOCK - PAD_SETBACK
-    read_pad = U_READ - GAP_READ - 0.01
+    pad_reach = tech.CONT_SIZE / 2 + tech.POLY_ENCLOSE_CONT
+    data_pad = U_CLOCK - tech.POLY_TO_ACTIV - pad_reach
+    read_pad = clock["second"][1] + tech.POLY_SPACE + pad_reach
     bus_pad(half, data_pad, BOTTOM_PAD_Y, clock["clk_b"])
-    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), GATE_BUS_Y)
+    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), BOTTOM_BUS_Y)
     bus_pad(half, data_pad, TOP_PAD_Y)
-    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), GATE_B_BUS_Y)
-    # one Metal1 box under pad and jumper via, large enough for the area rule
-    half.box(tech.METAL1, data_pad - 0.13, JUMPER_Y - tech.VIA1_SIZE / 2 - tech.METAL1_END, data_pad + 0.17,
-             TOP_PAD_Y + tech.CONT_SIZE / 2)
+    poly_bar(plan.canvas, half.x(data["gates"][1][0]), half.x(data_pad), TOP_BUS_Y)
+    # One Metal1 box under pad and jumper via, large enough for the area rule; it stops 0.05 um short of the
+    # clock inverter, where the clk_b wall below keeps its corner space.
+    metal_reach = tech.CONT_SIZE / 2 + tech.METAL1_END
+    half.box(tech.METAL1, data_pad - metal_reach, JUMPER_Y - tech.VIA1_SIZE / 2 - tech.METAL1_END,
+             U_CLOCK - 0.05, TOP_PAD_Y + tech.CONT_SIZE / 2)
     track_via(plan.canvas, half.x(data_pad), JUMPER_Y)
     track_via(plan.canvas, half.x(clock["clk_bb"]), JUMPER_Y)
     track(plan.canvas, half.x(data_pad), half.x(clock["clk_bb"]), JUMPER_Y)
     bus_pad(half, read_pad, BOTTOM_PAD_Y, clock["clk_bb"])
-    poly_bar(plan.canvas, half.x(read_pad), half.x(read["gates"][2][1]), GATE_BUS_Y)
-    poly_bar(plan.canvas, half.x(clock["second"][0]), half.x(read["gates"][2][1]), GATE_B_BUS_Y)
+    poly_bar(plan.canvas, half.x(read_pad), half.x(read["gates"][2][1]), BOTTOM_BUS_Y)
+    poly_bar(plan.canvas, half.x(clock["second"][0]), half.x(read["gates"][2][1]), TOP_BUS_Y)
     return half, data, read, output
 
 
@@ -482,11 +474,10 @@ def build(layout):
     # m_vb: master node 2 to the slave side's read inverter gates
     sb_gate = b_read["gates"][3]
     sb_pad = b.x((sb_gate[0] + sb_gate[1]) / 2)
-    sb_y = READ_LINK_Y + 0.055
-    gate_via(canvas, sb_pad, sb_pad, sb_y)
+    gate_via(canvas, sb_pad, sb_pad, SLAVE_READ_PAD_Y)
     track_via(canvas, mw[2], TRACK_MASTER_B)
     track(canvas, mw[2], sb_pad, TRACK_MASTER_B)
-    canvas.vbar(tech.METAL2, sb_pad, sb_y - tech.VIA1_SIZE / 2 - tech.METAL2_END,
+    canvas.vbar(tech.METAL2, sb_pad, SLAVE_READ_PAD_Y - tech.VIA1_SIZE / 2 - tech.METAL2_END,
                 TRACK_MASTER_B + tech.METAL2_WIDTH / 2, tech.METAL2_WIDTH)
 
     # m_vb_b: data strip B to master node 3
@@ -510,7 +501,9 @@ def build(layout):
     canvas.poly_contact(pad_x, EXTENSION_Y, "v")
     canvas.vbar(tech.METAL1, pad_x, TRACK_SLAVE_VB, EXTENSION_Y, tech.METAL1_WIDTH)
     track_via(canvas, pad_x, TRACK_SLAVE_VB)
-    wall_via(canvas, sw[2], TRACK_SLAVE_VB, TRACK_SLAVE_VB - 0.145, 0.70)
+    landing = tech.VIA1_SIZE / 2 + tech.METAL1_END
+    canvas.vbar(tech.METAL1, sw[2], TRACK_SLAVE_VB - landing, slave["n_row"], tech.METAL1_WIDTH)
+    track_via(canvas, sw[2], TRACK_SLAVE_VB)
     track(canvas, pad_x, sw[2], TRACK_SLAVE_VB)
 
     return plan.finish()
