@@ -383,14 +383,14 @@ sign-off configuration must state its ``ports``.
 Floor plan
 ~~~~~~~~~~
 
-Each half holds, from its cell edge inwards, the data strip (data
-inverter fingers outside, master write gates inside, sharing the
-inverted-data diffusions), the two clock inverters, the read strip (the
-master read inverter and the slave write gates, drawn the same way), one
-DICE core and the output inverters. Half B is half A mirrored, except for
-the cores: the master core sits in half A and the slave core in half B.
-The two write paths stay on their own sides, and only the cores' storage
-nets cross the middle.
+Each half holds, from its cell edge inwards, the output inverters, the
+data strip (data inverter fingers outside, master write gates inside,
+sharing the inverted-data diffusions), the two clock inverters, the read
+strip (the master read inverter and the slave write gates, drawn the same
+way) and one DICE core. Half B is half A mirrored, except for the cores:
+the master core sits in half A and the slave core in half B, and the two
+meet in the middle. The two write paths stay on their own sides, and only
+the cores' storage nets cross the middle.
 
 A core split between the halves, as in ``wdx_duplat_1``, sends four ring
 links across the middle, and two such cores would need eight Metal2
@@ -405,7 +405,10 @@ bottom of their window and the pMOS at the top, 1.80 um apart. Ring
 neighbours hold opposite values and are 0.90 um apart in x, and nodes of
 the same value are 2.14 um apart. Six links run on Metal1 and GatPoly
 inside the core, and the two that close the ring run on Metal2 at
-y = 1.52 and 1.96 um.
+y = 1.52 and 1.96 um. ``s_va`` and ``s_vb`` leave the slave core on a
+track at 0.545 um, climb over the outer part of the read strip, where no
+other track runs, and reach the output blocks at the cell edges on a track
+at 2.37 um.
 
 The clock inverters feed the write gates' buses through poly pads in the
 gaps beside them. ``clk_b`` also drives the read strip's upper bus
@@ -414,9 +417,10 @@ strip's upper bus over a short Metal2 jumper. The second clock inverter's
 nMOS sits at the top of its window, so that the read strip's lower bus
 pad fits under it.
 
-The data and clock pins lie inside the outer part of each half with no
-Metal2 below them, and the output pins lie above the Metal2 tracks in the
-middle. The LEF covers all Metal2 with OBS.
+The data and clock pins lie below the 2.37 um track, with no Metal2
+under them, so the router reaches them from the bottom of the row. The
+output pins sit at the cell edges, clear of Metal2 both ways. The LEF
+covers all Metal2 with OBS.
 
 .. list-table:: Layout and spacing (``signoff run`` and ``python -m wardix.qa wdx_dupdff_1`` on this revision)
    :header-rows: 1
@@ -425,10 +429,10 @@ middle. The LEF covers all Metal2 with OBS.
      - wdx_dupdff_1
      - sg13g2_dfrbp_1
    * - Width
-     - 26.88 um (56 sites)
+     - 26.40 um (55 sites)
      - 13.92 um (29 sites)
    * - Area
-     - 101.61 um\ :sup:`2`
+     - 99.79 um\ :sup:`2`
      - 52.62 um\ :sup:`2`
    * - ring neighbours in one core, n+ to p+
      - 2.012 um

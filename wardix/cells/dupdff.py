@@ -10,12 +10,12 @@ PINS = {"DA": "INPUT", "DB": "INPUT", "CLKA": "INPUT", "CLKB": "INPUT", "QA": "O
 STORAGE = ("m_va", "m_va_b", "m_vb", "m_vb_b", "s_va", "s_va_b", "s_vb", "s_vb_b")
 
 # Each half is drawn in its own x, called u, from the cell edge to the middle:
-# the data strip (data inverter and master write gate), the clock inverters,
-# the read strip (master read inverter and slave write gate), one DICE core,
-# and the output inverters. Half B is half A mirrored, but the
-# cores are not: the master core sits in half A and the slave core in half B,
-# both drawn left to right in ring order, so that only four storage nets
-# cross the middle.
+# the output inverters, the data strip (data inverter and master write gate),
+# the clock inverters, the read strip (master read inverter and slave write
+# gate) and one DICE core. Half B is half A mirrored, but the cores are not:
+# the master core sits in half A and the slave core in half B, both drawn
+# left to right in ring order, so that only four storage nets cross the
+# middle, and the two cores meet there.
 HALF_NETS = {
     "A": {"data": "DA", "clock": "CLKA", "output": "QA",
           "core": ("m_va", "m_va_b", "m_vb", "m_vb_b")},
@@ -86,27 +86,29 @@ OUTPUT_REGIONS = ((0.34, "c"), (0.64, "c"))
 OUTPUT_STEP = 0.24
 OUTPUT_GATE_LINK_Y = 1.10
 OUTPUT_GATE_PAD_Y = 1.50
-EXTENSION_Y = 1.30
 SLAVE_READ_PAD_Y = 1.775
 OUTPUT_PIN = (3.10, 3.38)
 
 # u of each block in a half
 EDGE = 0.15
+GAP_OUTPUT = 0.21
 GAP_CLOCK = 0.36
 GAP_READ = 0.23
 GAP_CORE = 0.21
-# The gap before the output inverters holds, in half B, the pad that lifts s_vb from its low track to the
-# read gate.
-GAP_OUTPUT = 0.44
 GAP_MIDDLE = 0.21
 
 # Metal2 tracks
 LONG_N_Y = 1.52
 LONG_P_Y = 1.96
-TRACK_MASTER_B = 2.37
+TRACK_MASTER_B = 2.78
+TRACK_MASTER_VB = 2.37
 TRACK_MASTER_VB_B = 2.78
 TRACK_SLAVE_B = 0.955
-TRACK_SLAVE_VB = 0.545
+# s_va and s_vb run low across the cores and climb over the read strip's outer half, where no track crosses,
+# to run above the clock and data pins out to the output inverters.
+TRACK_READ_LOW = 0.545
+TRACK_READ_HIGH = 2.37
+READ_CLIMB_U = 0.40
 METAL1_ENCLOSE_VIA1 = 0.01
 
 
@@ -126,12 +128,12 @@ PAIR_LENGTH = length(PAIR_REGIONS)
 CORE_LENGTH = 2 * PAIR_LENGTH + PAIR_GAP
 OUTPUT_LENGTH = length(OUTPUT_REGIONS) + tech.GATE_LENGTH + 0.34
 
-U_DATA = EDGE
+U_OUTPUT = EDGE
+U_DATA = U_OUTPUT + OUTPUT_LENGTH + GAP_OUTPUT
 U_CLOCK = U_DATA + STRIP_LENGTH + GAP_CLOCK
 U_READ = U_CLOCK + CLOCK_LENGTH + GAP_READ
 U_CORE = U_READ + length(READ_REGIONS) + GAP_CORE
-U_OUTPUT = U_CORE + CORE_LENGTH + GAP_OUTPUT
-SITES = math.ceil((2 * (U_OUTPUT + OUTPUT_LENGTH) + GAP_MIDDLE) / tech.SITE - 1e-9)
+SITES = math.ceil((2 * (U_CORE + CORE_LENGTH) + GAP_MIDDLE) / tech.SITE - 1e-9)
 
 
 def track_via(canvas, x, y):
@@ -145,6 +147,12 @@ def track_via(canvas, x, y):
 def track(canvas, x0, x1, y):
     end = tech.VIA1_SIZE / 2 + tech.METAL2_END
     canvas.hbar(tech.METAL2, min(x0, x1) - end, max(x0, x1) + end, y, tech.METAL2_WIDTH)
+
+
+def rise(canvas, x, y0, y1, via=False):
+    """A Metal2 step from one track to another, capped past a Via1 at its lower end."""
+    bottom = y0 - tech.VIA1_SIZE / 2 - tech.METAL2_END if via else y0 - tech.METAL2_WIDTH / 2
+    canvas.vbar(tech.METAL2, x, bottom, y1 + tech.METAL2_WIDTH / 2, tech.METAL2_WIDTH)
 
 
 def gate_via(canvas, contact_x, via_x, y):
@@ -298,8 +306,12 @@ def bus_pad(half, u, yc, wall_u=None):
 
 
 def draw_output(half, u0):
-    """Read inverter from the slave core and the output inverter, the second stepped in on the shared supply."""
+    """Read inverter from the slave core and the output inverter, the second stepped in on the shared supply.
+    The output inverter lies at the cell edge, so the block is drawn mirrored in its own half."""
     nets = half.nets
+    edge = u0
+    half = Half(half.plan, half.name, half.x(u0 + OUTPUT_LENGTH), -half.sign)
+    u0 = 0.0
     read_n = half.pcell("MosStack", stack_params("n", READ_WN, 0.0, OUTPUT_REGIONS), u0)
     read_p = half.pcell("MosStack", stack_params("p", READ_WP, 0.0, OUTPUT_REGIONS), u0)
     step = read_n.region_x[1][0] + OUTPUT_STEP
@@ -329,10 +341,9 @@ def draw_output(half, u0):
     half.metal_row(read_wall, pad + corner, OUTPUT_GATE_LINK_Y)
     half.wall(pad, OUTPUT_GATE_LINK_Y - corner, OUTPUT_GATE_PAD_Y)
 
-    # output pin above the Metal2 tracks
+    # output pin at the cell edge, where no Metal2 runs
     clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
-    middle = SITES * tech.SITE / 2
-    half.site_pin(nets["output"], supply + clear, middle - tech.METAL1_SPACE / 2, None, *OUTPUT_PIN)
+    half.site_pin(nets["output"], supply + clear, OUTPUT_LENGTH + edge - tech.METAL1_SPACE / 2, None, *OUTPUT_PIN)
     pad = read_gate[0] + GATE_PAD_SETBACK
     return {"read_gate": (half.x(read_gate[0]), half.x(read_gate[1])), "pad": half.x(pad),
             "via": half.x(pad + VIA_SETBACK)}
@@ -414,12 +425,13 @@ def draw_half(plan, name, origin, sign):
     read = draw_strip(half, U_READ, READ_REGIONS, walled=1, joined=3)
     output = draw_output(half, U_OUTPUT)
 
-    # data pin on the outer data gate
+    # data pin on the outer data gate, clear of the read inverter's wall at the output block's inner end
     outer = data["gates"][0]
     pad_u = (outer[0] + outer[1]) / 2
     half.poly_contact(pad_u, DATA_PIN_Y)
     clear = tech.METAL1_WIDTH / 2 + tech.METAL1_SPACE
-    half.site_pin(nets["data"], tech.METAL1_SPACE / 2, data["node"] - clear, pad_u,
+    read_wall = U_DATA - GAP_OUTPUT - (tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE / 2)
+    half.site_pin(nets["data"], read_wall + clear, data["node"] - clear, pad_u,
                   DATA_PIN_Y - PIN_HEIGHT / 2, DATA_PIN_Y + PIN_HEIGHT / 2)
 
     # clock buses: clk_b under the data strip, clk_bb over it through a Metal2 jumper, clk_bb under the read
@@ -470,15 +482,18 @@ def build(layout):
     track_via(canvas, a.x(a_data["node"]), TRACK_MASTER_B)
     track_via(canvas, mw[1], TRACK_MASTER_B)
     track(canvas, a.x(a_data["node"]), mw[1], TRACK_MASTER_B)
+    # Widen the wall up to the landing; the node's side branch below it would otherwise leave a Metal1 notch.
+    landing = tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1
+    canvas.box(tech.METAL1, mw[1] - landing, TRACK_MASTER_VB, mw[1] + landing, TRACK_MASTER_B)
 
     # m_vb: master node 2 to the slave side's read inverter gates
     sb_gate = b_read["gates"][3]
     sb_pad = b.x((sb_gate[0] + sb_gate[1]) / 2)
     gate_via(canvas, sb_pad, sb_pad, SLAVE_READ_PAD_Y)
-    track_via(canvas, mw[2], TRACK_MASTER_B)
-    track(canvas, mw[2], sb_pad, TRACK_MASTER_B)
+    track_via(canvas, mw[2], TRACK_MASTER_VB)
+    track(canvas, mw[2], sb_pad, TRACK_MASTER_VB)
     canvas.vbar(tech.METAL2, sb_pad, SLAVE_READ_PAD_Y - tech.VIA1_SIZE / 2 - tech.METAL2_END,
-                TRACK_MASTER_B + tech.METAL2_WIDTH / 2, tech.METAL2_WIDTH)
+                TRACK_MASTER_VB + tech.METAL2_WIDTH / 2, tech.METAL2_WIDTH)
 
     # m_vb_b: data strip B to master node 3
     track_via(canvas, b.x(b_data["node"]), TRACK_MASTER_VB_B)
@@ -490,20 +505,16 @@ def build(layout):
     track_via(canvas, sw[1], TRACK_SLAVE_B)
     track(canvas, a.x(a_read["node"]), sw[1], TRACK_SLAVE_B)
 
-    # s_va: slave node 0 to the A read inverter, on the slave core's long nMOS track
-    gate_via(canvas, a_output["pad"], a_output["via"], LONG_N_Y)
-    track(canvas, a_output["via"], sw[0], LONG_N_Y)
-
-    # s_vb: slave node 2 to the B read inverter, through a pad beside it
-    ob_gate = b_output["read_gate"]
-    pad_x = b.x(U_OUTPUT - GAP_OUTPUT / 2)
-    poly_bar(canvas, pad_x, ob_gate[1], EXTENSION_Y)
-    canvas.poly_contact(pad_x, EXTENSION_Y, "v")
-    canvas.vbar(tech.METAL1, pad_x, TRACK_SLAVE_VB, EXTENSION_Y, tech.METAL1_WIDTH)
-    track_via(canvas, pad_x, TRACK_SLAVE_VB)
-    landing = tech.VIA1_SIZE / 2 + tech.METAL1_END
-    canvas.vbar(tech.METAL1, sw[2], TRACK_SLAVE_VB - landing, slave["n_row"], tech.METAL1_WIDTH)
-    track_via(canvas, sw[2], TRACK_SLAVE_VB)
-    track(canvas, pad_x, sw[2], TRACK_SLAVE_VB)
+    # s_va and s_vb: slave nodes 0 and 2 to the read inverters at the cell edges
+    for half, output, wall in ((a, a_output, sw[0]), (b, b_output, sw[2])):
+        landing = tech.VIA1_SIZE / 2 + tech.METAL1_END
+        canvas.vbar(tech.METAL1, wall, TRACK_READ_LOW - landing, slave["n_row"], tech.METAL1_WIDTH)
+        track_via(canvas, wall, TRACK_READ_LOW)
+        climb = half.x(U_READ + READ_CLIMB_U)
+        track(canvas, wall, climb, TRACK_READ_LOW)
+        rise(canvas, climb, TRACK_READ_LOW, TRACK_READ_HIGH)
+        track(canvas, climb, output["via"], TRACK_READ_HIGH)
+        rise(canvas, output["via"], LONG_N_Y, TRACK_READ_HIGH, via=True)
+        gate_via(canvas, output["pad"], output["via"], LONG_N_Y)
 
     return plan.finish()
