@@ -597,3 +597,38 @@ def test_a_slot_is_recovered_only_with_every_storage_node_near_its_rail(tmp_path
     data[f"v({bench.node(copy, 'vb_b')})"] = np.array([0.0, share * 1.2, share * 1.2])
     assert bench.recovered(data, copy, 0)
     assert bench.recovered(data, copy, 1) is clean
+
+
+def test_pairs_of_a_flip_flop_stay_within_a_core_and_match_the_table_by_bare_name():
+    found = pairs.core_pairs(FLOP)
+    assert len(found) == 12
+    assert all(first[:2] == second[:2] for first, second in found)
+    assert pairs.listed(frozenset(["s_va", "s_vb"]), 1, dice.DICE_PAIRS)
+    assert not pairs.listed(frozenset(["s_va", "s_va_b"]), 1, dice.DICE_PAIRS)
+    assert pairs.listed(frozenset(["m_va", "m_va_b"]), 0, dice.DICE_PAIRS)
+
+
+@needs_ngspice
+def test_a_train_judges_a_filler_slot_by_its_value_and_reruns_the_rest_after_an_upset(tmp_path, monkeypatch):
+    bench = strike.Bench(DUPLEX, SCHEMATIC, "tt", 1.2, [], strike.Exponential(20e-12, 200e-12), 1000, tmp_path)
+    late_data = [strike.Condition("late", 1, value, 1 - value, after=50e-12) for value in (1, 0)]
+    strikes = [strike.Strike(net, late_data[0], 0.6e-9, 1, 0.0, None) for net in ("va", "vb", "da")]
+    strikes.append(strike.Strike("va", late_data[1], 0.6e-9, 1, 0.0, None))
+    slots = strike.alternate(strikes)
+    assert [slot.strike.net if slot.strike else None for slot in slots] == ["va", "va", "vb", None, "da"]
+    monkeypatch.setattr(bench, "read_time", lambda condition: 3e-9)
+    runs = []
+    monkeypatch.setattr(bench, "run_copies", lambda copies, name, vectors: runs.append((name, copies)) or {})
+    monkeypatch.setattr(bench, "judge", lambda data, copy, number=0: (False, False))
+    monkeypatch.setattr(bench, "recovered", lambda data, copy, number: True)
+    judged = []
+
+    def judge(data, copy, number):
+        judged.append(copy.slots[number].strike.net)
+        return copy.slots[number].strike.net != "vb"
+
+    bench.run_train(slots, "late", judge)
+    assert judged == ["va", "va", "vb", "da"]
+    assert [name for name, _ in runs] == ["late", "late-rest"]
+    assert [len(copy.slots) for copy in runs[1][1]] == [1, 1]
+    assert bench.reruns == 1

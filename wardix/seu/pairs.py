@@ -12,13 +12,18 @@ def hold_bench(cell, netlist, corner, vdd, header, shape, ceiling, folder, ratio
     return Bench(cell, netlist, corner, vdd, header, shape, ceiling, folder, only=only, ratio=ratio)
 
 
+def core_pairs(cell):
+    """Every pair of storage nodes of one stage (a DICE core, or a kit latch's two nodes)."""
+    return [pair for stage in cell.stages for pair in combinations(stage.nets(), 2)]
+
+
 def run(bench):
-    """Every pair of storage nodes in every hold condition, both nodes with the same charge."""
+    """Every pair of storage nodes of one core in every hold condition, both nodes with the same charge."""
     levels = bench.control()
     strikes = []
     for condition in bench.conditions():
         time = bench.strike_time(condition)
-        for first, second in combinations(bench.cell.storage_nets(), 2):
+        for first, second in core_pairs(bench.cell):
             low, high = levels[condition][first], levels[condition][second]
             strike = Strike(first, condition, time, bench.sign(low), low, LogSearch(bench.ceiling, ratio=bench.ratio))
             strike.partner = ((second, bench.sign(high), high),)
@@ -29,6 +34,11 @@ def run(bench):
 
 def pair_of(strike):
     return frozenset([strike.net, strike.partner[0][0]])
+
+
+def listed(pair, stored, table):
+    """Whether the DICE table lists a pair, by its names with a core's prefix (m_ or s_) dropped."""
+    return frozenset(net[2:] if net[:2] in ("m_", "s_") else net for net in pair) in table[stored]
 
 
 def least_by_pair(result):
@@ -45,13 +55,13 @@ def least_by_pair(result):
 def unlisted(result, table=DICE_PAIRS):
     """(pair, stored) of every pair that flips the cell and that the table does not list."""
     return sorted((tuple(sorted(pair)), stored) for (pair, stored), charge in least_by_pair(result).items()
-                  if charge is not None and pair not in table[stored])
+                  if charge is not None and not listed(pair, stored, table))
 
 
 def silent(result, table=DICE_PAIRS):
     """(pair, stored) of every pair in the table that did not flip the cell up to the ceiling."""
     return sorted((tuple(sorted(pair)), stored) for (pair, stored), charge in least_by_pair(result).items()
-                  if charge is None and pair in table[stored])
+                  if charge is None and listed(pair, stored, table))
 
 
 def table_text(results, ceiling, table=DICE_PAIRS):
@@ -64,7 +74,7 @@ def table_text(results, ceiling, table=DICE_PAIRS):
     lines += [f"     - {corner}" for corner in corners]
     for pair, stored in keys:
         lines += [f"   * - {' and '.join(sorted(pair))}", f"     - {stored}",
-                  f"     - {'yes' if pair in table[stored] else 'no'}"]
+                  f"     - {'yes' if listed(pair, stored, table) else 'no'}"]
         for corner in corners:
             charge = least_by_pair(results[corner])[(pair, stored)]
             lines.append(f"     - {f'none up to {ceiling:g}' if charge is None else f'{charge:.3g}'}")

@@ -525,19 +525,20 @@ class Bench:
     def ceiling_train(self, slots, name):
         """The slots one after another in one copy. An upset, or a storage node not back at its rail by the read,
         ends the copy's useful part, and the slots after it run again in copies of their own."""
-        def judge(data, copy, number):
-            if copy.slots[number].strike:
-                return self.ceiling_slot(data, copy, number)
-            return not self.judge(data, copy, number)[0]
-
-        self.run_train(slots, name, judge)
+        self.run_train(slots, name, self.ceiling_slot)
 
     def run_train(self, slots, name, judge):
-        """judge(data, copy, slot number) records a slot's result and says whether the cell came through it."""
+        """judge(data, copy, slot number) records a struck slot's result and says whether the cell came through it.
+        An unstruck slot, which fills a gap in the written values, must only keep its value."""
+        def clean(data, copy, number):
+            if copy.slots[number].strike is None:
+                return not self.judge(data, copy, number)[0]
+            return judge(data, copy, number)
+
         copy = self.laid(0, slots)
         data = self.run_copies([copy], name, unique(self.strike_vectors([copy]) + self.clock_vectors(copy)))
         for number in range(len(slots)):
-            if not (judge(data, copy, number) and self.recovered(data, copy, number)):
+            if not (clean(data, copy, number) and self.recovered(data, copy, number)):
                 rest = slots[number + 1:]
                 break
         else:
@@ -549,7 +550,7 @@ class Bench:
         data = self.run_copies(copies, f"{name}-rest", unique(
             self.strike_vectors(copies) + [vector for copy in copies for vector in self.clock_vectors(copy)]))
         for copy in copies:
-            judge(data, copy, 0)
+            clean(data, copy, 0)
 
     def clock_vectors(self, copy):
         return [f"v({self.node(copy, self.cell.clock_pins[0])})"]
