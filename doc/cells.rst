@@ -380,6 +380,31 @@ The schematic lists the ports as ``DA DB CLKA CLKB QA QB VDD VSS``, and
 the LEF lists its pins in name order, so the cell's entry in the
 sign-off configuration must state its ``ports``.
 
+.. list-table:: Devices of each side (L = 0.13 um)
+   :header-rows: 1
+
+   * - Group
+     - nMOS W (um)
+     - pMOS W (um)
+   * - data inverter, master read inverter (``ma_b``), master and slave
+       write gates
+     - 2 x 0.42
+     - 2 x 1.00
+   * - clock inverters (``clka_b``, ``clka_bb``)
+     - 0.74
+     - 1.12
+   * - DICE stages, two of each core
+     - 0.42
+     - 0.60
+   * - output buffer, first and second stage
+     - 0.42 and 0.74
+     - 0.60 and 1.12
+
+The master's read inverter and the slave's write gates have the two
+fingers of the latch's data path, because they must complete the paired
+write into the slave at ss against the core, as the data path does into
+the master.
+
 Floor plan
 ~~~~~~~~~~
 
@@ -482,40 +507,92 @@ breakpoints 1.6 fine steps apart instead of 0.9, which takes about 15 %
 fewer time points, and every run's longest step around the output edge is
 still held to a twentieth of the output slew.
 
-Until the layout exists, the cell is characterised from its schematic::
+``python -m wardix.characterise --netlist wdx_dupdff_1=cells/wdx_dupdff_1.spice
+--area wdx_dupdff_1=AREA`` characterises the schematic instead, which is
+how the cell was timed before its layout existed. On the schematic at tt
+the clock to output delay is 339 ps rising and 331 ps falling, and the
+extracted layout adds 107 and 117 ps (table below). We have not traced
+which nets carry the extra delay.
 
-    python -m wardix.characterise --netlist wdx_dupdff_1=cells/wdx_dupdff_1.spice \
-        --area wdx_dupdff_1=AREA --out build/lib-schematic \
-        --work build/characterise-schematic wdx_dupdff_1
+The table below comes from ``make report`` on this revision. It sets the
+A side beside sg13g2_dfrbp_1 characterised the same way, with ``RESET_B``
+held high, and beside the kit's own Liberty.
 
-The ``specify`` block of ``cells/wdx_dupdff_1.v`` comes from that typical
-Liberty, and ``make views`` rewrites it from ``lib/`` once the cell is
-drawn. A configuration of kind ``models`` that points ``signoff`` at the
-schematic, with the cell's ``legal`` input set, passes ``logic``,
-``liberty`` and ``arcs`` at tt and ss on that Liberty.
+.. include:: flipflop_comparison.rst
 
-.. list-table:: On the schematic: slew 0.0966 ns and load 0.0234 pF, constraints at 0.0186 ns
+The flip-flop is 1.9 times the area of sg13g2_dfrbp_1, its clock to
+output delay is 1.75 times as long at tt (446 against 255 ps) and 1.9
+times at ss, and it takes twice the clock energy. Each clock edge
+switches two inverters on each side and the gates of sixteen write-gate
+fingers. Setup is 53 to 80 ps longer at tt, and hold is more negative.
+
+For sg13g2_dfrbp_1 our runs and the kit's Liberty differ more than for the
+latch. At tt our clock to ``Q`` delay is 255 ps rising and 244 ps falling,
+against 287 and 262 ps in the kit's Liberty, and a run of the extracted
+netlist with a 0.2 ps step gives 257 ps rising. Our setup times are 32 to
+53 ps longer and our hold times 53 to 83 ps more negative than the kit's.
+The kit's figures were taken with a driver, waveform or netlist that we do
+not know.
+
+Write-path bench
+~~~~~~~~~~~~~~~~
+
+``python -m wardix.write wdx_dupdff_1`` runs under ``signoff`` as the
+``write_dupdff`` bench at tt and ss. The one-sided cases offer a new value
+through one side alone, for both stored values and both sides: one data
+pin changed while both clocks pulse (the master is offered it), both data
+changed while one clock pulses and the other stays low (the master takes
+it and the slave is offered it through one side), and both data changed
+while one clock pulses and the other stays high. Both cores and both
+outputs are read 3 ns after the clocks fall. The droop is taken on the
+read node of the core being written from one side. The skew search drives
+each side's data its own Liberty setup time plus 50 ps before its own
+rising edge and moves ``CLKB`` later and earlier than ``CLKA``.
+
+.. list-table:: Write-path bench (``signoff run signoff/wardix.toml`` on this revision)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
-   * - ``CLKA`` to ``QA``, rise and fall
-     - 339 and 331 ps
-     - 540 and 494 ps
-   * - setup of ``DA``, rise and fall
-     - 150 and 154 ps
-     - 269 and 236 ps
-   * - hold of ``DA``, rise and fall
-     - -118 and -96 ps
-     - -216 and -139 ps
+     - Bound
+   * - one-sided writes that change the state or an output
+     - 0 of 12
+     - 0 of 12
+     - 0
+   * - read droop
+     - 11.7 %
+     - 11.4 %
+     - 25 % at most
+   * - clock skew at which the write still completes
+     - 130 ps
+     - 155 ps
+     - 50 ps at least
+   * - setup time used (Liberty)
+     - 230 ps
+     - 416 ps
+     -
 
-``make report`` sets the cell beside sg13g2_dfrbp_1 in
-``doc/flipflop_comparison.rst`` once it is in ``lib/``, with ``RESET_B``
-held high in every run. For sg13g2_dfrbp_1 our runs and the kit's Liberty
-differ more than for the latch. At tt our clock to ``Q`` delay is 255 ps
-rising and 244 ps falling, against 287 and 262 ps in the kit's Liberty,
-and a run of the extracted netlist with a 0.2 ps step gives 257 ps
-rising. Our setup times are 32 to 53 ps longer and our hold times 53 to
-83 ps more negative than the kit's. The kit's figures were taken with a
-driver, waveform or netlist that we do not know.
+Conditions of use
+~~~~~~~~~~~~~~~~~
+
+The Liberty setup time knows nothing of strikes. ``DA`` and ``DB`` must
+arrive together at least the hardened setup time before the rising clock
+edge, which is 1200 ps at tt and 1650 ps at ss. The slave has the
+same weakness while the clock is high, so the clock must stay high for at
+least the hardened high time, 1250 ps at tt and 1650 ps at ss. Both
+come from ``seu_dupdff`` in ``signoff run signoff/wardix.toml`` on this
+revision, and both are upper bounds, because a write counts as finished
+only when every node of the written core is past 90 % of its swing (see
+the hardening document). The high time cannot go into Liberty's minimum
+pulse width, which ``signoff`` expects to disturb the cell 30 % short of
+it, so a block sets it in its SDC as the clocks' minimum pulse width.
+
+``CLKA`` and ``CLKB`` must reach the cell within 50 ps of each other at
+both corners. The slave changes only once both clocks are high, so ``QA``
+can leave up to that skew later than its arc says, and a path that
+starts at the cell loses the skew at launch whatever it ends at. A block
+therefore sets 100 ps of setup uncertainty on the whole clock domain of
+the duplexed cells (50 ps at launch and 50 ps at capture) and 50 ps of
+hold uncertainty, and adds the hardened setup time on every path that ends
+at a duplexed cell.

@@ -322,9 +322,12 @@ keeps 20 ps more overlap than it needs.
        its measured figure, and no check is dropped to make it fit.
      - The characteriser prints its run count and CPU time for each table,
        and CI prints each cell's CPU time beside the per-cell limit of
-       6 CPU minutes. Characterising ``wdx_dicelat_1`` at tt and ss took
-       117 CPU s in 618 runs on two cores. The benches are not built
-       yet, so the per-cell total is not measured.
+       6 CPU minutes. Strikes run one after another in one copy, with a
+       3 ns read after each and a check that every storage node is back
+       at its rail before the next. ``wdx_dicelat_1`` meets the limit.
+       ``wdx_duplat_1`` (about 750 CPU s) and ``wdx_dupdff_1`` (about
+       2300 CPU s) do not, and are listed in ``signoff/pending`` with
+       their figures.
    * - 19
      - Late-data strikes at the data's arrival and 100 ps after it miss
        the harmful instants. A strike at the arrival pushes the new value
@@ -338,7 +341,7 @@ keeps 20 ps more overlap than it needs.
        t is confirmed with the closing edge at t and shown lost at t less
        25 ps, with the worst net and instant.
      - Locked rows ``*_hardened_setup`` (ss) and ``*_late_strikes``, met
-       by ``wdx_duplat_1``. The run 25 ps short still keeps the write, so
+       by ``wdx_duplat_1`` and ``wdx_dupdff_1``. The run 25 ps short still keeps the write, so
        the figure is not shown to be the least (listed in
        ``signoff/pending``).
    * - 20
@@ -357,8 +360,9 @@ keeps 20 ps more overlap than it needs.
        minimum pulse width, because ``signoff`` expects a pulse 30 % shorter
        than that width to disturb the cell.
      - Locked rows ``*_hardened_high`` (ss) and ``*_slave_strikes`` of
-       every duplexed flip-flop. Not built yet. Comes with the SEU bench of
-       the duplexed cells, and the SDC with the routed block.
+       every duplexed flip-flop, met by ``wdx_dupdff_1`` (1650 ps at ss).
+       The figure is stated in Cells. The SDC comes with the routed
+       block.
    * - 21
      - The launch-skew term was put only on paths that end at a duplexed
        cell. A path from QA of ``wdx_dupdff_1`` through three kit gates to
@@ -367,9 +371,8 @@ keeps 20 ps more overlap than it needs.
      - 100 ps of setup uncertainty on the whole clock domain of the
        duplexed cells, so paths to a kit flip-flop or an output are covered
        too. The condition of use in Cells says the same.
-     - The block's SDC. Not built yet. Comes with the routed block, and
-       the condition of use with the Cells entry of the first duplexed
-       cell.
+     - The condition of use in Cells for ``wdx_dupdff_1``. The block's
+       SDC is not built yet and comes with the routed block.
    * - 22
      - The coverage floors let a storage-only bench pass. A floor of 8 late
        strikes is met by the four storage nodes at two instants, nothing
@@ -381,9 +384,9 @@ keeps 20 ps more overlap than it needs.
        floor is 16. The block holds all eight duplexed cells, and every one
        of them must be traced.
      - Locked rows ``*_unstruck``, ``*_late_strikes``,
-       ``block_cells_checked`` (at least 8) and ``block_untraced``. Not
-       built yet. Comes with the SEU bench of each cell, and the routed
-       block with its independence bench.
+       ``block_cells_checked`` (at least 8) and ``block_untraced``. The
+       strike rows are met by the three core cells. The block rows come
+       with the routed block and its independence bench.
 
 Hold strikes on data inputs
 ---------------------------

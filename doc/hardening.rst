@@ -42,7 +42,7 @@ going 1, 0, 1 and so on, so that each slot starts from the value the slot
 before it wrote. At each read every storage node must also be within
 10 % of the supply of its rail. A slot that upsets the cell or fails that
 check ends the copy, and the slots after it run again in a new copy from
-``.ic``. On the extracted ``wdx_duplat_1`` at tt this takes 154 CPU s for
+``.ic``. On the extracted ``wdx_duplat_1`` at tt this takes 119 CPU s for
 the whole bench, against 265 CPU s with a copy for every strike, with the
 same figures (``python -m wardix.seu bench wdx_duplat_1 --netlist
 build/extracted/wdx_duplat_1.spice --corner tt --ratio 1.2``).
@@ -58,7 +58,7 @@ build/extracted/wdx_duplat_1.spice --corner tt --ratio 1.2``).
      - storage nodes 3 ns after the strike, against the stored value
    * - closing edge
      - ``GATE`` high, ``D`` takes its new value 0.3 ns into the slot and
-       the ``GATE`` source falls at 1.6 ns, strike 100 ps or 300 ps
+       the ``GATE`` source falls at 2.3 ns, strike 100 ps or 300 ps
        before the edge reaches mid-rail at the cell's pin
      - storage nodes 3 ns after the edge, against ``D``
 
@@ -115,8 +115,8 @@ wdx_dicelat_1 in CI
 -------------------
 
 The pulse is tr = 20 ps, tf = 200 ps and Qmax = 1000 fC at both corners.
-These figures come from ``signoff sim signoff/wardix.toml seu_dicelat``
-on this revision.
+These figures come from ``seu_dicelat`` in ``signoff run
+signoff/wardix.toml`` on this revision.
 
 .. list-table:: Strikes at Qmax
    :header-rows: 1
@@ -137,8 +137,8 @@ on this revision.
      - 0
      - 0
    * - CPU s
-     - 96
-     - 100
+     - 119
+     - 111
 
 No strike on a storage node in hold upsets the latch up to 1000 fC at
 either corner, which is what the DICE core is for. The hold upsets are
@@ -239,8 +239,8 @@ net, the written value, the instant, the strike time, the write's time
 with the enables open, whether the write was kept at the setup time, and
 the peak excursion and level of the struck net.
 
-The figures below come from ``signoff sim signoff/wardix.toml seu_duplat``
-on the extracted netlist of this revision.
+The figures below come from ``seu_duplat`` in ``signoff run
+signoff/wardix.toml`` on the extracted netlist of this revision.
 
 .. list-table:: wdx_duplat_1, strikes at Qmax (tr = 20 ps, tf = 200 ps)
    :header-rows: 1
@@ -270,8 +270,8 @@ on the extracted netlist of this revision.
      - write kept
      - write kept
    * - runs, CPU s
-     - 28, 265
-     - 42, 382
+     - 12, 160
+     - 12, 223
 
 No strike on any net upsets the duplexed latch up to 1000 fC in hold or
 100 ps and 300 ps before the closing edge, at either corner, including the
@@ -291,6 +291,88 @@ kept with the edge before all four nodes reach 90 %. At both corners the
 strike with the longest write, on ``DA``, still leaves the new value
 written with the edge 25 ps earlier, so the figure is not shown to be the
 least setup time. The case is listed in ``signoff/pending``.
+
+The duplexed flip-flop
+----------------------
+
+wdx_dupdff_1 is struck like the latch, with ``DA`` driven with ``DB`` and
+``CLKA`` with ``CLKB``. In hold it is struck at both clock levels, both
+stored values and both data values, and before the closing edge it is
+struck ahead of the rising edge, where the master closes, and ahead of
+the falling edge, where the slave closes. An edge slot of the rising edge
+starts with the clock falling, so the slave holds the old value while the
+master takes the new one, and the rising edge writes it into the slave.
+
+Late data is searched at the master's edge as for the latch, with the
+clock held low. The slave stays closed through such a slot, so after each
+read the clock pulses high for 0.7 ns and the slave takes the value too,
+and the next slot starts with both cores at its stored value. The struck
+nets are all but ``DB``, ``db_b``, ``CLKB``, ``clkb_b`` and ``clkb_bb``.
+
+The slave's write is searched the same way from the rising edge. A slot
+lets the master take the new value with the clock low, raises the clock
+1.2 ns after the data, and strikes the slave's write path at every 50 ps
+from the rising edge at the pins until the unstruck write of the slave is
+complete: ``CLKA``, ``clka_b``, ``clka_bb``, the master's read inverter
+``ma_b`` and the four slave nodes. With the clock held high each struck
+write's time gives the hardened high time, the longest rounded up to
+25 ps, and the same strikes are run again with the falling edge that long
+after the rising edge. These are ``slave_strikes``, and a lost write
+counts in ``upsets``. Each slave strike has a row in
+``build/seu/CELL/CORNER-slave.csv``.
+
+The figures below come from ``seu_dupdff`` in ``signoff run
+signoff/wardix.toml`` on the extracted netlist of this revision.
+
+.. list-table:: wdx_dupdff_1, strikes at Qmax (tr = 20 ps, tf = 200 ps)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - storage nodes, hold (upsets of strikes)
+     - 0 of 64
+     - 0 of 64
+   * - every net, hold
+     - 0 of 192
+     - 0 of 192
+   * - every net, before a closing edge
+     - 0 of 192
+     - 0 of 192
+   * - late strikes at the hardened setup time (losses of strikes)
+     - 0 of 266
+     - 0 of 437
+   * - longest struck write of the master
+     - ``m_vb_b``, writing 1, 200 ps after the arrival: 1195 ps
+     - ``m_vb_b``, writing 1, 400 ps after the arrival: 1632 ps
+   * - hardened setup time
+     - 1200 ps
+     - 1650 ps (bound 2000 ps)
+   * - slave strikes at the hardened high time (losses of strikes)
+     - 0 of 120
+     - 0 of 192
+   * - longest struck write of the slave
+     - ``s_va``, writing 1, 350 ps after the rising edge: 1234 ps
+     - ``s_va``, writing 1, 600 ps after the rising edge: 1644 ps
+   * - hardened high time
+     - 1250 ps
+     - 1650 ps (bound 2000 ps)
+   * - both worst strikes with the edge 25 ps earlier
+     - both writes kept
+     - both writes kept
+   * - runs, CPU s
+     - 23, 792
+     - 23, 1184
+
+No strike on any net upsets the flip-flop up to 1000 fC in hold at
+either clock level, or 100 ps and 300 ps before either closing edge, at
+either corner. Both searches end on a struck storage node that is left
+out of its own write's end, ``m_vb_b`` in the master and ``s_va`` in the
+slave, so the write of the other three nodes is what sets each figure.
+As for the latch, both worst strikes still leave the new value written
+with the edge 25 ps earlier, so the figures are upper bounds and not
+shown to be the least. The CPU times were taken with the other benches
+of the run sharing the machine's eight cores.
 
 Critical charge beside the kit's cells
 --------------------------------------
@@ -334,9 +416,10 @@ six cores, most of it the flip-flop's 16 conditions).
 The kit's latch loses its value to 9 fC on its storage node, and the
 kit's flip-flop to 11 fC. No storage node of our plain latch upsets it up
 to 1000 fC, and its least critical charge in hold, on the enable, is about
-four times the kit latch's. No net of the duplexed latch upsets it up to
-1000 fC, in hold or before the closing edge, at either corner. For sg13g2_dfrbp_1 the storage nodes are the
-master's ``net4`` and ``net6`` and the slave's ``net5`` and ``net2``.
+four times the kit latch's. No net of the duplexed latch or of the
+duplexed flip-flop upsets the cell up to 1000 fC, in hold or before a
+closing edge, at either corner. For sg13g2_dfrbp_1 the storage nodes are
+the master's ``net4`` and ``net6`` and the slave's ``net5`` and ``net2``.
 
 Each cell's table gives the least critical charge of each net over the
 hold conditions and over the closing-edge conditions, with the condition
@@ -375,12 +458,17 @@ table by simulation. It strikes both nodes of every pair at once with the
 same charge, in every hold condition of the cell, and searches for the
 least charge that flips it. It fails if a pair outside the table flips
 the cell, and names any pair in the table that does not. The run below
-used the report's 5 ps, 50 ps pulse at tt and ss and took 93 CPU s.
+used the report's 5 ps, 50 ps pulse at tt and ss and took 1091 CPU s,
+897 of them on ``wdx_dupdff_1``, whose two cores give four times the
+latch's pairs in twice the hold conditions.
 
 .. include:: hardening_pairs.rst
 
 Every pair in the table flips ``wdx_dicelat_1`` at 4.5 to 20.5 fC on
-each node, and no other pair flips it up to 1000 fC at either corner. A
+each node, and no other pair flips it up to 1000 fC at either corner. The
+same holds for each core of the duplexed cells, at 6.5 to 21.3 fC for
+``wdx_duplat_1`` and 7.0 to 25.5 fC for the master and slave cores of
+``wdx_dupdff_1``. A
 pair strike needs about as little charge as a single strike on the kit
 latch's storage node, so the hardening rests on keeping each pair's
 collecting diffusions far enough apart that one particle track rarely

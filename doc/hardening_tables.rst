@@ -261,6 +261,235 @@
      - none up to 1000
      -
 
+.. list-table:: wdx_dupdff_1, least critical charge (fC) and the condition that gives it
+   :header-rows: 1
+
+   * - Net
+     - tt, hold
+     - tt, condition
+     - tt, before the closing edge
+     - tt, condition
+     - ss, hold
+     - ss, condition
+     - ss, before the closing edge
+     - ss, condition
+   * - m_vb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clkb_bb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - db_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - s_va_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - s_vb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - ma_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - m_va
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - m_va_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - m_vb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clkb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clkb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clka_bb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - db
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - s_vb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qa_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - s_va
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clka
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - clka_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - mb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - da_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - da
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qb
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qb_b
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - qa
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+
 .. list-table:: sg13g2_dlhq_1, least critical charge (fC) and the condition that gives it
    :header-rows: 1
 
@@ -276,11 +505,11 @@
    * - qint
      - 8.98
      - hold GATE=0 stored=1 D=1
-     - 17.2
+     - 16.5
      - 100 ps before GATE falls, D=1
      - 7.23
      - hold GATE=0 stored=1 D=1
-     - 12.4
+     - 12
      - 100 ps before GATE falls, D=1
    * - gate_b
      - 24.6
@@ -303,7 +532,7 @@
    * - net4
      - 221
      - hold GATE=0 stored=1 D=0
-     - 31.6
+     - 30.5
      - 100 ps before GATE falls, D=0
      - 274
      - hold GATE=0 stored=1 D=0
@@ -316,7 +545,7 @@
      - 100 ps before GATE falls, D=1
      - none up to 1000
      -
-     - 12
+     - 11.5
      - 100 ps before GATE falls, D=1
    * - gate_bb
      - 31.6
@@ -334,7 +563,7 @@
      - 100 ps before GATE falls, D=1
      - none up to 1000
      -
-     - 17.8
+     - 17.2
      - 100 ps before GATE falls, D=1
    * - qint_b
      - 36.5
@@ -357,11 +586,11 @@
    * - net8
      - 13.3
      - hold GATE=0 stored=0 D=1
-     - 246
+     - 237
      - 100 ps before GATE falls, D=1
      - 10
      - hold GATE=0 stored=0 D=1
-     - 352
+     - 340
      - 100 ps before GATE falls, D=1
    * - gate
      - 31.6
@@ -428,8 +657,8 @@
      - 100 ps before CLK rises, D=0
      - 8.66
      - hold CLK=1 stored=1 D=1
-     - 7.77
-     - 100 ps before CLK rises, D=1
+     - 7.5
+     - 100 ps before CLK rises, D=0
    * - clkneg
      - 30.5
      - hold CLK=0 stored=1 D=0
@@ -478,11 +707,11 @@
    * - db
      - 43.7
      - hold CLK=1 stored=0 D=0
-     - 16.5
+     - 16
      - 100 ps before CLK rises, D=0
      - 86.6
      - hold CLK=1 stored=0 D=0
-     - 12.4
+     - 12
      - 100 ps before CLK rises, D=0
    * - clkpos
      - 36.5
@@ -505,11 +734,11 @@
    * - d
      - none up to 1000
      -
-     - 32.8
+     - 31.6
      - 100 ps before CLK rises, D=1
      - none up to 1000
      -
-     - 28.4
+     - 27.4
      - 100 ps before CLK rises, D=1
    * - q_n
      - none up to 1000
@@ -568,9 +797,9 @@
    * - net9
      - 10.7
      - hold CLK=1 stored=0 D=1
-     - 10.7
+     - 10.4
      - 300 ps before CLK falls, D=1
      - 8.66
      - hold CLK=1 stored=0 D=1
-     - 9.65
+     - 8.98
      - 300 ps before CLK falls, D=1

@@ -806,4 +806,376 @@ library (wardix_slow_1p08V_125C) {
       enable : "GATEA & GATEB";
     }
   }
+  cell (wdx_dupdff_1) {
+    area : 99.792;
+    cell_leakage_power : 6939.11;
+    leakage_power () {
+      value : 4059.62;
+      when : "!DA&!DB&!CLKA&!CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 5668.83;
+      when : "!DA&!DB&!CLKA&!CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 4051.03;
+      when : "!DA&!DB&CLKA&CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 7953.35;
+      when : "!DA&!DB&CLKA&CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 9699.67;
+      when : "DA&DB&!CLKA&!CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 8345.49;
+      when : "DA&DB&!CLKA&!CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 7397.96;
+      when : "DA&DB&CLKA&CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 8336.89;
+      when : "DA&DB&CLKA&CLKB&QA&QB";
+    }
+    pin (QA) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLKA";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.607955, 0.708083, 0.890345, 1.38637, 1.90163", \
+"0.642565, 0.741654, 0.925099, 1.42158, 1.93738", \
+"0.73565, 0.834609, 1.01861, 1.51518, 2.02967", \
+"0.932534, 1.03325, 1.22173, 1.71538, 2.23062", \
+"1.08796, 1.18923, 1.37723, 1.86942, 2.38638" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0308716, 0.162109, 0.417301, 1.12938, 1.87033", \
+"0.0309714, 0.162106, 0.417321, 1.12933, 1.87027", \
+"0.0310476, 0.1621, 0.417345, 1.1293, 1.87031", \
+"0.0311055, 0.162099, 0.417399, 1.12914, 1.87039", \
+"0.0310673, 0.162097, 0.417298, 1.12881, 1.87045" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.567028, 0.656589, 0.811737, 1.2331, 1.67192", \
+"0.601529, 0.69029, 0.845297, 1.26883, 1.70728", \
+"0.695745, 0.784938, 0.940339, 1.36271, 1.80083", \
+"0.91084, 1.00191, 1.16065, 1.5795, 2.02115", \
+"1.09558, 1.18656, 1.34799, 1.76584, 2.20773" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0295599, 0.133865, 0.336527, 0.903793, 1.49465", \
+"0.0296254, 0.133867, 0.336512, 0.903782, 1.49465", \
+"0.0296881, 0.13389, 0.336527, 0.903671, 1.49464", \
+"0.0297315, 0.13388, 0.336577, 0.903669, 1.49467", \
+"0.0297259, 0.133889, 0.336513, 0.903623, 1.49465" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLKA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.08996, 0.0908064, 0.0913353, 0.0907908, 0.0902528", \
+"0.0901716, 0.0903027, 0.0910469, 0.0904308, 0.0900926", \
+"0.0912877, 0.0910576, 0.0921686, 0.0913135, 0.0907298", \
+"0.0956067, 0.0956865, 0.0974631, 0.0961566, 0.0955939", \
+"0.103144, 0.103842, 0.103889, 0.102396, 0.101764" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.094669, 0.0946985, 0.0952991, 0.0950546, 0.094769", \
+"0.0940307, 0.0940787, 0.0946166, 0.0945319, 0.0943112", \
+"0.0956123, 0.0954526, 0.0964531, 0.0959021, 0.0955417", \
+"0.103462, 0.103598, 0.105151, 0.104468, 0.104275", \
+"0.115968, 0.116075, 0.116835, 0.11625, 0.115927" \
+          );
+        }
+      }
+    }
+    pin (DA) {
+      direction : "input";
+      capacitance : 0.00450492;
+      rise_capacitance : 0.00450754;
+      fall_capacitance : 0.0045023;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLKA";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.404767, 0.286767", \
+"0.745767, 0.629767" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.354898, 0.125898", \
+"0.673898, 0.454898" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLKA";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.326, -0.267", \
+"-0.669, -0.609" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.248, -0.056", \
+"-0.569, -0.387" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLKA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0745543, 0.0746799, 0.0802815, 0.117927, 0.170273");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0950946, 0.0959848, 0.104643, 0.154397, 0.219126");
+        }
+      }
+      internal_power () {
+        when : "CLKA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00139615, 0.000918868, 0.00145741, 0.00492258, 0.0102741");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.011029, 0.0108914, 0.0113689, 0.0147475, 0.0201353");
+        }
+      }
+    }
+    pin (CLKA) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00311247;
+      rise_capacitance : 0.00310811;
+      fall_capacitance : 0.00312121;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0146406, 0.0141306, 0.0142582, 0.016416, 0.0203502");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0224172, 0.0218865, 0.0219898, 0.0240906, 0.0279346");
+        }
+      }
+    }
+    pin (QB) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLKB";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.573552, 0.673548, 0.856281, 1.34967, 1.86554", \
+"0.608299, 0.707189, 0.891526, 1.3856, 1.90085", \
+"0.7011, 0.800683, 0.984299, 1.47837, 1.99353", \
+"0.895967, 0.999123, 1.185, 1.67987, 2.19502", \
+"1.05213, 1.15557, 1.34093, 1.83486, 2.35117" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0295016, 0.161864, 0.417261, 1.12919, 1.87037", \
+"0.0295718, 0.161889, 0.417264, 1.12918, 1.87034", \
+"0.0296482, 0.16186, 0.417273, 1.12933, 1.87035", \
+"0.0298351, 0.161847, 0.417323, 1.12918, 1.87025", \
+"0.0299334, 0.161883, 0.417312, 1.12887, 1.87029" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.530765, 0.620534, 0.775539, 1.19734, 1.63438", \
+"0.565081, 0.654341, 0.809528, 1.23282, 1.66934", \
+"0.659371, 0.74866, 0.904411, 1.32697, 1.76353", \
+"0.873048, 0.966758, 1.12542, 1.54493, 1.98317", \
+"1.05884, 1.153, 1.31198, 1.72963, 2.17046" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0285975, 0.133651, 0.336494, 0.903877, 1.49464", \
+"0.0286396, 0.133649, 0.33647, 0.903834, 1.49462", \
+"0.0286973, 0.133666, 0.336491, 0.903833, 1.49464", \
+"0.0288075, 0.133646, 0.336543, 0.903682, 1.49469", \
+"0.0287713, 0.133649, 0.336476, 0.903632, 1.49462" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLKB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.08996, 0.0908193, 0.0915114, 0.0905557, 0.0900906", \
+"0.0894086, 0.0903828, 0.0912549, 0.0903189, 0.089856", \
+"0.0909557, 0.0911605, 0.0922209, 0.0910425, 0.0905988", \
+"0.0954464, 0.0958254, 0.0970809, 0.096057, 0.0955571", \
+"0.103363, 0.104287, 0.103504, 0.102304, 0.101849" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.094669, 0.0948169, 0.0954346, 0.0951737, 0.0948631", \
+"0.0936056, 0.094109, 0.0947581, 0.0946557, 0.0943796", \
+"0.0954706, 0.0955381, 0.0966945, 0.0959304, 0.0957729", \
+"0.103431, 0.103876, 0.105483, 0.104631, 0.104208", \
+"0.115923, 0.116574, 0.117071, 0.116192, 0.115765" \
+          );
+        }
+      }
+    }
+    pin (DB) {
+      direction : "input";
+      capacitance : 0.00450497;
+      rise_capacitance : 0.00450775;
+      fall_capacitance : 0.0045022;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLKB";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.407767, 0.286767", \
+"0.748767, 0.629767" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.358898, 0.127898", \
+"0.675898, 0.455898" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLKB";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.326, -0.267", \
+"-0.669, -0.609" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.248, -0.056", \
+"-0.569, -0.387" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLKB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0745543, 0.0746799, 0.0802815, 0.117927, 0.170273");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0950946, 0.0959848, 0.104643, 0.154397, 0.219126");
+        }
+      }
+      internal_power () {
+        when : "CLKB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00139615, 0.000918868, 0.00145741, 0.00492258, 0.0102741");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.011029, 0.0108914, 0.0113689, 0.0147475, 0.0201353");
+        }
+      }
+    }
+    pin (CLKB) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.00311248;
+      rise_capacitance : 0.00310811;
+      fall_capacitance : 0.00312122;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0146406, 0.0141306, 0.0142582, 0.016416, 0.0203502");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0224172, 0.0218865, 0.0219898, 0.0240906, 0.0279346");
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLKA & CLKB";
+      next_state : "DA";
+    }
+  }
 }

@@ -806,4 +806,376 @@ library (wardix_typ_1p20V_25C) {
       enable : "GATEA & GATEB";
     }
   }
+  cell (wdx_dupdff_1) {
+    area : 99.792;
+    cell_leakage_power : 1129.9;
+    leakage_power () {
+      value : 944.01;
+      when : "!DA&!DB&!CLKA&!CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 1147.18;
+      when : "!DA&!DB&!CLKA&!CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 895.046;
+      when : "!DA&!DB&CLKA&CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 1218.25;
+      when : "!DA&!DB&CLKA&CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 1393.96;
+      when : "DA&DB&!CLKA&!CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 1132.37;
+      when : "DA&DB&!CLKA&!CLKB&QA&QB";
+    }
+    leakage_power () {
+      value : 1224.96;
+      when : "DA&DB&CLKA&CLKB&!QA&!QB";
+    }
+    leakage_power () {
+      value : 1083.41;
+      when : "DA&DB&CLKA&CLKB&QA&QB";
+    }
+    pin (QA) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLKA";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.348271, 0.413344, 0.529732, 0.845988, 1.17584", \
+"0.382364, 0.446267, 0.56284, 0.879943, 1.20912", \
+"0.454317, 0.518638, 0.632993, 0.95114, 1.28178", \
+"0.590542, 0.65515, 0.770267, 1.08777, 1.41855", \
+"0.693801, 0.759257, 0.873628, 1.191, 1.52315" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0196809, 0.104415, 0.269525, 0.730191, 1.20973", \
+"0.0196459, 0.104427, 0.269514, 0.730175, 1.20978", \
+"0.0196911, 0.10441, 0.269539, 0.730139, 1.20982", \
+"0.019731, 0.104399, 0.269568, 0.729932, 1.20976", \
+"0.0196911, 0.104423, 0.269529, 0.730014, 1.20958" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.359414, 0.414892, 0.507974, 0.76037, 1.02262", \
+"0.393616, 0.447591, 0.541084, 0.794196, 1.05575", \
+"0.468217, 0.523137, 0.615459, 0.868352, 1.1319", \
+"0.620474, 0.677197, 0.773443, 1.02284, 1.28726", \
+"0.755641, 0.812987, 0.909344, 1.15939, 1.42304" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0184584, 0.0811178, 0.20302, 0.544981, 0.901194", \
+"0.0184348, 0.0811151, 0.203029, 0.544929, 0.901226", \
+"0.0184814, 0.0811051, 0.203044, 0.544938, 0.901199", \
+"0.0184984, 0.0811172, 0.203022, 0.544931, 0.901222", \
+"0.0185008, 0.0811205, 0.20306, 0.544958, 0.901097" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLKA";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.104051, 0.103898, 0.104695, 0.103903, 0.103361", \
+"0.102967, 0.10332, 0.104209, 0.103409, 0.102816", \
+"0.106545, 0.106438, 0.106826, 0.106079, 0.106083", \
+"0.116618, 0.118603, 0.117074, 0.116044, 0.11581", \
+"0.131834, 0.132935, 0.132782, 0.129482, 0.129465" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.120463, 0.120575, 0.121339, 0.121213, 0.120854", \
+"0.119852, 0.119858, 0.120833, 0.120724, 0.120191", \
+"0.124804, 0.124868, 0.125755, 0.125271, 0.125439", \
+"0.141163, 0.143219, 0.144068, 0.143027, 0.142693", \
+"0.166691, 0.166928, 0.169683, 0.167908, 0.166458" \
+          );
+        }
+      }
+    }
+    pin (DA) {
+      direction : "input";
+      capacitance : 0.00465711;
+      rise_capacitance : 0.0046623;
+      fall_capacitance : 0.00465191;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLKA";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.2186, 0.1486", \
+"0.5446, 0.4716" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.226115, 0.0571155", \
+"0.543115, 0.383115" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLKA";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.17, -0.14", \
+"-0.497, -0.463" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.163, -0.025", \
+"-0.487, -0.356" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLKA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0826752, 0.0845756, 0.0999797, 0.169073, 0.256917");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.121314, 0.12521, 0.148453, 0.256307, 0.393115");
+        }
+      }
+      internal_power () {
+        when : "CLKA";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0010313, 0.00100453, 0.00260394, 0.0121878, 0.0263916");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0135736, 0.0138883, 0.0157637, 0.0255725, 0.0399772");
+        }
+      }
+    }
+    pin (CLKA) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.0032219;
+      rise_capacitance : 0.00321955;
+      fall_capacitance : 0.00322659;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0180502, 0.0173434, 0.0183297, 0.0247712, 0.0352849");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0279132, 0.0273457, 0.0283312, 0.034942, 0.0455965");
+        }
+      }
+    }
+    pin (QB) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLKB";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.324905, 0.390274, 0.506186, 0.821997, 1.15197", \
+"0.359175, 0.423235, 0.539503, 0.856002, 1.18519", \
+"0.430851, 0.495392, 0.608796, 0.926731, 1.25792", \
+"0.5659, 0.632271, 0.746071, 1.06493, 1.39425", \
+"0.669478, 0.736237, 0.849907, 1.16856, 1.49838" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0188169, 0.10425, 0.269477, 0.730108, 1.20981", \
+"0.0187397, 0.104257, 0.269478, 0.730184, 1.20983", \
+"0.0188824, 0.104261, 0.269487, 0.730084, 1.20982", \
+"0.0189474, 0.104248, 0.269541, 0.729924, 1.20978", \
+"0.0188734, 0.10426, 0.269492, 0.730013, 1.20957" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.337946, 0.393881, 0.486977, 0.739221, 1.00047", \
+"0.372145, 0.426721, 0.519962, 0.773216, 1.03396", \
+"0.446881, 0.502574, 0.594445, 0.84716, 1.10942", \
+"0.598223, 0.656905, 0.751975, 1.00188, 1.26535", \
+"0.731338, 0.792565, 0.888158, 1.13783, 1.40143" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.0178669, 0.0809544, 0.202998, 0.544942, 0.901221", \
+"0.0178173, 0.0809497, 0.203001, 0.544979, 0.901219", \
+"0.0179074, 0.0809555, 0.203002, 0.544917, 0.901223", \
+"0.0179303, 0.0809379, 0.202995, 0.544902, 0.901216", \
+"0.0179041, 0.0809556, 0.203006, 0.544947, 0.90126" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLKB";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.103926, 0.103869, 0.104544, 0.10358, 0.103329", \
+"0.102006, 0.103252, 0.104134, 0.103207, 0.102781", \
+"0.106319, 0.106275, 0.10641, 0.105684, 0.106091", \
+"0.11651, 0.118739, 0.116706, 0.116142, 0.115636", \
+"0.131765, 0.134004, 0.13257, 0.129713, 0.129129" \
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+"0.120362, 0.120711, 0.121545, 0.121308, 0.120776", \
+"0.119416, 0.119967, 0.120978, 0.120876, 0.120294", \
+"0.124764, 0.125135, 0.125971, 0.12533, 0.12509", \
+"0.141035, 0.143606, 0.14391, 0.142968, 0.14238", \
+"0.165527, 0.167166, 0.169523, 0.167507, 0.166191" \
+          );
+        }
+      }
+    }
+    pin (DB) {
+      direction : "input";
+      capacitance : 0.0046573;
+      rise_capacitance : 0.00466229;
+      fall_capacitance : 0.00465231;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLKB";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.2216, 0.1486", \
+"0.5466, 0.4716" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"0.228115, 0.0581155", \
+"0.546115, 0.385115" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLKB";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.17, -0.14", \
+"-0.497, -0.463" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.0186, 0.6408");
+          index_2 ("0.0186, 0.6408");
+          values ( \
+"-0.163, -0.025", \
+"-0.487, -0.356" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLKB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0826752, 0.0845756, 0.0999797, 0.169073, 0.256917");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.121314, 0.12521, 0.148453, 0.256307, 0.393115");
+        }
+      }
+      internal_power () {
+        when : "CLKB";
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0010313, 0.00100453, 0.00260394, 0.0121878, 0.0263916");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0135736, 0.0138883, 0.0157637, 0.0255725, 0.0399772");
+        }
+      }
+    }
+    pin (CLKB) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.0032219;
+      rise_capacitance : 0.00321956;
+      fall_capacitance : 0.00322657;
+      max_transition : 2.5074;
+      internal_power () {
+        rise_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0180502, 0.0173434, 0.0183297, 0.0247712, 0.0352849");
+        }
+        fall_power (passive_power_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.0279132, 0.0273457, 0.0283312, 0.034942, 0.0455965");
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLKA & CLKB";
+      next_state : "DA";
+    }
+  }
 }

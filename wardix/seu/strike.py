@@ -14,13 +14,12 @@ from wardix.seu.search import RATIO, LogSearch
 # Timeline of one slot, seconds from its start. A copy runs its slots one after another, each with one strike.
 HOLD_STRIKE = 0.5e-9
 READ_AFTER = 3e-9
-HOLD_PERIOD = HOLD_STRIKE + READ_AFTER + 0.1e-9
 CLOCK_RAMP = 50e-12
-# edge slots: the clock goes back to its level before the edge at the start, the data takes its new value, and
-# the closing edge's source crosses mid-rail at EDGE_AT
+# Edge slots: the clock goes back to its level before the edge at the start, the data takes its new value, and
+# the closing edge's source crosses mid-rail at EDGE_AT. The 2 ns between them let even the plain latch's slow
+# write of a falling D (1.14 ns at tt) finish before the earlier strike.
 DATA_SWITCH = 0.3e-9
-EDGE_AT = 1.6e-9
-EDGE_PERIOD = 4.9e-9
+EDGE_AT = 2.3e-9
 EDGE_OFFSETS = (100e-12, 300e-12)
 MAX_STEP = 100e-12
 # late data: the data's source crosses mid-rail at DATA_AT, and a slot with the clock held open lasts OPEN_RUN more;
