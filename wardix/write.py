@@ -346,6 +346,14 @@ class Copy:
     case: dict = field(default_factory=dict)
 
 
+def skewed_copy(group, written, skew, leads, start, edges):
+    label = (f"write {written}, B {skew * 1e12:+.0f} ps, leads A {leads['A'] * 1e12:.0f} ps "
+             f"B {leads['B'] * 1e12:.0f} ps")
+    return Copy(label, group, 1 - written, start, edges,
+                {"written": written, "skew_ps": skew * 1e12, "lead_a_ps": leads["A"] * 1e12,
+                 "lead_b_ps": leads["B"] * 1e12})
+
+
 def pin_edges(time, volts, vdd):
     """(time, rising) of every mid-rail crossing, in order."""
     found = [(moment, True) for moment in crossings(time, volts, vdd / 2, True)]
@@ -590,11 +598,7 @@ class Bench:
                                    f"{self.width * 1e12:.0f} ps enable pulse")
             edges[enable] = [(opened, 1), (closed, 0)]
             edges[data] = [(closed - leads[side], written)]
-        label = (f"write {written}, B {skew * 1e12:+.0f} ps, leads A {leads['A'] * 1e12:.0f} ps "
-                 f"B {leads['B'] * 1e12:.0f} ps")
-        return Copy(label, group, stored, start, edges,
-                    {"written": written, "skew_ps": skew * 1e12, "lead_a_ps": leads["A"] * 1e12,
-                     "lead_b_ps": leads["B"] * 1e12})
+        return skewed_copy(group, written, skew, leads, start, edges)
 
     def write_stop(self):
         return WRITE_OPEN + SKEW_REACH + self.width + READ_AFTER + 0.1e-9
@@ -740,11 +744,7 @@ class FlipFlopBench(Bench):
                                    f"rise at {self.rise * 1e12:.0f} ps")
             edges[clock] = [(rise, 1), (rise + WRITE_HIGH, 0)]
             edges[data] = [(rise - leads[side], written)]
-        label = (f"write {written}, B {skew * 1e12:+.0f} ps, leads A {leads['A'] * 1e12:.0f} ps "
-                 f"B {leads['B'] * 1e12:.0f} ps")
-        return Copy(label, group, stored, start, edges,
-                    {"written": written, "skew_ps": skew * 1e12, "lead_a_ps": leads["A"] * 1e12,
-                     "lead_b_ps": leads["B"] * 1e12})
+        return skewed_copy(group, written, skew, leads, start, edges)
 
     def write_stop(self):
         return self.rise + SKEW_REACH + WRITE_HIGH + READ_AFTER + 0.1e-9
