@@ -3,7 +3,8 @@
 import math
 
 from wardix import tech
-from wardix.cells.common import CellPlan, poly_bar
+from wardix.cells.common import (METAL1_ENCLOSE_VIA1, CellPlan, MirroredHalf, join_data_b, poly_bar, stack_params,
+                                 track_via)
 
 NAME = "wdx_dupdff_1"
 PINS = {"DA": "INPUT", "DB": "INPUT", "CLKA": "INPUT", "CLKB": "INPUT", "QA": "OUTPUT", "QB": "OUTPUT"}
@@ -35,9 +36,6 @@ NODE_REGION = 2
 
 BOTTOM_BUS_Y = 0.285
 TOP_BUS_Y = 3.495
-# The inverted-data links run more than 1 um beside the rails, so they keep the 0.22 um space of M1.e.
-DATA_B_LOW_Y = tech.RAIL_WIDTH / 2 + 0.22 + tech.METAL1_WIDTH / 2
-DATA_B_HIGH_Y = tech.HEIGHT - DATA_B_LOW_Y
 DATA_BAR_Y = 1.60
 DATA_PIN_Y = 1.72
 READ_LINK_Y = 1.72
@@ -109,13 +107,6 @@ TRACK_SLAVE_B = 0.955
 TRACK_READ_LOW = 0.545
 TRACK_READ_HIGH = 2.37
 READ_CLIMB_U = 0.40
-METAL1_ENCLOSE_VIA1 = 0.01
-
-
-def stack_params(kind, width, offset, regions, cuts=0):
-    return {"type": kind, "w": width, "offset": offset, "cuts": cuts,
-            "regions": ",".join(f"{size:g}" for size, _ in regions),
-            "contacts": ",".join(place for _, place in regions)}
 
 
 def length(regions):
@@ -134,14 +125,6 @@ U_CLOCK = U_DATA + STRIP_LENGTH + GAP_CLOCK
 U_READ = U_CLOCK + CLOCK_LENGTH + GAP_READ
 U_CORE = U_READ + length(READ_REGIONS) + GAP_CORE
 SITES = math.ceil((2 * (U_CORE + CORE_LENGTH) + GAP_MIDDLE) / tech.SITE - 1e-9)
-
-
-def track_via(canvas, x, y):
-    """Via1 on a Metal2 track, its Metal1 landing only as wide as the Via1 enclosure needs."""
-    half = tech.VIA1_SIZE / 2
-    canvas.box(tech.VIA1, x - half, y - half, x + half, y + half)
-    canvas.box(tech.METAL1, x - half - METAL1_ENCLOSE_VIA1, y - half - tech.METAL1_END,
-               x + half + METAL1_ENCLOSE_VIA1, y + half + tech.METAL1_END)
 
 
 def track(canvas, x0, x1, y):
@@ -171,54 +154,11 @@ def gate_via(canvas, contact_x, via_x, y):
     canvas.box(tech.METAL1, left, y - landing, right, y + landing)
 
 
-class Half:
+class Half(MirroredHalf):
     def __init__(self, plan, name, origin, sign):
-        self.plan = plan
-        self.canvas = plan.canvas
+        super().__init__(plan, origin, sign)
         self.name = name
         self.nets = HALF_NETS[name]
-        self.origin = origin
-        self.sign = sign
-
-    def x(self, u):
-        return self.origin + self.sign * u
-
-    def pcell(self, name, params, u):
-        return self.plan.pcell(name, params, self.x(u), mirror=self.sign < 0)
-
-    def box(self, spec, u0, y0, u1, y1):
-        left, right = sorted((self.x(u0), self.x(u1)))
-        self.canvas.box(spec, left, y0, right, y1)
-
-    def hbar(self, spec, u0, u1, yc, width):
-        self.canvas.hbar(spec, self.x(u0), self.x(u1), yc, width)
-
-    def wall(self, u, y0, y1):
-        self.canvas.vbar(tech.METAL1, self.x(u), y0, y1, tech.METAL1_WIDTH)
-
-    def metal_row(self, u0, u1, yc):
-        self.hbar(tech.METAL1, u0, u1, yc, tech.METAL1_WIDTH)
-
-    def poly_contact(self, u, yc, metal="v"):
-        self.canvas.poly_contact(self.x(u), yc, metal)
-
-    def site_pin(self, name, low_u, high_u, anchor_u, y0, y1):
-        """One site wide pin between low_u and high_u, placed so that a site grid line lies furthest inside it."""
-        low, high = sorted((self.x(low_u), self.x(high_u)))
-        best = None
-        for line in range(int(low / tech.SITE), int(high / tech.SITE) + 2):
-            grid = line * tech.SITE
-            left = min(max(grid - tech.SITE / 2, low), high - tech.SITE)
-            margin = min(grid - left, left + tech.SITE - grid)
-            if best is None or margin > best[0]:
-                best = (margin, left)
-        margin, left = best
-        if margin < tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1:
-            raise ValueError(f"{NAME}: pin {name} holds no site grid line between x = {low:.3f} and {high:.3f}")
-        self.canvas.pin(name, left, y0, left + tech.SITE, y1)
-        if anchor_u is not None:
-            self.canvas.hbar(tech.METAL1, self.x(anchor_u), left + tech.SITE / 2, (y0 + y1) / 2,
-                             tech.METAL1_WIDTH)
 
 
 def draw_strip(half, u0, regions, walled, joined):
@@ -245,14 +185,8 @@ def draw_strip(half, u0, regions, walled, joined):
         half.wall(contacts[index], 0, n_row)
         half.wall(contacts[index], p_rows[-1], tech.HEIGHT)
 
-    # Wall one inverted-data diffusion and join the other below and above the rows,
-    # which leaves the channel on that side free for links.
-    half.wall(contacts[walled], DATA_B_LOW_Y, DATA_B_HIGH_Y)
-    half.wall(contacts[joined], DATA_B_LOW_Y, n_row)
-    half.wall(contacts[joined], p_rows[0], DATA_B_HIGH_Y)
-    low, high = sorted((contacts[walled], contacts[joined]))
-    for yc in (DATA_B_LOW_Y, DATA_B_HIGH_Y):
-        half.metal_row(low - tech.METAL1_WIDTH / 2, high + tech.METAL1_WIDTH / 2, yc)
+    # inverted-data diffusions
+    join_data_b(half, contacts[walled], contacts[joined], n_row, p_rows[0])
 
     # written node
     node = contacts[NODE_REGION]
@@ -376,21 +310,15 @@ def draw_core(plan, x0, names):
     def stub(gate, y0, y1):
         canvas.box(tech.GATPOLY, gate[0], min(y0, y1), gate[1], max(y0, y1))
 
-    # first pair: stage 0 nMOS from node 1, stage 1 pMOS from node 0
-    stub(gates[0], n_top, LOW_LINK_Y)
-    canvas.poly_contact(left_pad[0], LOW_LINK_Y, "v")
-    canvas.hbar(tech.METAL1, left_pad[0], walls[1], LOW_LINK_Y, tech.METAL1_WIDTH)
-    stub(gates[1], HIGH_LINK_Y, p_bottom)
-    canvas.poly_contact(right_pad[0], HIGH_LINK_Y, "v")
-    canvas.hbar(tech.METAL1, walls[0], right_pad[0], HIGH_LINK_Y, tech.METAL1_WIDTH)
-
-    # second pair: stage 2 nMOS from node 3, stage 3 pMOS from node 2
-    stub(gates[2], n_top, FAR_LOW_LINK_Y)
-    canvas.poly_contact(left_pad[1], FAR_LOW_LINK_Y, "v")
-    canvas.hbar(tech.METAL1, left_pad[1], walls[3], FAR_LOW_LINK_Y, tech.METAL1_WIDTH)
-    stub(gates[3], FAR_HIGH_LINK_Y, p_bottom)
-    canvas.poly_contact(right_pad[1], FAR_HIGH_LINK_Y, "v")
-    canvas.hbar(tech.METAL1, walls[2], right_pad[1], FAR_HIGH_LINK_Y, tech.METAL1_WIDTH)
+    # within each pair: stage 0 nMOS from node 1 and stage 1 pMOS from node 0, then stages 2 and 3 likewise
+    for pair, (low_y, high_y) in enumerate(((LOW_LINK_Y, HIGH_LINK_Y), (FAR_LOW_LINK_Y, FAR_HIGH_LINK_Y))):
+        first, second = 2 * pair, 2 * pair + 1
+        stub(gates[first], n_top, low_y)
+        canvas.poly_contact(left_pad[pair], low_y, "v")
+        canvas.hbar(tech.METAL1, left_pad[pair], walls[second], low_y, tech.METAL1_WIDTH)
+        stub(gates[second], high_y, p_bottom)
+        canvas.poly_contact(right_pad[pair], high_y, "v")
+        canvas.hbar(tech.METAL1, walls[first], right_pad[pair], high_y, tech.METAL1_WIDTH)
 
     # across the gap: stage 1 nMOS from node 2 and stage 2 pMOS from node 1, each on a poly bar under a wall
     pad_reach = tech.CONT_SIZE / 2 + tech.METAL1_END

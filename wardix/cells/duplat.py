@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from wardix import tech
-from wardix.cells.common import CellPlan, poly_bar
+from wardix.cells.common import (METAL1_ENCLOSE_VIA1, CellPlan, MirroredHalf, join_data_b, poly_bar, stack_params,
+                                 track_via)
 from wardix.pcells import GEOMETRY
 
 NAME = "wdx_duplat_1"
@@ -34,9 +35,6 @@ WRITE_P_REGIONS = ((0.44, "l"), (0.41, "l"), (0.38, "c"), (0.38, "c"), (0.38, "c
 GATE_BUS_Y = 0.285
 GATE_B_BUS_Y = 3.495
 TOP_PAD_Y = tech.HEIGHT - tech.RAIL_WIDTH / 2 - tech.METAL1_SPACE - tech.CONT_SIZE / 2
-# The inverted-data links run more than 1 um beside the rails, so they keep the 0.22 um space of M1.e.
-DATA_B_LOW_Y = tech.RAIL_WIDTH / 2 + 0.22 + tech.METAL1_WIDTH / 2
-DATA_B_HIGH_Y = tech.HEIGHT - DATA_B_LOW_Y
 WRITE_P_CUTS = 2
 WRITTEN_LINK_Y = 1.31
 DATA_BAR_Y = 1.60
@@ -74,7 +72,6 @@ OUTPUT_GAP = 0.37
 # halves place their channel contacts at different heights.
 TRACKS = (1.20, 1.61, 2.02, 2.43)
 TRACK_ENDS = (("gate_n", "read_wall"), ("read_wall", "gate_n"), ("written_wall", "gate_p"), ("gate_p", "written_wall"))
-METAL1_ENCLOSE_VIA1 = 0.01
 
 
 # heights in the gate channel, per half
@@ -97,67 +94,12 @@ CHANNELS = {
 }
 
 
-def stack_params(kind, width, offset, regions, cuts=0):
-    return {"type": kind, "w": width, "offset": offset, "cuts": cuts,
-            "regions": ",".join(f"{size:g}" for size, _ in regions),
-            "contacts": ",".join(place for _, place in regions)}
-
-
-def track_via(canvas, x, y):
-    """Via1 on a Metal2 track, its Metal1 landing only as wide as the Via1 enclosure needs."""
-    half = tech.VIA1_SIZE / 2
-    canvas.box(tech.VIA1, x - half, y - half, x + half, y + half)
-    canvas.box(tech.METAL1, x - half - METAL1_ENCLOSE_VIA1, y - half - tech.METAL1_END, x + half + METAL1_ENCLOSE_VIA1,
-               y + half + tech.METAL1_END)
-
-
-class Half:
+class Half(MirroredHalf):
     def __init__(self, plan, name, origin, sign):
-        self.plan = plan
-        self.canvas = plan.canvas
+        super().__init__(plan, origin, sign)
         self.nets = HALF_NETS[name]
         self.channel = CHANNELS[name]
-        self.origin = origin
-        self.sign = sign
         self.ports = {}
-
-    def x(self, u):
-        return self.origin + self.sign * u
-
-    def pcell(self, name, params, u):
-        return self.plan.pcell(name, params, self.x(u), mirror=self.sign < 0)
-
-    def box(self, spec, u0, y0, u1, y1):
-        left, right = sorted((self.x(u0), self.x(u1)))
-        self.canvas.box(spec, left, y0, right, y1)
-
-    def hbar(self, spec, u0, u1, yc, width):
-        self.canvas.hbar(spec, self.x(u0), self.x(u1), yc, width)
-
-    def wall(self, u, y0, y1):
-        self.canvas.vbar(tech.METAL1, self.x(u), y0, y1, tech.METAL1_WIDTH)
-
-    def metal_row(self, u0, u1, yc):
-        self.hbar(tech.METAL1, u0, u1, yc, tech.METAL1_WIDTH)
-
-    def poly_contact(self, u, yc, metal="v"):
-        self.canvas.poly_contact(self.x(u), yc, metal)
-
-    def site_pin(self, name, low_u, high_u, anchor_u, y0, y1):
-        """One site wide pin between low_u and high_u, placed so that a site grid line lies furthest inside it."""
-        low, high = sorted((self.x(low_u), self.x(high_u)))
-        best = None
-        for line in range(int(low / tech.SITE), int(high / tech.SITE) + 2):
-            grid = line * tech.SITE
-            left = min(max(grid - tech.SITE / 2, low), high - tech.SITE)
-            margin = min(grid - left, left + tech.SITE - grid)
-            if best is None or margin > best[0]:
-                best = (margin, left)
-        margin, left = best
-        if margin < tech.VIA1_SIZE / 2 + METAL1_ENCLOSE_VIA1:
-            raise ValueError(f"{NAME}: pin {name} holds no site grid line between x = {low:.3f} and {high:.3f}")
-        self.canvas.pin(name, left, y0, left + tech.SITE, y1)
-        self.canvas.hbar(tech.METAL1, self.x(anchor_u), left + tech.SITE / 2, (y0 + y1) / 2, tech.METAL1_WIDTH)
 
     def via_port(self, port, u, yc):
         track_via(self.canvas, self.x(u), yc)
@@ -213,14 +155,10 @@ def draw_write(half):
     half.wall(supply_u, 0, enable_rows[0])
     half.wall(end_u, 0, n_row)
 
-    # Wall only the left inverted-data diffusion and join the right one below and above the rows,
-    # which leaves the channel free for the written node's link to its stage.
+    # Wall only the left inverted-data diffusion, which leaves the channel free for the written node's link to its
+    # stage.
     left_u, node_u, right_u = (write_p.contact_x(index) for index in (2, 3, 4))
-    half.wall(left_u, DATA_B_LOW_Y, DATA_B_HIGH_Y)
-    half.wall(right_u, DATA_B_LOW_Y, n_row)
-    half.wall(right_u, p_rows[0], DATA_B_HIGH_Y)
-    for yc in (DATA_B_LOW_Y, DATA_B_HIGH_Y):
-        half.metal_row(left_u - tech.METAL1_WIDTH / 2, right_u + tech.METAL1_WIDTH / 2, yc)
+    join_data_b(half, left_u, right_u, n_row, p_rows[0])
 
     # written node between the pass gates
     half.wall(node_u, n_row, p_rows[-1])
