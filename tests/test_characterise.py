@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -203,24 +201,10 @@ def reference_point(tmp_path, slew, load):
     """D to Q delay and slew of the open latch from ngspice's own measures at a 0.2 ps step."""
     length = measure.ramp_length(slew)
     middle = latch.START + length / 2
-    lines = [f"* reference run at slew {slew:g} s and load {load:g} F", *spice.model_lines(TT),
-             f".include {NETLIST}", "vdd vdd 0 1.2", "vgate gate 0 1.2",
-             f"vd d 0 pwl(0 0 {latch.START:g} 0 {latch.START + length:g} 1.2)",
-             "x1 d gate q vdd 0 wdx_dicelat_1", f"cq q 0 {load:g}",
-             ".control", "tran 0.02p 1.2n 0 0.2p",
-             "meas tran delay when v(q)=0.6 rise=last", "meas tran low when v(q)=0.24 rise=last",
-             "meas tran high when v(q)=0.96 rise=last", "print delay low high", ".endc", ".end"]
-    (tmp_path / "reference.sp").write_text("\n".join(lines) + "\n")
-    spice.write_spiceinit(tmp_path)
-    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=300)
-    values = {}
-    for line in done.stdout.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[1] == "=" and words[0] in ("delay", "low", "high"):
-            values[words[0]] = float(words[2])
-    assert set(values) == {"delay", "low", "high"}, done.stdout[-2000:]
-    return values["delay"] - middle, values["high"] - values["low"]
+    circuit = ["vdd vdd 0 1.2", "vgate gate 0 1.2", f"vd d 0 pwl(0 0 {latch.START:g} 0 {latch.START + length:g} 1.2)",
+               "x1 d gate q vdd 0 wdx_dicelat_1", f"cq q 0 {load:g}"]
+    time_50, out_slew = spice.fine_edge(tmp_path, TT, NETLIST, circuit, "q", 1.2e-9)
+    return time_50 - middle, out_slew
 
 
 def test_delay_and_slew_against_a_fine_run(tmp_path, monkeypatch):

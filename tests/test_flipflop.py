@@ -344,22 +344,9 @@ def test_clock_to_output_against_a_fine_run(tmp_path, monkeypatch):
     length = measure.ramp_length(slew)
     middle = latch.START + length / 2
     state = " ".join(f"v(x1.{net})={level * 1.2:g}" for net, level in SIDES[0].state(1, 0).items())
-    lines = [f"* reference run at slew {slew:g} s and load {load:g} F", *spice.model_lines(TT), f".include {SCHEMATIC}",
-             "vdd vdd 0 1.2", "vda da 0 1.2", "vdb db 0 1.2",
-             f"vclk clk 0 pwl(0 0 {latch.START:g} 0 {latch.START + length:g} 1.2)",
-             "x1 da db clk clk qa qb vdd 0 wdx_dupdff_1", f"cqa qa 0 {load:g}", "cqb qb 0 1f", f".ic {state}",
-             ".control", "tran 0.02p 1.5n 0 0.2p",
-             "meas tran delay when v(qa)=0.6 rise=last", "meas tran low when v(qa)=0.24 rise=last",
-             "meas tran high when v(qa)=0.96 rise=last", "print delay low high", ".endc", ".end"]
-    (tmp_path / "reference.sp").write_text("\n".join(lines) + "\n")
-    spice.write_spiceinit(tmp_path)
-    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=300)
-    values = {}
-    for line in done.stdout.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[1] == "=" and words[0] in ("delay", "low", "high"):
-            values[words[0]] = float(words[2])
-    assert set(values) == {"delay", "low", "high"}, done.stdout[-2000:]
-    assert found["rise"]["delay"][0, 0] == pytest.approx(values["delay"] - middle, rel=0.01)
-    assert found["rise"]["slew"][0, 0] == pytest.approx(values["high"] - values["low"], rel=0.01)
+    circuit = ["vdd vdd 0 1.2", "vda da 0 1.2", "vdb db 0 1.2",
+               f"vclk clk 0 pwl(0 0 {latch.START:g} 0 {latch.START + length:g} 1.2)",
+               "x1 da db clk clk qa qb vdd 0 wdx_dupdff_1", f"cqa qa 0 {load:g}", "cqb qb 0 1f", f".ic {state}"]
+    time_50, out_slew = spice.fine_edge(tmp_path, TT, SCHEMATIC, circuit, "qa", 1.5e-9)
+    assert found["rise"]["delay"][0, 0] == pytest.approx(time_50 - middle, rel=0.01)
+    assert found["rise"]["slew"][0, 0] == pytest.approx(out_slew, rel=0.01)

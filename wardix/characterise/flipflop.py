@@ -1,12 +1,12 @@
 """Tables of a rising-edge flip-flop: clock to output, constraints, pin figures and leakage."""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from wardix.characterise.bench import Copy, Deck, ramp
-from wardix.characterise.latch import CONSTRAINT_SLEWS, PASS_FAIL_STEP, SLEWS, START, delay_table
+from wardix.characterise.latch import (CONSTRAINT_SLEWS, PASS_FAIL_STEP, SLEWS, START, delay_table, leakage_power,
+                                       leakage_run, single_decks)
 from wardix.characterise.measure import (MeasureError, Search, charge, excursion, hold_passes, ramp_length, settled,
                                          setup_passes, transition)
 
@@ -52,9 +52,8 @@ BREAKPOINT_SHARE = 1.6
 
 def clock_delay(task, netlist, folder):
     cell = task.cell
-    copies = [Copy("rise", {cell.data: 1, cell.clock: 0}, cell.state(1, 0)),
-              Copy("fall", {cell.data: 0, cell.clock: 0}, cell.state(0, 1))]
-    decks = {copy.name: cell.deck(netlist, task.corner, [copy], grid=True) for copy in copies}
+    decks = single_decks(task, netlist, [Copy("rise", {cell.data: 1, cell.clock: 0}, cell.state(1, 0)),
+                                         Copy("fall", {cell.data: 0, cell.clock: 0}, cell.state(0, 1))])
     return delay_table(task, decks, folder, cell.clock, {"rise": 0, "fall": 0}, BREAKPOINT_SHARE)
 
 
@@ -277,24 +276,11 @@ def leakage_table(task, netlist, folder):
     states = [(data, clock, stored) for data in (0, 1) for clock in (0, 1) for stored in (0, 1)]
     copies = [Copy(f"s{data}{clock}{stored}", {cell.data: data, cell.clock: clock},
                    cell.state(stored if clock else data, stored)) for data, clock, stored in states]
-    deck = cell.deck(netlist, task.corner, copies)
-    session = deck.open(folder, task.name)
-    stop = 4e-9
-    task.point = "all eight states"
-    try:
-        task.runs += 1
-        data = session.transient(stop, 20e-12, deck.vectors(), [])
-    finally:
-        session.close()
+    data = leakage_run(task, netlist, folder, copies, "all eight states")
     found = {}
-    window = data["time"] >= 0.75 * stop
     for (level, clock, stored), copy in zip(states, copies):
         for side in sides:
             if not settled(data[f"v({copy.node(side.output)})"], vdd, stored):
                 raise MeasureError(task.where(f"state {copy.name} lost its stored value at {side.output}"))
-        amperes = -data[f"i({copy.supply()})"][window]
-        watts = vdd * float(np.mean(amperes))
-        if not math.isfinite(watts) or watts <= 0:
-            raise MeasureError(task.where(f"state {copy.name} draws {watts:.3g} W from the supply"))
-        found[(level, clock, stored)] = watts
+        found[(level, clock, stored)] = leakage_power(task, data, copy)
     return found

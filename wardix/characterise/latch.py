@@ -147,7 +147,7 @@ def delay_table(task, decks, folder, related, start_levels, spacing=BREAKPOINT_S
     return found
 
 
-def _single_decks(task, netlist, copies):
+def single_decks(task, netlist, copies):
     """A deck with fine windows for each copy alone."""
     cell = task.cell
     return {copy.name: cell.deck(netlist, task.corner, [copy], grid=True) for copy in copies}
@@ -155,15 +155,15 @@ def _single_decks(task, netlist, copies):
 
 def data_delay(task, netlist, folder):
     cell = task.cell
-    decks = _single_decks(task, netlist, [Copy("rise", {cell.data: 0, cell.enable: 1}),
-                                          Copy("fall", {cell.data: 1, cell.enable: 1})])
+    decks = single_decks(task, netlist, [Copy("rise", {cell.data: 0, cell.enable: 1}),
+                                         Copy("fall", {cell.data: 1, cell.enable: 1})])
     return delay_table(task, decks, folder, cell.data, {"rise": 0, "fall": 1})
 
 
 def enable_delay(task, netlist, folder):
     cell = task.cell
-    decks = _single_decks(task, netlist, [Copy("rise", {cell.data: 1, cell.enable: 0}, cell.storage[0]),
-                                          Copy("fall", {cell.data: 0, cell.enable: 0}, cell.storage[1])])
+    decks = single_decks(task, netlist, [Copy("rise", {cell.data: 1, cell.enable: 0}, cell.storage[0]),
+                                         Copy("fall", {cell.data: 0, cell.enable: 0}, cell.storage[1])])
     return delay_table(task, decks, folder, cell.enable, {"rise": 0, "fall": 0})
 
 
@@ -191,7 +191,7 @@ def constraint_table(task, netlist, folder, kind):
     for name, level in (("rise", 0), ("fall", 1)):
         rising = not level
         copy = Copy(name, {cell.data: level, cell.enable: 1})
-        deck = _single_decks(task, netlist, [copy])[name]
+        deck = single_decks(task, netlist, [copy])[name]
         session = deck.open(folder, f"{task.name}_{name}")
         try:
             for data_index, enable_index in ((0, 0), (1, 0), (0, 1), (1, 1)):
@@ -323,30 +323,40 @@ def pin_table(task, netlist, folder):
 
 # leakage in every state
 
+LEAKAGE_STOP = 4e-9
+
+
+def leakage_run(task, netlist, folder, copies, point):
+    """One run of a copy in each state, long enough for every state to settle."""
+    deck = task.cell.deck(netlist, task.corner, copies)
+    session = deck.open(folder, task.name)
+    task.point = point
+    try:
+        task.runs += 1
+        return session.transient(LEAKAGE_STOP, 20e-12, deck.vectors(), [])
+    finally:
+        session.close()
+
+
+def leakage_power(task, data, copy):
+    """Supply power of a copy over the last quarter of the leakage run."""
+    amperes = -data[f"i({copy.supply()})"][data["time"] >= 0.75 * LEAKAGE_STOP]
+    watts = task.corner.vdd * float(np.mean(amperes))
+    if not math.isfinite(watts) or watts <= 0:
+        raise MeasureError(task.where(f"state {copy.name} draws {watts:.3g} W from the supply"))
+    return watts
+
+
 def leakage_table(task, netlist, folder):
     """{(data, enable, stored): watts} from the supply current once the state has settled."""
     cell, vdd = task.cell, task.corner.vdd
     states = [(0, 1, 0), (1, 1, 1), (0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1)]
     copies = [Copy(f"s{data}{enable}{stored}", {cell.data: data, cell.enable: enable},
                    cell.storage[stored] if not enable else {}) for data, enable, stored in states]
-    deck = cell.deck(netlist, task.corner, copies)
-    session = deck.open(folder, task.name)
-    stop = 4e-9
-    task.point = "all six states"
-    try:
-        task.runs += 1
-        data = session.transient(stop, 20e-12, deck.vectors(), [])
-    finally:
-        session.close()
+    data = leakage_run(task, netlist, folder, copies, "all six states")
     found = {}
-    window = data["time"] >= 0.75 * stop
     for (level, enable, stored), copy in zip(states, copies):
-        volts = data[f"v({copy.node(cell.output)})"]
-        if not settled(volts, vdd, stored):
+        if not settled(data[f"v({copy.node(cell.output)})"], vdd, stored):
             raise MeasureError(task.where(f"state {copy.name} lost its stored value"))
-        amperes = -data[f"i({copy.supply()})"][window]
-        watts = vdd * float(np.mean(amperes))
-        if not math.isfinite(watts) or watts <= 0:
-            raise MeasureError(task.where(f"state {copy.name} draws {watts:.3g} W from the supply"))
-        found[(level, enable, stored)] = watts
+        found[(level, enable, stored)] = leakage_power(task, data, copy)
     return found

@@ -163,110 +163,90 @@ def _constraints(writer, related, edge, results):
         writer.close()
 
 
-def _side_pins(writer, side, results):
-    """The output and the two inputs of one side, with their arcs, constraints and pin energies."""
-    data, enable, output = side.data, side.enable, side.output
+def _passive_power(writer, energies, when=None):
+    writer.open("internal_power ()")
+    if when:
+        writer.line(f'when : "{when}";')
+    writer.table("rise_power", "passive_power_5", energies[0], PJ, PASSIVE_INDEXES)
+    writer.table("fall_power", "passive_power_5", energies[1], PJ, PASSIVE_INDEXES)
+    writer.close()
+
+
+def _output_pin(writer, output, arcs, results):
+    """arcs: (related pin, timing sense, timing type, table) of each arc; the powers follow all the arcs."""
     writer.open(f"pin ({output})")
     writer.line('direction : "output";')
     writer.line('function : "IQ";')
     writer.line(f"max_capacitance : {_number(LOADS[-1], PF)};")
-    _arc(writer, data, "positive_unate", "combinational", results["data_delay"])
-    _arc(writer, enable, "non_unate", "rising_edge", results["enable_delay"])
-    _output_power(writer, data, results["data_delay"])
-    _output_power(writer, enable, results["enable_delay"])
+    for related, sense, kind, table in arcs:
+        _arc(writer, related, sense, kind, results[table])
+    for related, _, _, table in arcs:
+        _output_power(writer, related, results[table])
     writer.close()
 
+
+def _data_pin(writer, data, clock, edge, results, powers):
+    """powers: (when, energies) of each passive power of the data pin."""
     writer.open(f"pin ({data})")
     writer.line('direction : "input";')
     _capacitance(writer, results["pins"]["capacitance"][data])
-    _constraints(writer, enable, "falling", results)
-    writer.open("internal_power ()")
-    writer.line(f'when : "!{enable}";')
-    writer.table("rise_power", "passive_power_5", results["pins"]["data"][0], PJ, PASSIVE_INDEXES)
-    writer.table("fall_power", "passive_power_5", results["pins"]["data"][1], PJ, PASSIVE_INDEXES)
-    writer.close()
+    _constraints(writer, clock, edge, results)
+    for when, energies in powers:
+        _passive_power(writer, energies, when)
     writer.close()
 
-    writer.open(f"pin ({enable})")
+
+def _clock_pin(writer, clock, results, energies):
+    writer.open(f"pin ({clock})")
     writer.line("clock : true;")
     writer.line('direction : "input";')
-    _capacitance(writer, results["pins"]["capacitance"][enable])
-    writer.open("internal_power ()")
-    writer.table("rise_power", "passive_power_5", results["pins"]["enable"][0], PJ, PASSIVE_INDEXES)
-    writer.table("fall_power", "passive_power_5", results["pins"]["enable"][1], PJ, PASSIVE_INDEXES)
+    _capacitance(writer, results["pins"]["capacitance"][clock])
+    _passive_power(writer, energies)
     writer.close()
-    writer.close()
+
+
+def _side_pins(writer, side, results):
+    """The output and the two inputs of one side, with their arcs, constraints and pin energies."""
+    data, enable = side.data, side.enable
+    _output_pin(writer, side.output, [(data, "positive_unate", "combinational", "data_delay"),
+                                      (enable, "non_unate", "rising_edge", "enable_delay")], results)
+    _data_pin(writer, data, enable, "falling", results, [(f"!{enable}", results["pins"]["data"])])
+    _clock_pin(writer, enable, results, results["pins"]["enable"])
 
 
 def _flip_flop_pins(writer, side, results):
     """The output and the two inputs of one side of a flip-flop, with the clock arc, constraints and pin energies.
 
     Data edges move no output at either clock level, so the data pin has an energy for each."""
-    data, clock, output = side.data, side.clock, side.output
-    writer.open(f"pin ({output})")
-    writer.line('direction : "output";')
-    writer.line('function : "IQ";')
-    writer.line(f"max_capacitance : {_number(LOADS[-1], PF)};")
-    _arc(writer, clock, "non_unate", "rising_edge", results["clock_delay"])
-    _output_power(writer, clock, results["clock_delay"])
-    writer.close()
-
-    writer.open(f"pin ({data})")
-    writer.line('direction : "input";')
-    _capacitance(writer, results["pins"]["capacitance"][data])
-    _constraints(writer, clock, "rising", results)
-    for level, when in ((0, f"!{clock}"), (1, clock)):
-        writer.open("internal_power ()")
-        writer.line(f'when : "{when}";')
-        writer.table("rise_power", "passive_power_5", results["pins"]["data"][level][0], PJ, PASSIVE_INDEXES)
-        writer.table("fall_power", "passive_power_5", results["pins"]["data"][level][1], PJ, PASSIVE_INDEXES)
-        writer.close()
-    writer.close()
-
-    writer.open(f"pin ({clock})")
-    writer.line("clock : true;")
-    writer.line('direction : "input";')
-    _capacitance(writer, results["pins"]["capacitance"][clock])
-    writer.open("internal_power ()")
-    writer.table("rise_power", "passive_power_5", results["pins"]["clock"][0], PJ, PASSIVE_INDEXES)
-    writer.table("fall_power", "passive_power_5", results["pins"]["clock"][1], PJ, PASSIVE_INDEXES)
-    writer.close()
-    writer.close()
-
-
-def flip_flop_group(writer, sides, area, parts):
-    """A flip-flop of one side, or a duplexed one whose sides each have their own pins and arcs, storing on the
-    rising edge of all its clocks together."""
-    first = sides[0]
-    writer.open(f"cell ({first.name})")
-    writer.line(f"area : {area:.6g};")
-    _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], [side.clock for side in sides],
-                                           [side.output for side in sides]))
-    for side, results in zip(sides, parts):
-        _flip_flop_pins(writer, side, results)
-    writer.open("ff (IQ,IQN)")
-    writer.line(f'clocked_on : "{" & ".join(side.clock for side in sides)}";')
-    writer.line(f'next_state : "{first.data}";')
-    writer.close()
-    writer.close()
+    data, clock = side.data, side.clock
+    _output_pin(writer, side.output, [(clock, "non_unate", "rising_edge", "clock_delay")], results)
+    energies = results["pins"]["data"]
+    _data_pin(writer, data, clock, "rising", results, [(f"!{clock}", energies[0]), (clock, energies[1])])
+    _clock_pin(writer, clock, results, results["pins"]["clock"])
 
 
 def cell_group(writer, sides, area, parts):
-    """A latch of one side, or a duplexed latch whose sides each have their own pins and arcs.
+    """A latch or flip-flop of one side, or a duplexed one whose sides each have their own pins and arcs.
 
-    Both outputs of a duplexed latch are the one stored value, written when both enables are high."""
+    Both outputs of a duplexed latch are the one stored value, written when both enables are high; a duplexed
+    flip-flop stores on the rising edge of all its clocks together."""
     first = sides[0]
-    if isinstance(first, FlipFlop):
-        return flip_flop_group(writer, sides, area, parts)
+    flip_flop = isinstance(first, FlipFlop)
+    clocks = [side.clock if flip_flop else side.enable for side in sides]
     writer.open(f"cell ({first.name})")
     writer.line(f"area : {area:.6g};")
-    _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], [side.enable for side in sides],
-                                           [side.output for side in sides]))
+    _leakage(writer, parts[0]["leakage"], ([side.data for side in sides], clocks, [side.output for side in sides]))
+    pins = _flip_flop_pins if flip_flop else _side_pins
     for side, results in zip(sides, parts):
-        _side_pins(writer, side, results)
-    writer.open("latch (IQ,IQN)")
-    writer.line(f'data_in : "{first.data}";')
-    writer.line(f'enable : "{" & ".join(side.enable for side in sides)}";')
+        pins(writer, side, results)
+    if flip_flop:
+        writer.open("ff (IQ,IQN)")
+        writer.line(f'clocked_on : "{" & ".join(clocks)}";')
+        writer.line(f'next_state : "{first.data}";')
+    else:
+        writer.open("latch (IQ,IQN)")
+        writer.line(f'data_in : "{first.data}";')
+        writer.line(f'enable : "{" & ".join(clocks)}";')
     writer.close()
     writer.close()
 

@@ -42,6 +42,30 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def fine_edge(folder, corner, netlist, circuit, output, stop):
+    """Time of the output's last rising 50 % point and its 20 to 80 % slew, from ngspice's own measures in one
+    batch run with a 0.2 ps step. circuit: the sources, instance, loads and initial conditions."""
+    vdd = corner.vdd
+    lines = [f"* {output} at a 0.2 ps step", *model_lines(corner), f".include {netlist}", *circuit,
+             ".control", f"tran 0.02p {stop:g} 0 0.2p",
+             f"meas tran delay when v({output})={0.5 * vdd:g} rise=last",
+             f"meas tran low when v({output})={0.2 * vdd:g} rise=last",
+             f"meas tran high when v({output})={0.8 * vdd:g} rise=last", "print delay low high", ".endc", ".end"]
+    folder = Path(folder)
+    (folder / "reference.sp").write_text("\n".join(lines) + "\n")
+    write_spiceinit(folder)
+    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=300)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in ("delay", "low", "high"):
+            values[words[0]] = float(words[2])
+    if set(values) != {"delay", "low", "high"}:
+        raise SimulationError(f"the fine run of {output} printed no delay, low and high:\n{done.stdout[-2000:]}")
+    return values["delay"], values["high"] - values["low"]
+
+
 class Session:
     """One ngspice process in pipe mode. Each transient writes its vectors to a file, which is read back."""
 
