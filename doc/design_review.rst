@@ -325,8 +325,8 @@ keeps 20 ps more overlap than it needs.
        6 CPU minutes. Strikes run one after another in one copy, with a
        3 ns read after each and a check that every storage node is back
        at its rail before the next. ``wdx_dicelat_1`` meets the limit.
-       ``wdx_duplat_1`` (about 750 CPU s) and ``wdx_dupdff_1`` (about
-       2300 CPU s) do not, and are listed in ``signoff/pending`` with
+       ``wdx_duplat_1`` (744 CPU s on two cores) and ``wdx_dupdff_1``
+       (2289 CPU s) do not, and are listed in ``signoff/pending`` with
        their figures.
    * - 19
      - Late-data strikes at the data's arrival and 100 ps after it miss
