@@ -247,8 +247,7 @@ def placed_control(bench, late):
     cell = bench.cell
     copies = [single(index, replace(opening(cell, late.kind, value), setup=late.setup))
               for index, value in enumerate((1, 0))]
-    vectors = [f"v({bench.node(copy, net)})" for copy in copies
-               for net in dict.fromkeys([*bench.watched(), cell.clock_pins[0].lower()])]
+    vectors = bench.strike_vectors(copies) + [vector for copy in copies for vector in bench.clock_vectors(copy)]
     data = bench.run_copies(copies, f"{late.kind}-placed", vectors)
     for copy in copies:
         condition = copy.condition

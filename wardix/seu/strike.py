@@ -1,6 +1,6 @@
 """Strikes on every net of one cell at one corner, in hold and before each closing edge."""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -296,7 +296,7 @@ class Bench:
             moves = [(start, closed), (start + SLAVE_OPEN, opened)]
         if condition.setup is not None:
             moves.append((start + self.close_source(condition), closed))
-        return moves[0][1] if kind == "late" else closed, moves
+        return (opened if kind == "late" else closed), moves
 
     def pin_points(self, copy, pin):
         """PWL points of one input pin over every slot: straight ramps of CLOCK_RAMP between levels."""
