@@ -632,3 +632,73 @@ def test_a_train_judges_a_filler_slot_by_its_value_and_reruns_the_rest_after_an_
     assert [name for name, _ in runs] == ["late", "late-rest"]
     assert [len(copy.slots) for copy in runs[1][1]] == [1, 1]
     assert bench.reruns == 1
+
+
+# the worst slave-write strike of the flip-flop's schematic at tt, from
+# `bench wdx_dupdff_1 --netlist cells/wdx_dupdff_1.spice --corner tt`
+FLOP_SCHEMATIC = Path(__file__).parent.parent / "cells" / "wdx_dupdff_1.spice"
+SLAVE_NET, SLAVE_AFTER, HARDENED_HIGH = "CLKA", 100e-12, 1075e-12
+CLOCK_SOURCE = 1.5e-9
+
+
+def flop_deck(strike_at, falls):
+    """Three flip-flops that hold 0 with DA and DB at 1, clocked by the kit's buffers and struck on CLKA: one with
+    the clocks held high and one for each falling edge, given as the mid-point of the clock source's fall."""
+    lines = ["* wdx_dupdff_1, the worst slave-write strike placed by hand", *spice.model_lines(TT),
+             f".include {FLOP_SCHEMATIC}", netlist.kit_subckts(spice.pdk_root(), ["sg13g2_buf_1", "sg13g2_inv_1"]),
+             "vsupply vdd 0 1.2"]
+    shape = strike.Exponential(20e-12, 200e-12)
+    data = f"pwl(0 0 {0.3e-9 - RAMP / 2:.6e} 0 {0.3e-9 + RAMP / 2:.6e} 1.2)"
+    for name, fall in (("open", None), *zip(("high", "early"), falls)):
+        clock = f"pwl(0 0 {CLOCK_SOURCE - RAMP / 2:.6e} 0 {CLOCK_SOURCE + RAMP / 2:.6e} 1.2"
+        clock += ")" if fall is None else f" {fall - RAMP / 2:.6e} 1.2 {fall + RAMP / 2:.6e} 0)"
+        for pin, source in (("da", data), ("db", data), ("clka", clock), ("clkb", clock)):
+            lines += [f"v{pin}_{name} s{pin}_{name} 0 {source}",
+                      f"xb{pin}_{name} {pin}_{name} s{pin}_{name} vdd 0 sg13g2_buf_1"]
+        lines += [f"xdut_{name} da_{name} db_{name} clka_{name} clkb_{name} qa_{name} qb_{name} vdd 0 wdx_dupdff_1",
+                  f"xqa_{name} nqa_{name} qa_{name} vdd 0 sg13g2_inv_1",
+                  f"xqb_{name} nqb_{name} qb_{name} vdd 0 sg13g2_inv_1",
+                  shape.line(f"istrike_{name}", f"{SLAVE_NET.lower()}_{name}", 1000e-15, strike_at, -1)]
+        for prefix in ("m_", "s_"):
+            lines += [f".ic v(xdut_{name}.{prefix}{node})={1.2 * level:g}" for node, level in cells.DICE[0].items()]
+    return "\n".join([*lines, *shape.grid([strike_at]), ".end"]) + "\n"
+
+
+def flop_run(folder, strike_at, falls):
+    nets = [f"clka_{name}" for name in ("open", "high", "early")]
+    nets += [f"xdut_{name}.s_{node}" for name in ("open", "high", "early") for node in ("va", "va_b", "vb", "vb_b")]
+    session = spice.Session(folder, flop_deck(strike_at, falls), "flop")
+    try:
+        return session.transient(CLOCK_SOURCE + HARDENED_HIGH + 3.2e-9, 100e-12, [f"v({net})" for net in nets])
+    finally:
+        session.close()
+
+
+@needs_ngspice
+def test_worst_slave_strike_by_hand_matches_the_hardened_high_time(tmp_path):
+    """A second simulation of the slave-write search at one point: the struck write with the clocks held high must
+    take between the hardened high time less a step and that time, and the slave must keep the new value with the
+    falling edge at the high time. The falling sources are moved by their error until the edges land."""
+    highs = (HARDENED_HIGH, HARDENED_HIGH - 25e-12)
+    falls = [CLOCK_SOURCE + high for high in highs]
+    strike_at = CLOCK_SOURCE + 0.05e-9 + SLAVE_AFTER
+    for attempt in range(2):
+        data = flop_run(tmp_path / f"place{attempt}", strike_at, falls)
+        rise = crossing(data, "clka_open", rising=True)
+        strike_at = rise + SLAVE_AFTER
+        falls = [fall - (crossing(data, f"clka_{name}", rising=False) - rise - high)
+                 for fall, name, high in zip(falls, ("high", "early"), highs)]
+    data = flop_run(tmp_path / "placed", strike_at, falls)
+    rise = crossing(data, "clka_open", rising=True)
+    for name, high in zip(("high", "early"), highs):
+        assert crossing(data, f"clka_{name}", rising=False) - rise == pytest.approx(high, abs=2e-12)
+    last = []
+    for node, rising in (("va", True), ("va_b", False), ("vb", True), ("vb_b", False)):
+        level = 0.9 * 1.2 if rising else 0.1 * 1.2
+        wave = data[f"v(xdut_open.s_{node})"]
+        assert (wave[-1] > level) if rising else (wave[-1] < level), node
+        last.append(crossings(data["time"], wave, level, rising=rising)[-1])
+    assert highs[1] < max(last) - rise <= highs[0]
+    end = data["time"][-1]
+    held = {node: float(np.interp(end, data["time"], data[f"v(xdut_high.s_{node})"])) for node in ("va", "va_b")}
+    assert held["va"] > 0.8 * 1.2 and held["va_b"] < 0.2 * 1.2
