@@ -374,6 +374,16 @@ with the edge 25 ps earlier, so the figures are upper bounds and not
 shown to be the least. The CPU times were taken with the other benches
 of the run sharing the machine's eight cores.
 
+Both searches are checked at one point by a second simulation in the unit
+tests, outside the bench. For ``wdx_duplat_1`` a deck written by hand
+places the worst late strike of the schematic at tt (``DA``, 100 ps after
+the arrival) with the enables held open and with the closing edge at the
+hardened setup time and a step earlier. For ``wdx_dupdff_1`` a deck of the
+same kind places the worst slave-write strike of the schematic at tt
+(``CLKA``, 100 ps after the rising edge, 1075 ps). In each, the struck
+write with the clock held open must take between the figure less 25 ps
+and the figure, and the value must be kept with the edge at the figure.
+
 Critical charge beside the kit's cells
 --------------------------------------
 
