@@ -1,0 +1,11 @@
+module garbled (clk_a, clk_b, in_a, in_b, qa, qb);
+ input clk_a;
+ input clk_b;
+ input in_a;
+ input in_b;
+ output qa;
+ output qb;
+ wire db;
+ inv_1 to_b (.A(in_b) .Y(db));
+ wdx_dupdff_1 ff (.DA(in_a), .DB(db), .CLKA(clk_a), .CLKB(clk_b), .QA(qa), .QB(qb));
+endmodule
