@@ -610,7 +610,8 @@ def sta_script(design, liberty, pins, table, tool, module, rules=None):
         lines.append(f"read_db {{{design.odb}}}")
     else:
         lines += [f"read_verilog {{{design.netlist}}}", f"link_design {module}"]
-    lines.append(f"read_sdc {{{design.sdc}}}")
+    # ORFS writes the final SDC with ideal clocks and propagates them in each script, so this one must too.
+    lines += [f"read_sdc {{{design.sdc}}}", "set_propagated_clock [all_clocks]"]
     if design.spef.is_file():
         lines.append(f"read_spef {{{design.spef}}}")
     else:

@@ -1,4 +1,3 @@
 create_clock -name clk -period 10 [get_ports clk]
 set_input_delay 1 -clock clk [get_ports {in_a in_b}]
 set_output_delay 1 -clock clk [get_ports {qa qb la lb}]
-set_propagated_clock [all_clocks]
