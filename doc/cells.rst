@@ -596,3 +596,42 @@ therefore sets 100 ps of setup uncertainty on the whole clock domain of
 the duplexed cells (50 ps at launch and 50 ps at capture) and 50 ps of
 hold uncertainty, and adds the hardened setup time on every path that ends
 at a duplexed cell.
+
+Conditions of use in a block
+----------------------------
+
+The figures below are the ones a block's constraints must carry. They come
+from ``seu_duplat`` and ``seu_dupdff`` in ``signoff run
+signoff/wardix.toml`` on this revision. ``python -m wardix.conditions``
+(in ``make test``, after the sign-off) compares them with what the strike
+benches of that run wrote, and with the numbers in the routed block's SDC,
+so a stale table or a stale SDC fails.
+
+.. list-table:: Conditions of use of the duplexed cells
+   :header-rows: 1
+
+   * - Cell
+     - Hardened setup, tt (ps)
+     - Hardened setup, ss (ps)
+     - Hardened high, tt (ps)
+     - Hardened high, ss (ps)
+     - A and B skew (ps)
+   * - wdx_duplat_1
+     - 1100
+     - 1450
+     -
+     -
+     - 50
+   * - wdx_dupdff_1
+     - 1200
+     - 1650
+     - 1250
+     - 1650
+     - 50
+
+A block sets the skew bound twice as setup uncertainty on the whole clock
+domain of the duplexed cells (50 ps at launch and 50 ps at capture), and
+once as hold uncertainty. It adds the largest hardened setup time at ss
+to the setup uncertainty of every clock or enable pin of a duplexed cell,
+and sets the largest hardened high time at ss as the clocks' minimum
+pulse width.
