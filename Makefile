@@ -20,12 +20,12 @@ LIBERTY := build/lib/wardix_typ_1p20V_25C.lib build/lib/wardix_slow_1p08V_125C.l
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 # cells/, lef/, lib/ and signoff/ are also folders, so these targets must be phony
-.PHONY: all cells lef extract lib verilog views report unit signoff budget pending test clean
+.PHONY: all cells lef extract lib verilog block views report unit signoff budget pending test clean
 
 # test runs its parts in order, even under -j
 .NOTPARALLEL: test
 
-all: cells lef extract lib verilog
+all: cells lef extract lib verilog block
 
 cells: $(GDS)
 lef: $(LEF)
@@ -44,6 +44,24 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/wardix.toml
 
 $(LIBERTY) &: $(EXTRACTED) $(LEF) $(CHARACTERISER)
 	$(PYTHON) -m wardix.characterise --out build/lib $(CELLS)
+
+# demonstration block, routed by OpenROAD-flow-scripts
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/wardix_block/base
+BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl)
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+# ORFS does not track every input of every stage, so the block is always rebuilt from scratch.
+# It runs inside build/block, because the final report writes a scratch file into its working
+# folder, and yosys keeps a history file under XDG_STATE_HOME.
+$(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) $(GDS) $(LEF) $(LIBERTY) $(wildcard lef/*.lef) $(TYPICAL)
+	@test -n "$(FLOW_HOME)" || { echo "error: FLOW_HOME names no OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)/scratch
+	TMPDIR=$(CURDIR)/$(BLOCK_WORK)/scratch XDG_STATE_HOME=$(CURDIR)/$(BLOCK_WORK)/scratch \
+		$(MAKE) -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
 
 # specify blocks from the committed typical Liberty, for the rebuilt check against cells/
 build/verilog/%.v: cells/%.v $(TYPICAL) wardix/verilog.py

@@ -1,0 +1,36 @@
+current_design wardix_block
+
+set clk_period 5.0
+set io_delay 1.0
+
+# Conditions of use of wdx_duplat_1 and wdx_dupdff_1 (doc/cells.rst), in ns.
+# Launch and capture skew between CLKA and CLKB, 50 ps each, and the hold allowance.
+set ab_setup_uncertainty 0.100
+set ab_hold_uncertainty 0.050
+# Hardened setup time, wdx_dupdff_1 at ss from seu_dupdff in signoff run signoff/wardix.toml.
+# It covers wdx_duplat_1 too, whose figure from seu_duplat is 1.450 ns at ss.
+set hardened_setup 1.650
+# Hardened high time, wdx_dupdff_1 at ss from seu_dupdff in signoff run signoff/wardix.toml.
+set hardened_high 1.650
+
+# clocks
+create_clock -name clk -period $clk_period [get_ports {clk_a clk_b}]
+create_clock -name en -period $clk_period -waveform [list [expr {$clk_period / 2}] $clk_period] \
+    [get_ports {en_a en_b}]
+create_clock -name cfg -period $clk_period [get_ports cfg_we]
+
+# duplexed cells
+set_clock_uncertainty -setup $ab_setup_uncertainty [get_clocks {clk en}]
+set_clock_uncertainty -hold $ab_hold_uncertainty [get_clocks {clk en}]
+set_min_pulse_width -high $hardened_high [get_clocks {clk en}]
+
+# A pin's uncertainty replaces its clock's in OpenSTA, so the skew allowance is added back
+# in here and the hold figure repeated.
+set duplexed_clock_pins [get_pins {*/CLKA */CLKB */GATEA */GATEB}]
+set_clock_uncertainty -setup [expr {$ab_setup_uncertainty + $hardened_setup}] $duplexed_clock_pins
+set_clock_uncertainty -hold $ab_hold_uncertainty $duplexed_clock_pins
+
+# ports
+set_input_delay $io_delay -clock clk [get_ports {din_a[*] din_b[*]}]
+set_input_delay $io_delay -clock cfg [get_ports {cfg[*]}]
+set_output_delay $io_delay -clock clk [all_outputs]
