@@ -3,14 +3,14 @@ current_design wardix_block
 set clk_period 5.0
 set io_delay 1.0
 
-# Conditions of use of wdx_duplat_1 and wdx_dupdff_1 (doc/cells.rst), in ns.
-# Launch and capture skew between CLKA and CLKB, 50 ps each, and the hold allowance.
+# Conditions of use of wdx_duplat_1 and wdx_dupdff_1 in doc/cells.rst, in ns
+# 50 ps launch and 50 ps capture skew between the A and B clock pins, and 50 ps for hold
 set ab_setup_uncertainty 0.100
 set ab_hold_uncertainty 0.050
-# Hardened setup time, wdx_dupdff_1 at ss from seu_dupdff in signoff run signoff/wardix.toml.
-# It covers wdx_duplat_1 too, whose figure from seu_duplat is 1.450 ns at ss.
+# hardened setup time of wdx_dupdff_1 at ss, seu_dupdff in signoff run signoff/wardix.toml;
+# it covers wdx_duplat_1, whose figure at ss from seu_duplat is 1.450 ns
 set hardened_setup 1.650
-# Hardened high time, wdx_dupdff_1 at ss from seu_dupdff in signoff run signoff/wardix.toml.
+# hardened high time of wdx_dupdff_1 at ss, seu_dupdff in signoff run signoff/wardix.toml
 set hardened_high 1.650
 
 # clocks
