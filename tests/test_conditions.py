@@ -90,3 +90,10 @@ def test_the_command_fails_on_a_stale_sdc(capsys):
     assert conditions.main(["--doc", str(CASES / "cells.rst"), "--sdc", str(CASES / "constraint.sdc")]) == 0
     assert conditions.main(["--doc", str(CASES / "cells.rst"), "--sdc", str(CASES / "stale_setup.sdc")]) == 1
     assert "hardened_setup" in capsys.readouterr().err
+
+
+def test_the_block_clock_high_phase_covers_the_hardened_high_time():
+    period = [line.split()[2] for line in (ROOT / "block" / "constraint.sdc").read_text().splitlines()
+              if line.startswith("set clk_period ")]
+    assert len(period) == 1
+    assert float(period[0]) / 2 >= conditions.sdc_values(ROOT / "block" / "constraint.sdc")["hardened_high"]
