@@ -55,8 +55,9 @@ Constraints
 
 The clock period is 5 ns, with 1 ns of input and output delay. The
 figures for the duplexed cells sit at the top of the SDC as plain ``set``
-lines, and ``tests/test_block.py`` reads them back against the conditions
-of use.
+lines. ``python -m wardix.conditions`` (in ``make test``) and its unit
+test read them back against the table of conditions of use in Cells, so a
+stale SDC fails.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,7 @@ of use.
    * - setup uncertainty of ``clk`` and ``en``
      - 100 ps
      - 50 ps launch and 50 ps capture skew between the A and B pins,
-       Conditions of use of ``wdx_dupdff_1`` in ``doc/cells.rst``
+       Conditions of use in a block, in Cells
    * - hold uncertainty of ``clk`` and ``en``
      - 50 ps
      - the same section
@@ -138,12 +139,14 @@ under ``taskset -c 0,1``.
 Results
 -------
 
-The table comes from ``make block`` on this revision. The timing and skew
-figures are OpenSTA in OpenROAD on ``6_final.odb`` with ``6_final.sdc``
-and ``6_final.spef`` (OpenRCX, the platform's rules, one extraction for
-both corners), with the kit's and our Liberty of each corner. Skew is the
-difference between the arrival of the clock edge at the A and B pins of
-each cell, for both edges.
+The table comes from ``make block`` on this revision. The skew is the
+independence bench's (``signoff sim signoff/wardix.toml independence``):
+the largest difference over the duplexed cells between the arrivals at
+their A and B clock or enable pins, early and late, in OpenSTA on
+``6_final.odb`` with ``6_final.sdc`` and ``6_final.spef`` (OpenRCX with
+the platform's rules, one extraction for both corners) and the kit's and
+our Liberty of each corner. The latency and slack figures come from an
+OpenSTA session on the same files that is not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -159,12 +162,13 @@ each cell, for both edges.
    * - cell area, utilisation
      - 1381 um\ :sup:`2` (722 um\ :sup:`2` Wardix), 42 % of the core
      -
-   * - largest ``CLKA`` to ``CLKB`` skew
-     - 1.2 ps
-     - 2.0 ps
-   * - largest ``GATEA`` to ``GATEB`` skew
-     - 0.8 ps
+   * - largest A to B skew of a duplexed cell (``state[1].flop``,
+       ``CLKA`` to ``CLKB``)
      - 1.3 ps
+     - 2.0 ps
+   * - A and B fan-in cones that share a net or a cell
+     - 0 of 6 duplexed cells
+     - 0 of 6
    * - clock latency at the flip-flops
      - 135 ps
      - 213 ps

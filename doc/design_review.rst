@@ -94,9 +94,11 @@ No requirement was eased in any of the three reviews. The storage nodes are
      - The A and B skew is bounded to 50 ps, which the block's SDC adds to
        the setup and hold uncertainty and the routed block checks. The skew
        bench drives each side's data at its own setup time.
-     - The write-path bench of ``wdx_duplat_1`` (write completes up to
-       90 ps of skew at tt and 110 ps at ss). The block's part comes with
-       the routed block and its independence bench.
+     - The write-path benches of ``wdx_duplat_1`` (write completes up to
+       90 ps of skew at tt and 110 ps at ss) and ``wdx_dupdff_1`` (130 and
+       155 ps). In the routed block the SDC carries the uncertainty, and
+       the independence bench finds at most 2 ps between the A and B
+       clock or enable pins (``block_ab_skew``).
    * - 6
      - QA was read from ``va_b``, the node that the A path forces. With
        GATEA high alone and DA opposite to the state, ``va_b`` sat at
@@ -162,8 +164,9 @@ No requirement was eased in any of the three reviews. The storage nodes are
      - low
      - The block sets its own tracks (0.48 um in x and 0.42 um in y, Metal1
        to Metal5), and every signal pin is at least one site wide.
-     - Not built yet. Comes with the routed block (the routed check of
-       ``signoff`` and the detailed router's log).
+     - ``block/make_tracks.tcl``. The routed check of ``signoff`` passes,
+       and the detailed router's log reports no standard-cell pin without an
+       access point (Demonstration block, Results).
    * - 11
      - ``wdx_duplat_1`` stores 0 with both enables high, and DA and DB rise
        200 ps before the closing edge, which the Liberty setup allows. A
@@ -179,8 +182,9 @@ No requirement was eased in any of the three reviews. The storage nodes are
        Cells as a condition of use, and added to the setup uncertainty in
        the block's SDC.
      - Locked rows ``*_hardened_setup`` and ``*_late_strikes``, met by
-       ``wdx_duplat_1`` (1450 ps at ss, 204 late strikes). The SDC comes
-       with the routed block.
+       ``wdx_duplat_1`` (1450 ps at ss, 204 late strikes) and
+       ``wdx_dupdff_1`` (1650 ps, 437). The block's SDC adds the larger
+       figure, and ``python -m wardix.conditions`` checks it.
    * - 12
      - When CLKB is 50 ps after CLKA at a launching flip-flop, its slave
        changes only once both clocks are high, so QA leaves 50 ps later
@@ -196,9 +200,8 @@ No requirement was eased in any of the three reviews. The storage nodes are
        widened by finding 21. The skew bench drives each side's data at its
        own setup time plus 50 ps, measured from its own clock.
      - Locked ``*_skew`` rows, which now carry the extra 50 ps, met by
-       ``wdx_duplat_1``, and ``block_ab_skew``. The SDC and
-       ``block_ab_skew`` come with the routed block and its independence
-       bench.
+       ``wdx_duplat_1`` and ``wdx_dupdff_1``, the block's SDC, and
+       ``block_ab_skew``, met by the routed block.
    * - 13
      - Seven of the ten cells had no spacing, strike or write-path row in
        the locked limits. A reset flip-flop with two storage nodes 0.8 um
@@ -273,7 +276,8 @@ them were routed in OpenROAD on the kit's technology LEF.
      - None now. Dropping the four nets to Metal1 across a gap between
        columns would need more than the 1.06 um that a gap has, so the cost
        is taken and watched in the block.
-     - Routing figures of the routed block, when it is built.
+     - The routed block, whose routed check passes (Demonstration block). The
+       Metal4 use of the latch's nets has not been measured there.
    * - 17
      - The LEF had no antenna figures, so the router's antenna repair saw
        no gate on ``D`` or ``GATE``.
@@ -371,8 +375,8 @@ keeps 20 ps more overlap than it needs.
      - 100 ps of setup uncertainty on the whole clock domain of the
        duplexed cells, so paths to a kit flip-flop or an output are covered
        too. The condition of use in Cells says the same.
-     - The condition of use in Cells for ``wdx_dupdff_1``. The block's
-       SDC is not built yet and comes with the routed block.
+     - The condition of use in Cells for ``wdx_dupdff_1``, and the
+       block's SDC, which ``python -m wardix.conditions`` reads back.
    * - 22
      - The coverage floors let a storage-only bench pass. A floor of 8 late
        strikes is met by the four storage nodes at two instants, nothing
@@ -385,8 +389,10 @@ keeps 20 ps more overlap than it needs.
        of them must be traced.
      - Locked rows ``*_unstruck``, ``*_late_strikes``,
        ``block_cells_checked`` (at least 8) and ``block_untraced``. The
-       strike rows are met by the three core cells. The block rows come
-       with the routed block and its independence bench.
+       strike rows are met by the three core cells, and
+       ``block_untraced`` by the routed block. ``block_cells_checked``
+       counts two of the eight duplexed cells and stays pending until the
+       other six are drawn.
 
 Hold strikes on data inputs
 ---------------------------
