@@ -8,7 +8,7 @@ import numpy as np
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import crossings
 from wardix.seu.strike import (DATA_AT, EDGE_AT, OPEN_RUN, SLAVE_OPEN, Condition, RefusedRun, Slot, Strike,
-                               alternate, check_moved, final_levels, single)
+                               alternate, final_levels, single)
 
 # strike instants after the data's arrival or the opening edge
 STEP = 50e-12
@@ -211,16 +211,6 @@ def write_levels(cell, slot):
     return levels
 
 
-def moved(bench, data, copy, number):
-    strike = copy.slots[number].strike
-    part = window(data, copy, number, bench)
-    after = part["time"] >= copy.start(number) + strike.time
-    excursion = float(np.max(np.abs(part[f"v({bench.node(copy, strike.net)})"][after] - strike.level)))
-    check_moved(excursion, f"{bench.cell.name} at {bench.corner}: a {bench.ceiling:g} fC strike on {strike.net} "
-                           f"({strike.condition.label(bench.cell)})")
-    return excursion
-
-
 def open_strikes(bench, late):
     """Every strike at the ceiling with the clock held open, slot after slot: the time each write takes."""
     for condition in late.conditions:
@@ -230,7 +220,7 @@ def open_strikes(bench, late):
 
     def judge(data, copy, number):
         strike = copy.slots[number].strike
-        strike.excursion = moved(bench, data, copy, number)
+        strike.excursion = bench.moved(data, copy, number)
         strike.completion = written(bench, data, copy, number)
         if strike.completion is None:
             raise RefusedRun(f"{bench.cell.name} at {bench.corner}: the write struck on {strike.net} "
@@ -247,13 +237,18 @@ def placed_control(bench, late):
     cell = bench.cell
     copies = [single(index, replace(opening(cell, late.kind, value), setup=late.setup))
               for index, value in enumerate((1, 0))]
-    vectors = bench.strike_vectors(copies) + [vector for copy in copies for vector in bench.clock_vectors(copy)]
-    data = bench.run_copies(copies, f"{late.kind}-placed", vectors)
+    data = bench.run_copies(copies, f"{late.kind}-placed", bench.slot_vectors(copies))
     for copy in copies:
-        condition = copy.condition
-        check_edge(bench, late, data, copy, 0, always=True)
-        if bench.judge(data, copy)[0]:
-            raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{condition.label(cell)}' loses the write")
+        plain_write_kept(bench, late, data, copy)
+
+
+def plain_write_kept(bench, late, data, copy):
+    """An unstruck one-slot copy with the closing edge placed: the edge lands where it was put, and the write
+    survives it."""
+    check_edge(bench, late, data, copy, 0, always=True)
+    if bench.judge(data, copy)[0]:
+        raise RefusedRun(f"{bench.cell.name} at {bench.corner}: the unstruck '{copy.condition.label(bench.cell)}' "
+                         f"loses the write")
 
 
 def check_edge(bench, late, data, copy, number, always=False):
@@ -285,7 +280,7 @@ def confirm(bench, late):
     def judge(data, copy, number):
         strike = copy.slots[number].strike
         check_edge(bench, late, data, copy, number)
-        moved(bench, data, copy, number)
+        bench.moved(data, copy, number)
         strike.lost, strike.undecided = bench.judge(data, copy, number)
         return not strike.lost
 
@@ -303,16 +298,7 @@ def short(bench, late):
     early = late.setup - SETUP_STEP
     copies = [single(0, replace(late.worst.condition, setup=early), late.worst),
               single(1, replace(opening(cell, late.kind, value), setup=early))]
-    vectors = []
-    for copy in copies:
-        nets = [cell.clock_pins[0].lower(), *final_levels(cell, copy.condition)]
-        if copy.strike:
-            nets = [copy.strike.net, *nets]
-        vectors += [f"v({bench.node(copy, net)})" for net in dict.fromkeys(nets)]
-    data = bench.run_copies(copies, f"{late.kind}-short", vectors)
-    check_edge(bench, late, data, copies[1], 0, always=True)
-    if bench.judge(data, copies[1])[0]:
-        raise RefusedRun(f"{cell.name} at {bench.corner}: the unstruck '{copies[1].condition.label(cell)}' loses "
-                         f"the write")
-    moved(bench, data, copies[0], 0)
+    data = bench.run_copies(copies, f"{late.kind}-short", bench.slot_vectors(copies))
+    plain_write_kept(bench, late, data, copies[1])
+    bench.moved(data, copies[0], 0)
     late.short_lost, _ = bench.judge(data, copies[0])

@@ -535,7 +535,7 @@ class Bench:
             return judge(data, copy, number)
 
         copy = self.laid(0, slots)
-        data = self.run_copies([copy], name, unique(self.strike_vectors([copy]) + self.clock_vectors(copy)))
+        data = self.run_copies([copy], name, self.slot_vectors([copy]))
         for number in range(len(slots)):
             if not (clean(data, copy, number) and self.recovered(data, copy, number)):
                 rest = slots[number + 1:]
@@ -546,26 +546,34 @@ class Bench:
             return
         self.reruns += 1
         copies = [self.laid(index, [slot]) for index, slot in enumerate(rest)]
-        data = self.run_copies(copies, f"{name}-rest", unique(
-            self.strike_vectors(copies) + [vector for copy in copies for vector in self.clock_vectors(copy)]))
+        data = self.run_copies(copies, f"{name}-rest", self.slot_vectors(copies))
         for copy in copies:
             clean(data, copy, 0)
 
     def clock_vectors(self, copy):
         return [f"v({self.node(copy, self.cell.clock_pins[0])})"]
 
-    def ceiling_slot(self, data, copy, number):
+    def slot_vectors(self, copies):
+        """What a slot's judgement reads: the struck nets, the storage nodes and the clock."""
+        return unique(self.strike_vectors(copies) + [vector for copy in copies for vector in self.clock_vectors(copy)])
+
+    def moved(self, data, copy, number):
+        """Largest move of the struck net from the strike to the slot's read, after checking every net it hits."""
         strike = copy.slots[number].strike
         start = copy.start(number)
         times = data["time"]
-        window = (times >= start + strike.time) & (times <= start + self.read_time(strike.condition))
+        window = (times >= start + strike.time) & (times <= start + self.read_time(copy.slots[number].condition))
         moves = []
         for net, _, level in strike.targets():
             volts = data[f"v({self.node(copy, net)})"]
             moves.append(float(np.max(np.abs(volts[window] - level))))
             check_moved(moves[-1], f"{self.cell.name} at {self.corner}: a {self.ceiling:g} fC strike on "
                                    f"{net} ({strike.condition.label(self.cell)})")
-        strike.excursion = moves[0]
+        return moves[0]
+
+    def ceiling_slot(self, data, copy, number):
+        strike = copy.slots[number].strike
+        strike.excursion = self.moved(data, copy, number)
         upset, strike.undecided = self.judge(data, copy, number)
         strike.search.record(self.ceiling, upset)
         return not upset and self.recovered(data, copy, number)
