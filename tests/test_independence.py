@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from printed import figures
 from wardix import independence
 
 ROOT = Path(__file__).parent.parent
@@ -20,15 +21,6 @@ needs_sta = pytest.mark.skipif(shutil.which("sta") is None or not os.environ.get
 def row_limit(name, bound):
     rows = tomllib.loads((ROOT / "signoff" / "wardix.limits.toml").read_text())["spec"]
     return next(row[bound] for row in rows if row["name"] == name)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        found[name] = float(value)
-    return found
 
 
 @pytest.fixture

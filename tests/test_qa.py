@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from printed import figures
 from wardix import qa
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,16 +30,6 @@ def load_draw():
 
 
 draw = load_draw()
-
-
-def figures(stdout):
-    """name = number lines of the driver; any other line on stdout fails the test."""
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        found[name] = float(value)
-    return found
 
 
 @pytest.fixture
