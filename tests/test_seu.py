@@ -4,6 +4,7 @@ import csv
 import os
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -247,6 +248,75 @@ def test_strike_into_a_capacitor_gives_charge_over_capacitance(tmp_path, rise, f
     assert capacitor_step(tmp_path, shape, -1, "down") == pytest.approx(-0.5, rel=0.02)
 
 
+# the bench's breakpoint grid
+
+@pytest.mark.parametrize("share, good", [(-0.0011, False), (-0.0009, True), (0.0099, True), (0.0101, False)])
+def test_a_grid_is_judged_by_its_charge_into_ten_femtofarads(share, good):
+    assert (pulse.grid_faults(10e-15, 10e-15 * (1 + share)) == []) == good
+
+
+@pytest.mark.parametrize("shift_ps, good", [(5.1, False), (-5.1, False), (4.9, True), (-4.9, True)])
+def test_a_grid_is_judged_by_a_struck_write_against_a_fine_run(shift_ps, good):
+    assert (pulse.grid_faults(10e-15, 10e-15, 1.2e-9 + shift_ps * 1e-12, 1.2e-9) == []) == good
+
+
+@pytest.mark.parametrize("delivered, completion, fine", [(None, None, None), (float("nan"), None, None),
+                                                         (10e-15, 1.2e-9, None), (10e-15, float("nan"), 1.2e-9)])
+def test_a_grid_measure_that_is_missing_or_garbled_fails(delivered, completion, fine):
+    assert pulse.grid_faults(10e-15, delivered, completion, fine)
+
+
+def delivered_charge(tmp_path, rise, fall, grid, name):
+    """Charge of one strike into 10 fF with the bench's options and step."""
+    deck = "\n".join([f"* {name}", *spice.model_lines(TT), strike.OPTIONS, "c1 n 0 10f", "r1 n 0 1e12",
+                      pulse.exp_line("is1", "n", 10e-15, rise, fall, 0.5e-9, 1), *grid([0.5e-9], rise, fall),
+                      ".end"]) + "\n"
+    session = spice.Session(tmp_path / name, deck, name)
+    try:
+        data = session.transient(3.5e-9, strike.MAX_STEP, ["v(n)"])
+    finally:
+        session.close()
+    return float(data["v(n)"][-1]) * 10e-15
+
+
+@needs_ngspice
+@pytest.mark.parametrize("rise, fall", [(20e-12, 200e-12), (5e-12, 50e-12)])
+def test_the_bench_grid_delivers_the_charge_of_both_pulse_shapes(tmp_path, rise, fall):
+    assert pulse.grid_faults(10e-15, delivered_charge(tmp_path, rise, fall, strike.grid_lines, "bench")) == []
+
+
+@needs_ngspice
+def test_a_grid_twice_as_coarse_delivers_too_much_charge(tmp_path):
+    def coarser(times, rise, fall):
+        return strike.grid_lines(times, 2 * rise, 2 * fall)
+
+    faults = pulse.grid_faults(10e-15, delivered_charge(tmp_path, 5e-12, 50e-12, coarser, "coarser"))
+    assert len(faults) == 1 and "over Q" in faults[0]
+
+
+def struck_write(folder):
+    """Time the write of 1 into the duplexed latch's schematic at tt takes with DA struck 100 ps after the
+    arrival and the enables open, run as the late-data search runs it."""
+    bench = strike.Bench(DUPLEX, SCHEMATIC, "tt", 1.2, spice.model_lines(TT), strike.Exponential(20e-12, 200e-12),
+                         1000, folder)
+    found = late.control(bench, "late")
+    condition = next(item for item in found.conditions if item.data == 1 and round(item.after * 1e12) == 100)
+    level = found.levels[condition]["da"]
+    struck = strike.Strike("da", condition, bench.strike_time(condition), bench.sign(level), level, None)
+    copy = bench.laid(0, [strike.Slot(condition, struck)])
+    data = bench.run_copies([copy], "struck", bench.slot_vectors([copy]), step=late.WRITE_STEP)
+    return late.written(bench, data, copy, 0)
+
+
+@needs_ngspice
+def test_a_struck_write_is_timed_as_a_fine_run_times_it(tmp_path, monkeypatch):
+    timed = struck_write(tmp_path / "bench")
+    monkeypatch.setattr(strike, "OPTIONS", ".option klu method=gear reltol=1e-4 chgtol=1e-16")
+    monkeypatch.setattr(late, "WRITE_STEP", 1e-12)
+    fine = struck_write(tmp_path / "fine")
+    assert timed is not None and pulse.grid_faults(10e-15, 10e-15, timed, fine) == []
+
+
 @needs_ngspice
 def test_rectangle_into_a_capacitor_gives_charge_over_capacitance(tmp_path):
     assert capacitor_step(tmp_path, strike.Rectangle(10e-12), 1, "flat") == pytest.approx(0.5, rel=0.02)
@@ -362,26 +432,111 @@ def test_write_completes_when_every_node_stays_past_ninety_percent():
     assert late.completion(times, {"va": kicked, "va_b": falling}, {"va": 1, "va_b": 0}, 1.2, 0.2e-9) \
         == pytest.approx(0.509e-9, abs=1e-13)
     assert late.completion(times, waves, {"va": 0, "va_b": 1}, 1.2, 0.2e-9) is None
+    fallen = rising.copy()
+    fallen[90:] = 0.6
+    assert late.completion(times, {"va": fallen, "va_b": falling}, {"va": 1, "va_b": 0}, 1.2, 0.2e-9) is None
+
+
+def late_search(skip=(), unplaced=(), setup=325e-12):
+    """A late search of wdx_duplat_1 with instants 0 and 50 ps for each value. skip: (net, value, after_ps) left
+    unstruck with the clock open; unplaced: (net, value) with no placed strike. The strike at 50 ps is each net's
+    worst and the one placed."""
+    conditions, strikes = [], []
+    for value in (1, 0):
+        for after in (0, 50):
+            condition = strike.Condition("late", 1, value, 1 - value, after=after * 1e-12)
+            conditions.append(condition)
+            for net in LATE_NETS:
+                if (net, value, after) in skip:
+                    continue
+                placed = after == 50 and (net, value) not in unplaced
+                strikes.append(strike.Strike(net, condition, 0.6e-9, 1, 0.0, None, 1.0,
+                                             completion=(300 + after) * 1e-12, lost=False if placed else None))
+    nets = LATE_NETS + [net.lower() for net in DUPLEX.other_side]
+    result = strike.Result("wdx_duplat_1", "tt", nets, [])
+    result.late = late.Late("late", conditions, strikes, {1: 0.6e-9, 0: 0.6e-9}, {1: 60e-12, 0: 60e-12},
+                            setup=setup)
+    return result
+
+
+def test_a_fully_struck_and_placed_search_leaves_no_net_unstruck():
+    figures = table.figures(late_search(), DUPLEX, [])
+    assert figures["unstruck_nets"] == 0
+    assert figures["late_strikes"] == 2 * len(LATE_NETS)
+    assert figures["hardened_setup_ps"] == 325
+    assert figures["upsets"] == 0
 
 
 def test_a_late_net_left_unstruck_is_counted_once():
-    conditions = [strike.Condition("late", 1, 1, 0, after=after) for after in (0.0, 50e-12)]
-    strikes = []
-    for condition in conditions:
-        for net in LATE_NETS:
-            if condition.after and net == "vb":
-                continue
-            strikes.append(strike.Strike(net, condition, 0.6e-9, 1, 0.0, None, 1.0, completion=300e-12,
-                                         lost=False))
-    nets = LATE_NETS + [net.lower() for net in DUPLEX.other_side]
-    result = strike.Result("wdx_duplat_1", "tt", nets, [])
-    result.late = late.Late("late", conditions, strikes, {1: 0.6e-9}, {1: 60e-12}, setup=325e-12)
-    figures = table.figures(result, DUPLEX, [])
+    figures = table.figures(late_search(skip={("vb", 1, 50), ("vb", 0, 0)}, unplaced={("vb", 1)}), DUPLEX, [])
+    assert figures["unstruck_nets"] == 1
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_a_net_with_no_placed_strike_for_one_value_is_unstruck(value):
+    figures = table.figures(late_search(unplaced={("da_b", value)}), DUPLEX, [])
     assert figures["unstruck_nets"] == 1
     assert figures["late_strikes"] == 2 * len(LATE_NETS) - 1
-    assert figures["hardened_setup_ps"] == 325
-    strikes[0].lost = True
-    assert table.figures(result, DUPLEX, [])["upsets"] == 1
+
+
+def test_a_placed_strike_that_loses_the_write_fails_the_bench():
+    result = late_search()
+    lost = next(item for item in result.late.strikes if item.net == "da" and item.lost is not None)
+    lost.lost = True
+    figures = table.figures(result, DUPLEX, [])
+    assert figures["upsets"] == 1 and figures["late_losses"] == 1
+
+
+def placed_strike(net, value, after, took):
+    condition = strike.Condition("late", 1, value, 1 - value, after=after * 1e-12)
+    return strike.Strike(net, condition, 0.6e-9, 1, 0.0, None, completion=took * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_net_is_placed_at_its_worst_instant_for_each_value(order):
+    strikes = [placed_strike("da", 1, 0, 400), placed_strike("da", 1, 50, 900), placed_strike("da", 1, 100, 700),
+               placed_strike("da", 0, 0, 800), placed_strike("da", 0, 50, 500),
+               placed_strike("va", 1, 0, 600), placed_strike("va", 1, 50, 601)][::order]
+    chosen = {(item.net, item.condition.data): round(item.condition.after * 1e12) for item in late.worst_instants(strikes)}
+    assert chosen == {("da", 1): 50, ("da", 0): 0, ("va", 1): 50}
+
+
+def test_equal_writes_place_the_first_instant():
+    strikes = [placed_strike("da", 1, 100, 500), placed_strike("da", 1, 0, 500)]
+    assert [round(item.condition.after * 1e12) for item in late.worst_instants(strikes)] == [100]
+
+
+def test_a_strike_without_a_write_time_cannot_be_ranked():
+    unfinished = strike.Strike("da", strike.Condition("late", 1, 1, 0, after=50e-12), 0.6e-9, 1, 0.0, None)
+    with pytest.raises(strike.RefusedRun, match="no completion"):
+        late.worst_instants([placed_strike("da", 1, 0, 400), unfinished])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strikes_near_the_longest_write_are_timed_again(order):
+    strikes = [placed_strike("da", 1, 0, 400), placed_strike("da", 1, 50, 900), placed_strike("da", 1, 100, 885.5),
+               placed_strike("da", 1, 150, 884.5), placed_strike("da", 0, 0, 890), placed_strike("va", 1, 0, 600)]
+    chosen = {(item.net, item.condition.data, round(item.condition.after * 1e12))
+              for item in late.contenders(strikes[::order])}
+    assert chosen == {("da", 1, 50), ("da", 1, 100), ("da", 0, 0)}
+    assert late.contenders([]) == []
+
+
+def test_a_search_with_nothing_to_place_fails():
+    bench = SimpleNamespace(cell=DUPLEX, corner="tt")
+    with pytest.raises(strike.RefusedRun, match="no instant to place"):
+        late.confirm(bench, late.Late("late", [], [], {}, {}, setup=325e-12))
+
+
+def test_the_slave_set_is_every_net_but_the_b_side_slave_path():
+    nets = ["da", "db", "clka", "clkb", "da_b", "db_b", "clka_b", "clka_bb", "clkb_b", "clkb_bb", "m_va", "ma_b",
+            "mb_b", "s_va", "qa"]
+    assert late.set_nets(FLOP, nets, "slave") == ["da", "db", "clka", "da_b", "db_b", "clka_b", "clka_bb", "m_va",
+                                                  "ma_b", "s_va", "qa"]
+    assert late.set_nets(FLOP, nets, "late") == ["da", "clka", "da_b", "clka_b", "clka_bb", "m_va", "ma_b", "mb_b",
+                                                 "s_va", "qa"]
+    with pytest.raises(NetlistError, match="mb_b"):
+        late.set_nets(FLOP, [net for net in nets if net != "mb_b"], "slave")
 
 
 def test_duplexed_figures_need_the_late_data():
@@ -618,7 +773,7 @@ def test_a_train_judges_a_filler_slot_by_its_value_and_reruns_the_rest_after_an_
     assert [slot.strike.net if slot.strike else None for slot in slots] == ["va", "va", "vb", None, "da"]
     monkeypatch.setattr(bench, "read_time", lambda condition: 3e-9)
     runs = []
-    monkeypatch.setattr(bench, "run_copies", lambda copies, name, vectors: runs.append((name, copies)) or {})
+    monkeypatch.setattr(bench, "run_copies", lambda copies, name, vectors, step=None: runs.append((name, copies)) or {})
     monkeypatch.setattr(bench, "judge", lambda data, copy, number=0: (False, False))
     monkeypatch.setattr(bench, "recovered", lambda data, copy, number: True)
     judged = []

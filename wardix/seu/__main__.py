@@ -91,6 +91,7 @@ def run_bench(cell_name, setting, ratio=RATIO):
         if found:
             for line in late_notes(found, cell):
                 print(line)
+    print(f"retries = {bench.retries}")
     print(f"cpu_s = {spent:.1f}")
     return 0
 

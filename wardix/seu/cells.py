@@ -41,7 +41,7 @@ class Cell:
     hold_clock: tuple = (0,)                       # clock levels of the hold strikes
     closing_edges: tuple = (1,)                    # clock level before each closing edge
     other_side: tuple = ()                         # the B pins and the nets that only they drive
-    slave_path: tuple = ()                         # a duplexed flip-flop's slave write path, side A
+    other_slave: tuple = ()                        # a duplexed flip-flop's B-side slave write path
 
     @property
     def data_pins(self):
@@ -54,6 +54,10 @@ class Cell:
     @property
     def duplexed(self):
         return bool(self.other_side)
+
+    @property
+    def slave_writes(self):
+        return bool(self.other_slave)
 
     @property
     def inputs(self):
@@ -93,7 +97,7 @@ CELLS = {
                           Stage("slave", prefixed(DICE, "s_"), 1, source="master")),
                          hold_clock=(0, 1), closing_edges=(0, 1),
                          other_side=("DB", "db_b", "CLKB", "clkb_b", "clkb_bb"),
-                         slave_path=("CLKA", "clka_b", "clka_bb", "ma_b", "s_va", "s_va_b", "s_vb", "s_vb_b")),
+                         other_slave=("CLKB", "clkb_b", "clkb_bb", "mb_b")),
     # the kit's reference cells, for the report
     "sg13g2_dlhq_1": Cell("sg13g2_dlhq_1", "D", "GATE", ("Q",), (Stage("latch", pair("qint", "qint_b"), 1),)),
     "sg13g2_dfrbp_1": Cell("sg13g2_dfrbp_1", "D", "CLK", ("Q", "Q_N"),

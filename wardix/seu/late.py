@@ -7,11 +7,15 @@ import numpy as np
 
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import crossings
-from wardix.seu.strike import (DATA_AT, EDGE_AT, OPEN_RUN, SLAVE_OPEN, Condition, RefusedRun, Slot, Strike,
-                               alternate, final_levels, single)
+from wardix.seu.strike import (EDGE_AT, WRITE_STEP, Condition, RefusedRun, Slot, Strike, alternate, final_levels,
+                               single)
 
 # strike instants after the data's arrival or the opening edge
 STEP = 50e-12
+WRITTEN = (1, 0)
+# The search runs at the bench's usual step, which read a struck write up to 7 ps early against a run at 1 ps and
+# reltol 1e-4. Strikes whose write took within this of the longest are timed again at WRITE_STEP.
+RETIME_WINDOW = 15e-12
 # the hardened setup and high times are whole numbers of these
 SETUP_STEP = 25e-12
 # a storage node has switched once past this share of the swing
@@ -85,21 +89,20 @@ def hardened(late):
     return setup_time(late.longest), worst(late.strikes)
 
 
-def struck_nets(bench, kind):
-    """late: every net of the netlist but the other side's write path. slave: the slave's write path."""
-    cell = bench.cell
-    if kind == "late":
-        other = {net.lower() for net in cell.other_side}
-        missing = sorted(other - set(bench.subckt.nets()))
-        if missing:
-            raise NetlistError(f"{cell.name}: the netlist has no net {', '.join(missing)} of the other side's "
-                               f"write path")
-        return [net for net in bench.nets if net not in other]
-    path = [net.lower() for net in cell.slave_path]
-    missing = [net for net in path if net not in bench.nets]
+def set_nets(cell, nets, kind):
+    """The nets a search strikes, from the cell's signal nets: every net but the other side's write path (late) or
+    but the B side's slave write path (slave)."""
+    excluded = cell.other_side if kind == "late" else cell.other_slave
+    other = {net.lower() for net in excluded}
+    missing = sorted(other - set(nets))
     if missing:
-        raise NetlistError(f"{cell.name}: the netlist has no net {', '.join(missing)} of the slave's write path")
-    return path
+        raise NetlistError(f"{cell.name}: the netlist has no net {', '.join(missing)} of the path that the {kind} "
+                           f"search leaves out")
+    return [net for net in nets if net not in other]
+
+
+def struck_nets(bench, kind):
+    return set_nets(bench.cell, bench.nets, kind)
 
 
 def opening(cell, kind, value):
@@ -112,7 +115,7 @@ def run(bench):
     """Hold and closing-edge strikes, then the late data and, in a flip-flop, the slave's write."""
     result = bench.run()
     result.late = search(bench, "late")
-    if bench.cell.slave_path:
+    if bench.cell.slave_writes:
         result.slave = search(bench, "slave")
     result.runs, result.reruns = bench.runs, bench.reruns
     return result
@@ -120,7 +123,8 @@ def run(bench):
 
 def search(bench, kind):
     """The open-clock control, every strike with the clock held open, the hardened time from the longest write,
-    every strike again with the closing edge placed, and the worst strike a step earlier."""
+    each net's worst instant for each value again with the closing edge placed, and the worst strike a step
+    earlier."""
     cell = bench.cell
     for value in (1, 0):
         edge = Condition("edge", opening(cell, kind, value).clock, value, 1 - value)
@@ -156,7 +160,7 @@ def control(bench, kind):
     pins = arrival_pins(cell, kind)
     watched = dict.fromkeys([*bench.watched(), *(pin.lower() for pin in pins)])
     vectors = [f"v({bench.node(copy, net)})" for copy in copies for net in watched]
-    data = bench.run_copies(copies, f"{kind}-control", vectors)
+    data = bench.run_copies(copies, f"{kind}-control", vectors, step=WRITE_STEP)
     nets = struck_nets(bench, kind)
     arrival, unstruck, conditions, levels = {}, {}, [], {}
     for copy in copies:
@@ -212,12 +216,22 @@ def write_levels(cell, slot):
 
 
 def open_strikes(bench, late):
-    """Every strike at the ceiling with the clock held open, slot after slot: the time each write takes."""
+    """Every strike at the ceiling with the clock held open, slot after slot at the usual step, then the contenders
+    for the longest write timed again at WRITE_STEP."""
     for condition in late.conditions:
         for net in struck_nets(bench, late.kind):
             level = late.levels[condition][net]
             late.strikes.append(Strike(net, condition, bench.strike_time(condition), bench.sign(level), level, None))
+    bench.run_train(alternate(late.strikes), f"{late.kind}-open", timing(bench))
 
+    chosen = contenders(late.strikes)
+    for strike in chosen:
+        strike.searched = strike.completion
+    bench.run_train(alternate(chosen), f"{late.kind}-timed", timing(bench), WRITE_STEP)
+
+
+def timing(bench):
+    """A train's judge that times each struck write with the clock open."""
     def judge(data, copy, number):
         strike = copy.slots[number].strike
         strike.excursion = bench.moved(data, copy, number)
@@ -228,7 +242,23 @@ def open_strikes(bench, late):
                              f"open-clock slot")
         return not bench.judge(data, copy, number)[0]
 
-    bench.run_train(alternate(late.strikes), f"{late.kind}-open", judge)
+    return judge
+
+
+def contenders(strikes, window=RETIME_WINDOW):
+    """The strikes whose write took within window of the longest, which can set the hardened time."""
+    if not strikes:
+        return []
+    longest = max(ranked(strike) for strike in strikes)
+    return [strike for strike in strikes if strike.completion >= longest - window]
+
+
+def ranked(strike):
+    """A strike's write time, which every ranking needs."""
+    if strike.completion is None:
+        raise RefusedRun(f"the {strike.condition.kind} write struck on {strike.net} "
+                         f"({strike.condition.after * 1e12:.0f} ps) has no completion time to rank")
+    return strike.completion
 
 
 def placed_control(bench, late):
@@ -272,10 +302,25 @@ def check_edge(bench, late, data, copy, number, always=False):
                          f"{landed} ps)")
 
 
+def worst_instants(strikes):
+    """Each net's strike with the longest open-clock write for each written value, the first of equals."""
+    found = {}
+    for strike in strikes:
+        key = (strike.net, strike.condition.data)
+        if key not in found or ranked(strike) > found[key].completion:
+            found[key] = strike
+    return list(found.values())
+
+
 def confirm(bench, late):
-    """Every strike again with the closing edge the hardened time after the arrival."""
+    """Each net's worst instant for each written value again, with the closing edge the hardened time after the
+    arrival. A write that completed before the edge with the clock open is held by the core, so the other instants
+    are not run a second time."""
+    chosen = worst_instants(late.strikes)
+    if not chosen:
+        raise RefusedRun(f"{bench.cell.name} at {bench.corner}: the {late.kind} search has no instant to place")
     placed_control(bench, late)
-    slots = [Slot(replace(slot.condition, setup=late.setup), slot.strike) for slot in alternate(late.strikes)]
+    slots = [Slot(replace(slot.condition, setup=late.setup), slot.strike) for slot in alternate(chosen)]
 
     def judge(data, copy, number):
         strike = copy.slots[number].strike
@@ -285,10 +330,25 @@ def confirm(bench, late):
         return not strike.lost
 
     bench.run_train(slots, f"{late.kind}-placed", judge)
-    unjudged = [strike for strike in late.strikes if strike.lost is None]
+    unjudged = [strike for strike in chosen if strike.lost is None]
     if unjudged:
         raise RefusedRun(f"{bench.cell.name} at {bench.corner}: {len(unjudged)} {late.kind} strikes were not run "
                          f"with the closing edge placed")
+
+
+def missed_nets(late, cell, nets):
+    """Nets of a search's set that no open strike reached at some instant, or that no placed strike confirms for
+    some written value."""
+    expected = set_nets(cell, nets, late.kind)
+    opened, placed = {}, {}
+    for strike in late.strikes:
+        if strike.completion is not None:
+            opened.setdefault(strike.condition, set()).add(strike.net)
+        if strike.lost is not None:
+            placed.setdefault(strike.condition.data, set()).add(strike.net)
+    missing = {net for condition in late.conditions for net in expected
+               if net not in opened.get(condition, set())}
+    return missing | {net for value in WRITTEN for net in expected if net not in placed.get(value, set())}
 
 
 def short(bench, late):

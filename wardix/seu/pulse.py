@@ -1,6 +1,14 @@
 """Strike currents of an exact charge."""
 
+import math
+
 import numpy as np
+
+# A strike's breakpoint grid may deliver a little more than Q into 10 fF, the safe side of every hardening figure,
+# but hardly less. A struck write timed on it must end within COMPLETION_SHIFT of a run at 1 ps and reltol 1e-4.
+CHARGE_SHORT = 0.001
+CHARGE_OVER = 0.01
+COMPLETION_SHIFT = 5e-12
 
 
 def double_exponential(charge, rise, fall):
@@ -42,3 +50,25 @@ def rectangle_line(name, node, charge, width, start, sign=1):
     points = " ".join(f"{time:.6e} {value:.6e}" for time, value in rectangle_points(charge, width, start, sign))
     return f"{name} 0 {node} pwl({points})"
 
+
+
+def grid_faults(charge, delivered, completion=None, fine=None):
+    """What a breakpoint grid gets wrong, as sentences, or none: the charge it delivers against charge, and a
+    struck write's completion against the fine run's. Give completion and fine together or not at all."""
+    faults = []
+    share = delivered / charge - 1 if charge and delivered is not None else math.nan
+    if not math.isfinite(share):
+        faults.append(f"no delivered charge to judge ({delivered!r} against {charge!r})")
+    elif share < -CHARGE_SHORT:
+        faults.append(f"delivers {-share * 100:.3f} % short of Q")
+    elif share > CHARGE_OVER:
+        faults.append(f"delivers {share * 100:.3f} % over Q")
+    if (completion is None) != (fine is None):
+        faults.append("a completion time without its fine run, or the other way round")
+    elif completion is not None:
+        shift = completion - fine
+        if not math.isfinite(shift):
+            faults.append(f"no completion time to judge ({completion!r} against {fine!r})")
+        elif abs(shift) > COMPLETION_SHIFT:
+            faults.append(f"times the write {shift * 1e12:+.1f} ps from the fine run")
+    return faults

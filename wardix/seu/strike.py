@@ -22,6 +22,10 @@ DATA_SWITCH = 0.3e-9
 EDGE_AT = 2.3e-9
 EDGE_OFFSETS = (100e-12, 300e-12)
 MAX_STEP = 100e-12
+# Runs that time a write take a shorter step. A struck write of wdx_duplat_1 at ss ended 7 ps early at 100 ps against
+# a run at 1 ps and reltol 1e-4, and 2 ps early at 20 ps, and the solver's points lay 7 ps apart at the crossing in
+# both, so the error is in the waveform and not in reading it.
+WRITE_STEP = 20e-12
 # late data: the data's source crosses mid-rail at DATA_AT, and a slot with the clock held open lasts OPEN_RUN more;
 # slave writes: the data moves at DATA_SWITCH and the opening clock edge comes at SLAVE_OPEN
 DATA_AT = 0.5e-9
@@ -63,13 +67,15 @@ def check_moved(excursion, what):
 
 
 def grid_lines(times, rise, fall):
-    """Breakpoints on an unconnected source, so that every strike's rise and fall take short steps. Without them
-    the solver strides over the tail, and a 5 ps, 50 ps pulse into a capacitor delivers 9 % too much charge."""
+    """Breakpoints on an unconnected source, so that every strike's rise and fall take short enough steps. Without
+    them the solver strides over the tail, and a 5 ps, 50 ps pulse into a capacitor delivers 9 % too much charge.
+    These steps are the coarsest that keep the charge into 10 fF within pulse.CHARGE_SHORT and CHARGE_OVER of Q for
+    both pulse shapes (a ninth coarser puts the 5 ps, 50 ps pulse 1.1 % over)."""
     points = set()
     for start in times:
-        points.update(np.arange(start, start + 5 * rise, rise / 4))
-        points.update(np.arange(start + 5 * rise, start + 2 * fall, fall / 10))
-        points.update(np.arange(start + 2 * fall, start + 6 * fall, fall / 5))
+        points.update(np.arange(start, start + 5 * rise, 2 * rise))
+        points.update(np.arange(start + 5 * rise, start + 2 * fall, 0.8 * fall))
+        points.update(np.arange(start + 2 * fall, start + 6 * fall, 1.6 * fall))
     if not points:
         return []
     ordered = sorted({round(time, 14) for time in points})
@@ -187,6 +193,7 @@ class Strike:
     undecided: bool = False
     partner: tuple = ()                # (net, sign, level) struck with the same charge at the same time
     completion: float = None           # late, slave: time the write takes with the clock open, from the arrival
+    searched: float = None             # late, slave: the same at the search's step, where it was timed again
     lost: bool = None                  # late, slave: the write lost with the closing edge placed
 
     def targets(self):
@@ -263,6 +270,7 @@ class Bench:
         self.drivers = reader.kit_subckts(spice.pdk_root(), DRIVERS)
         self.runs = 0
         self.reruns = 0
+        self.retries = 0         # runs taken again at half the step after the solver gave up
         self.edge_offset = {}    # edge condition base -> closing edge at the pins, from the slot's start
         self.arrival = {}        # (kind, written value) -> the data's arrival or the opening edge, from the start
         self.clock_delay = {}    # (kind, written value) -> closing edge at the pins less its source's mid-point
@@ -395,7 +403,7 @@ class Bench:
                                                  self.ceiling * 1e-15, copy.start(number) + slot.strike.time, sign))
         return lines
 
-    def deck(self, copies, title):
+    def deck(self, copies, title, vectors):
         lines = [f"* {self.cell.name} strikes at {self.corner}: {title}", *self.header, OPTIONS, self.drivers,
                  f"vsupply vdd 0 {self.vdd:g}"]
         for copy in copies:
@@ -403,6 +411,8 @@ class Bench:
         times = sorted({round(copy.start(number) + slot.strike.time, 13) for copy in copies
                         for number, slot in enumerate(copy.slots) if slot.strike})
         lines += self.shape.grid(times)
+        # keep only what is read back, which takes a fifth off the CPU of a train
+        lines += [".save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
         lines.append(".end")
         text = "\n".join(lines) + "\n"
         self.check_names(text)
@@ -428,14 +438,23 @@ class Bench:
 
     # runs
 
-    def simulate(self, session, copies, vectors, setup=()):
+    def simulate(self, session, copies, vectors, setup=(), step=MAX_STEP):
         self.runs += 1
-        return session.transient(self.stop(copies), MAX_STEP, vectors, setup)
+        for attempt in range(3):
+            try:
+                return session.transient(self.stop(copies), step / 2 ** attempt, vectors, setup)
+            except spice.SimulationError as error:
+                # Now and then the solver gives up with "timestep too small" on a slow edge taken in maximum steps
+                # (one train of wdx_dicelat_1 at tt, after the grid was made coarser). The same run at half the
+                # step goes through, so it is run again that way, twice at most.
+                if "timestep too small" not in str(error).lower() or attempt == 2:
+                    raise
+                self.retries += 1
 
-    def run_copies(self, copies, name, vectors, setup=()):
-        session = spice.Session(self.folder / name, self.deck(copies, name), name)
+    def run_copies(self, copies, name, vectors, setup=(), step=MAX_STEP):
+        session = spice.Session(self.folder / name, self.deck(copies, name, vectors), name)
         try:
-            return self.simulate(session, copies, vectors, setup)
+            return self.simulate(session, copies, vectors, setup, step)
         finally:
             session.close()
 
@@ -526,7 +545,7 @@ class Bench:
         ends the copy's useful part, and the slots after it run again in copies of their own."""
         self.run_train(slots, name, self.ceiling_slot)
 
-    def run_train(self, slots, name, judge):
+    def run_train(self, slots, name, judge, step=MAX_STEP):
         """judge(data, copy, slot number) records a struck slot's result and says whether the cell came through it.
         An unstruck slot, which fills a gap in the written values, must only keep its value."""
         def clean(data, copy, number):
@@ -535,7 +554,7 @@ class Bench:
             return judge(data, copy, number)
 
         copy = self.laid(0, slots)
-        data = self.run_copies([copy], name, self.slot_vectors([copy]))
+        data = self.run_copies([copy], name, self.slot_vectors([copy]), step=step)
         for number in range(len(slots)):
             if not (clean(data, copy, number) and self.recovered(data, copy, number)):
                 rest = slots[number + 1:]
@@ -546,7 +565,7 @@ class Bench:
             return
         self.reruns += 1
         copies = [self.laid(index, [slot]) for index, slot in enumerate(rest)]
-        data = self.run_copies(copies, f"{name}-rest", self.slot_vectors(copies))
+        data = self.run_copies(copies, f"{name}-rest", self.slot_vectors(copies), step=step)
         for copy in copies:
             clean(data, copy, 0)
 
@@ -594,7 +613,7 @@ class Bench:
         return vectors
 
     def bisect(self, copies, name):
-        session = spice.Session(self.folder / name, self.deck(copies, name), name)
+        session = spice.Session(self.folder / name, self.deck(copies, name, self.strike_vectors(copies)), name)
         try:
             while not all(copy.strike.search.done for copy in copies):
                 setup, active = [], [copy for copy in copies if not copy.strike.search.done]

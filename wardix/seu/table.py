@@ -3,11 +3,12 @@
 import csv
 from pathlib import Path
 
+from wardix.seu.late import missed_nets
 from wardix.seu.search import least
 
 COLUMNS = ["net", "condition", "strike_ps", "corner", "critical_fc", "excursion_v", "level_v"]
-LATE_COLUMNS = ["net", "written", "after_ps", "strike_ps", "corner", "open_write_ps", "at_setup", "excursion_v",
-                "level_v"]
+LATE_COLUMNS = ["net", "written", "after_ps", "strike_ps", "corner", "open_write_ps", "searched_write_ps",
+                "at_setup", "excursion_v", "level_v"]
 
 
 def critical_text(strike, ceiling):
@@ -32,16 +33,18 @@ def rows(result, cell, ceiling):
 
 
 def late_rows(late, corner):
-    """One row for each late or slave-write strike: the write's time with the clock open, and its fate at the
-    hardened time."""
+    """One row for each late or slave-write strike: the write's time with the clock open, and its fate where it was
+    placed at the hardened time."""
     found = []
     for strike in late.strikes:
-        fate = "lost" if strike.lost else "kept"
+        fate = "not placed" if strike.lost is None else "lost" if strike.lost else "kept"
         if strike.undecided:
             fate += " (undecided)"
         found.append({"net": strike.net, "written": strike.condition.data,
                       "after_ps": f"{strike.condition.after * 1e12:.0f}", "strike_ps": f"{strike.time * 1e12:.1f}",
-                      "corner": corner, "open_write_ps": f"{strike.completion * 1e12:.1f}", "at_setup": fate,
+                      "corner": corner, "open_write_ps": f"{strike.completion * 1e12:.1f}",
+                      "searched_write_ps": "" if strike.searched is None else f"{strike.searched * 1e12:.1f}",
+                      "at_setup": fate,
                       "excursion_v": f"{strike.excursion:.3f}", "level_v": f"{strike.level:.3f}"})
     return found
 
@@ -57,8 +60,8 @@ def write(path, table, columns=COLUMNS):
 
 def figures(result, cell, named):
     """Counts that the specification bounds, from the strikes that were run. named: the conditions in which
-    every net must be struck. A duplexed cell must also have every net but the other side's write path struck
-    at each late-data instant."""
+    every net must be struck. A duplexed cell must also have every net of each search's set struck at each of its
+    instants and confirmed by a placed strike for each written value."""
     storage = set(net.lower() for net in cell.storage_nets())
     hold = [strike for strike in result.strikes if strike.condition.kind == "hold"]
     edge = [strike for strike in result.strikes if strike.condition.kind == "edge"]
@@ -77,27 +80,19 @@ def figures(result, cell, named):
     if not cell.duplexed:
         return {**found, "upsets": upset(hold) + upset(edge), "unstruck_nets": len(unstruck), "runs": result.runs}
 
-    late = result.late
-    if late is None or late.setup is None:
-        raise ValueError(f"{cell.name}: the late-data strikes did not run")
-    judged = [strike for strike in late.strikes if strike.lost is not None]
-    losses = sum(1 for strike in judged if strike.lost)
-    other = {net.lower() for net in cell.other_side}
-    confirmed = {}
-    for strike in judged:
-        confirmed.setdefault(strike.condition, set()).add(strike.net)
-    unstruck |= {net for condition in late.conditions for net in result.nets
-                 if net not in other and net not in confirmed.get(condition, set())}
-    found.update({"late_strikes": len(judged), "late_losses": losses, "hardened_setup_ps": round(late.setup * 1e12)})
-    if cell.slave_path:
-        slave = result.slave
-        if slave is None or slave.setup is None:
-            raise ValueError(f"{cell.name}: the slave-write strikes did not run")
-        written = [strike for strike in slave.strikes if strike.lost is not None]
-        slave_losses = sum(1 for strike in written if strike.lost)
-        losses += slave_losses
-        found.update({"slave_strikes": len(written), "slave_losses": slave_losses,
-                      "hardened_high_ps": round(slave.setup * 1e12)})
+    searches = {"late": result.late}
+    if cell.slave_writes:
+        searches["slave"] = result.slave
+    losses = 0
+    for kind, written in searches.items():
+        if written is None or written.setup is None:
+            raise ValueError(f"{cell.name}: the {kind} strikes did not run")
+        unstruck |= missed_nets(written, cell, result.nets)
+        placed = [strike for strike in written.strikes if strike.lost is not None]
+        lost = sum(1 for strike in placed if strike.lost)
+        losses += lost
+        time = "hardened_setup_ps" if kind == "late" else "hardened_high_ps"
+        found.update({f"{kind}_strikes": len(placed), f"{kind}_losses": lost, time: round(written.setup * 1e12)})
     return {**found, "upsets": upset(hold) + upset(edge) + losses, "unstruck_nets": len(unstruck),
             "runs": result.runs, "reruns": result.reruns}
 
