@@ -303,3 +303,19 @@ def test_comparison_reads_the_named_side():
     assert found["data to output delay rise (ps)"] > 0
     with pytest.raises(Exception, match="QB has no single combinational arc from DA"):
         compare.figures(ROOT / "lib" / "wardix_typ_1p20V_25C.lib", "wdx_duplat_1", ("DA", "GATEB", "QB"))
+
+
+def test_one_pin_run_serves_both_sides(tmp_path):
+    assert spice.pdk_root(), "the kit is needed"
+    sides = cells.SIDES["wdx_duplat_1"]
+    task = latch.Task("pins", sides[0], TT, sides)
+    found = latch.pin_table(task, DUPLAT_NETLIST, tmp_path)
+    assert task.runs == len(latch.SLEWS) + 1
+    assert [sorted(part["capacitance"]) for part in found] == [["DA", "GATEA"], ["DB", "GATEB"]]
+    for pin_a, pin_b in (("DA", "DB"), ("GATEA", "GATEB")):
+        for edge in ("rise", "fall"):
+            own, other = found[0]["capacitance"][pin_a][edge], found[1]["capacitance"][pin_b][edge]
+            assert len(own) == len(other) > 0
+            assert all(value > 0 for value in own + other)
+            assert np.mean(other) == pytest.approx(np.mean(own), rel=0.2)
+    assert np.array_equal(found[0]["enable"], found[1]["enable"]) and np.all(found[0]["enable"] > 0)

@@ -87,7 +87,7 @@ def count_judged(thresholds):
         judged.append(value)
         return [value >= threshold for threshold in thresholds]
 
-    return flipflop.shared_search(20e-12, ["QA", "QB"][:len(thresholds)], judge), judged
+    return measure.shared_search(20e-12, ["QA", "QB"][:len(thresholds)], judge), judged
 
 
 @pytest.mark.parametrize("thresholds", [(137.3e-12, 120.6e-12), (120.6e-12, 137.3e-12)])
@@ -106,7 +106,25 @@ def test_shared_search_runs_each_time_once():
 
 def test_shared_search_names_the_output_without_a_bracket():
     with pytest.raises(MeasureError, match="QB"):
-        flipflop.shared_search(0.0, ["QA", "QB"], lambda value: [value >= 0, False])
+        measure.shared_search(0.0, ["QA", "QB"], lambda value: [value >= 0, False])
+
+
+@pytest.mark.parametrize("outcomes", [[True], [True, True, True], []])
+def test_shared_search_needs_an_outcome_for_every_output(outcomes):
+    with pytest.raises(MeasureError, match="outcomes for 2 outputs"):
+        measure.shared_search(0.0, ["QA", "QB"], lambda value: outcomes)
+
+
+@pytest.mark.parametrize("references", [(400e-12, 300e-12), (300e-12, 400e-12)])
+def test_pass_fail_limits_take_the_slower_and_faster_output(references):
+    settle, window = measure.pass_fail_limits(list(references))
+    assert settle == pytest.approx(2 * 400e-12 + 300e-12)
+    assert window == pytest.approx((0.8 * 300e-12, 1.3 * 400e-12))
+
+
+def test_pass_fail_limits_without_references_fail():
+    with pytest.raises(MeasureError):
+        measure.pass_fail_limits([])
 
 
 # decks
@@ -141,7 +159,7 @@ def test_shared_tables_run_once_for_both_sides():
     flip_flop = sorted((side, table) for name, side, corner, table in found if name == "wdx_dupdff_1" and corner == "tt")
     assert flip_flop == [(0, "clock_delay"), (0, "hold"), (0, "leakage"), (0, "pins"), (0, "setup"), (1, "clock_delay")]
     latch_jobs = [job for job in found if job[0] == "wdx_duplat_1"]
-    assert len(latch_jobs) == 2 * (5 * 2 + 1)
+    assert len(latch_jobs) == 2 * (2 * 2 + 4)
 
 
 

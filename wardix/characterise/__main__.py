@@ -23,9 +23,9 @@ TABLES = {
     Latch: {
         "data_delay": (latch.data_delay, "side"),
         "enable_delay": (latch.enable_delay, "side"),
-        "setup": (latch.setup_table, "side"),
-        "hold": (latch.hold_table, "side"),
-        "pins": (latch.pin_table, "side"),
+        "setup": (latch.setup_table, "shared"),
+        "hold": (latch.hold_table, "shared"),
+        "pins": (latch.pin_table, "shared"),
         "leakage": (latch.leakage_table, "first"),
     },
     FlipFlop: {

@@ -7,8 +7,8 @@ import numpy as np
 from wardix.characterise.bench import Copy, Deck, ramp
 from wardix.characterise.latch import (CONSTRAINT_SLEWS, PASS_FAIL_STEP, SLEWS, START, delay_table, leakage_power,
                                        leakage_run, single_decks)
-from wardix.characterise.measure import (MeasureError, Search, charge, excursion, hold_passes, ramp_length, settled,
-                                         setup_passes, transition)
+from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, pass_fail_limits, ramp_length,
+                                         settled, setup_passes, shared_search, transition)
 
 
 @dataclass(frozen=True)
@@ -88,23 +88,6 @@ def hold_outcome(time, volts, vdd, level):
     return bool(hold_passes(excursion(time, volts, vdd, level, START), settled(volts, vdd, level)))
 
 
-def shared_search(guess, outputs, judge):
-    """The least passing time of each output, each searched from the same guess. judge(time) runs once for each
-    time and gives the pass or fail of every output there."""
-    outcomes, found = {}, []
-    for index, output in enumerate(outputs):
-        search = Search(guess)
-        try:
-            while (value := search.next()) is not None:
-                if value not in outcomes:
-                    outcomes[value] = judge(value)
-                search.record(value, outcomes[value][index])
-            found.append(search.result())
-        except MeasureError as error:
-            raise MeasureError(f"{output}: {error}") from error
-    return found
-
-
 def constraint_table(task, netlist, folder, kind):
     """rise and fall constraint of the data pin against the rising clock, on the 2 by 2 grid, for every side.
 
@@ -146,8 +129,7 @@ def constraint_table(task, netlist, folder, kind):
                     time_50, _ = transition(data["time"], data[node], vdd, rising, edge,
                                             task.where(f"reference of {side.output}, {point}"))
                     references.append(time_50 - edge)
-                settle = 2 * max(references) + 300e-12
-                window = (0.8 * min(references), 1.3 * max(references))
+                settle, window = pass_fail_limits(references)
 
                 def judge(value):
                     if kind == "setup":

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from wardix.characterise.bench import Copy, Deck, ramp
-from wardix.characterise.measure import (MeasureError, Search, charge, excursion, hold_passes, ramp_length, settled,
-                                         setup_passes, transition)
+from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, pass_fail_limits, ramp_length,
+                                         settled, setup_passes, shared_search, transition)
 
 SLEWS = (0.0186e-9, 0.0966e-9, 0.3294e-9, 1.263e-9, 2.5074e-9)
 LOADS = (0.001e-12, 0.0234e-12, 0.0648e-12, 0.18e-12, 0.3e-12)
@@ -179,19 +179,23 @@ def _race(cell, vdd, data_level, gap, data_slew, enable_slew):
 
 
 def constraint_table(task, netlist, folder, kind):
-    """rise and fall constraint of the data pin against the closing edge, on the 2 by 2 grid.
+    """rise and fall constraint of the data pin against the closing edge, on the 2 by 2 grid, for every side.
 
-    Each data edge has its own session and searches the four grid points in turn, each from a bracket about its
-    neighbour's result. A setup run solves the output's edge with steps of at most 5 ps, where its delay is read. A
-    hold run reads only the final value and the largest excursion, so it takes the solver's own steps, with a
-    breakpoint at every input corner."""
-    cell, vdd = task.cell, task.corner.vdd
+    The sides of a duplexed cell switch together and every output keeps its 1 fF, so one set of runs serves
+    them all. Each data edge has its own session and searches the four grid points in turn, each from a bracket
+    about its neighbour's result on the first side, and a time that an earlier search has run is not run again.
+    A setup run solves the output edges with steps of at most 5 ps, where each delay is read. A hold run reads
+    only the final values and the largest excursions, so it takes the solver's own steps, with a breakpoint at
+    every input corner."""
+    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
     load = LOADS[0]
-    found = {edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge in ("rise", "fall")}
+    found = [{edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge in ("rise", "fall")}
+             for _ in sides]
     for name, level in (("rise", 0), ("fall", 1)):
         rising = not level
         copy = Copy(name, {cell.data: level, cell.enable: 1})
         deck = single_decks(task, netlist, [copy])[name]
+        nodes = [f"v({copy.node(side.output)})" for side in sides]
         session = deck.open(folder, f"{task.name}_{name}")
         try:
             for data_index, enable_index in ((0, 0), (1, 0), (0, 1), (1, 1)):
@@ -205,40 +209,44 @@ def constraint_table(task, netlist, folder, kind):
                     windows = [(data_middle + window[0], data_middle + window[1], PASS_FAIL_STEP)] if window else []
                     setup = deck.setup(session, {name: waves}, {name: load}, windows)
                     task.runs += 1
-                    data = session.transient(stop, stop / 50, deck.vectors(), setup)
-                    return data, data[f"v({copy.node(cell.output)})"], closing, data_middle
+                    return session.transient(stop, stop / 50, deck.vectors(), setup), data_middle
 
-                # reference delay with the data long before the edge
+                # reference delays with the data long before the edge
                 early = ramp_length(data_slew) + ramp_length(enable_slew) + 3e-9
-                data, volts, _, data_middle = trial(-early, 1e-9)
-                time_50, _ = transition(data["time"], volts, vdd, rising, START, task.where(f"reference, {point}"))
-                reference = time_50 - data_middle
-                settle = 2 * reference + 300e-12
-                window = (0.8 * reference, 1.3 * reference)
+                data, data_middle = trial(-early, 1e-9)
+                references = []
+                for node, side in zip(nodes, sides):
+                    time_50, _ = transition(data["time"], data[node], vdd, rising, START,
+                                            task.where(f"reference of {side.output}, {point}"))
+                    references.append(time_50 - data_middle)
+                settle, window = pass_fail_limits(references)
+
+                def judge(value):
+                    if kind == "setup":
+                        data, data_middle = trial(-value, settle, window)
+                        passes = []
+                        for node, reference in zip(nodes, references):
+                            try:
+                                time_50, _ = transition(data["time"], data[node], vdd, rising, data_middle, "output")
+                                delay = time_50 - data_middle
+                            except MeasureError:
+                                delay = None
+                            passes.append(setup_passes(delay, reference, settled(data[node], vdd, rising)))
+                        return passes
+                    data, _ = trial(value, settle)
+                    return [hold_passes(excursion(data["time"], data[node], vdd, not rising, START),
+                                        settled(data[node], vdd, not rising)) for node in nodes]
 
                 if (data_index, enable_index) == (0, 0):
-                    guess = 0.3 * reference if kind == "setup" else 0.0
+                    guess = 0.3 * references[0] if kind == "setup" else 0.0
                 else:
-                    guess = found[name][(0, enable_index) if data_index else (data_index, 0)]
-                search = Search(guess)
-                while (value := search.next()) is not None:
-                    if kind == "setup":
-                        data, volts, _, data_middle = trial(-value, settle, window)
-                        try:
-                            time_50, _ = transition(data["time"], volts, vdd, rising, data_middle, "output")
-                            delay = time_50 - data_middle
-                        except MeasureError:
-                            delay = None
-                        passed = setup_passes(delay, reference, settled(volts, vdd, rising))
-                    else:
-                        data, volts, _, _ = trial(value, settle)
-                        passed = hold_passes(excursion(data["time"], volts, vdd, not rising, START),
-                                             settled(volts, vdd, not rising))
-                    search.record(value, passed)
+                    guess = found[0][name][(0, enable_index) if data_index else (data_index, 0)]
                 try:
-                    found[name][data_index, enable_index] = search.result()
+                    results = shared_search(guess, [side.output for side in sides], judge)
                 except MeasureError as error:
                     raise MeasureError(task.where(f"{point}: {error}")) from error
+                for part, result in zip(found, results):
+                    part[name][data_index, enable_index] = result
         finally:
             session.close()
     return found
@@ -255,10 +263,11 @@ def hold_table(task, netlist, folder):
 # pin capacitance and the energy of edges that move no output
 
 def pin_table(task, netlist, folder):
-    """Per input slew, the energy of data edges while closed and of enable edges with the data at the stored value.
+    """Per input slew, the energy of data edges while closed and of enable edges with the data at the stored value,
+    for every side from the same runs.
 
     Capacitance is the charge over swing of every edge at the first slew, closed and open."""
-    cell, vdd = task.cell, task.corner.vdd
+    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
     quiet, ends = [], {}
     for stored in (0, 1):
         for level in (0, 1):
@@ -269,32 +278,38 @@ def pin_table(task, netlist, folder):
         ends[f"gaterise{stored}"] = ends[f"gatefall{stored}"] = stored
     opening = [Copy(f"open{level}", {cell.data: level, cell.enable: 1}) for level in (0, 1)]
     ends.update({f"open{level}": 1 - level for level in (0, 1)})
-    moved = {copy.name: (cell.enable if copy.name.startswith("gate") else cell.data) for copy in quiet + opening}
-    found = {"data": np.zeros((2, len(SLEWS))), "enable": np.zeros((2, len(SLEWS))),
-             "capacitance": {pin: {"rise": [], "fall": []} for pin in cell.inputs}}
+    moved = {copy.name: ("enable" if copy.name.startswith("gate") else "data") for copy in quiet + opening}
+    found = [{"data": np.zeros((2, len(SLEWS))), "enable": np.zeros((2, len(SLEWS))),
+              "capacitance": {pin: {"rise": [], "fall": []} for pin in side.inputs}} for side in sides]
 
     def run(session, deck, copies, slew, settle):
-        waves = {copy.name: {moved[copy.name]: ramp(copy.levels[moved[copy.name]], 1 - copy.levels[moved[copy.name]],
-                                                      START, slew, vdd)} for copy in copies}
+        waves = {}
+        for copy in copies:
+            pin = getattr(cell, moved[copy.name])
+            waves[copy.name] = {pin: ramp(copy.levels[pin], 1 - copy.levels[pin], START, slew, vdd)}
         stop = START + ramp_length(slew) + settle
         vectors = []
         for copy in copies:
-            vectors += [f"v({copy.node(cell.output)})", f"i({copy.supply()})", f"i({copy.source(moved[copy.name])})"]
+            vectors += [f"v({copy.node(side.output)})" for side in sides] + [f"i({copy.supply()})"]
+            vectors += [f"i({copy.source(getattr(side, moved[copy.name]))})" for side in sides]
         task.runs += 1
         data = session.transient(stop, stop / 50, vectors, deck.setup(session, waves, {copy.name: LOADS[0] for copy in copies}))
         energy = {}
         for copy in copies:
-            volts = data[f"v({copy.node(cell.output)})"]
             where = f"copy {copy.name} at slew {slew * 1e9:g} ns"
-            if not settled(volts, vdd, ends[copy.name]):
-                raise MeasureError(task.where(f"{where} ends with the output wrong"))
-            if copy in quiet and excursion(data["time"], volts, vdd, ends[copy.name], START) > 0.5:
-                raise MeasureError(task.where(f"{where} moved its output"))
+            for side in sides:
+                volts = data[f"v({copy.node(side.output)})"]
+                if not settled(volts, vdd, ends[copy.name]):
+                    raise MeasureError(task.where(f"{where} ends with {side.output} wrong"))
+                if copy in quiet and excursion(data["time"], volts, vdd, ends[copy.name], START) > 0.5:
+                    raise MeasureError(task.where(f"{where} moved {side.output}"))
             energy[copy.name] = vdd * charge(data["time"], -data[f"i({copy.supply()})"], START)
             if slew == SLEWS[0]:
-                pin = moved[copy.name]
-                pulled = abs(charge(data["time"], -data[f"i({copy.source(pin)})"], START)) / vdd
-                found["capacitance"][pin]["fall" if copy.levels[pin] else "rise"].append(pulled)
+                edge = "fall" if copy.levels[getattr(cell, moved[copy.name])] else "rise"
+                for index, side in enumerate(sides):
+                    pin = getattr(side, moved[copy.name])
+                    pulled = abs(charge(data["time"], -data[f"i({copy.source(pin)})"], START)) / vdd
+                    found[index]["capacitance"][pin][edge].append(pulled)
         return energy
 
     # closed and quiet edges, every slew
@@ -304,9 +319,11 @@ def pin_table(task, netlist, folder):
         for index, slew in enumerate(SLEWS):
             task.point = f"closed edges at slew {slew * 1e9:g} ns"
             energy = run(session, deck, quiet, slew, 1e-9)
-            found["data"][:, index] = [np.mean([energy[f"data{stored}{level}"] for stored in (0, 1)]) for level in (0, 1)]
-            found["enable"][:, index] = [np.mean([energy[f"gate{edge}{stored}"] for stored in (0, 1)])
-                                         for edge in ("rise", "fall")]
+            for side in found:
+                side["data"][:, index] = [np.mean([energy[f"data{stored}{level}"] for stored in (0, 1)])
+                                          for level in (0, 1)]
+                side["enable"][:, index] = [np.mean([energy[f"gate{edge}{stored}"] for stored in (0, 1)])
+                                            for edge in ("rise", "fall")]
     finally:
         session.close()
 

@@ -124,3 +124,30 @@ class Search:
         if self.passing - self.failing > self.resolution * 1.0001:
             raise MeasureError(f"the bracket is still {(self.passing - self.failing) * 1e12:.1f} ps wide")
         return self.passing
+
+
+def pass_fail_limits(references):
+    """(settling time, window of the output delay) of the constraint runs, from the reference delay of every
+    output. The slowest output sets the settling time and the end of the window, the fastest its start."""
+    if not references:
+        raise MeasureError("no reference delays")
+    return 2 * max(references) + 300e-12, (0.8 * min(references), 1.3 * max(references))
+
+
+def shared_search(guess, outputs, judge):
+    """The least passing time of each output, each searched from the same guess. judge(time) runs once for each
+    time and gives the pass or fail of every output there."""
+    outcomes, found = {}, []
+    for index, output in enumerate(outputs):
+        search = Search(guess)
+        try:
+            while (value := search.next()) is not None:
+                if value not in outcomes:
+                    outcomes[value] = list(judge(value))
+                    if len(outcomes[value]) != len(outputs):
+                        raise MeasureError(f"{len(outcomes[value])} outcomes for {len(outputs)} outputs")
+                search.record(value, outcomes[value][index])
+            found.append(search.result())
+        except MeasureError as error:
+            raise MeasureError(f"{output}: {error}") from error
+    return found
