@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wardix.characterise import cells, corners, latch, liberty, measure, spice
+from wardix.characterise import bench, cells, corners, latch, liberty, measure, spice
 from wardix.characterise.bench import Copy, Deck, NetlistError
 from wardix.characterise.measure import MeasureError, Search
 
@@ -63,6 +63,150 @@ def test_largest_step_in_both_orders():
     for steps in ((1e-12, 3e-12, 2e-12), (2e-12, 3e-12, 1e-12)):
         time = np.concatenate([[0], np.cumsum(steps)])
         assert latch.largest_step(time, 0.5e-12, time[-1] - 0.5e-12) == pytest.approx(3e-12)
+
+
+# fine windows of one or more output edges
+
+def uniform(step, stop=2e-9):
+    return np.arange(0, stop + step / 2, step)
+
+
+@pytest.mark.parametrize("shift, accepted", [(-0.1e-12, True), (0.1e-12, False)])
+def test_edge_just_past_the_window_start_is_run_again(shift, accepted):
+    time_50, slew = 1e-9, 20e-12
+    window = (time_50 - slew + shift, time_50 + 3 * slew, 0.5e-12)
+    assert latch.fine_edges(uniform(0.1e-12), [(time_50, slew)], window) == (accepted, False)
+
+
+@pytest.mark.parametrize("shift, accepted", [(0.1e-12, True), (-0.1e-12, False)])
+def test_edge_just_past_the_window_end_is_run_again(shift, accepted):
+    time_50, slew = 1e-9, 20e-12
+    window = (time_50 - 3 * slew, time_50 + slew + shift, 0.5e-12)
+    assert latch.fine_edges(uniform(0.1e-12), [(time_50, slew)], window) == (accepted, False)
+
+
+@pytest.mark.parametrize("share, accepted", [(0.9999, True), (1.0002, False)])
+def test_step_just_past_the_fine_step_is_run_again(share, accepted):
+    time_50, slew = 1e-9, 40e-12
+    step = share * latch.fine_step(slew)
+    time = np.concatenate([uniform(0.1e-12, time_50), time_50 + step + uniform(0.1e-12, 1e-9)])
+    window = (0.5e-9, 1.5e-9, 1e-12)
+    assert latch.fine_edges(time, [(time_50, slew)], window) == (accepted, not accepted)
+
+
+def test_least_step_holds_for_a_fast_edge():
+    assert latch.fine_step(5e-12) == latch.LEAST_STEP
+    assert latch.fine_step(16.2e-12) == pytest.approx(0.81e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_edge_must_be_fine(order):
+    # a 1 ps step is fine for the 40 ps edge and too long for the 16 ps one
+    time = np.concatenate([uniform(0.1e-12, 0.6e-9), 0.6e-9 + uniform(1e-12, 1.4e-9)])
+    fast, slow = (0.5e-9, 16e-12), (1.0e-9, 40e-12)
+    window = (0.4e-9, 1.2e-9, 0.5e-12)
+    assert latch.fine_edges(time, [slow], window) == (True, False)
+    assert latch.fine_edges(time, [fast, slow][::order], window) == (True, False)
+    late = (1.05e-9, 16e-12)
+    assert latch.fine_edges(time, [late, slow][::order], window) == (False, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_edge_must_lie_in_the_window(order):
+    inside, outside = (0.8e-9, 20e-12), (1.4e-9, 20e-12)
+    window = (0.7e-9, 1.0e-9, 0.5e-12)
+    assert latch.fine_edges(uniform(0.1e-12), [inside, outside][::order], window) == (False, False)
+
+
+def test_fine_check_without_edges_fails():
+    with pytest.raises(MeasureError):
+        latch.fine_edges(uniform(0.1e-12), [], (0.0, 1e-9, 1e-12))
+    with pytest.raises(MeasureError):
+        latch.edge_window([], latch.BREAKPOINT_SHARE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_covers_every_edge_at_the_fastest_step(order):
+    early, late = (0.5e-9, 60e-12), (0.7e-9, 20e-12)
+    start, end, step = latch.edge_window([early, late][::order], 0.9)
+    assert start == pytest.approx(0.5e-9 - 90e-12 - 10e-12)
+    assert end == pytest.approx(0.7e-9 + 30e-12 + 10e-12)
+    assert step == pytest.approx(0.9 * 1e-12)
+    start, end, step = latch.span_window([(0.1e-9, 0.4e-9, 200e-12), (0.2e-9, 0.3e-9, 30e-12)][::order], 1.6)
+    assert (start, end) == (0.1e-9, 0.4e-9)
+    assert step == pytest.approx(1.6 * 1.5e-12)
+
+
+def test_one_edge_window_is_as_before():
+    assert latch.edge_window([(1e-9, 20e-12)], 0.9) == (1e-9 - 1.5 * 20e-12 - 10e-12, 1e-9 + 1.5 * 20e-12 + 10e-12,
+                                                        0.9 * latch.fine_step(20e-12))
+
+
+# energy of a run with every output loaded
+
+def loaded_run(rising, loads, stop=4e-9, points=40001):
+    """A supply that charges each rising output's load by a 50 ps ramp, plus 1 fC of internal charge."""
+    time = np.linspace(0, stop, points)
+    data = {"time": time}
+    amperes = np.where((time > 1e-9) & (time < 1.1e-9), 1e-15 / 0.1e-9, 0.0)
+    for index, load in enumerate(loads):
+        share = np.clip((time - 1e-9 - 0.1e-9 * index) / 50e-12, 0, 1)
+        data[f"v(q{index}_rise)"] = 1.2 * (share if rising else 1 - share)
+        if rising:
+            amperes = amperes + np.where((share > 0) & (share < 1), load * 1.2 / 50e-12, 0.0)
+    data["i(vdd_rise)"] = -amperes
+    return data
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_energy_takes_off_only_the_extra_load_of_the_other_output(index):
+    load = 0.3e-12
+    data = loaded_run(True, [load, load])
+    nodes = ["v(q0_rise)", "v(q1_rise)"]
+    energy = latch.output_energy(data, Copy("rise", {}), nodes, index, load, 1.2, True)
+    # internal charge and the other output's 1 fF
+    assert energy == pytest.approx(1.2 * 1e-15 + bench.KEPT_LOAD * 1.2 ** 2, rel=2e-3)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_energy_matches_a_run_with_the_other_output_at_1ff(index):
+    # the run stops while the second output is still charging
+    load, stop = 0.3e-12, 1.13e-9
+    loads = [bench.KEPT_LOAD, bench.KEPT_LOAD]
+    loads[index] = load
+    alone = loaded_run(True, loads, stop)
+    expected = 1.2 * measure.charge(alone["time"], -alone["i(vdd_rise)"], latch.START) - load * 1.2 ** 2
+    both = loaded_run(True, [load, load], stop)
+    energy = latch.output_energy(both, Copy("rise", {}), ["v(q0_rise)", "v(q1_rise)"], index, load, 1.2, True)
+    assert energy == pytest.approx(expected, rel=1e-3)
+
+
+def test_energy_of_one_output_is_as_before():
+    load = 0.18e-12
+    data = loaded_run(True, [load])
+    found = latch.output_energy(data, Copy("rise", {}), ["v(q0_rise)"], 0, load, 1.2, True)
+    assert found == 1.2 * measure.charge(data["time"], -data["i(vdd_rise)"], latch.START) - load * 1.2 ** 2
+
+
+def test_falling_outputs_draw_no_load_charge():
+    data = loaded_run(False, [0.3e-12, 0.3e-12])
+    energy = latch.output_energy(data, Copy("rise", {}), ["v(q0_rise)", "v(q1_rise)"], 0, 0.3e-12, 1.2, False)
+    assert energy == pytest.approx(1.2 * 1e-15, rel=2e-3)
+
+
+def test_load_current_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    volts = np.clip((time - 0.2e-9) / 0.5e-9, 0, 1) * 1.2
+    amperes = measure.load_current(time, volts, 1e-13)
+    assert amperes[500] == pytest.approx(1e-13 * 1.2 / 0.5e-9)
+    assert amperes[100] == 0.0
+
+
+@pytest.mark.parametrize("time, volts", [([0, 1e-9, 1e-9, 2e-9], [0, 0.5, 1, 1.2]), ([0, 1e-9], [0, 0.6, 1.2]),
+                                         ([0], [0])])
+def test_garbled_wave_for_load_current_fails(time, volts):
+    with pytest.raises(MeasureError):
+        measure.load_current(time, volts, 1e-13)
 
 
 def test_charge_of_a_known_current():
@@ -213,7 +357,7 @@ def test_delay_and_slew_against_a_fine_run(tmp_path, monkeypatch):
     monkeypatch.setattr(latch, "SLEWS", (slew,))
     monkeypatch.setattr(latch, "LOADS", (load,))
     task = latch.Task("data_delay", cells.CELLS["wdx_dicelat_1"], TT)
-    found = latch.data_delay(task, NETLIST, tmp_path / "characterise")
+    (found,) = latch.data_delay(task, NETLIST, tmp_path / "characterise")
     delay, out_slew = reference_point(tmp_path, slew, load)
     assert found["rise"]["delay"][0, 0] == pytest.approx(delay, rel=0.01)
     assert found["rise"]["slew"][0, 0] == pytest.approx(out_slew, rel=0.01)
@@ -268,6 +412,14 @@ def test_only_the_measured_output_takes_the_load():
     deck = side.deck(DUPLAT_NETLIST, TT, [Copy("a", {"DB": 0, "GATEB": 1})])
     lines = deck.setup(FakeSession, {}, {"a": 3e-13})
     assert lines == ["alter cqb_a = 3.000000e-13"]
+
+
+def test_every_named_output_takes_the_load():
+    side = cells.SIDES["wdx_duplat_1"][0]
+    deck = side.deck(DUPLAT_NETLIST, TT, [Copy("a", {"DA": 0, "GATEA": 1})])
+    lines = deck.setup(FakeSession, {}, {"a": 3e-13}, (), ["QA", "QB"])
+    assert lines == ["alter cqa_a = 3.000000e-13", "alter cqb_a = 3.000000e-13"]
+    assert "cqb_a qb_a 0 1f" in deck.text()
 
 
 def test_follower_missing_from_the_netlist_fails():

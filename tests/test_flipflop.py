@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from wardix.characterise import cells, compare, corners, flipflop, latch, liberty, measure, spice
-from wardix.characterise.__main__ import assignments, jobs
+from wardix.characterise.__main__ import TABLES, assignments, jobs
 from wardix.characterise.bench import Copy, Deck, NetlistError
 from wardix.characterise.measure import MeasureError
 from wardix.verilog import LibertyError
@@ -154,13 +154,14 @@ def test_duplexed_deck_drives_the_followers():
 
 # command line
 
-def test_shared_tables_run_once_for_both_sides():
+def test_every_table_runs_once_for_both_sides():
     found = jobs(["wdx_duplat_1", "wdx_dupdff_1"], ["tt", "ss"])
-    flip_flop = sorted((side, table) for name, side, corner, table in found if name == "wdx_dupdff_1" and corner == "tt")
-    assert flip_flop == [(0, "clock_delay"), (0, "hold"), (0, "leakage"), (0, "pins"), (0, "setup"), (1, "clock_delay")]
-    latch_jobs = [job for job in found if job[0] == "wdx_duplat_1"]
-    assert len(latch_jobs) == 2 * (2 * 2 + 4)
-
+    flip_flop = sorted(table for name, corner, table in found if name == "wdx_dupdff_1" and corner == "tt")
+    assert flip_flop == ["clock_delay", "hold", "leakage", "pins", "setup"]
+    latch_tables = sorted(table for name, corner, table in found if name == "wdx_duplat_1" and corner == "ss")
+    assert latch_tables == ["data_delay", "enable_delay", "hold", "leakage", "pins", "setup"]
+    assert len(found) == len(set(found)) == 2 * (5 + 6)
+    assert all(TABLES[type(cells.sides(name)[0])][table][1] in ("shared", "first") for name, _, table in found)
 
 
 @pytest.mark.parametrize("item, kind", [("wdx_dupdff_1", float), ("wdx_dupdff_1=", float), ("other=3", float),
@@ -351,20 +352,24 @@ def test_comparison_refuses_mixed_kinds(capsys):
 
 # second simulation: one grid point against a run with a 0.2 ps step
 
-def test_clock_to_output_against_a_fine_run(tmp_path, monkeypatch):
+def test_clock_to_both_outputs_against_fine_runs(tmp_path, monkeypatch):
     assert os.environ.get("PDK_ROOT"), "the kit is needed"
     slew, load = 0.0966e-9, 0.0234e-12
     monkeypatch.setattr(latch, "SLEWS", (slew,))
     monkeypatch.setattr(latch, "LOADS", (load,))
     task = latch.Task("clock_delay", SIDES[0], TT, SIDES)
     found = flipflop.clock_delay(task, SCHEMATIC, tmp_path / "characterise")
+    assert task.runs >= 2 and len(found) == 2
 
     length = measure.ramp_length(slew)
     middle = latch.START + length / 2
     state = " ".join(f"v(x1.{net})={level * 1.2:g}" for net, level in SIDES[0].state(1, 0).items())
     circuit = ["vdd vdd 0 1.2", "vda da 0 1.2", "vdb db 0 1.2",
                f"vclk clk 0 pwl(0 0 {latch.START:g} 0 {latch.START + length:g} 1.2)",
-               "x1 da db clk clk qa qb vdd 0 wdx_dupdff_1", f"cqa qa 0 {load:g}", "cqb qb 0 1f", f".ic {state}"]
-    time_50, out_slew = spice.fine_edge(tmp_path, TT, SCHEMATIC, circuit, "qa", 1.5e-9)
-    assert found["rise"]["delay"][0, 0] == pytest.approx(time_50 - middle, rel=0.01)
-    assert found["rise"]["slew"][0, 0] == pytest.approx(out_slew, rel=0.01)
+               "x1 da db clk clk qa qb vdd 0 wdx_dupdff_1", f"cqa qa 0 {load:g}", f"cqb qb 0 {load:g}", f".ic {state}"]
+    for part, output in zip(found, ("qa", "qb")):
+        folder = tmp_path / output
+        folder.mkdir()
+        time_50, out_slew = spice.fine_edge(folder, TT, SCHEMATIC, circuit, output, 1.5e-9)
+        assert part["rise"]["delay"][0, 0] == pytest.approx(time_50 - middle, rel=0.01)
+        assert part["rise"]["slew"][0, 0] == pytest.approx(out_slew, rel=0.01)

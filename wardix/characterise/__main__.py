@@ -18,18 +18,18 @@ from wardix.characterise.latch import Latch
 from wardix.characterise.measure import MeasureError
 from wardix.characterise.spice import SimulationError
 
-# each table runs for every side, for the first side alone (a property of the cell), or once for all sides
+# each table serves every side of the cell from the same runs, or the first side alone (a property of the cell)
 TABLES = {
     Latch: {
-        "data_delay": (latch.data_delay, "side"),
-        "enable_delay": (latch.enable_delay, "side"),
+        "data_delay": (latch.data_delay, "shared"),
+        "enable_delay": (latch.enable_delay, "shared"),
         "setup": (latch.setup_table, "shared"),
         "hold": (latch.hold_table, "shared"),
         "pins": (latch.pin_table, "shared"),
         "leakage": (latch.leakage_table, "first"),
     },
     FlipFlop: {
-        "clock_delay": (flipflop.clock_delay, "side"),
+        "clock_delay": (flipflop.clock_delay, "shared"),
         "setup": (flipflop.setup_table, "shared"),
         "hold": (flipflop.hold_table, "shared"),
         "pins": (flipflop.pin_table, "shared"),
@@ -53,26 +53,18 @@ def plan(name):
 
 
 def jobs(names, corners):
-    """(cell, side, corner, table) of every run of tables, in the pool's order."""
-    found = []
-    for table in ORDER:
-        for name in names:
-            if table not in plan(name):
-                continue
-            scope = plan(name)[table][1]
-            count = len(known.sides(name)) if scope == "side" else 1
-            found += [(name, side, corner, table) for side in range(count) for corner in corners]
-    return found
+    """(cell, corner, table) of every run of tables, in the pool's order."""
+    return [(name, corner, table) for table in ORDER for name in names if table in plan(name) for corner in corners]
 
 
-def run_table(cell_name, side, corner, table, netlist, folder):
-    """One table of one side in a worker: (results, runs, CPU seconds of ngspice and of this process). A shared
-    table gives a list with the results of each side."""
+def run_table(cell_name, corner, table, netlist, folder):
+    """One table in a worker: (results, runs, CPU seconds of ngspice and of this process). A shared table gives a
+    list with the results of each side."""
     os.environ["PDK"] = "ihp-sg13g2"
     own = _cpu(resource.getrusage(resource.RUSAGE_SELF))
     children = _cpu(resource.getrusage(resource.RUSAGE_CHILDREN))
     sides = known.sides(cell_name)
-    task = latch.Task(table, sides[side], corner, sides)
+    task = latch.Task(table, sides[0], corner, sides)
     try:
         results = plan(cell_name)[table][0](task, netlist, folder)
     except SimulationError as error:
@@ -145,11 +137,11 @@ def main(argv=None):
     results, failures, figures = {}, [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {}
-        for name, side, corner, table in jobs(args.cells, corners):
-            folder = (args.work / name / corner.name / f"{table}{side or ''}").resolve()
-            futures[(name, side, corner.name, table)] = pool.submit(
-                run_table, name, side, corner, table, str(netlists[name].resolve()), folder)
-        for (name, side, corner_name, table), future in futures.items():
+        for name, corner, table in jobs(args.cells, corners):
+            folder = (args.work / name / corner.name / table).resolve()
+            futures[(name, corner.name, table)] = pool.submit(
+                run_table, name, corner, table, str(netlists[name].resolve()), folder)
+        for (name, corner_name, table), future in futures.items():
             found, runs, children, own, error = future.result()
             if error:
                 failures.append(error)
@@ -160,13 +152,11 @@ def main(argv=None):
                     failures.append(f"{name} at {corner_name}, table {table}: {len(found)} results for {len(sides)} sides")
                     continue
                 results.update({(name, index, corner_name, table): part for index, part in enumerate(found)})
-                label = table
             else:
-                results[(name, side, corner_name, table)] = found
-                label = f"{table}{f' {sides[side].output}' if side or len(sides) > 1 else ''}"
-            figures.append({"cell": name, "corner": corner_name, "table": label, "runs": runs,
+                results[(name, 0, corner_name, table)] = found
+            figures.append({"cell": name, "corner": corner_name, "table": table, "runs": runs,
                             "cpu_s": round(children + own, 2)})
-            print(f"{name} {corner_name:3s} {label:16s} {runs:4d} runs {children + own:7.1f} CPU s")
+            print(f"{name} {corner_name:3s} {table:16s} {runs:4d} runs {children + own:7.1f} CPU s")
     if failures:
         for error in failures:
             print(f"wardix.characterise: {error}", file=sys.stderr)

@@ -10,6 +10,10 @@ from wardix.characterise import spice
 from wardix.characterise.measure import ramp_length
 
 
+# every output's load unless a run sets its own
+KEPT_LOAD = 1e-15
+
+
 class NetlistError(RuntimeError):
     """An extracted netlist that is missing or lacks what the bench needs."""
 
@@ -95,7 +99,7 @@ class Deck:
             for pin, level in self.ties.items():
                 lines.append(f"{copy.source(pin)} {copy.node(pin)} 0 {level * vdd:g}")
             for pin in self.outputs:
-                lines.append(f"c{pin.lower()}_{copy.name} {copy.node(pin)} 0 1f")
+                lines.append(f"c{pin.lower()}_{copy.name} {copy.node(pin)} 0 {KEPT_LOAD * 1e15:g}f")
             nodes = []
             for port in self.ports:
                 nodes.append("0" if port.upper() == "VSS" else copy.node(port))
@@ -109,8 +113,9 @@ class Deck:
     def open(self, folder, name):
         return spice.Session(folder, self.text(), name)
 
-    def setup(self, session, waves, loads, windows=()):
-        """alter lines for {copy: {pin: points}}, {copy: farads} and the fine windows [(start, end, step)].
+    def setup(self, session, waves, loads, windows=(), loaded=None):
+        """alter lines for {copy: {pin: points}}, {copy: farads} on the loaded outputs (the first output unless
+        named) and the fine windows [(start, end, step)].
 
         Each fine window is a run of breakpoints on an unconnected source, so that the solver takes no step longer
         than the window's step there and is free elsewhere."""
@@ -127,9 +132,9 @@ class Deck:
                 points = [(0.0, level), *points, (points[-1][0] + 1.0, points[-1][1])]
                 for driven in [pin, *(follower for follower, leader in self.followers.items() if leader == pin)]:
                     lines.append(session.alter_pwl(copy.source(driven), points))
-        # the other side's output keeps its 1 fF, so its charge is not taken for this output's energy
         for name, farads in loads.items():
-            lines.append(f"alter c{self.outputs[0].lower()}_{name} = {farads:.6e}")
+            for pin in loaded or self.outputs[:1]:
+                lines.append(f"alter c{pin.lower()}_{name} = {farads:.6e}")
         return lines
 
     def vectors(self):

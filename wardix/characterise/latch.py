@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wardix.characterise.bench import Copy, Deck, ramp
-from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, pass_fail_limits, ramp_length,
-                                         settled, setup_passes, shared_search, transition)
+from wardix.characterise.bench import KEPT_LOAD, Copy, Deck, ramp
+from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, load_current, pass_fail_limits,
+                                         ramp_length, settled, setup_passes, shared_search, transition)
 
 SLEWS = (0.0186e-9, 0.0966e-9, 0.3294e-9, 1.263e-9, 2.5074e-9)
 LOADS = (0.001e-12, 0.0234e-12, 0.0648e-12, 0.18e-12, 0.3e-12)
@@ -81,65 +81,117 @@ def fine_step(slew):
     return max(LEAST_STEP, slew / STEPS_PER_SLEW)
 
 
+def fine_edges(time, edges, window):
+    """(accepted, coarse) of one run's output edges, each a (50 % time, slew). A run is accepted when every edge
+    lies inside the fine window and no step that touches it is longer than its own fine step. coarse: an edge
+    lay inside the window and still took a longer step."""
+    if not edges:
+        raise MeasureError("no output edges to check")
+    accepted, coarse = True, False
+    for time_50, slew in edges:
+        covered = window[0] <= time_50 - slew and time_50 + slew <= window[1]
+        fine = largest_step(time, time_50 - slew, time_50 + slew) <= fine_step(slew) * 1.0001
+        accepted = accepted and covered and fine
+        coarse = coarse or (covered and not fine)
+    return accepted, coarse
+
+
+def span_window(spans, share):
+    """A fine window (start, end, step) over every (start, end, slew) span, stepped at share of the fine step of
+    the fastest edge."""
+    if not spans:
+        raise MeasureError("no output edges to place a window on")
+    return (min(start for start, _, _ in spans), max(end for _, end, _ in spans),
+            share * min(fine_step(slew) for _, _, slew in spans))
+
+
+def edge_window(edges, share):
+    """A fine window over every (50 % time, slew) edge found."""
+    spans = [(time_50 - 1.5 * slew - 10e-12, time_50 + 1.5 * slew + 10e-12, slew) for time_50, slew in edges]
+    return span_window(spans, share)
+
+
+def output_energy(data, copy, nodes, index, load, vdd, rising):
+    """Supply energy of one delay run, less the charge of the indexed output's load when it rises.
+
+    Every output of the run carries the table's load, while the table of one output is taken with the others
+    at 1 fF. Rising outputs charge their load from the supply, so we take the other outputs' extra load current
+    off the supply current sample by sample. A lump of charge would be wrong, because a heavy load is still
+    charging slightly at the end of the run, and the standing current taken off the whole run counts that tail
+    as well."""
+    amperes = -data[f"i({copy.supply()})"]
+    for other, node in enumerate(nodes):
+        if rising and other != index:
+            amperes = amperes - load_current(data["time"], data[node], load - KEPT_LOAD)
+    supplied = vdd * charge(data["time"], amperes, START)
+    return supplied - (load * vdd * vdd if rising else 0.0)
+
+
 def delay_table(task, decks, folder, related, start_levels, spacing=BREAKPOINT_SHARE):
-    """Output delay, slew and energy against a ramp on the related pin, for each copy in its own session.
+    """Delay, slew and energy of the output of every side against a ramp on the related pin, for each copy in its
+    own session. Gives a list with the tables of each side.
 
     decks maps a copy name ('rise' or 'fall', the sense of the output) to a deck holding that copy alone, and
-    start_levels gives the copy's level of the related pin before its edge. The output edge must be solved with no
-    step longer than a twentieth of its slew (at least 0.5 ps), so a run whose edge fell outside its fine window is
-    run again with the window on the edge found. spacing is the share of that step between the window's
-    breakpoints; a run whose edge lay inside the window and still took longer steps is run again at the usual
-    share."""
+    start_levels gives the copy's level of the related pin before its edge. Each output edge must be solved with
+    no step longer than a twentieth of its own slew (at least 0.5 ps), so a run with an edge outside the fine
+    window, or with a longer step on it, is run again with the window over the edges found. spacing is the share
+    of the fastest edge's step between the window's breakpoints; a run whose edges lay inside the window and
+    still took longer steps is run again at the usual share."""
     vdd = task.corner.vdd
-    output = task.cell.output
-    found = {name: {key: np.zeros((len(SLEWS), len(LOADS))) for key in ("delay", "slew", "energy")} for name in decks}
+    outputs = [side.output for side in task.sides]
+    found = [{name: {key: np.zeros((len(SLEWS), len(LOADS))) for key in ("delay", "slew", "energy")} for name in decks}
+             for _ in outputs]
     for name, deck in decks.items():
         rising = name == "rise"
         copy = deck.copies[name]
+        nodes = [f"v({copy.node(output)})" for output in outputs]
         session = deck.open(folder, f"{task.name}_{name}")
         row_start = None
         try:
             for row, slew in enumerate(SLEWS):
                 length = ramp_length(slew)
                 middle = START + length / 2
-                previous, spread = row_start, 0.0
+                previous, spread = row_start or [None] * len(outputs), [0.0] * len(outputs)
                 if row_start is not None:
                     # a slower input edge moves the output by about 0.7 of its own half length
                     shift = (length - ramp_length(SLEWS[row - 1])) / 2
-                    (delay, edge), load = row_start
-                    previous, spread = ((delay + 0.7 * shift, edge), load), 0.15 * shift
+                    previous = [((delay + 0.7 * shift, edge), load) for (delay, edge), load in row_start]
+                    spread = [0.15 * shift] * len(outputs)
                 for column, load in enumerate(LOADS):
-                    delay, edge = _estimate(previous, load)
-                    spread += 0.05 * delay if column or row else 0.25 * delay
-                    window = (middle + delay - 1.5 * edge - spread - 10e-12, middle + delay + 1.5 * edge + spread + 10e-12,
-                              spacing * fine_step(edge))
-                    stop = window[1] + 2 * edge
+                    spans = []
+                    for index in range(len(outputs)):
+                        delay, edge = _estimate(previous[index], load)
+                        spread[index] += 0.05 * delay if column or row else 0.25 * delay
+                        spans.append((middle + delay - 1.5 * edge - spread[index] - 10e-12,
+                                      middle + delay + 1.5 * edge + spread[index] + 10e-12, edge))
+                    window = span_window(spans, spacing)
+                    stop = window[1] + 2 * max(edge for _, _, edge in spans)
                     waves = {name: {related: ramp(start_levels[name], 1 - start_levels[name], START, slew, vdd)}}
                     point = f"slew {slew * 1e9:g} ns, load {load * 1e12:g} pF, output {name}"
                     task.point = point
                     for attempt in range(4):
-                        setup = deck.setup(session, waves, {name: load}, [window])
+                        setup = deck.setup(session, waves, {name: load}, [window], outputs)
                         task.runs += 1
                         data = session.transient(stop, stop / 50, deck.vectors(), setup)
-                        volts = data[f"v({copy.node(output)})"]
-                        if not settled(volts, vdd, rising):
+                        if not all(settled(data[node], vdd, rising) for node in nodes):
                             stop *= 2
                             continue
-                        time_50, out_slew = transition(data["time"], volts, vdd, rising, START, task.where(point))
-                        if largest_step(data["time"], time_50 - out_slew, time_50 + out_slew) <= fine_step(out_slew) * 1.0001:
+                        edges = [transition(data["time"], data[node], vdd, rising, START,
+                                            task.where(f"{point}, {output}")) for node, output in zip(nodes, outputs)]
+                        accepted, coarse = fine_edges(data["time"], edges, window)
+                        if accepted:
                             break
-                        covered = window[0] <= time_50 - out_slew and time_50 + out_slew <= window[1]
-                        share = BREAKPOINT_SHARE if covered else spacing
-                        window = (time_50 - 1.5 * out_slew - 10e-12, time_50 + 1.5 * out_slew + 10e-12,
-                                  share * fine_step(out_slew))
-                        stop = max(stop, window[1] + 2 * out_slew)
+                        window = edge_window(edges, BREAKPOINT_SHARE if coarse else spacing)
+                        stop = max(stop, window[1] + 2 * max(out_slew for _, out_slew in edges))
                     else:
-                        raise MeasureError(task.where(f"{point}: no settled run with a fine edge within {stop * 1e9:.3g} ns"))
-                    supplied = vdd * charge(data["time"], -data[f"i({copy.supply()})"], START)
-                    found[name]["delay"][row, column] = time_50 - middle
-                    found[name]["slew"][row, column] = out_slew
-                    found[name]["energy"][row, column] = supplied - (load * vdd * vdd if rising else 0.0)
-                    previous, spread = ((time_50 - middle, out_slew), load), 0.0
+                        raise MeasureError(task.where(f"{point}: no settled run with fine edges within {stop * 1e9:.3g} ns"))
+
+                    for index, (part, (time_50, out_slew)) in enumerate(zip(found, edges)):
+                        part[name]["delay"][row, column] = time_50 - middle
+                        part[name]["slew"][row, column] = out_slew
+                        part[name]["energy"][row, column] = output_energy(data, copy, nodes, index, load, vdd, rising)
+                    previous = [((time_50 - middle, out_slew), load) for time_50, out_slew in edges]
+                    spread = [0.0] * len(outputs)
                     if column == 0:
                         row_start = previous
         finally:

@@ -46,6 +46,16 @@ def transition(time, volts, vdd, rising, after=-math.inf, what="output"):
     return middle, end - start
 
 
+def load_current(time, volts, farads):
+    """Current into a grounded capacitor on the wave, sample by sample."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size < 2 or time.shape != volts.shape:
+        raise MeasureError("too few samples, or a wave and time of unequal length")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time does not increase at every sample")
+    return farads * np.gradient(volts, time)
+
+
 def settled(volts, vdd, level):
     """Whether the last sample lies within the settling share of the rail for level."""
     target = vdd if level else 0.0
