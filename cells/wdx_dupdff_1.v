@@ -23,7 +23,7 @@ module wdx_dupdff_1 (QA, QB, DA, DB, CLKA, CLKB);
   // specify: written by python -m wardix.verilog from the typical Liberty, do not edit
   specify
     (posedge CLKA => (QA +: DA)) = (0.446, 0.448);
-    (posedge CLKB => (QB +: DA)) = (0.423, 0.427);
+    (posedge CLKB => (QB +: DA)) = (0.423, 0.426);
     $setup(posedge DA, posedge CLKA, 0.219);
     $setup(negedge DA, posedge CLKA, 0.226);
     $hold(posedge CLKA, posedge DA, -0.170);

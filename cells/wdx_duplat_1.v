@@ -17,16 +17,16 @@ module wdx_duplat_1 (QA, QB, DA, DB, GATEA, GATEB);
 
   // specify: written by python -m wardix.verilog from the typical Liberty, do not edit
   specify
-    (DA => QA) = (0.347, 0.357);
-    (posedge GATEA => (QA +: DA)) = (0.326, 0.354);
+    (DA => QA) = (0.347, 0.358);
+    (posedge GATEA => (QA +: DA)) = (0.327, 0.354);
     (DB => QB) = (0.342, 0.348);
     (posedge GATEB => (QB +: DA)) = (0.322, 0.344);
     $setup(posedge DA, negedge GATEA, 0.153);
     $setup(negedge DA, negedge GATEA, 0.155);
     $hold(negedge GATEA, posedge DA, -0.144);
     $hold(negedge GATEA, negedge DA, -0.144);
-    $setup(posedge DB, negedge GATEB, 0.156);
-    $setup(negedge DB, negedge GATEB, 0.153);
+    $setup(posedge DB, negedge GATEB, 0.157);
+    $setup(negedge DB, negedge GATEB, 0.154);
     $hold(negedge GATEB, posedge DB, -0.144);
     $hold(negedge GATEB, negedge DB, -0.144);
   endspecify

@@ -355,44 +355,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.426487, 0.526336, 0.711763, 1.20754, 1.72227", \
-"0.465368, 0.563796, 0.748865, 1.24533, 1.76052", \
-"0.595692, 0.695884, 0.878476, 1.37595, 1.8916", \
-"1.13964, 1.23791, 1.43003, 1.92525, 2.44128", \
-"1.81713, 1.9237, 2.11984, 2.61517, 3.13045" \
+"0.426487, 0.526523, 0.711939, 1.20748, 1.72236", \
+"0.46535, 0.56397, 0.7491, 1.2453, 1.76027", \
+"0.59569, 0.696074, 0.878632, 1.37573, 1.89155", \
+"1.13988, 1.2379, 1.43008, 1.92547, 2.44175", \
+"1.8175, 1.92408, 2.11997, 2.61506, 3.12996" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0291998, 0.162234, 0.417667, 1.12918, 1.87044", \
-"0.0292372, 0.162234, 0.417658, 1.12918, 1.87048", \
-"0.0292135, 0.162239, 0.417673, 1.1292, 1.87049", \
-"0.0291988, 0.162245, 0.417672, 1.12923, 1.87051", \
-"0.0292412, 0.162225, 0.417666, 1.12924, 1.87052" \
+"0.0291998, 0.162029, 0.417453, 1.12901, 1.87012", \
+"0.0292326, 0.162027, 0.417425, 1.129, 1.87027", \
+"0.0292095, 0.162024, 0.417415, 1.12902, 1.87024", \
+"0.0291972, 0.162026, 0.417418, 1.12898, 1.87031", \
+"0.0292388, 0.162035, 0.417418, 1.12902, 1.87029" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.416259, 0.505594, 0.663671, 1.08584, 1.52274", \
-"0.453839, 0.541765, 0.700263, 1.12221, 1.55917", \
-"0.574664, 0.665025, 0.821986, 1.24288, 1.68102", \
-"1.07123, 1.16343, 1.32948, 1.7508, 2.18934", \
-"1.68335, 1.78571, 1.95284, 2.37653, 2.81338" \
+"0.416259, 0.506036, 0.664114, 1.08566, 1.5242", \
+"0.453797, 0.542114, 0.700656, 1.12213, 1.56121", \
+"0.574855, 0.665913, 0.821758, 1.24337, 1.68372", \
+"1.07174, 1.16413, 1.32971, 1.75099, 2.18863", \
+"1.68434, 1.77596, 1.95418, 2.37652, 2.81458" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0289799, 0.134227, 0.337102, 0.904151, 1.49493", \
-"0.0289862, 0.134229, 0.337107, 0.904158, 1.49492", \
-"0.0289993, 0.134229, 0.337122, 0.904168, 1.49491", \
-"0.0289786, 0.134231, 0.337116, 0.904136, 1.49499", \
-"0.0290218, 0.134224, 0.337075, 0.904189, 1.495" \
+"0.0289799, 0.134087, 0.336937, 0.904036, 1.49477", \
+"0.028978, 0.134086, 0.336938, 0.904074, 1.49477", \
+"0.0289757, 0.134089, 0.336936, 0.904072, 1.4948", \
+"0.0289764, 0.134088, 0.336938, 0.904021, 1.49483", \
+"0.0290199, 0.134095, 0.336922, 0.904025, 1.49477" \
           );
         }
       }
@@ -404,44 +404,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.39425, 0.494584, 0.677812, 1.17312, 1.68902", \
-"0.432479, 0.532331, 0.714795, 1.21113, 1.72688", \
-"0.558942, 0.659309, 0.84142, 1.3385, 1.85511", \
-"1.12479, 1.21929, 1.4128, 1.90958, 2.4252", \
-"1.83963, 1.93451, 2.1337, 2.63087, 3.14563" \
+"0.39425, 0.49477, 0.677857, 1.17385, 1.68873", \
+"0.432447, 0.532524, 0.714915, 1.21158, 1.72691", \
+"0.558936, 0.659601, 0.841484, 1.33864, 1.85488", \
+"1.12549, 1.21953, 1.41296, 1.90975, 2.42505", \
+"1.84002, 1.93479, 2.13389, 2.6309, 3.14572" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0292503, 0.162235, 0.417656, 1.12918, 1.87047", \
-"0.0292335, 0.162234, 0.41766, 1.12918, 1.87045", \
-"0.0292335, 0.162236, 0.417681, 1.12922, 1.87049", \
-"0.0291984, 0.16224, 0.417668, 1.12921, 1.87052", \
-"0.0292154, 0.162224, 0.417637, 1.12922, 1.87063" \
+"0.0292503, 0.162026, 0.417446, 1.12899, 1.87022", \
+"0.0292298, 0.162033, 0.417437, 1.129, 1.87025", \
+"0.0292206, 0.162032, 0.417447, 1.12903, 1.87023", \
+"0.0291989, 0.16203, 0.417418, 1.12899, 1.87029", \
+"0.0292121, 0.162018, 0.417419, 1.12905, 1.87032" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.416049, 0.505622, 0.662899, 1.08465, 1.52201", \
-"0.453102, 0.541636, 0.699307, 1.12131, 1.55893", \
-"0.538436, 0.628144, 0.784466, 1.20559, 1.6453", \
-"0.697826, 0.791089, 0.953016, 1.37076, 1.80993", \
-"0.835842, 0.930381, 1.09263, 1.5086, 1.94864" \
+"0.416049, 0.505932, 0.663257, 1.08476, 1.52362", \
+"0.453052, 0.542063, 0.699671, 1.12165, 1.55996", \
+"0.537915, 0.62887, 0.784287, 1.20613, 1.64622", \
+"0.697238, 0.793471, 0.952022, 1.37129, 1.81046", \
+"0.835377, 0.928803, 1.0906, 1.50909, 1.94885" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0289813, 0.134228, 0.337101, 0.904149, 1.49495", \
-"0.0289873, 0.134227, 0.337102, 0.904152, 1.49495", \
-"0.0290257, 0.134229, 0.337101, 0.904175, 1.49491", \
-"0.0290322, 0.13421, 0.3371, 0.904162, 1.49491", \
-"0.0290704, 0.13421, 0.337087, 0.904167, 1.49497" \
+"0.0289813, 0.134085, 0.336938, 0.904045, 1.49474", \
+"0.0289758, 0.134086, 0.336937, 0.904062, 1.49473", \
+"0.0290189, 0.134085, 0.336946, 0.904089, 1.4948", \
+"0.0290309, 0.13407, 0.336921, 0.904052, 1.49478", \
+"0.0290646, 0.134078, 0.336901, 0.903942, 1.49476" \
           );
         }
       }
@@ -451,22 +451,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0541182, 0.0538849, 0.054974, 0.0544446, 0.0538297", \
-"0.0547085, 0.0544248, 0.0554727, 0.0548709, 0.0543231", \
-"0.0618735, 0.0617419, 0.0626316, 0.0620007, 0.0615779", \
-"0.100479, 0.100326, 0.102193, 0.101708, 0.101008", \
-"0.148971, 0.15099, 0.152559, 0.151963, 0.15137" \
+"0.0541182, 0.0541888, 0.0552926, 0.0548945, 0.0542178", \
+"0.0547035, 0.0547116, 0.05579, 0.0553062, 0.0547944", \
+"0.0618721, 0.061992, 0.0629686, 0.0623496, 0.0620631", \
+"0.100517, 0.100632, 0.102538, 0.102059, 0.10146", \
+"0.149023, 0.151671, 0.153031, 0.152163, 0.151712" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0770718, 0.0768985, 0.0780867, 0.0780053, 0.0774198", \
-"0.0786262, 0.0782892, 0.0796178, 0.0793697, 0.0788805", \
-"0.08892, 0.0890128, 0.0901298, 0.089544, 0.0891752", \
-"0.138565, 0.139049, 0.141807, 0.141809, 0.141267", \
-"0.200782, 0.20307, 0.205784, 0.206104, 0.205814" \
+"0.0770718, 0.0772776, 0.0785303, 0.0783103, 0.0778934", \
+"0.0786038, 0.0786489, 0.0800622, 0.0796727, 0.0793826", \
+"0.0888893, 0.0894847, 0.0904283, 0.089967, 0.0899144", \
+"0.138657, 0.139476, 0.142193, 0.142153, 0.141551", \
+"0.200965, 0.201597, 0.20638, 0.206483, 0.206241" \
           );
         }
       }
@@ -476,22 +476,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0539909, 0.0538114, 0.0545544, 0.0540441, 0.0534647", \
-"0.0546551, 0.0544864, 0.055065, 0.0546311, 0.0541274", \
-"0.0628004, 0.0626872, 0.0635489, 0.0628684, 0.0625112", \
-"0.116211, 0.11557, 0.117608, 0.117465, 0.116553", \
-"0.191088, 0.191136, 0.193504, 0.193201, 0.192705" \
+"0.0539909, 0.0541072, 0.0548742, 0.0545612, 0.0538965", \
+"0.0546509, 0.0547876, 0.0553881, 0.0551474, 0.0546993", \
+"0.0627911, 0.062998, 0.0638522, 0.063246, 0.0628831", \
+"0.116318, 0.115918, 0.117975, 0.117833, 0.116974", \
+"0.191142, 0.191715, 0.193781, 0.193512, 0.193208" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0672099, 0.0671542, 0.0681837, 0.0680109, 0.0674962", \
-"0.0679463, 0.0677047, 0.0688792, 0.0686178, 0.0681895", \
-"0.0716858, 0.0717063, 0.0727441, 0.0721291, 0.0720759", \
-"0.0806714, 0.0813227, 0.0836567, 0.0825183, 0.0821546", \
-"0.0964803, 0.0973148, 0.0966252, 0.0953541, 0.0950277" \
+"0.0672099, 0.067503, 0.0686019, 0.0682776, 0.0680114", \
+"0.0679223, 0.0680796, 0.0692953, 0.0689971, 0.0686572", \
+"0.0716152, 0.0721474, 0.0730589, 0.072549, 0.0724886", \
+"0.0806045, 0.0820984, 0.0838447, 0.0829162, 0.0825595", \
+"0.0964297, 0.0972623, 0.096699, 0.0957214, 0.0954392" \
           );
         }
       }
@@ -517,8 +517,8 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.238297, 0.259297", \
-"0.557297, 0.557297" \
+"0.238297, 0.258297", \
+"0.558297, 0.557297" \
           );
         }
       }
@@ -584,44 +584,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.421254, 0.521031, 0.706459, 1.20175, 1.7168", \
-"0.460215, 0.558535, 0.743615, 1.23983, 1.75454", \
-"0.590096, 0.690271, 0.872944, 1.36991, 1.88577", \
-"1.13514, 1.23117, 1.42438, 1.9195, 2.43517", \
-"1.81463, 1.91758, 2.11517, 2.61026, 3.12477" \
+"0.421254, 0.521192, 0.706627, 1.20193, 1.7169", \
+"0.460111, 0.558583, 0.743744, 1.23976, 1.7547", \
+"0.590068, 0.690474, 0.873142, 1.37014, 1.88588", \
+"1.13463, 1.23239, 1.42454, 1.9196, 2.43563", \
+"1.81317, 1.91952, 2.11533, 2.61043, 3.12499" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0286669, 0.162146, 0.417655, 1.12919, 1.87043", \
-"0.0286969, 0.162138, 0.417665, 1.12922, 1.87042", \
-"0.0286666, 0.162135, 0.417662, 1.12919, 1.87049", \
-"0.0286639, 0.162136, 0.41766, 1.12926, 1.87051", \
-"0.028738, 0.162132, 0.417638, 1.12921, 1.87058" \
+"0.0286669, 0.161951, 0.417413, 1.12899, 1.87011", \
+"0.0286972, 0.16195, 0.417423, 1.12899, 1.87025", \
+"0.0286668, 0.161941, 0.417431, 1.12903, 1.87022", \
+"0.028663, 0.161945, 0.417434, 1.12905, 1.87026", \
+"0.0287385, 0.161949, 0.41742, 1.12905, 1.87034" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.399893, 0.489521, 0.647365, 1.06874, 1.50633", \
-"0.437732, 0.525784, 0.683852, 1.1051, 1.54331", \
-"0.557924, 0.648567, 0.804746, 1.2262, 1.66577", \
-"1.05453, 1.14546, 1.31272, 1.73377, 2.17163", \
-"1.67038, 1.75938, 1.93698, 2.35926, 2.79662" \
+"0.399893, 0.489438, 0.64748, 1.06893, 1.50649", \
+"0.437481, 0.525458, 0.683961, 1.10532, 1.54353", \
+"0.557788, 0.649063, 0.80492, 1.22619, 1.66616", \
+"1.05524, 1.14716, 1.31269, 1.73387, 2.17192", \
+"1.66772, 1.75891, 1.93702, 2.35966, 2.79651" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.028155, 0.134019, 0.337081, 0.904134, 1.49496", \
-"0.0281534, 0.134019, 0.337076, 0.904133, 1.4949", \
-"0.0281363, 0.134023, 0.337081, 0.904137, 1.4949", \
-"0.0281337, 0.134014, 0.337075, 0.90412, 1.49497", \
-"0.0281603, 0.134007, 0.337063, 0.904177, 1.49501" \
+"0.028155, 0.133922, 0.336915, 0.904021, 1.49482", \
+"0.0281518, 0.133921, 0.33692, 0.904018, 1.4948", \
+"0.0281393, 0.133922, 0.336926, 0.904042, 1.49475", \
+"0.0281354, 0.13392, 0.336934, 0.904007, 1.49482", \
+"0.0281628, 0.133918, 0.336907, 0.904065, 1.49483" \
           );
         }
       }
@@ -633,44 +633,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.389087, 0.489376, 0.672455, 1.16797, 1.6833", \
-"0.427316, 0.526975, 0.709481, 1.20579, 1.72135", \
-"0.553075, 0.653691, 0.835755, 1.3329, 1.84887", \
-"1.12011, 1.21347, 1.40734, 1.90399, 2.41894", \
-"1.83686, 1.92843, 2.12994, 2.62696, 3.14102" \
+"0.389087, 0.489444, 0.672551, 1.16833, 1.6833", \
+"0.427256, 0.527179, 0.709612, 1.20608, 1.72146", \
+"0.55322, 0.653924, 0.835916, 1.33295, 1.84906", \
+"1.12045, 1.21423, 1.4076, 1.9041, 2.41904", \
+"1.83647, 1.93102, 2.13002, 2.62702, 3.14146" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0287167, 0.162138, 0.417637, 1.12919, 1.87047", \
-"0.0286932, 0.162141, 0.41764, 1.12921, 1.87045", \
-"0.0286773, 0.162134, 0.417649, 1.12922, 1.87043", \
-"0.028674, 0.16214, 0.417662, 1.12923, 1.87057", \
-"0.0287431, 0.162136, 0.417633, 1.12927, 1.87058" \
+"0.0287167, 0.161945, 0.41741, 1.12899, 1.87026", \
+"0.028694, 0.161949, 0.417407, 1.129, 1.87025", \
+"0.0286743, 0.161943, 0.417415, 1.12901, 1.87021", \
+"0.0286745, 0.16195, 0.417424, 1.12904, 1.87031", \
+"0.0287427, 0.161945, 0.417391, 1.12902, 1.87036" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.399662, 0.48944, 0.646451, 1.0677, 1.50542", \
-"0.437053, 0.525302, 0.682755, 1.10459, 1.54247", \
-"0.522128, 0.613002, 0.767511, 1.18899, 1.62844", \
-"0.681118, 0.775573, 0.934759, 1.35401, 1.79359", \
-"0.819691, 0.915618, 1.07432, 1.49192, 1.93181" \
+"0.399662, 0.48929, 0.64657, 1.06801, 1.50591", \
+"0.436758, 0.525422, 0.682986, 1.10477, 1.54232", \
+"0.52184, 0.612195, 0.767566, 1.18912, 1.62872", \
+"0.680317, 0.776661, 0.935259, 1.35427, 1.79372", \
+"0.817907, 0.911877, 1.07372, 1.49214, 1.93256" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0281554, 0.134018, 0.337075, 0.904137, 1.49493", \
-"0.0281545, 0.134016, 0.337075, 0.904134, 1.49491", \
-"0.0282062, 0.134016, 0.33708, 0.90415, 1.49491", \
-"0.0282043, 0.134003, 0.337057, 0.904148, 1.49493", \
-"0.0282024, 0.134007, 0.337048, 0.904185, 1.49494" \
+"0.0281554, 0.13392, 0.336912, 0.904024, 1.49479", \
+"0.0281535, 0.133918, 0.336914, 0.904009, 1.49477", \
+"0.0282016, 0.133922, 0.336925, 0.904033, 1.49474", \
+"0.0281996, 0.133907, 0.336892, 0.904042, 1.49477", \
+"0.0282322, 0.133908, 0.336899, 0.903984, 1.49478" \
           );
         }
       }
@@ -680,22 +680,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0541182, 0.053857, 0.0549698, 0.0543762, 0.0537533", \
-"0.0547017, 0.0544072, 0.0554668, 0.0548593, 0.0542469", \
-"0.0618626, 0.0616951, 0.0626241, 0.0619682, 0.0615708", \
-"0.100598, 0.100125, 0.102183, 0.101693, 0.100975", \
-"0.149241, 0.150449, 0.152561, 0.151931, 0.151224" \
+"0.0541182, 0.0542086, 0.0552986, 0.0548982, 0.0542178", \
+"0.0547035, 0.0547301, 0.0557967, 0.0553143, 0.0547948", \
+"0.0618721, 0.0620082, 0.0629751, 0.0623604, 0.0620728", \
+"0.100517, 0.100625, 0.102547, 0.102082, 0.101498", \
+"0.149023, 0.151672, 0.153036, 0.152171, 0.151707" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0770718, 0.0769808, 0.0781627, 0.0779309, 0.0775473", \
-"0.0785993, 0.0784039, 0.0796852, 0.0793184, 0.0790008", \
-"0.0888891, 0.0890817, 0.0900409, 0.0896134, 0.0895335", \
-"0.138514, 0.138846, 0.14185, 0.141769, 0.141146", \
-"0.201368, 0.201398, 0.206025, 0.206089, 0.205956" \
+"0.0770718, 0.0772776, 0.0785303, 0.0783103, 0.0778934", \
+"0.0786038, 0.0786489, 0.0800622, 0.0796727, 0.0793826", \
+"0.0888893, 0.0894847, 0.0904283, 0.089967, 0.0899144", \
+"0.138657, 0.139476, 0.142193, 0.142153, 0.141551", \
+"0.200965, 0.201597, 0.20638, 0.206483, 0.206241" \
           );
         }
       }
@@ -705,22 +705,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0539909, 0.053768, 0.0545434, 0.0540587, 0.0533919", \
-"0.0546426, 0.0544453, 0.0550496, 0.0546598, 0.0541891", \
-"0.062763, 0.0626449, 0.0635227, 0.0628498, 0.0624523", \
-"0.116269, 0.11548, 0.117522, 0.117427, 0.1165", \
-"0.191189, 0.190661, 0.193501, 0.193211, 0.192641" \
+"0.0539909, 0.0541261, 0.0548796, 0.0545675, 0.0538957", \
+"0.0546509, 0.0548074, 0.0553954, 0.0551487, 0.0546989", \
+"0.0627911, 0.0630193, 0.06386, 0.0632605, 0.0628947", \
+"0.116318, 0.115914, 0.117983, 0.117853, 0.117004", \
+"0.191142, 0.191707, 0.193782, 0.193522, 0.193205" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0672099, 0.0672412, 0.0682232, 0.0678992, 0.067585", \
-"0.0679146, 0.0677916, 0.0689031, 0.0686265, 0.0683866", \
-"0.0716675, 0.0719279, 0.0726913, 0.072182, 0.0721136", \
-"0.0806978, 0.0816056, 0.0834256, 0.0825282, 0.0822111", \
-"0.0966439, 0.097653, 0.096412, 0.0953407, 0.0949982" \
+"0.0672099, 0.067503, 0.0686019, 0.0682776, 0.0680114", \
+"0.0679223, 0.0680796, 0.0692953, 0.0689971, 0.0686572", \
+"0.0716152, 0.0721474, 0.0730589, 0.072549, 0.0724886", \
+"0.0806045, 0.0820984, 0.0838447, 0.0829162, 0.0825595", \
+"0.0964297, 0.0972623, 0.096699, 0.0957214, 0.0954392" \
           );
         }
       }
@@ -738,16 +738,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.283153, 0.668153", \
-"0.629153, 1.00715" \
+"0.282942, 0.667942", \
+"0.628942, 1.00694" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.237197, 0.260197", \
-"0.557197, 0.556197" \
+"0.236297, 0.260297", \
+"0.556297, 0.556297" \
           );
         }
       }
@@ -853,44 +853,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.607955, 0.708083, 0.890345, 1.38637, 1.90163", \
-"0.642565, 0.741654, 0.925099, 1.42158, 1.93738", \
-"0.73565, 0.834609, 1.01861, 1.51518, 2.02967", \
-"0.932534, 1.03325, 1.22173, 1.71538, 2.23062", \
-"1.08796, 1.18923, 1.37723, 1.86942, 2.38638" \
+"0.607955, 0.708029, 0.891038, 1.38432, 1.90101", \
+"0.64266, 0.741609, 0.925727, 1.42004, 1.93686", \
+"0.735725, 0.8347, 1.019, 1.51377, 2.02912", \
+"0.93246, 1.0341, 1.22137, 1.7152, 2.23041", \
+"1.08778, 1.19079, 1.37587, 1.87054, 2.38698" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0308716, 0.162109, 0.417301, 1.12938, 1.87033", \
-"0.0309714, 0.162106, 0.417321, 1.12933, 1.87027", \
-"0.0310476, 0.1621, 0.417345, 1.1293, 1.87031", \
-"0.0311055, 0.162099, 0.417399, 1.12914, 1.87039", \
-"0.0310673, 0.162097, 0.417298, 1.12881, 1.87045" \
+"0.0308716, 0.162123, 0.417325, 1.1291, 1.87051", \
+"0.0309151, 0.16211, 0.41732, 1.12909, 1.87035", \
+"0.0309523, 0.162104, 0.417377, 1.12908, 1.87047", \
+"0.0310819, 0.162101, 0.417368, 1.12918, 1.87041", \
+"0.0310227, 0.1621, 0.417323, 1.12904, 1.87033" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.567028, 0.656589, 0.811737, 1.2331, 1.67192", \
-"0.601529, 0.69029, 0.845297, 1.26883, 1.70728", \
-"0.695745, 0.784938, 0.940339, 1.36271, 1.80083", \
-"0.91084, 1.00191, 1.16065, 1.5795, 2.02115", \
-"1.09558, 1.18656, 1.34799, 1.76584, 2.20773" \
+"0.567028, 0.656611, 0.812242, 1.23344, 1.67283", \
+"0.601647, 0.690424, 0.846024, 1.2688, 1.70798", \
+"0.695889, 0.785248, 0.941292, 1.36261, 1.80166", \
+"0.910612, 1.00239, 1.16148, 1.58078, 2.02069", \
+"1.09535, 1.18873, 1.3486, 1.76615, 2.20735" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0295599, 0.133865, 0.336527, 0.903793, 1.49465", \
-"0.0296254, 0.133867, 0.336512, 0.903782, 1.49465", \
-"0.0296881, 0.13389, 0.336527, 0.903671, 1.49464", \
-"0.0297315, 0.13388, 0.336577, 0.903669, 1.49467", \
-"0.0297259, 0.133889, 0.336513, 0.903623, 1.49465" \
+"0.0295599, 0.133881, 0.33654, 0.903754, 1.49472", \
+"0.0295866, 0.133879, 0.336523, 0.903707, 1.49478", \
+"0.0296101, 0.133878, 0.336579, 0.903722, 1.49481", \
+"0.0296796, 0.133879, 0.33652, 0.903803, 1.49472", \
+"0.0296733, 0.133881, 0.336547, 0.903776, 1.49491" \
           );
         }
       }
@@ -900,22 +900,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.08996, 0.0908064, 0.0913353, 0.0907908, 0.0902528", \
-"0.0901716, 0.0903027, 0.0910469, 0.0904308, 0.0900926", \
-"0.0912877, 0.0910576, 0.0921686, 0.0913135, 0.0907298", \
-"0.0956067, 0.0956865, 0.0974631, 0.0961566, 0.0955939", \
-"0.103144, 0.103842, 0.103889, 0.102396, 0.101764" \
+"0.08996, 0.0910657, 0.0918132, 0.09106, 0.0906562", \
+"0.0901336, 0.0905667, 0.0915214, 0.0908072, 0.0904557", \
+"0.091203, 0.0913453, 0.092567, 0.0916107, 0.0912262", \
+"0.0956084, 0.0961733, 0.0977355, 0.0965448, 0.0961601", \
+"0.103118, 0.104699, 0.104088, 0.102743, 0.102448" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.094669, 0.0946985, 0.0952991, 0.0950546, 0.094769", \
-"0.0940307, 0.0940787, 0.0946166, 0.0945319, 0.0943112", \
-"0.0956123, 0.0954526, 0.0964531, 0.0959021, 0.0955417", \
-"0.103462, 0.103598, 0.105151, 0.104468, 0.104275", \
-"0.115968, 0.116075, 0.116835, 0.11625, 0.115927" \
+"0.094669, 0.0950118, 0.0957617, 0.095509, 0.0951583", \
+"0.0939833, 0.0944084, 0.0951213, 0.0950263, 0.0946938", \
+"0.0955058, 0.0958191, 0.097016, 0.096279, 0.0960749", \
+"0.103401, 0.103975, 0.105681, 0.104986, 0.104543", \
+"0.115906, 0.116804, 0.117314, 0.116518, 0.116069" \
           );
         }
       }
@@ -1019,44 +1019,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.573552, 0.673548, 0.856281, 1.34967, 1.86554", \
-"0.608299, 0.707189, 0.891526, 1.3856, 1.90085", \
-"0.7011, 0.800683, 0.984299, 1.47837, 1.99353", \
-"0.895967, 0.999123, 1.185, 1.67987, 2.19502", \
-"1.05213, 1.15557, 1.34093, 1.83486, 2.35117" \
+"0.573552, 0.673089, 0.856066, 1.34968, 1.86545", \
+"0.607792, 0.706644, 0.890825, 1.38535, 1.90133", \
+"0.700582, 0.799692, 0.984094, 1.47903, 1.99367", \
+"0.896045, 0.999048, 1.18641, 1.67994, 2.19518", \
+"1.05184, 1.15575, 1.34082, 1.83497, 2.35142" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0295016, 0.161864, 0.417261, 1.12919, 1.87037", \
-"0.0295718, 0.161889, 0.417264, 1.12918, 1.87034", \
-"0.0296482, 0.16186, 0.417273, 1.12933, 1.87035", \
-"0.0298351, 0.161847, 0.417323, 1.12918, 1.87025", \
-"0.0299334, 0.161883, 0.417312, 1.12887, 1.87029" \
+"0.0295016, 0.161868, 0.417244, 1.12914, 1.87035", \
+"0.0295837, 0.161863, 0.41726, 1.12935, 1.87028", \
+"0.029657, 0.16186, 0.417287, 1.12931, 1.87031", \
+"0.0298591, 0.161853, 0.417328, 1.12922, 1.87031", \
+"0.029737, 0.161858, 0.417293, 1.12886, 1.87024" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.530765, 0.620534, 0.775539, 1.19734, 1.63438", \
-"0.565081, 0.654341, 0.809528, 1.23282, 1.66934", \
-"0.659371, 0.74866, 0.904411, 1.32697, 1.76353", \
-"0.873048, 0.966758, 1.12542, 1.54493, 1.98317", \
-"1.05884, 1.153, 1.31198, 1.72963, 2.17046" \
+"0.530765, 0.619958, 0.775534, 1.19755, 1.63442", \
+"0.564864, 0.653789, 0.809273, 1.2333, 1.66952", \
+"0.658753, 0.748689, 0.904588, 1.32729, 1.76365", \
+"0.873583, 0.965961, 1.12493, 1.54529, 1.98345", \
+"1.05835, 1.15228, 1.31207, 1.72992, 2.17066" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0285975, 0.133651, 0.336494, 0.903877, 1.49464", \
-"0.0286396, 0.133649, 0.33647, 0.903834, 1.49462", \
-"0.0286973, 0.133666, 0.336491, 0.903833, 1.49464", \
-"0.0288075, 0.133646, 0.336543, 0.903682, 1.49469", \
-"0.0287713, 0.133649, 0.336476, 0.903632, 1.49462" \
+"0.0285975, 0.133657, 0.336477, 0.903781, 1.49462", \
+"0.0286465, 0.133652, 0.336481, 0.903869, 1.49463", \
+"0.0286969, 0.133651, 0.336497, 0.903818, 1.49465", \
+"0.0287875, 0.133653, 0.336494, 0.903692, 1.49469", \
+"0.0287744, 0.133653, 0.336498, 0.903627, 1.49468" \
           );
         }
       }
@@ -1066,22 +1066,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.08996, 0.0908193, 0.0915114, 0.0905557, 0.0900906", \
-"0.0894086, 0.0903828, 0.0912549, 0.0903189, 0.089856", \
-"0.0909557, 0.0911605, 0.0922209, 0.0910425, 0.0905988", \
-"0.0954464, 0.0958254, 0.0970809, 0.096057, 0.0955571", \
-"0.103363, 0.104287, 0.103504, 0.102304, 0.101849" \
+"0.08996, 0.0911127, 0.0918738, 0.0910823, 0.090793", \
+"0.0901336, 0.090608, 0.0915769, 0.0908431, 0.0905945", \
+"0.091203, 0.0913775, 0.0926218, 0.0916669, 0.0913488", \
+"0.0956084, 0.0961579, 0.0977793, 0.0966761, 0.0962292", \
+"0.103118, 0.104657, 0.104172, 0.102884, 0.102489" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.094669, 0.0948169, 0.0954346, 0.0951737, 0.0948631", \
-"0.0936056, 0.094109, 0.0947581, 0.0946557, 0.0943796", \
-"0.0954706, 0.0955381, 0.0966945, 0.0959304, 0.0957729", \
-"0.103431, 0.103876, 0.105483, 0.104631, 0.104208", \
-"0.115923, 0.116574, 0.117071, 0.116192, 0.115765" \
+"0.094669, 0.0950118, 0.0957617, 0.095509, 0.0951583", \
+"0.0939833, 0.0944084, 0.0951213, 0.0950263, 0.0946938", \
+"0.0955058, 0.0958191, 0.097016, 0.096279, 0.0960749", \
+"0.103401, 0.103975, 0.105681, 0.104986, 0.104543", \
+"0.115906, 0.116804, 0.117314, 0.116518, 0.116069" \
           );
         }
       }

@@ -355,44 +355,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.242036, 0.307128, 0.424482, 0.740698, 1.07015", \
-"0.282017, 0.346536, 0.462554, 0.779487, 1.10924", \
-"0.40915, 0.473659, 0.589886, 0.90726, 1.23736", \
-"0.871812, 0.941336, 1.06474, 1.38099, 1.7098", \
-"1.44961, 1.52015, 1.64585, 1.96224, 2.29036" \
+"0.241941, 0.307242, 0.424504, 0.740586, 1.07003", \
+"0.282047, 0.346639, 0.462629, 0.779629, 1.10935", \
+"0.409066, 0.473768, 0.589952, 0.906878, 1.23715", \
+"0.870949, 0.942531, 1.0648, 1.38112, 1.70988", \
+"1.44963, 1.52052, 1.64591, 1.96229, 2.2903" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0185445, 0.104467, 0.269715, 0.730103, 1.20969", \
-"0.018498, 0.104464, 0.269715, 0.730108, 1.20972", \
-"0.0184759, 0.104464, 0.269708, 0.7301, 1.2097", \
-"0.0185153, 0.104465, 0.26971, 0.730103, 1.20976", \
-"0.0187919, 0.104469, 0.269694, 0.730074, 1.20967" \
+"0.0185421, 0.104328, 0.26956, 0.729991, 1.20955", \
+"0.0184897, 0.104327, 0.269565, 0.730034, 1.20956", \
+"0.018474, 0.104328, 0.269574, 0.730026, 1.20958", \
+"0.0186473, 0.104334, 0.269542, 0.729997, 1.20964", \
+"0.0187631, 0.104335, 0.269544, 0.729951, 1.20958" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.263922, 0.320512, 0.414986, 0.667436, 0.929507", \
-"0.303288, 0.357364, 0.452426, 0.7041, 0.966409", \
-"0.4265, 0.481939, 0.576442, 0.828078, 1.09072", \
-"0.897988, 0.956105, 1.05786, 1.31092, 1.57222", \
-"1.48055, 1.54657, 1.64929, 1.90588, 2.16708" \
+"0.263713, 0.320667, 0.415267, 0.668032, 0.929888", \
+"0.303365, 0.3577, 0.452588, 0.704329, 0.96665", \
+"0.426324, 0.482093, 0.576479, 0.828012, 1.09069", \
+"0.897847, 0.957879, 1.05815, 1.311, 1.57294", \
+"1.48001, 1.54861, 1.6504, 1.90585, 2.16743" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0180642, 0.081287, 0.203382, 0.54525, 0.901366", \
-"0.0180298, 0.0812845, 0.203382, 0.545239, 0.901376", \
-"0.0180199, 0.0812837, 0.203371, 0.545249, 0.901402", \
-"0.0181693, 0.0812838, 0.203377, 0.545274, 0.901421", \
-"0.0181606, 0.081296, 0.203353, 0.545202, 0.901416" \
+"0.0180597, 0.0812028, 0.203276, 0.545154, 0.901326", \
+"0.0180194, 0.081201, 0.203271, 0.545168, 0.90132", \
+"0.0180102, 0.0812021, 0.203276, 0.545127, 0.901326", \
+"0.0181316, 0.0812051, 0.203279, 0.545139, 0.901277", \
+"0.0181538, 0.0812151, 0.203258, 0.545115, 0.901351" \
           );
         }
       }
@@ -404,44 +404,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.221478, 0.28667, 0.402677, 0.719397, 1.04903", \
-"0.261994, 0.326485, 0.442099, 0.759388, 1.08911", \
-"0.389561, 0.453468, 0.571716, 0.888639, 1.21763", \
-"0.874324, 0.937865, 1.06497, 1.38222, 1.71089", \
-"1.45553, 1.53789, 1.66715, 1.9849, 2.31258" \
+"0.221395, 0.286805, 0.402785, 0.719659, 1.04908", \
+"0.261999, 0.326617, 0.442198, 0.759393, 1.08904", \
+"0.389499, 0.453665, 0.571947, 0.888418, 1.21768", \
+"0.87185, 0.940138, 1.06504, 1.38217, 1.71088", \
+"1.45581, 1.53849, 1.66727, 1.985, 2.31283" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0185423, 0.104462, 0.269715, 0.730087, 1.2097", \
-"0.0184957, 0.104467, 0.269721, 0.730111, 1.2097", \
-"0.0184805, 0.104461, 0.26971, 0.730123, 1.20971", \
-"0.0184989, 0.104455, 0.269699, 0.73011, 1.20971", \
-"0.018679, 0.104466, 0.269691, 0.730097, 1.20968" \
+"0.0185398, 0.104326, 0.269571, 0.729999, 1.20957", \
+"0.0184922, 0.104328, 0.269566, 0.730016, 1.20957", \
+"0.0184774, 0.104328, 0.269567, 0.730043, 1.20956", \
+"0.0186572, 0.104325, 0.269552, 0.730019, 1.20957", \
+"0.0186716, 0.104335, 0.269527, 0.729981, 1.20955" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.263357, 0.319818, 0.414097, 0.666171, 0.928163", \
-"0.299573, 0.353529, 0.448154, 0.70025, 0.962883", \
-"0.359946, 0.414886, 0.510668, 0.761903, 1.02428", \
-"0.477211, 0.534703, 0.631398, 0.879269, 1.14196", \
-"0.57995, 0.631647, 0.735555, 0.982501, 1.24588" \
+"0.263149, 0.320148, 0.414347, 0.666616, 0.928598", \
+"0.299626, 0.353828, 0.448253, 0.700279, 0.96281", \
+"0.359697, 0.415706, 0.510644, 0.762066, 1.02432", \
+"0.476905, 0.535559, 0.630817, 0.879486, 1.14161", \
+"0.579644, 0.634702, 0.734958, 0.982621, 1.24556" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.018065, 0.081283, 0.203382, 0.545258, 0.901363", \
-"0.0180315, 0.0812833, 0.203376, 0.545251, 0.901386", \
-"0.0180284, 0.0812843, 0.20337, 0.545255, 0.901381", \
-"0.0180714, 0.0812735, 0.20335, 0.54525, 0.901394", \
-"0.0180736, 0.0812741, 0.203352, 0.545207, 0.901386" \
+"0.0180592, 0.0812002, 0.203276, 0.545164, 0.901332", \
+"0.0180223, 0.0812062, 0.203282, 0.545154, 0.901299", \
+"0.0180272, 0.0811978, 0.203275, 0.545143, 0.901346", \
+"0.0180657, 0.0811974, 0.203257, 0.545098, 0.901324", \
+"0.0180698, 0.0812056, 0.203255, 0.545093, 0.901332" \
           );
         }
       }
@@ -451,22 +451,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.059698, 0.0597235, 0.06064, 0.0599459, 0.0593402", \
-"0.0625826, 0.062499, 0.0633249, 0.0624086, 0.062051", \
-"0.079549, 0.0793824, 0.0804318, 0.0795801, 0.0792778", \
-"0.146422, 0.148587, 0.150561, 0.149854, 0.148845", \
-"0.235227, 0.238034, 0.237547, 0.236245, 0.235332" \
+"0.0596769, 0.0601013, 0.0611226, 0.0604696, 0.0599846", \
+"0.0625825, 0.0628969, 0.063757, 0.0629933, 0.0626945", \
+"0.0795168, 0.0797386, 0.0808873, 0.0799364, 0.0797821", \
+"0.146188, 0.149687, 0.150961, 0.150295, 0.149402", \
+"0.235238, 0.24262, 0.238589, 0.236547, 0.23567" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.097701, 0.0983072, 0.0996834, 0.0997111, 0.0991796", \
-"0.103565, 0.103354, 0.105199, 0.104411, 0.104207", \
-"0.129049, 0.129412, 0.130933, 0.130332, 0.130093", \
-"0.233509, 0.234587, 0.238568, 0.238907, 0.2386", \
-"0.355301, 0.358927, 0.371205, 0.372839, 0.372449" \
+"0.0976425, 0.0987522, 0.100271, 0.100235, 0.0996186", \
+"0.103522, 0.103872, 0.105712, 0.104878, 0.104602", \
+"0.128955, 0.12986, 0.131413, 0.130748, 0.130584", \
+"0.233505, 0.235617, 0.239135, 0.239435, 0.23913", \
+"0.355125, 0.360022, 0.372061, 0.37327, 0.373017" \
           );
         }
       }
@@ -476,22 +476,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0594567, 0.0595076, 0.0601296, 0.0595716, 0.0589474", \
-"0.0630611, 0.0629908, 0.0635133, 0.0628819, 0.0623859", \
-"0.0836659, 0.0833438, 0.0850761, 0.0840138, 0.0832908", \
-"0.181024, 0.181538, 0.184457, 0.184515, 0.182977", \
-"0.30939, 0.316045, 0.316851, 0.316393, 0.315785" \
+"0.0594402, 0.0599104, 0.0605593, 0.0602284, 0.0595393", \
+"0.0630605, 0.063381, 0.063954, 0.0634725, 0.0629566", \
+"0.0836426, 0.0837665, 0.0854874, 0.0844175, 0.0838679", \
+"0.18043, 0.18295, 0.18496, 0.184882, 0.183559", \
+"0.30947, 0.316961, 0.317382, 0.3169, 0.316443" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0849018, 0.0855104, 0.086765, 0.0865928, 0.0861154", \
-"0.0879439, 0.0877271, 0.0891907, 0.0887, 0.0885272", \
-"0.0943031, 0.0945319, 0.0968348, 0.0957115, 0.0953822", \
-"0.115812, 0.120807, 0.119234, 0.11732, 0.116949", \
-"0.146524, 0.143667, 0.150992, 0.145073, 0.144616" \
+"0.0848429, 0.0860272, 0.0873219, 0.0871068, 0.0866155", \
+"0.0879043, 0.0882305, 0.0896867, 0.089167, 0.0889142", \
+"0.0942501, 0.0952457, 0.0972845, 0.0961995, 0.0958773", \
+"0.115726, 0.121535, 0.119499, 0.117839, 0.117364", \
+"0.146457, 0.145253, 0.151286, 0.145521, 0.144993" \
           );
         }
       }
@@ -510,7 +510,7 @@ library (wardix_typ_1p20V_25C) {
           index_2 ("0.0186, 0.6408");
           values ( \
 "0.152684, 0.557684", \
-"0.477684, 0.861684" \
+"0.477684, 0.862684" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -584,44 +584,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.237797, 0.303092, 0.420344, 0.736221, 1.06565", \
-"0.277877, 0.342367, 0.458388, 0.775367, 1.10495", \
-"0.40483, 0.46934, 0.585541, 0.902507, 1.23258", \
-"0.869683, 0.938498, 1.06115, 1.37746, 1.70594", \
-"1.44615, 1.51197, 1.64283, 1.95921, 2.28696" \
+"0.237797, 0.303167, 0.420435, 0.736451, 1.06583", \
+"0.277902, 0.342456, 0.458474, 0.775477, 1.10507", \
+"0.404746, 0.46942, 0.585593, 0.902564, 1.23261", \
+"0.86695, 0.939088, 1.06126, 1.37749, 1.70616", \
+"1.44582, 1.5176, 1.64288, 1.95908, 2.28707" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0181625, 0.104394, 0.269708, 0.730107, 1.20968", \
-"0.018114, 0.1044, 0.269705, 0.73011, 1.20968", \
-"0.0180849, 0.104395, 0.269693, 0.730096, 1.2097", \
-"0.0181603, 0.104394, 0.269712, 0.730102, 1.20974", \
-"0.0184167, 0.104407, 0.269665, 0.730067, 1.2097" \
+"0.0181625, 0.104267, 0.269553, 0.729997, 1.20953", \
+"0.0181103, 0.104271, 0.269547, 0.730022, 1.20954", \
+"0.0180848, 0.104267, 0.269545, 0.730011, 1.20956", \
+"0.0182997, 0.104276, 0.269546, 0.730001, 1.20964", \
+"0.0184591, 0.104278, 0.269517, 0.729947, 1.20957" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.253911, 0.310785, 0.405328, 0.657854, 0.919443", \
-"0.293506, 0.347869, 0.442566, 0.694095, 0.956349", \
-"0.416292, 0.472348, 0.566241, 0.817732, 1.08065", \
-"0.886807, 0.945322, 1.04798, 1.30077, 1.56215", \
-"1.45534, 1.54334, 1.63925, 1.89555, 2.15669" \
+"0.253911, 0.310776, 0.405362, 0.657951, 0.919612", \
+"0.293407, 0.347759, 0.442603, 0.69416, 0.95657", \
+"0.416342, 0.472002, 0.56635, 0.817858, 1.08087", \
+"0.887321, 0.947717, 1.04792, 1.30079, 1.56209", \
+"1.46919, 1.53836, 1.6401, 1.89553, 2.15704" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0175537, 0.0811471, 0.203359, 0.545242, 0.901354", \
-"0.0175042, 0.0811454, 0.20335, 0.545243, 0.901382", \
-"0.0174879, 0.0811443, 0.203354, 0.545227, 0.901383", \
-"0.0176722, 0.0811371, 0.203346, 0.545266, 0.901403", \
-"0.0176189, 0.0811455, 0.203337, 0.545192, 0.901379" \
+"0.0175537, 0.081085, 0.203263, 0.545151, 0.901297", \
+"0.0175028, 0.0810831, 0.203267, 0.545154, 0.901288", \
+"0.0174878, 0.0810829, 0.203257, 0.545166, 0.901302", \
+"0.0176574, 0.0810827, 0.203256, 0.545172, 0.901312", \
+"0.0176195, 0.0810907, 0.203234, 0.545089, 0.901321" \
           );
         }
       }
@@ -633,44 +633,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.217463, 0.282751, 0.398757, 0.715595, 1.04501", \
-"0.257963, 0.322398, 0.437993, 0.755106, 1.08483", \
-"0.385135, 0.448925, 0.567258, 0.88388, 1.21302", \
-"0.872543, 0.93537, 1.06204, 1.37892, 1.70749", \
-"1.45295, 1.53309, 1.66494, 1.98246, 2.30998" \
+"0.217463, 0.282902, 0.398869, 0.715668, 1.04507", \
+"0.257913, 0.322484, 0.438076, 0.755211, 1.08479", \
+"0.385008, 0.449105, 0.567393, 0.883931, 1.21297", \
+"0.868251, 0.93728, 1.06207, 1.37905, 1.70759", \
+"1.45279, 1.53642, 1.66509, 1.98264, 2.31034" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0181646, 0.104395, 0.269702, 0.730091, 1.2097", \
-"0.0181144, 0.104395, 0.269699, 0.730091, 1.20969", \
-"0.018084, 0.104394, 0.269696, 0.73013, 1.20971", \
-"0.0181691, 0.104396, 0.269694, 0.730099, 1.20975", \
-"0.0183378, 0.104403, 0.269665, 0.730085, 1.2097" \
+"0.0181646, 0.104267, 0.269546, 0.729993, 1.20956", \
+"0.018115, 0.104269, 0.26956, 0.730011, 1.20955", \
+"0.0180843, 0.104266, 0.269543, 0.730005, 1.20957", \
+"0.0183315, 0.10427, 0.269541, 0.730011, 1.20955", \
+"0.0183378, 0.10428, 0.269526, 0.729974, 1.20955" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.253324, 0.31022, 0.404302, 0.656366, 0.918175", \
-"0.289827, 0.343878, 0.438229, 0.690014, 0.952526", \
-"0.350057, 0.405541, 0.500849, 0.751959, 1.0143", \
-"0.466589, 0.525534, 0.620525, 0.869317, 1.13182", \
-"0.569163, 0.630303, 0.725407, 0.972456, 1.23556" \
+"0.253324, 0.310234, 0.404408, 0.656456, 0.918316", \
+"0.289722, 0.343913, 0.438304, 0.690121, 0.952725", \
+"0.350188, 0.405743, 0.500659, 0.752062, 1.0147", \
+"0.466695, 0.525547, 0.620766, 0.869495, 1.13192", \
+"0.569396, 0.624675, 0.724866, 0.972565, 1.23571" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0175532, 0.0811466, 0.203354, 0.545241, 0.90136", \
-"0.0175085, 0.0811457, 0.203362, 0.545248, 0.901372", \
-"0.0175119, 0.0811461, 0.203349, 0.545252, 0.901366", \
-"0.0175658, 0.0811379, 0.203336, 0.545232, 0.90137", \
-"0.0176019, 0.0811377, 0.203332, 0.545203, 0.901401" \
+"0.0175532, 0.0810847, 0.203261, 0.545144, 0.901303", \
+"0.0175089, 0.0810837, 0.203272, 0.545157, 0.901277", \
+"0.0175126, 0.0810817, 0.203255, 0.545134, 0.901307", \
+"0.0175507, 0.0810792, 0.20324, 0.545123, 0.901328", \
+"0.0175507, 0.0810805, 0.203234, 0.545116, 0.901276" \
           );
         }
       }
@@ -680,22 +680,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0596679, 0.0596908, 0.0606758, 0.0598006, 0.0592566", \
-"0.0625466, 0.0624213, 0.0633046, 0.0624365, 0.0621339", \
-"0.0795369, 0.0793045, 0.0804268, 0.0794801, 0.0792259", \
-"0.146781, 0.148825, 0.150558, 0.149874, 0.148788", \
-"0.235243, 0.236815, 0.237503, 0.236223, 0.235334" \
+"0.0596769, 0.060138, 0.0611386, 0.0604779, 0.0600043", \
+"0.0625825, 0.0629393, 0.0637729, 0.0630092, 0.0627262", \
+"0.0795168, 0.0797781, 0.0809018, 0.0799509, 0.0798426", \
+"0.146188, 0.14969, 0.150971, 0.150303, 0.149402", \
+"0.235238, 0.242758, 0.238601, 0.236559, 0.235694" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0976125, 0.0983575, 0.099798, 0.0997521, 0.099118", \
-"0.103506, 0.103525, 0.105227, 0.104396, 0.104091", \
-"0.128926, 0.12962, 0.130909, 0.130248, 0.13006", \
-"0.233283, 0.234326, 0.238697, 0.238956, 0.23872", \
-"0.350399, 0.361399, 0.37128, 0.372815, 0.372432" \
+"0.0976425, 0.0987522, 0.100271, 0.100235, 0.0996186", \
+"0.103522, 0.103872, 0.105712, 0.104878, 0.104602", \
+"0.128955, 0.12986, 0.131413, 0.130748, 0.130584", \
+"0.233505, 0.235617, 0.239135, 0.239435, 0.23913", \
+"0.355125, 0.360022, 0.372061, 0.37327, 0.373017" \
           );
         }
       }
@@ -705,22 +705,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0594319, 0.0594705, 0.0601218, 0.0595626, 0.0589065", \
-"0.0630617, 0.0629255, 0.0634705, 0.0628911, 0.0624023", \
-"0.0836714, 0.0832714, 0.085032, 0.0839606, 0.0833306", \
-"0.181282, 0.181754, 0.184484, 0.184428, 0.182905", \
-"0.309492, 0.314678, 0.316797, 0.316349, 0.315801" \
+"0.0594402, 0.0599469, 0.0605707, 0.0602332, 0.0595548", \
+"0.0630605, 0.0634212, 0.063967, 0.0634859, 0.0629818", \
+"0.0836426, 0.0838118, 0.0855053, 0.0844303, 0.083925", \
+"0.18043, 0.18296, 0.184971, 0.184894, 0.183559", \
+"0.30947, 0.316929, 0.31738, 0.316904, 0.31647" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.084813, 0.0856389, 0.086831, 0.08661, 0.0861185", \
-"0.0878909, 0.0878524, 0.0892073, 0.0886636, 0.0884135", \
-"0.094145, 0.0948135, 0.0968273, 0.0957128, 0.095303", \
-"0.115759, 0.121095, 0.119005, 0.117347, 0.116895", \
-"0.146876, 0.147066, 0.150974, 0.145036, 0.144509" \
+"0.0848429, 0.0860272, 0.0873219, 0.0871068, 0.0866155", \
+"0.0879043, 0.0882305, 0.0896867, 0.089167, 0.0889142", \
+"0.0942501, 0.0952457, 0.0972845, 0.0961995, 0.0958773", \
+"0.115726, 0.121535, 0.119499, 0.117839, 0.117364", \
+"0.146457, 0.145253, 0.151286, 0.145521, 0.144993" \
           );
         }
       }
@@ -738,16 +738,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.156401, 0.562401", \
-"0.480401, 0.864401" \
+"0.156684, 0.562684", \
+"0.481684, 0.864684" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.153496, 0.214496", \
-"0.468496, 0.503496" \
+"0.153559, 0.215559", \
+"0.470559, 0.502559" \
           );
         }
       }
@@ -853,44 +853,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.348271, 0.413344, 0.529732, 0.845988, 1.17584", \
-"0.382364, 0.446267, 0.56284, 0.879943, 1.20912", \
-"0.454317, 0.518638, 0.632993, 0.95114, 1.28178", \
-"0.590542, 0.65515, 0.770267, 1.08777, 1.41855", \
-"0.693801, 0.759257, 0.873628, 1.191, 1.52315" \
+"0.34827, 0.413312, 0.529562, 0.845566, 1.17571", \
+"0.382467, 0.446322, 0.562759, 0.879613, 1.20903", \
+"0.45426, 0.518678, 0.632086, 0.950402, 1.28156", \
+"0.590601, 0.655642, 0.769575, 1.08887, 1.41829", \
+"0.693806, 0.76005, 0.872782, 1.19231, 1.52259" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0196809, 0.104415, 0.269525, 0.730191, 1.20973", \
-"0.0196459, 0.104427, 0.269514, 0.730175, 1.20978", \
-"0.0196911, 0.10441, 0.269539, 0.730139, 1.20982", \
-"0.019731, 0.104399, 0.269568, 0.729932, 1.20976", \
-"0.0196911, 0.104423, 0.269529, 0.730014, 1.20958" \
+"0.0196425, 0.104417, 0.269519, 0.730074, 1.20987", \
+"0.0196026, 0.104423, 0.269552, 0.730052, 1.20979", \
+"0.0196893, 0.104408, 0.269549, 0.730042, 1.20985", \
+"0.019697, 0.104412, 0.269537, 0.729964, 1.20996", \
+"0.0196707, 0.104406, 0.269538, 0.730002, 1.20976" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.359414, 0.414892, 0.507974, 0.76037, 1.02262", \
-"0.393616, 0.447591, 0.541084, 0.794196, 1.05575", \
-"0.468217, 0.523137, 0.615459, 0.868352, 1.1319", \
-"0.620474, 0.677197, 0.773443, 1.02284, 1.28726", \
-"0.755641, 0.812987, 0.909344, 1.15939, 1.42304" \
+"0.359293, 0.41508, 0.508306, 0.760107, 1.02276", \
+"0.393759, 0.447871, 0.541474, 0.794585, 1.05647", \
+"0.468, 0.523637, 0.615817, 0.868553, 1.13119", \
+"0.620289, 0.677454, 0.77382, 1.02335, 1.28678", \
+"0.755432, 0.813985, 0.909989, 1.15982, 1.42259" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0184584, 0.0811178, 0.20302, 0.544981, 0.901194", \
-"0.0184348, 0.0811151, 0.203029, 0.544929, 0.901226", \
-"0.0184814, 0.0811051, 0.203044, 0.544938, 0.901199", \
-"0.0184984, 0.0811172, 0.203022, 0.544931, 0.901222", \
-"0.0185008, 0.0811205, 0.20306, 0.544958, 0.901097" \
+"0.0184403, 0.0811069, 0.20305, 0.544964, 0.90129", \
+"0.0183988, 0.0811021, 0.203067, 0.544923, 0.901282", \
+"0.0184605, 0.0811061, 0.203042, 0.544987, 0.901265", \
+"0.0184549, 0.0811022, 0.203053, 0.544998, 0.901229", \
+"0.0184568, 0.0811142, 0.203013, 0.544985, 0.901297" \
           );
         }
       }
@@ -900,22 +900,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.104051, 0.103898, 0.104695, 0.103903, 0.103361", \
-"0.102967, 0.10332, 0.104209, 0.103409, 0.102816", \
-"0.106545, 0.106438, 0.106826, 0.106079, 0.106083", \
-"0.116618, 0.118603, 0.117074, 0.116044, 0.11581", \
-"0.131834, 0.132935, 0.132782, 0.129482, 0.129465" \
+"0.104002, 0.104253, 0.105012, 0.104232, 0.104173", \
+"0.10292, 0.10371, 0.104608, 0.103874, 0.10354", \
+"0.106573, 0.106832, 0.106886, 0.106302, 0.106843", \
+"0.116596, 0.119201, 0.117199, 0.116694, 0.116499", \
+"0.13182, 0.134375, 0.133194, 0.130064, 0.1298" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.120463, 0.120575, 0.121339, 0.121213, 0.120854", \
-"0.119852, 0.119858, 0.120833, 0.120724, 0.120191", \
-"0.124804, 0.124868, 0.125755, 0.125271, 0.125439", \
-"0.141163, 0.143219, 0.144068, 0.143027, 0.142693", \
-"0.166691, 0.166928, 0.169683, 0.167908, 0.166458" \
+"0.120403, 0.121034, 0.121923, 0.121713, 0.121171", \
+"0.119782, 0.120348, 0.121436, 0.121379, 0.120739", \
+"0.124759, 0.125449, 0.126352, 0.125838, 0.125386", \
+"0.141019, 0.143695, 0.144684, 0.143377, 0.142778", \
+"0.166541, 0.167679, 0.170445, 0.167869, 0.16663" \
           );
         }
       }
@@ -1019,44 +1019,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.324905, 0.390274, 0.506186, 0.821997, 1.15197", \
-"0.359175, 0.423235, 0.539503, 0.856002, 1.18519", \
-"0.430851, 0.495392, 0.608796, 0.926731, 1.25792", \
-"0.5659, 0.632271, 0.746071, 1.06493, 1.39425", \
-"0.669478, 0.736237, 0.849907, 1.16856, 1.49838" \
+"0.324907, 0.390018, 0.506289, 0.822148, 1.15212", \
+"0.359079, 0.423019, 0.539522, 0.856079, 1.18531", \
+"0.431045, 0.495435, 0.608918, 0.926742, 1.25804", \
+"0.565924, 0.632323, 0.746259, 1.06494, 1.39443", \
+"0.669662, 0.736737, 0.849418, 1.16847, 1.49869" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0188169, 0.10425, 0.269477, 0.730108, 1.20981", \
-"0.0187397, 0.104257, 0.269478, 0.730184, 1.20983", \
-"0.0188824, 0.104261, 0.269487, 0.730084, 1.20982", \
-"0.0189474, 0.104248, 0.269541, 0.729924, 1.20978", \
-"0.0188734, 0.10426, 0.269492, 0.730013, 1.20957" \
+"0.0188101, 0.104252, 0.269473, 0.730239, 1.20975", \
+"0.0187463, 0.104249, 0.269487, 0.7302, 1.20979", \
+"0.0188789, 0.104264, 0.269479, 0.730101, 1.20982", \
+"0.0189429, 0.104252, 0.269541, 0.729912, 1.20982", \
+"0.0188614, 0.104242, 0.269498, 0.730017, 1.20959" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.337946, 0.393881, 0.486977, 0.739221, 1.00047", \
-"0.372145, 0.426721, 0.519962, 0.773216, 1.03396", \
-"0.446881, 0.502574, 0.594445, 0.84716, 1.10942", \
-"0.598223, 0.656905, 0.751975, 1.00188, 1.26535", \
-"0.731338, 0.792565, 0.888158, 1.13783, 1.40143" \
+"0.337946, 0.393678, 0.486839, 0.739218, 1.00054", \
+"0.37205, 0.426487, 0.520031, 0.773501, 1.03429", \
+"0.446634, 0.502266, 0.594361, 0.847389, 1.10928", \
+"0.598431, 0.656144, 0.752458, 1.00188, 1.26557", \
+"0.733501, 0.792686, 0.888636, 1.13785, 1.40173" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0178669, 0.0809544, 0.202998, 0.544942, 0.901221", \
-"0.0178173, 0.0809497, 0.203001, 0.544979, 0.901219", \
-"0.0179074, 0.0809555, 0.203002, 0.544917, 0.901223", \
-"0.0179303, 0.0809379, 0.202995, 0.544902, 0.901216", \
-"0.0179041, 0.0809556, 0.203006, 0.544947, 0.90126" \
+"0.0178669, 0.080956, 0.202999, 0.54497, 0.901219", \
+"0.0178179, 0.0809511, 0.203012, 0.544968, 0.901227", \
+"0.0179036, 0.0809568, 0.203004, 0.544918, 0.901242", \
+"0.0178933, 0.0809398, 0.202999, 0.544893, 0.901219", \
+"0.0178944, 0.0809456, 0.20302, 0.544926, 0.901116" \
           );
         }
       }
@@ -1066,22 +1066,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.103926, 0.103869, 0.104544, 0.10358, 0.103329", \
-"0.102006, 0.103252, 0.104134, 0.103207, 0.102781", \
-"0.106319, 0.106275, 0.10641, 0.105684, 0.106091", \
-"0.11651, 0.118739, 0.116706, 0.116142, 0.115636", \
-"0.131765, 0.134004, 0.13257, 0.129713, 0.129129" \
+"0.104002, 0.104347, 0.105083, 0.104309, 0.104259", \
+"0.10292, 0.103815, 0.104686, 0.103986, 0.103622", \
+"0.106573, 0.106924, 0.106957, 0.106492, 0.106902", \
+"0.116596, 0.119063, 0.117296, 0.116952, 0.116559", \
+"0.13182, 0.134384, 0.133306, 0.13028, 0.129894" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.120362, 0.120711, 0.121545, 0.121308, 0.120776", \
-"0.119416, 0.119967, 0.120978, 0.120876, 0.120294", \
-"0.124764, 0.125135, 0.125971, 0.12533, 0.12509", \
-"0.141035, 0.143606, 0.14391, 0.142968, 0.14238", \
-"0.165527, 0.167166, 0.169523, 0.167507, 0.166191" \
+"0.120403, 0.121034, 0.121923, 0.121713, 0.121171", \
+"0.119782, 0.120348, 0.121436, 0.121379, 0.120739", \
+"0.124759, 0.125449, 0.126352, 0.125838, 0.125386", \
+"0.141019, 0.143695, 0.144684, 0.143377, 0.142778", \
+"0.166541, 0.167679, 0.170445, 0.167869, 0.16663" \
           );
         }
       }
