@@ -8,10 +8,10 @@ set io_delay 1.0
 set ab_setup_uncertainty 0.100
 set ab_hold_uncertainty 0.050
 # hardened setup time of wdx_dupdff_1 at ss, seu_dupdff in signoff run signoff/wardix.toml;
-# it covers wdx_duplat_1, whose figure at ss from seu_duplat is 1.450 ns
+# it covers wdx_duplat_1, whose figure at ss from seu_duplat is 1.475 ns
 set hardened_setup 1.650
 # hardened high time of wdx_dupdff_1 at ss, seu_dupdff in signoff run signoff/wardix.toml
-set hardened_high 1.650
+set hardened_high 1.900
 
 # clocks
 create_clock -name clk -period $clk_period [get_ports {clk_a clk_b}]

@@ -76,10 +76,10 @@ stale SDC fails.
      - 1750 ps
      - the hardened setup time of ``wdx_dupdff_1`` at ss, 1650 ps, from
        ``seu_dupdff`` in ``signoff run signoff/wardix.toml``, plus the
-       100 ps above; it covers ``wdx_duplat_1`` (1450 ps from
+       100 ps above; it covers ``wdx_duplat_1`` (1475 ps from
        ``seu_duplat``)
    * - minimum high pulse of ``clk`` and ``en``
-     - 1650 ps
+     - 1900 ps
      - the hardened high time of ``wdx_dupdff_1`` at ss, from
        ``seu_dupdff``
 

@@ -282,8 +282,9 @@ Timing and power
 The Liberty gives each side its own arcs: ``DA`` and ``GATEA`` to ``QA``,
 setup and hold of ``DA`` against falling ``GATEA``, and the same for B.
 The latch group's enable is ``GATEA & GATEB``. Each arc was characterised
-with the other side's pins switching with its own, and the other output
-loaded with 1 fF, which is how ``signoff`` simulates them again. The
+with the other side's pins switching with its own. One delay run measures
+``QA`` and ``QB`` together with the table's load on both, and one set of
+constraint and pin runs, with 1 fF on both outputs, serves both sides. The
 comparison with sg13g2_dlhq_1 is in the tables of ``wdx_dicelat_1`` above
 (the A side). At the reference point the duplexed latch is 0.35 ns from
 data to output at tt in both senses, against 0.27 and 0.24 ns for the kit
@@ -334,7 +335,7 @@ The Liberty setup time knows nothing of strikes. A strike on the A write
 path, or on a storage node, while a new value is written holds the write
 back, and side B alone cannot finish it. The data must therefore arrive
 at ``DA`` and ``DB`` together at least the hardened setup time before the
-enables close, which is 1100 ps at tt and 1450 ps at ss
+enables close, which is 1100 ps at tt and 1475 ps at ss
 (``signoff sim signoff/wardix.toml seu_duplat`` on this revision). A block
 adds it to the setup uncertainty of every path that ends at the cell. The
 figure is an upper bound, because a write counts as finished only when
@@ -501,11 +502,10 @@ given in all eight states of data, clock and stored value.
 The constraint and pin runs load both outputs with 1 fF, and the two sides
 switch together, so one set of runs serves both sides. Each side still
 searches on its own output, and a time that the other side's search has
-simulated is not simulated again. Only the clock-to-output tables, which
-load one output at a time, run for each side. Their fine windows have
-breakpoints 1.6 fine steps apart instead of 0.9, which takes about 15 %
-fewer time points, and every run's longest step around the output edge is
-still held to a twentieth of the output slew.
+simulated is not simulated again. The clock-to-output tables load both
+outputs with the table's load and measure ``QA`` and ``QB`` in one run. A
+run counts only if both output edges lie in its fine window with no
+solver step longer than a twentieth of their own slew.
 
 ``python -m wardix.characterise --netlist wdx_dupdff_1=cells/wdx_dupdff_1.spice
 --area wdx_dupdff_1=AREA`` characterises the schematic instead, which is
@@ -580,7 +580,7 @@ The Liberty setup time knows nothing of strikes. ``DA`` and ``DB`` must
 arrive together at least the hardened setup time before the rising clock
 edge, which is 1200 ps at tt and 1650 ps at ss. The slave has the
 same weakness while the clock is high, so the clock must stay high for at
-least the hardened high time, 1250 ps at tt and 1650 ps at ss. Both
+least the hardened high time, 1450 ps at tt and 1900 ps at ss. Both
 come from ``seu_dupdff`` in ``signoff run signoff/wardix.toml`` on this
 revision, and both are upper bounds, because a write counts as finished
 only when every node of the written core is past 90 % of its swing (see
@@ -618,15 +618,15 @@ so a stale table or a stale SDC fails.
      - A and B skew (ps)
    * - wdx_duplat_1
      - 1100
-     - 1450
+     - 1475
      -
      -
      - 50
    * - wdx_dupdff_1
      - 1200
      - 1650
-     - 1250
-     - 1650
+     - 1450
+     - 1900
      - 50
 
 A block sets the skew bound twice as setup uncertainty on the whole clock
