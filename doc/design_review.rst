@@ -7,14 +7,16 @@ through it (storage-node pairs, the template against the kit's rules, step
 sizes, clock skew, the CPU budget) and reported only faults they could
 show with a failing case. The plan was then fixed, and findings 1 to 10
 below are carried in it. A second review of the fixed plan found cases 11
-to 14, and a third review, after the first cell was drawn, found cases 18
-to 22 in the revised plan and the extended specification. The plan now
-carries a fix for each, and most of them are rows of the locked
-specification. The benches and the block that check them are not built
-yet, so they stand open in ``signoff/pending``, under their locked rows or
-as ``review:`` rows of their own.
+to 14, a third review, after the first cell was drawn, found cases 18
+to 22 in the revised plan and the extended specification, and a fourth,
+after the three core cells were built, found cases 23 to 27 in the
+revised strike program and the CI budget. The plan now carries a fix for
+each, and most of them are rows of the locked specification. Where the
+bench or the cell that checks a fix is not built yet, the fix stands open
+in ``signoff/pending``, under its locked rows or as a ``review:`` row of
+its own.
 
-No requirement was eased in any of the three reviews. The storage nodes are
+No requirement was eased in any of the four reviews. The storage nodes are
 ``va``, ``va_b``, ``vb`` and ``vb_b`` in ring order, as in the schematics.
 
 .. list-table::
@@ -182,8 +184,8 @@ No requirement was eased in any of the three reviews. The storage nodes are
        Cells as a condition of use, and added to the setup uncertainty in
        the block's SDC.
      - Locked rows ``*_hardened_setup`` and ``*_late_strikes``, met by
-       ``wdx_duplat_1`` (1450 ps at ss, 204 late strikes) and
-       ``wdx_dupdff_1`` (1650 ps, 437). The block's SDC adds the larger
+       ``wdx_duplat_1`` (1475 ps at ss, 24 placed late strikes) and
+       ``wdx_dupdff_1`` (1650 ps, 38). The block's SDC adds the larger
        figure, and ``python -m wardix.conditions`` checks it.
    * - 12
      - When CLKB is 50 ps after CLKA at a launching flip-flop, its slave
@@ -345,9 +347,10 @@ keeps 20 ps more overlap than it needs.
        t is confirmed with the closing edge at t and shown lost at t less
        25 ps, with the worst net and instant.
      - Locked rows ``*_hardened_setup`` (ss) and ``*_late_strikes``, met
-       by ``wdx_duplat_1`` and ``wdx_dupdff_1``. The run 25 ps short still keeps the write, so
-       the figure is not shown to be the least (listed in
-       ``signoff/pending``).
+       by ``wdx_duplat_1`` and ``wdx_dupdff_1``. Since finding 25 only each
+       net's worst instant for each value is placed at t. The run 25 ps
+       short still keeps the write, so the figure is not shown to be the
+       least (listed in ``signoff/pending``).
    * - 20
      - The slave write of a duplexed flip-flop was bounded nowhere. At ss
        with an 800 ps high phase, a strike on the A master read inverter
@@ -355,18 +358,17 @@ keeps 20 ps more overlap than it needs.
        0.68 ns. The write would end near 0.83 ns, but the falling edge
        closes the slave first.
      - high
-     - Slave-write strikes, every 50 ps from the rising edge, on the
-       master's read inverters, the slave's transmission gates and clock
-       inverters and the slave's storage nodes. The least clock-high time
+     - Slave-write strikes, every 50 ps from the rising edge, on every net
+       but the B side's slave write path (finding 27). The least clock-high time
        at which every struck slave write completes is the hardened high
        time, bounded at 2000 ps at ss. It is stated in Cells and set in the
        block's SDC as a minimum pulse width. It is kept out of the Liberty
        minimum pulse width, because ``signoff`` expects a pulse 30 % shorter
        than that width to disturb the cell.
      - Locked rows ``*_hardened_high`` (ss) and ``*_slave_strikes`` of
-       every duplexed flip-flop, met by ``wdx_dupdff_1`` (1650 ps at ss).
-       The figure is stated in Cells. The SDC comes with the routed
-       block.
+       every duplexed flip-flop, met by ``wdx_dupdff_1`` (1900 ps at ss
+       since finding 27 widened the set). The figure is stated in Cells
+       and set in the routed block's SDC.
    * - 21
      - The launch-skew term was put only on paths that end at a duplexed
        cell. A path from QA of ``wdx_dupdff_1`` through three kit gates to
@@ -394,6 +396,125 @@ keeps 20 ps more overlap than it needs.
        counts two of the eight duplexed cells and stays pending until the
        other six are drawn.
 
+Fourth review
+-------------
+
+With the three core cells built, a clean clone on two cores ended
+SIGNOFF FAIL after 57 minutes: the strike bench of ``wdx_dupdff_1`` at ss
+had not finished when the 30-minute limit of ``signoff`` for one bench run
+ran out, because every bench and check of the run shared the two cores. A
+count of solver iterations put the open and placed runs of the late-data
+and slave-write searches at 81 % of that bench, and the pulse's breakpoint
+grid set most of its time points. The strike program was revised to run
+the searches open and place only each net's worst instant, with a coarser
+grid, and the revision was reviewed once more against the brief, the
+locked limits, the landed documents and the code of the arcs check of
+``signoff``. This round's findings are 23 to 27. The project's own row on
+hold strikes of data inputs, which carried the number 23 before, is now
+28.
+
+The arcs check of ``signoff`` accepts the energy of a paired pin whether
+it carries half of the energy measured with the pair switching together
+or the whole of it. A factor of 2 there can only be caught by a second
+simulation of our own, a power report of the timing tool against the
+supply energy of the same activity, which comes with the issue on paired
+pins and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The seven further cells were priced as copies of the flip-flop.
+       With both values of every data input in hold, ``wdx_dupsdff_1``
+       has 32 hold conditions on about 30 nets, 960 hold slots a corner
+       against 192, so its bench at ss alone takes about 950 CPU s, and
+       ten cells come to 220 to 250 CPU minutes instead of 175.
+     - high
+     - Hold conditions are chosen net by net (each level a net can hold,
+       and each switch it drives or feeds both on and off), each cell is
+       priced from its pins, and the budget is restated at about 270 CPU
+       minutes. A bench that would not finish inside the limit of
+       ``signoff`` on two cores is split by program or sets ``minutes``
+       with its measured two-core time as the reason.
+     - The three core cells keep the product of clock level, stored value
+       and data value in hold, eight conditions at most. The net-by-net
+       choice and the price of each further cell come with that cell's
+       issue. CI prints each cell's CPU time, and the two-core run of this
+       revision gives the wall time of every bench run (``review:ci_budget``).
+   * - 24
+     - The two-core figure was to be scaled from CPU time where it was not
+       measured. 5880 CPU s over two cores is 49 minutes, but the run took
+       57 and failed on a bench time-out, because only 86 % of the two
+       cores was used and one bench ran past its limit. The three-cell
+       stages also left 860 to 1330 CPU s in no row of the budget.
+     - medium
+     - The two-core figure comes only from a measured ``taskset -c 0,1``
+       run, and the budget counts the Python, extraction and fault time.
+       At 86 % use, 60 minutes allow about 100 CPU minutes, so ten cells
+       stay a listed miss on two cores until a strike slot costs a third of
+       what it did.
+     - ``review:ci_budget`` in ``signoff/pending``, with the figures of
+       this revision's two-core clean clone.
+   * - 25
+     - One placed strike a net cannot meet the floor of 16 strikes.
+       ``wdx_duplat_1``'s late-data set has 12 nets and the flip-flop's
+       slave set had 8, so one placed strike a net would fail both rows on
+       every landing.
+     - medium
+     - A placed strike for each net of the set and each written value, at
+       that net's worst instant for that value in the open search. A net
+       with no placed strike for a value counts as unstruck.
+     - Locked rows ``*_late_strikes``, ``*_slave_strikes`` and
+       ``*_unstruck``. ``wdx_duplat_1`` places 24 late strikes at each
+       corner and ``wdx_dupdff_1`` 38 late and 40 slave strikes. Unit
+       tests pick each net's worst instant with unequal writes in both
+       orders, count a net with no placed strike for one value as
+       unstruck, and fail a placed strike that loses the write.
+   * - 26
+     - A write that starts at the opening edge was bounded nowhere.
+       ``wdx_duplat_1`` at ss with the data settled 2.0 ns before a 1.0 ns
+       enable pulse meets the Liberty setup time, the skew and the
+       hardened setup time, but a 1000 fC strike on ``DA`` 300 ps after the
+       enables rise holds side A until about 1.4 ns, after the enables
+       close, and the write is lost. A flip-flop's master writing in a
+       1.4 ns low phase loses the same way. A strike probe of the landed
+       cells lost 31 of 152 latch writes with a 1.0 ns enable pulse (none
+       at 1300 ps) and 3 of 228 master writes with a 1.4 ns low phase
+       (none at 1450 ps).
+     - high
+     - An opening-edge search gives each duplexed sequential cell a
+       hardened open time, bounded at 2000 ps at ss, stated in Cells and
+       set in the block's SDC as the least high time of latch enables and
+       the least low time of flip-flop clocks.
+     - Locked rows ``*_hardened_open`` and ``*_open_strikes``. For
+       ``wdx_duplat_1`` and ``wdx_dupdff_1`` they stay open in
+       ``signoff/pending`` until the opening-edge search is built, which
+       has its own issue.
+   * - 27
+     - The slave-write set struck only the eight A-side slave nets, so the
+       master's storage nodes, whose strikes flip the read inverter that
+       writes the slave, were never struck during the slave write. A
+       1000 fC strike on ``m_va_b`` moves ``m_va`` by 1.07 V at tt, and in
+       a probe with the master nodes struck the slave's write ran to
+       1945 ps at ss, past the falling edge.
+     - medium
+     - The slave-write set is every net but the B side's slave write path
+       (``CLKB``, ``clkb_b``, ``clkb_bb`` and ``mb_b``), master nodes
+       included, and it counts in the unstruck rows.
+     - Locked rows ``dupdff_hardened_high``, ``dupdff_slave_strikes`` and
+       ``dupdff_unstruck``, met by ``wdx_dupdff_1`` with the 20 nets of the
+       new set. The longest struck slave write is now on the master node
+       ``m_vb`` at the rising edge, writing 1: 1429 ps at tt and 1879 ps at
+       ss. The hardened high time rises from 1250 to 1450 ps at tt and from
+       1650 to 1900 ps at ss, against the bound of 2000 ps, and the block's
+       SDC carries the new figure.
+
 Hold strikes on data inputs
 ---------------------------
 
@@ -417,7 +538,7 @@ takes ``d_buf`` below VSS turns on the nMOS of the write gates into both
      - Severity
      - Fix
      - Covered by
-   * - 23
+   * - 28
      - The hold strikes named no data value, so a bench could hold each
        data input at the level of the node it feeds and never see a struck
        data line open a write switch that is off.

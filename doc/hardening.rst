@@ -96,20 +96,43 @@ charge or "no upset up to 1000 fC", peak excursion) to
      - hold and edge upsets together, and late losses
    * - ``late_strikes``, ``late_losses``
      - duplexed cells: late-data strikes with the closing edge at the
-       hardened setup time, and how many lose the write
+       hardened setup time, one for each net and written value, and how
+       many lose the write
+   * - ``slave_strikes``, ``slave_losses``
+     - duplexed flip-flops: the same for the slave's write
    * - ``unstruck_nets``
-     - nets of the netlist that some condition left unstruck (in the
-       late-data set, every net but the other side's write path)
-   * - ``hardened_setup_ps``
-     - duplexed cells: the hardened setup time
+     - nets of the netlist that some condition left unstruck, including
+       nets of a search's set that an open instant missed or that no
+       placed strike confirms for a written value
+   * - ``hardened_setup_ps``, ``hardened_high_ps``
+     - duplexed cells: the hardened setup time, and a flip-flop's
+       hardened high time
+   * - ``retries``
+     - transients run again at half the step after the solver stopped
 
 A net that upsets at Qmax is searched in a copy of its own, and all such
 copies with one strike time share a deck, whose transients run every open
-search at once. Breakpoints at a quarter of the rise time and a tenth of the
-fall time cover the pulse out to six fall times. Without them the solver
-strides over the tail, and a 5 ps, 50 ps pulse into a 10 fF capacitor
-delivers 9 % too much charge. With them a 10 fF capacitor reaches Q/C to
-within 0.1 % for both pulse shapes (the unit test's bound is 2 %).
+search at once.
+
+Breakpoints cover each pulse out to six fall times, at twice the rise time
+over the first five rise times, then 0.8 and 1.6 times the fall time.
+Without them the solver strides over the tail, and a 5 ps, 50 ps pulse
+into a 10 fF capacitor delivers 9 % too much charge. The grid is the
+coarsest that keeps the charge into 10 fF between 0.1 % short of Q and 1 %
+over it for both pulse shapes, because a little more charge than Q is the
+safe side of every hardening figure and less is not. It delivers 0.71 %
+over Q with the 20 ps, 200 ps pulse and 0.87 % over with the 5 ps, 50 ps
+pulse, at the bench's options and 100 ps step, and a grid a ninth coarser
+puts the short pulse 1.1 % over (unit tests). Against the grid of the
+previous revision, which was eight times finer, a hold slot of
+``wdx_dupdff_1`` takes about half the time points.
+
+The bench runs at a largest step of 100 ps, except where it times a write
+(below), and keeps only the vectors it reads back, which took a fifth off
+the CPU of the hold and edge trains of ``wdx_duplat_1``. Now and then the
+solver stops with "timestep too small" on a slow edge taken in 100 ps
+steps. The bench then runs that transient again at half the step, twice
+at most, and prints the count as ``retries``.
 
 wdx_dicelat_1 in CI
 -------------------
@@ -210,24 +233,30 @@ each corner:
    path (``DB``, ``db_b``, ``GATEB`` and ``gateb_b``, which the cell's
    description names) is struck at Qmax at every instant, for each
    written value, in slots of 3 ns with the written value going 1, 0, 1
-   and so on. Each struck write's time
-   is counted the same way from the arrival, leaving out the struck node
-   when it is a storage node.
+   and so on. Each struck write's time is counted the same way from the
+   arrival, leaving out the struck node when it is a storage node. Every
+   instant whose write took within 15 ps of the longest write of its net
+   and value is then run again at a 20 ps step, and that time replaces
+   the first. At the usual 100 ps step the worst struck write at ss ended
+   7 ps early against a run at 1 ps and reltol 1e-4, and at 20 ps 2 ps
+   early. The control is timed at 20 ps too.
 #. The hardened setup time is the longest of these writes rounded up to
    the next 25 ps: a write of 1000.0 ps gives 1000 ps and one of
    1000.1 ps gives 1025 ps. No margin is added for the enable's own fall.
    The closing edge is where the enable crosses mid-rail at its pin, and
    its source is placed from the driver's delay in the closing-edge
    control run.
-#. Confirmation. The same slots run again, the enables reopening at the
-   start of each slot and closing the hardened setup time after the
-   arrival. Each strike must
-   leave the new value written 3 ns after the edge. These are
-   ``late_strikes``, and a loss counts in ``late_losses`` and ``upsets``.
-   The bench refuses a slot whose enable did not close, or one struck on
-   a storage node whose edge lands more than 5 ps from its place (the
-   struck node reaches the enable through the write gate's overlap
-   capacitance).
+#. Confirmation. Each net's worst instant for each written value runs
+   again, the enables reopening at the start of each slot and closing the
+   hardened setup time after the arrival. Each strike must leave the new
+   value written 3 ns after the edge. These are ``late_strikes``, and a
+   loss counts in ``late_losses`` and ``upsets``. A net of the set with no
+   such strike for a value counts in ``unstruck_nets``. The other instants
+   are not run with the edge placed, because a write that has completed
+   before the edge with the enables open is then held by the core. The
+   bench refuses a slot whose enable did not close, or one struck on a
+   storage node whose edge lands more than 5 ps from its place (the struck
+   node reaches the enable through the write gate's overlap capacitance).
 #. A step early. The strike with the longest write runs again with the
    edge 25 ps earlier, beside unstruck copies at both setup times, whose
    edges must land within 5 ps of their place and which must keep the
@@ -236,8 +265,9 @@ each corner:
 
 Each late strike has a row in ``build/seu/CELL/CORNER-late.csv``: the
 net, the written value, the instant, the strike time, the write's time
-with the enables open, whether the write was kept at the setup time, and
-the peak excursion and level of the struck net.
+with the enables open (and at the search's step, where it was timed
+again), whether the write was kept where it was placed at the setup time,
+and the peak excursion and level of the struck net.
 
 The figures below come from ``seu_duplat`` in ``signoff run
 signoff/wardix.toml`` on the extracted netlist of this revision.
@@ -311,13 +341,15 @@ nets are all but ``DB``, ``db_b``, ``CLKB``, ``clkb_b`` and ``clkb_bb``.
 
 The slave's write is searched the same way from the rising edge. A slot
 lets the master take the new value with the clock low, raises the clock
-1.2 ns after the data, and strikes the slave's write path at every 50 ps
-from the rising edge at the pins until the unstruck write of the slave is
-complete: ``CLKA``, ``clka_b``, ``clka_bb``, the master's read inverter
-``ma_b`` and the four slave nodes. With the clock held high each struck
-write's time gives the hardened high time, the longest rounded up to
-25 ps, and the same strikes are run again with the falling edge that long
-after the rising edge. These are ``slave_strikes``, and a lost write
+1.2 ns after the data, and strikes every net but the B side's slave write
+path (``CLKB``, ``clkb_b``, ``clkb_bb`` and the master's read inverter
+``mb_b``) at every 50 ps from the rising edge at the pins until the
+unstruck write of the slave is complete. The master's storage nodes are
+in the set, because a struck master node flips the read inverter that
+writes the slave. With the clock held high each struck write's time
+gives the hardened high time, the longest rounded up to 25 ps, and each
+net's worst instant for each value runs again with the falling edge that
+long after the rising edge. These are ``slave_strikes``, and a lost write
 counts in ``upsets``. Each slave strike has a row in
 ``build/seu/CELL/CORNER-slave.csv``.
 
@@ -380,9 +412,11 @@ places the worst late strike of the schematic at tt (``DA``, 100 ps after
 the arrival) with the enables held open and with the closing edge at the
 hardened setup time and a step earlier. For ``wdx_dupdff_1`` a deck of the
 same kind places the worst slave-write strike of the schematic at tt
-(``CLKA``, 100 ps after the rising edge, 1075 ps). In each, the struck
-write with the clock held open must take between the figure less 25 ps
-and the figure, and the value must be kept with the edge at the figure.
+(the master node ``m_va`` at the rising edge, writing 1, 1325 ps), on a
+copy of the schematic with ``m_va`` brought out as a port so that the
+source reaches it. In each, the struck write with the clock held open
+must take between the figure less 25 ps and the figure, and the value
+must be kept with the edge at the figure.
 
 Critical charge beside the kit's cells
 --------------------------------------

@@ -792,15 +792,26 @@ def test_a_train_judges_a_filler_slot_by_its_value_and_reruns_the_rest_after_an_
 # the worst slave-write strike of the flip-flop's schematic at tt, from
 # `bench wdx_dupdff_1 --netlist cells/wdx_dupdff_1.spice --corner tt`
 FLOP_SCHEMATIC = Path(__file__).parent.parent / "cells" / "wdx_dupdff_1.spice"
-SLAVE_NET, SLAVE_AFTER, HARDENED_HIGH = "CLKA", 100e-12, 1075e-12
+SLAVE_NET, SLAVE_AFTER, HARDENED_HIGH = "m_va", 0.0, 1325e-12
 CLOCK_SOURCE = 1.5e-9
 
 
-def flop_deck(strike_at, falls):
-    """Three flip-flops that hold 0 with DA and DB at 1, clocked by the kit's buffers and struck on CLKA: one with
+def reachable_schematic(folder):
+    """The flip-flop's schematic with the struck inner net brought out as a last port, so that a source at the top
+    level reaches it."""
+    text = FLOP_SCHEMATIC.read_text()
+    header = ".subckt wdx_dupdff_1 DA DB CLKA CLKB QA QB VDD VSS"
+    assert header in text
+    path = folder / "wdx_dupdff_1.spice"
+    path.write_text(text.replace(header, f"{header} {SLAVE_NET}"))
+    return path
+
+
+def flop_deck(schematic, strike_at, falls):
+    """Three flip-flops that hold 0 with DA and DB at 1, clocked by the kit's buffers and struck on m_va: one with
     the clocks held high and one for each falling edge, given as the mid-point of the clock source's fall."""
     lines = ["* wdx_dupdff_1, the worst slave-write strike placed by hand", *spice.model_lines(TT),
-             f".include {FLOP_SCHEMATIC}", netlist.kit_subckts(spice.pdk_root(), ["sg13g2_buf_1", "sg13g2_inv_1"]),
+             f".include {schematic}", netlist.kit_subckts(spice.pdk_root(), ["sg13g2_buf_1", "sg13g2_inv_1"]),
              "vsupply vdd 0 1.2"]
     shape = strike.Exponential(20e-12, 200e-12)
     data = f"pwl(0 0 {0.3e-9 - RAMP / 2:.6e} 0 {0.3e-9 + RAMP / 2:.6e} 1.2)"
@@ -810,19 +821,24 @@ def flop_deck(strike_at, falls):
         for pin, source in (("da", data), ("db", data), ("clka", clock), ("clkb", clock)):
             lines += [f"v{pin}_{name} s{pin}_{name} 0 {source}",
                       f"xb{pin}_{name} {pin}_{name} s{pin}_{name} vdd 0 sg13g2_buf_1"]
-        lines += [f"xdut_{name} da_{name} db_{name} clka_{name} clkb_{name} qa_{name} qb_{name} vdd 0 wdx_dupdff_1",
+        struck = f"struck_{name}"
+        lines += [f"xdut_{name} da_{name} db_{name} clka_{name} clkb_{name} qa_{name} qb_{name} vdd 0 {struck} "
+                  f"wdx_dupdff_1",
                   f"xqa_{name} nqa_{name} qa_{name} vdd 0 sg13g2_inv_1",
                   f"xqb_{name} nqb_{name} qb_{name} vdd 0 sg13g2_inv_1",
-                  shape.line(f"istrike_{name}", f"{SLAVE_NET.lower()}_{name}", 1000e-15, strike_at, -1)]
+                  shape.line(f"istrike_{name}", struck, 1000e-15, strike_at, -1)]
         for prefix in ("m_", "s_"):
-            lines += [f".ic v(xdut_{name}.{prefix}{node})={1.2 * level:g}" for node, level in cells.DICE[0].items()]
+            for node, level in cells.DICE[0].items():
+                where = struck if f"{prefix}{node}" == SLAVE_NET else f"xdut_{name}.{prefix}{node}"
+                lines.append(f".ic v({where})={1.2 * level:g}")
     return "\n".join([*lines, *shape.grid([strike_at]), ".end"]) + "\n"
 
 
 def flop_run(folder, strike_at, falls):
     nets = [f"clka_{name}" for name in ("open", "high", "early")]
     nets += [f"xdut_{name}.s_{node}" for name in ("open", "high", "early") for node in ("va", "va_b", "vb", "vb_b")]
-    session = spice.Session(folder, flop_deck(strike_at, falls), "flop")
+    folder.mkdir(parents=True, exist_ok=True)
+    session = spice.Session(folder, flop_deck(reachable_schematic(folder), strike_at, falls), "flop")
     try:
         return session.transient(CLOCK_SOURCE + HARDENED_HIGH + 3.2e-9, 100e-12, [f"v({net})" for net in nets])
     finally:
