@@ -146,7 +146,10 @@ their A and B clock or enable pins, early and late, in OpenSTA on
 ``6_final.odb`` with ``6_final.sdc`` and ``6_final.spef`` (OpenRCX with
 the platform's rules, one extraction for both corners) and the kit's and
 our Liberty of each corner. The latency and slack figures come from an
-OpenSTA session on the same files that is not kept in the repository.
+OpenSTA session on the same files that is not kept in the repository. The
+hold and high pulse slacks were taken again in such a session after the
+hardened high time rose to 1900 ps, and the setup slacks and latencies
+were not.
 
 .. list-table::
    :header-rows: 1
@@ -179,11 +182,11 @@ OpenSTA session on the same files that is not kept in the repository.
      - 0.16 ns, no borrowing
      - 0 ns, 0.24 ns borrowed of 2.12 ns
    * - worst hold slack
-     - 0.57 ns
-     - 0.93 ns
-   * - high pulse slack
-     - 0.85 ns
-     - 0.86 ns
+     - 0.56 ns
+     - 0.91 ns
+   * - high pulse slack (1900 ps required)
+     - 0.60 ns
+     - 0.61 ns
    * - detailed route
      - 0 violations, 0 antenna violations
      -

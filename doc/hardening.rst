@@ -123,9 +123,9 @@ over it for both pulse shapes, because a little more charge than Q is the
 safe side of every hardening figure and less is not. It delivers 0.71 %
 over Q with the 20 ps, 200 ps pulse and 0.87 % over with the 5 ps, 50 ps
 pulse, at the bench's options and 100 ps step, and a grid a ninth coarser
-puts the short pulse 1.1 % over (unit tests). Against the grid of the
-previous revision, which was eight times finer, a hold slot of
-``wdx_dupdff_1`` takes about half the time points.
+puts the short pulse 1.1 % over. Against the grid of the previous
+revision, which was eight times finer, the hold and edge trains of
+``wdx_duplat_1`` at tt take 21,424 time points instead of 44,758.
 
 The bench runs at a largest step of 100 ps, except where it times a write
 (below), and keeps only the vectors it reads back, which took a fifth off
@@ -159,9 +159,9 @@ signoff/wardix.toml`` on this revision.
    * - nets left unstruck
      - 0
      - 0
-   * - CPU s
-     - 119
-     - 111
+   * - runs, CPU s
+     - 31, 95
+     - 31, 90
 
 No strike on a storage node in hold upsets the latch up to 1000 fC at
 either corner, which is what the DICE core is for. The hold upsets are
@@ -287,27 +287,32 @@ signoff/wardix.toml`` on the extracted netlist of this revision.
    * - every net, before the closing edge
      - 0 of 64
      - 0 of 64
-   * - late strikes at the hardened setup time (losses of strikes)
-     - 0 of 120
-     - 0 of 204
+   * - late strikes with the enables open
+     - 120
+     - 204
+   * - late strikes placed at the hardened setup time (losses of strikes)
+     - 0 of 24
+     - 0 of 24
    * - longest struck write
-     - ``DA``, writing 1, 150 ps after the arrival: 1085 ps
-     - ``DA``, writing 1, 300 ps after the arrival: 1449 ps
+     - ``DA``, writing 1, 150 ps after the arrival: 1086 ps
+     - ``DA``, writing 1, 300 ps after the arrival: 1457 ps
    * - hardened setup time
      - 1100 ps
-     - 1450 ps (bound 2000 ps)
+     - 1475 ps (bound 2000 ps)
    * - that strike with the edge 25 ps earlier
      - write kept
      - write kept
    * - runs, CPU s
-     - 12, 160
-     - 12, 223
+     - 13, 83
+     - 13, 100
 
 No strike on any net upsets the duplexed latch up to 1000 fC in hold or
 100 ps and 300 ps before the closing edge, at either corner, including the
 enables and data lines that upset the plain latch. A late strike can only
-delay the write, and the data must arrive 1.45 ns before the closing edge
-at ss for every such write to finish.
+delay the write, and the data must arrive 1.475 ns before the closing edge
+at ss for every such write to finish. The figure at ss is 25 ps above the
+previous revision's, because the longest write, timed again at 20 ps,
+ends 8 ps later than at 100 ps and crosses a step of the rounding.
 
 A struck storage node is left out of its own write's end. Once the other
 three nodes hold the new value it returns by itself, as from any single
@@ -371,40 +376,50 @@ signoff/wardix.toml`` on the extracted netlist of this revision.
    * - every net, before a closing edge
      - 0 of 192
      - 0 of 192
-   * - late strikes at the hardened setup time (losses of strikes)
-     - 0 of 266
-     - 0 of 437
+   * - late strikes with the clock open
+     - 266
+     - 437
+   * - late strikes placed at the hardened setup time (losses of strikes)
+     - 0 of 38
+     - 0 of 38
    * - longest struck write of the master
      - ``m_vb_b``, writing 1, 200 ps after the arrival: 1195 ps
-     - ``m_vb_b``, writing 1, 400 ps after the arrival: 1632 ps
+     - ``m_vb_b``, writing 1, 400 ps after the arrival: 1640 ps
    * - hardened setup time
      - 1200 ps
      - 1650 ps (bound 2000 ps)
-   * - slave strikes at the hardened high time (losses of strikes)
-     - 0 of 120
-     - 0 of 192
+   * - slave strikes with the clock open
+     - 300
+     - 480
+   * - slave strikes placed at the hardened high time (losses of strikes)
+     - 0 of 40
+     - 0 of 40
    * - longest struck write of the slave
-     - ``s_va``, writing 1, 350 ps after the rising edge: 1234 ps
-     - ``s_va``, writing 1, 600 ps after the rising edge: 1644 ps
+     - ``m_vb``, writing 1, at the rising edge: 1429 ps
+     - ``m_vb``, writing 1, at the rising edge: 1879 ps
    * - hardened high time
-     - 1250 ps
-     - 1650 ps (bound 2000 ps)
+     - 1450 ps
+     - 1900 ps (bound 2000 ps)
    * - both worst strikes with the edge 25 ps earlier
      - both writes kept
      - both writes kept
    * - runs, CPU s
-     - 23, 792
-     - 23, 1184
+     - 25, 647
+     - 25, 925
 
 No strike on any net upsets the flip-flop up to 1000 fC in hold at
 either clock level, or 100 ps and 300 ps before either closing edge, at
-either corner. Both searches end on a struck storage node that is left
-out of its own write's end, ``m_vb_b`` in the master and ``s_va`` in the
-slave, so the write of the other three nodes is what sets each figure.
-As for the latch, both worst strikes still leave the new value written
-with the edge 25 ps earlier, so the figures are upper bounds and not
-shown to be the least. The CPU times were taken with the other benches
-of the run sharing the machine's eight cores.
+either corner. The master's search ends on a struck storage node that is
+left out of its own write's end, ``m_vb_b``, so the write of the other
+three nodes sets its figure. The slave's ends on the master node ``m_vb``
+struck as the clock rises. ``m_vb`` drives ``mb_b``, the read inverter
+that writes the slave's B side, so the strike delays that side of the
+write, and the slave's write ends 1.9 ns after the edge at ss. That is
+250 ps later than the longest write among the slave's own nets, which set
+the previous revision's figure of 1650 ps. As for the latch, both worst strikes still
+leave the new value written with the edge 25 ps earlier, so the figures
+are upper bounds and not shown to be the least. The CPU times were taken
+with the other benches of the run sharing the machine's eight cores.
 
 Both searches are checked at one point by a second simulation in the unit
 tests, outside the bench. For ``wdx_duplat_1`` a deck written by hand
@@ -615,8 +630,10 @@ pulse of the same charge on ``qint`` of sg13g2_dlhq_1 (hold, stored 1,
 tt) finds 9.0 fC and 6.3 fC, which is 30 % apart against the 20 % the
 test asks for. The longer pulse gives the latch time to restore part of
 its charge as it arrives. The case is kept as a listed miss in
-``signoff/pending``. Both pulses deliver their charge into a capacitor
-to within 0.1 %, so the difference is the circuit's.
+``signoff/pending``. With the bench's grid the double exponential
+delivers 0.87 % more than its charge into 10 fF and the flat pulse
+within 0.01 %, so the difference is the circuit's (both figures were
+taken again on this revision, and so were the 9.0 and 6.3 fC).
 
 A node that holds at Qmax is reported as "no upset up to 1000 fC" from
 that one run. Upsets that occur only below Qmax would not be seen, and
