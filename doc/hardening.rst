@@ -439,9 +439,11 @@ Critical charge beside the kit's cells
 ``make report`` strikes every net of ``wdx_dicelat_1``, sg13g2_dlhq_1 and
 sg13g2_dfrbp_1, each extracted by ``signoff extract``, with a shorter pulse
 (tr = 5 ps, tf = 50 ps) at tt and ss, and a search ratio of 1.05. The
-figures below come from that run on this revision, with
+figures below come from that run on the previous revision, with
 ``wdx_duplat_1`` added (``python -m wardix.seu report``, 34 CPU minutes on
-six cores, most of it the flip-flop's 16 conditions).
+six cores, most of it the flip-flop's 16 conditions). It was not run again
+after the pulse grid was made coarser, which puts 0.87 % more charge into
+a 10 fF node than the finer grid's 0.07 %.
 
 .. list-table:: Hold strikes, 5 ps and 50 ps pulse (upsets of strikes up to 1000 fC, least critical charge)
    :header-rows: 1
