@@ -518,8 +518,9 @@ apart. ``python -m wardix.seu pairs`` (in ``make report``) checks the
 table by simulation. It strikes both nodes of every pair at once with the
 same charge, in every hold condition of the cell, and searches for the
 least charge that flips it. It fails if a pair outside the table flips
-the cell, and names any pair in the table that does not. The run below
-used the report's 5 ps, 50 ps pulse at tt and ss and took 1091 CPU s,
+the cell, and names any pair in the table that does not. The run below,
+on the previous revision's finer grid, used the report's 5 ps, 50 ps
+pulse at tt and ss and took 1091 CPU s,
 897 of them on ``wdx_dupdff_1``, whose two cores give four times the
 latch's pairs in twice the hold conditions.
 
