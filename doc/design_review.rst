@@ -407,9 +407,9 @@ count of solver iterations put the open and placed runs of the late-data
 and slave-write searches at 81 % of that bench, and the pulse's breakpoint
 grid set most of its time points. The strike program was revised to run
 the searches open and place only each net's worst instant, with a coarser
-grid, and the revision was reviewed once more against the brief, the
-locked limits, the landed documents and the code of the arcs check of
-``signoff``. This round's findings are 23 to 27. The project's own row on
+grid, and the plan was reviewed for the fourth time, against the
+requirements, the locked limits, the landed documents and the code of the
+arcs check of ``signoff``. This round's findings are 23 to 27. The project's own row on
 hold strikes of data inputs, which carried the number 23 before, is now
 28.
 
