@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -471,3 +472,8 @@ def test_one_pin_run_serves_both_sides(tmp_path):
             assert all(value > 0 for value in own + other)
             assert np.mean(other) == pytest.approx(np.mean(own), rel=0.2)
     assert np.array_equal(found[0]["enable"], found[1]["enable"]) and np.all(found[0]["enable"] > 0)
+
+
+def test_the_worker_count_follows_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.usable_cores() == 2

@@ -11,7 +11,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from wardix.characterise import cells as known, corners as specification, flipflop, latch, liberty
+from wardix.characterise import cells as known, corners as specification, flipflop, latch, liberty, spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import Latch
@@ -108,7 +108,7 @@ def main(argv=None):
                         help="the area of a cell that has no layout yet, in place of its LEF")
     parser.add_argument("--out", type=Path, default=Path("build/lib"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=spice.usable_cores())
     parser.add_argument("cells", nargs="*", default=[name for name in known.CELLS if name not in known.REFERENCE])
     args = parser.parse_args(argv)
 

@@ -20,6 +20,11 @@ class SimulationError(RuntimeError):
     """A run that ngspice did not finish, or whose output can't be read."""
 
 
+def usable_cores():
+    """Cores this process may run on, which under taskset is fewer than the machine has."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "ihp-sg13g2").is_dir():

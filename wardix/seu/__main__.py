@@ -258,7 +258,7 @@ def report_parser(commands, name, words, work, out):
     parser.add_argument("--rise", type=float, default=5.0, help="ps")
     parser.add_argument("--fall", type=float, default=50.0, help="ps")
     parser.add_argument("--out", type=Path, default=Path(out))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=spice.usable_cores())
     parser.add_argument("cells", nargs="+")
     return parser
 
