@@ -330,10 +330,11 @@ keeps 20 ps more overlap than it needs.
        and CI prints each cell's CPU time beside the per-cell limit of
        6 CPU minutes. Strikes run one after another in one copy, with a
        3 ns read after each and a check that every storage node is back
-       at its rail before the next. ``wdx_dicelat_1`` meets the limit.
-       ``wdx_duplat_1`` (744 CPU s on two cores) and ``wdx_dupdff_1``
-       (2289 CPU s) do not, and are listed in ``signoff/pending`` with
-       their figures.
+       at its rail before the next. In two clean clones of the fourth
+       round's revision on two cores none of the three meets it:
+       ``wdx_dicelat_1`` took 390 and 512 CPU s, ``wdx_duplat_1`` 549 and
+       519, and ``wdx_dupdff_1`` 2221 and 2318. They are listed in
+       ``signoff/pending`` with their figures.
    * - 19
      - Late-data strikes at the data's arrival and 100 ps after it miss
        the harmful instants. A strike at the arrival pushes the new value
