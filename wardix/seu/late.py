@@ -126,7 +126,7 @@ def search(bench, kind):
     each net's worst instant for each value again with the closing edge placed, and the worst strike a step
     earlier."""
     cell = bench.cell
-    for value in (1, 0):
+    for value in WRITTEN:
         edge = Condition("edge", opening(cell, kind, value).clock, value, 1 - value)
         if edge not in bench.edge_offset:
             raise RefusedRun(f"{cell.name} at {bench.corner}: no closing edge was timed with the data at {value}, "
@@ -156,7 +156,7 @@ def control(bench, kind):
     """The unstruck write of each value with the clock held open: the arrival, the time the write takes, and each
     net's level at each strike instant."""
     cell = bench.cell
-    copies = [single(index, opening(cell, kind, value)) for index, value in enumerate((1, 0))]
+    copies = [single(index, opening(cell, kind, value)) for index, value in enumerate(WRITTEN)]
     pins = arrival_pins(cell, kind)
     watched = dict.fromkeys([*bench.watched(), *(pin.lower() for pin in pins)])
     vectors = [f"v({bench.node(copy, net)})" for copy in copies for net in watched]
@@ -266,7 +266,7 @@ def placed_control(bench, late):
     plain write survives it."""
     cell = bench.cell
     copies = [single(index, replace(opening(cell, late.kind, value), setup=late.setup))
-              for index, value in enumerate((1, 0))]
+              for index, value in enumerate(WRITTEN)]
     data = bench.run_copies(copies, f"{late.kind}-placed", bench.slot_vectors(copies))
     for copy in copies:
         plain_write_kept(bench, late, data, copy)

@@ -51,7 +51,6 @@ def rectangle_line(name, node, charge, width, start, sign=1):
     return f"{name} 0 {node} pwl({points})"
 
 
-
 def grid_faults(charge, delivered, completion=None, fine=None):
     """What a breakpoint grid gets wrong, as sentences, or none: the charge it delivers against charge, and a
     struck write's completion against the fine run's. Give completion and fine together or not at all."""
