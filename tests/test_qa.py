@@ -283,6 +283,15 @@ def test_driver_fails_on_a_crash_and_ignores_the_last_table(tmp_path, monkeypatc
     assert message in captured.err
 
 
+def test_each_signoff_run_has_its_own_deck_folder(tmp_path):
+    """signoff runs the bench at tt and ss at once; one folder for both let one deck remove the other's table."""
+    folders = [qa.out_folder(LATCH, {"SIGNOFF_DIR": str(tmp_path / corner)}) for corner in ("tt", "ss")]
+    assert folders[0] != folders[1]
+    assert all(folder.is_relative_to(tmp_path / corner) for folder, corner in zip(folders, ("tt", "ss")))
+    assert qa.out_folder(LATCH, {}) == Path("build/qa") / LATCH
+    assert qa.out_folder(LATCH, {"SIGNOFF_DIR": ""}) == Path("build/qa") / LATCH
+
+
 def test_driver_refuses_one_core_for_a_flip_flop(tmp_path, monkeypatch, capsys):
     levels = qa.core()
     lines = [f"{first} {second} {stored} n+ n+ 3.000" for first, second in combinations(levels, 2) for stored in (1, 0)]

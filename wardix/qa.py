@@ -223,6 +223,14 @@ def check_extracted(cell, netlist):
         raise QaError(f"the extracted netlist {netlist} has no net {', '.join(missing)}, so its labels were lost")
 
 
+def out_folder(cell, environment):
+    """The deck's folder: signoff's own folder for this run, where it gives one, else build/qa. signoff runs the
+    bench at each corner at once, and two decks writing one folder remove each other's table."""
+    if environment.get("SIGNOFF_DIR"):
+        return Path(environment["SIGNOFF_DIR"]) / "qa"
+    return Path("build/qa") / cell
+
+
 def main(argv=None):
     os.environ["PDK"] = "ihp-sg13g2"
     parser = argparse.ArgumentParser(prog="python -m wardix.qa")
@@ -234,7 +242,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     gds = args.gds or Path("build/gds") / f"{args.cell}.gds"
     schematic = args.schematic or Path("cells") / f"{args.cell}.spice"
-    out = args.out or Path("build/qa") / args.cell
+    out = args.out or out_folder(args.cell, os.environ)
 
     try:
         table = run(args.cell, gds, schematic, out)
