@@ -437,14 +437,14 @@ def test_write_completes_when_every_node_stays_past_ninety_percent():
     assert late.completion(times, {"va": fallen, "va_b": falling}, {"va": 1, "va_b": 0}, 1.2, 0.2e-9) is None
 
 
-def late_search(skip=(), unplaced=(), setup=325e-12):
-    """A late search of wdx_duplat_1 with instants 0 and 50 ps for each value. skip: (net, value, after_ps) left
-    unstruck with the clock open; unplaced: (net, value) with no placed strike. The strike at 50 ps is each net's
-    worst and the one placed."""
+def write_search(kind, skip=(), unplaced=(), setup=325e-12):
+    """A late or opening-edge search of wdx_duplat_1 with instants 0 and 50 ps for each value. skip: (net, value,
+    after_ps) left unstruck with the clock open; unplaced: (net, value) with no placed strike. The strike at 50 ps is
+    each net's worst and the one placed."""
     conditions, strikes = [], []
     for value in (1, 0):
         for after in (0, 50):
-            condition = strike.Condition("late", 1, value, 1 - value, after=after * 1e-12)
+            condition = strike.Condition(kind, 1, value, 1 - value, after=after * 1e-12)
             conditions.append(condition)
             for net in LATE_NETS:
                 if (net, value, after) in skip:
@@ -452,39 +452,61 @@ def late_search(skip=(), unplaced=(), setup=325e-12):
                 placed = after == 50 and (net, value) not in unplaced
                 strikes.append(strike.Strike(net, condition, 0.6e-9, 1, 0.0, None, 1.0,
                                              completion=(300 + after) * 1e-12, lost=False if placed else None))
+    return late.Late(kind, conditions, strikes, {1: 0.6e-9, 0: 0.6e-9}, {1: 60e-12, 0: 60e-12}, setup=setup)
+
+
+def late_search(skip=(), unplaced=(), setup=325e-12, kind="late"):
+    """Both searches of wdx_duplat_1, whole, but the one of this kind, which leaves out what skip and unplaced
+    name."""
     nets = LATE_NETS + [net.lower() for net in DUPLEX.other_side]
     result = strike.Result("wdx_duplat_1", "tt", nets, [])
-    result.late = late.Late("late", conditions, strikes, {1: 0.6e-9, 0: 0.6e-9}, {1: 60e-12, 0: 60e-12},
-                            setup=setup)
+    for name in ("late", "open"):
+        chosen = {"skip": skip, "unplaced": unplaced, "setup": setup} if name == kind else {}
+        setattr(result, name, write_search(name, **chosen))
     return result
 
 
 def test_a_fully_struck_and_placed_search_leaves_no_net_unstruck():
-    figures = table.figures(late_search(), DUPLEX, [])
+    figures = table.figures(late_search(setup=350e-12), DUPLEX, [])
     assert figures["unstruck_nets"] == 0
-    assert figures["late_strikes"] == 2 * len(LATE_NETS)
-    assert figures["hardened_setup_ps"] == 325
+    assert figures["late_strikes"] == figures["open_strikes"] == 2 * len(LATE_NETS)
+    assert figures["hardened_setup_ps"] == 350 and figures["hardened_open_ps"] == 325
     assert figures["upsets"] == 0
 
 
-def test_a_late_net_left_unstruck_is_counted_once():
-    figures = table.figures(late_search(skip={("vb", 1, 50), ("vb", 0, 0)}, unplaced={("vb", 1)}), DUPLEX, [])
+@pytest.mark.parametrize("kind", ["late", "open"])
+def test_a_net_left_unstruck_is_counted_once(kind):
+    figures = table.figures(late_search(skip={("vb", 1, 50), ("vb", 0, 0)}, unplaced={("vb", 1)}, kind=kind),
+                            DUPLEX, [])
     assert figures["unstruck_nets"] == 1
 
 
-@pytest.mark.parametrize("value", [1, 0])
-def test_a_net_with_no_placed_strike_for_one_value_is_unstruck(value):
-    figures = table.figures(late_search(unplaced={("da_b", value)}), DUPLEX, [])
+def test_a_net_missing_from_the_opening_edge_set_counts_as_unstruck():
+    """qa_b is struck at no instant of the opening-edge search, and placed for neither value."""
+    skip = {("qa_b", value, after) for value in (1, 0) for after in (0, 50)}
+    unplaced = {("qa_b", 1), ("qa_b", 0)}
+    result = late_search(skip=skip, unplaced=unplaced, kind="open")
+    assert late.missed_nets(result.open, DUPLEX, result.nets) == {"qa_b"}
+    assert late.missed_nets(result.late, DUPLEX, result.nets) == set()
+    figures = table.figures(result, DUPLEX, [])
     assert figures["unstruck_nets"] == 1
-    assert figures["late_strikes"] == 2 * len(LATE_NETS) - 1
+    assert figures["open_strikes"] == 2 * len(LATE_NETS) - 2
 
 
-def test_a_placed_strike_that_loses_the_write_fails_the_bench():
+@pytest.mark.parametrize("kind, value", [("late", 1), ("late", 0), ("open", 1), ("open", 0)])
+def test_a_net_with_no_placed_strike_for_one_value_is_unstruck(kind, value):
+    figures = table.figures(late_search(unplaced={("da_b", value)}, kind=kind), DUPLEX, [])
+    assert figures["unstruck_nets"] == 1
+    assert figures[f"{kind}_strikes"] == 2 * len(LATE_NETS) - 1
+
+
+@pytest.mark.parametrize("kind", ["late", "open"])
+def test_a_placed_strike_that_loses_the_write_fails_the_bench(kind):
     result = late_search()
-    lost = next(item for item in result.late.strikes if item.net == "da" and item.lost is not None)
+    lost = next(item for item in getattr(result, kind).strikes if item.net == "da" and item.lost is not None)
     lost.lost = True
     figures = table.figures(result, DUPLEX, [])
-    assert figures["upsets"] == 1 and figures["late_losses"] == 1
+    assert figures["upsets"] == 1 and figures[f"{kind}_losses"] == 1
 
 
 def placed_strike(net, value, after, took):
@@ -539,9 +561,15 @@ def test_the_slave_set_is_every_net_but_the_b_side_slave_path():
         late.set_nets(FLOP, [net for net in nets if net != "mb_b"], "slave")
 
 
-def test_duplexed_figures_need_the_late_data():
-    result = strike.Result("wdx_duplat_1", "tt", LATE_NETS, [])
+def test_duplexed_figures_need_the_late_data_and_the_opening_edge():
+    result = strike.Result("wdx_duplat_1", "tt", LATE_NETS + [net.lower() for net in DUPLEX.other_side], [])
     with pytest.raises(ValueError, match="late"):
+        table.figures(result, DUPLEX, [])
+    result.late = write_search("late")
+    with pytest.raises(ValueError, match="open"):
+        table.figures(result, DUPLEX, [])
+    result.open = write_search("open", setup=None)
+    with pytest.raises(ValueError, match="open"):
         table.figures(result, DUPLEX, [])
 
 
@@ -588,6 +616,19 @@ WORST_NET, WORST_AFTER, HARDENED_SETUP = "DA", 100e-12, 1050e-12
 DATA_SOURCE, RAMP = 0.5e-9, 50e-12
 
 
+def latch_copy(name, data, gate, net, strike_at, shape):
+    """One wdx_duplat_1 of a hand deck: its pins driven through the kit's buffers from the data and gate sources,
+    its outputs loaded, and a 1000 fC strike discharging the net."""
+    lines = []
+    for pin, source in (("da", data), ("db", data), ("gatea", gate), ("gateb", gate)):
+        lines += [f"v{pin}_{name} s{pin}_{name} 0 {source}",
+                  f"xb{pin}_{name} {pin}_{name} s{pin}_{name} vdd 0 sg13g2_buf_1"]
+    return lines + [f"xdut_{name} da_{name} db_{name} gatea_{name} gateb_{name} qa_{name} qb_{name} vdd 0 wdx_duplat_1",
+                    f"xqa_{name} nqa_{name} qa_{name} vdd 0 sg13g2_inv_1",
+                    f"xqb_{name} nqb_{name} qb_{name} vdd 0 sg13g2_inv_1",
+                    shape.line(f"istrike_{name}", f"{net.lower()}_{name}", 1000e-15, strike_at, -1)]
+
+
 def hand_deck(strike_at, closes):
     """Three latches written to 1 through the kit's buffers, each struck on DA: one with the enables held open
     and one for each closing edge, given as the mid-point of the enable source's fall."""
@@ -598,13 +639,7 @@ def hand_deck(strike_at, closes):
     for name, close in (("open", None), *zip(("setup", "early"), closes)):
         data = f"pwl(0 0 {DATA_SOURCE - RAMP / 2:.6e} 0 {DATA_SOURCE + RAMP / 2:.6e} 1.2)"
         gate = "dc 1.2" if close is None else f"pwl(0 1.2 {close - RAMP / 2:.6e} 1.2 {close + RAMP / 2:.6e} 0)"
-        for pin, source in (("da", data), ("db", data), ("gatea", gate), ("gateb", gate)):
-            lines += [f"v{pin}_{name} s{pin}_{name} 0 {source}",
-                      f"xb{pin}_{name} {pin}_{name} s{pin}_{name} vdd 0 sg13g2_buf_1"]
-        lines += [f"xdut_{name} da_{name} db_{name} gatea_{name} gateb_{name} qa_{name} qb_{name} vdd 0 wdx_duplat_1",
-                  f"xqa_{name} nqa_{name} qa_{name} vdd 0 sg13g2_inv_1",
-                  f"xqb_{name} nqb_{name} qb_{name} vdd 0 sg13g2_inv_1",
-                  shape.line(f"istrike_{name}", f"{WORST_NET.lower()}_{name}", 1000e-15, strike_at, -1)]
+        lines += latch_copy(name, data, gate, WORST_NET, strike_at, shape)
     return "\n".join([*lines, *shape.grid([strike_at]), ".end"]) + "\n"
 
 
@@ -658,6 +693,96 @@ def test_worst_late_strike_by_hand_matches_the_hardened_setup_time(tmp_path):
         assert held["va"] > 0.8 * 1.2 and held["va_b"] < 0.2 * 1.2, name
 
 
+# the worst opening-edge strike of the latch's schematic at ss, from
+# `bench wdx_duplat_1 --netlist cells/wdx_duplat_1.spice --corner ss`
+SS = Corner("ss", "ss", 1.08, 125.0, "wardix_slow_1p08V_125C")
+OPEN_NET, OPEN_AFTER, HARDENED_OPEN = "DA", 200e-12, 1325e-12
+GATE_SOURCE, SHORTER = 1.5e-9, 100e-12
+OPEN_NAMES = ("open", "placed", "shorter")
+
+
+def open_deck(strike_at, closes):
+    """Three latches that hold 0 with DA and DB settled at 1, each struck on DA after the enables rise: one with the
+    enables held open and one for each closing edge, given as the mid-point of the enable source's fall."""
+    lines = ["* wdx_duplat_1, the worst opening-edge strike placed by hand", *spice.model_lines(SS),
+             f".include {SCHEMATIC}", netlist.kit_subckts(spice.pdk_root(), ["sg13g2_buf_1", "sg13g2_inv_1"]),
+             "vsupply vdd 0 1.08"]
+    shape = strike.Exponential(20e-12, 200e-12)
+    data = f"pwl(0 0 {0.3e-9 - RAMP / 2:.6e} 0 {0.3e-9 + RAMP / 2:.6e} 1.08)"
+    for name, close in zip(OPEN_NAMES, (None, *closes)):
+        gate = f"pwl(0 0 {GATE_SOURCE - RAMP / 2:.6e} 0 {GATE_SOURCE + RAMP / 2:.6e} 1.08"
+        gate += ")" if close is None else f" {close - RAMP / 2:.6e} 1.08 {close + RAMP / 2:.6e} 0)"
+        lines += latch_copy(name, data, gate, OPEN_NET, strike_at, shape)
+        lines += [f".ic v(xdut_{name}.{node})={1.08 * level:g}" for node, level in cells.DICE[0].items()]
+    return "\n".join([*lines, *shape.grid([strike_at]), ".end"]) + "\n"
+
+
+def open_run(folder, strike_at, closes):
+    nets = [f"gatea_{name}" for name in OPEN_NAMES]
+    nets += [f"xdut_{name}.{node}" for name in OPEN_NAMES for node in ("va", "va_b", "vb", "vb_b")]
+    session = spice.Session(folder, open_deck(strike_at, closes), "open")
+    try:
+        return session.transient(GATE_SOURCE + HARDENED_OPEN + 3.2e-9, strike.WRITE_STEP,
+                                 [f"v({net})" for net in nets])
+    finally:
+        session.close()
+
+
+@pytest.fixture(scope="module")
+def open_by_hand(tmp_path_factory):
+    """The deck with its edges placed: each run moves the enable sources by its error until the enables cross
+    mid-rail at the pins the hardened open time, and 100 ps less, after they rose."""
+    folder = tmp_path_factory.mktemp("open")
+    times = (HARDENED_OPEN, HARDENED_OPEN - SHORTER)
+    closes = [GATE_SOURCE + time for time in times]
+    strike_at = GATE_SOURCE + 0.05e-9 + OPEN_AFTER
+    for attempt in range(2):
+        data = open_run(folder / f"place{attempt}", strike_at, closes)
+        rise = crossing(data, "gatea_open", rising=True, level=0.54)
+        strike_at = rise + OPEN_AFTER
+        closes = [close - (crossing(data, f"gatea_{name}", rising=False, level=0.54) - rise - time)
+                  for close, name, time in zip(closes, OPEN_NAMES[1:], times)]
+    data = open_run(folder / "placed", strike_at, closes)
+    rise = crossing(data, "gatea_open", rising=True, level=0.54)
+    for name, time in zip(OPEN_NAMES[1:], times):
+        assert crossing(data, f"gatea_{name}", rising=False, level=0.54) - rise == pytest.approx(time, abs=2e-12)
+    return data, rise
+
+
+def held(data, name):
+    end = data["time"][-1]
+    return {node: float(np.interp(end, data["time"], data[f"v(xdut_{name}.{node})"])) for node in ("va", "va_b")}
+
+
+@needs_ngspice
+def test_worst_open_strike_by_hand_keeps_the_value_at_the_hardened_open_time(open_by_hand):
+    """A second simulation of the opening-edge search at one point, at ss on the schematic: the struck write with
+    the enables held open takes between the hardened open time less a step and that time, and the latch keeps the
+    new value with the enables falling at that time."""
+    data, rise = open_by_hand
+    last = []
+    for node, rising in (("va", True), ("va_b", False), ("vb", True), ("vb_b", False)):
+        level = 0.9 * 1.08 if rising else 0.1 * 1.08
+        wave = data[f"v(xdut_open.{node})"]
+        assert (wave[-1] > level) if rising else (wave[-1] < level), node
+        last.append(crossings(data["time"], wave, level, rising=rising)[-1])
+    assert HARDENED_OPEN - late.SETUP_STEP < max(last) - rise <= HARDENED_OPEN
+    kept = held(data, "placed")
+    assert kept["va"] > 0.8 * 1.08 and kept["va_b"] < 0.2 * 1.08
+
+
+@needs_ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss test:open_time_least in signoff/pending: the latch keeps the "
+                   "value down to an open time of 1150 ps and loses it at 1125 ps, because the core finishes the flip "
+                   "by itself before all four nodes are past 90 %")
+def test_worst_open_strike_by_hand_loses_the_value_100_ps_short(open_by_hand):
+    """The same strike with the enables falling 100 ps before the hardened open time loses the write, so the
+    figure is within 100 ps of the least open time for this strike."""
+    data, _ = open_by_hand
+    lost = held(data, "shorter")
+    assert lost["va"] < 0.2 * 1.08 and lost["va_b"] > 0.8 * 1.08
+
+
 def test_a_struck_storage_node_is_left_out_of_its_write():
     duplexed = cells.CELLS["wdx_duplat_1"]
     condition = strike.Condition("late", 1, 1, 0)
@@ -672,20 +797,29 @@ def test_a_struck_storage_node_is_left_out_of_its_write():
 FLOP = cells.CELLS["wdx_dupdff_1"]
 
 
-def slave_strikes(rows):
+def written_strikes(kind, rows, opening):
+    """Strikes of a write search, with the clock open at 1, from the rows of a case."""
     found = []
     for row in rows:
-        condition = strike.Condition("slave", 1, int(row["written"]), 1 - int(row["written"]),
+        condition = strike.Condition(kind, 1, int(row["written"]), 1 - int(row["written"]),
                                      after=float(row["after_ps"]) * 1e-12)
         took = float(row["write_ps"]) * 1e-12 if row["write_ps"] else None
-        found.append(strike.Strike(row["net"], condition, 1.55e-9 + condition.after, 1, 0.0, None, 1.0,
+        found.append(strike.Strike(row["net"], condition, opening + condition.after, 1, 0.0, None, 1.0,
                                    completion=took))
     return found
 
 
-def slave_case():
-    with open(CASES / "slave_writes.csv") as handle:
+def write_case(name):
+    with open(CASES / name) as handle:
         return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def slave_strikes(rows):
+    return written_strikes("slave", rows, 1.55e-9)
+
+
+def slave_case():
+    return write_case("slave_writes.csv")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -703,6 +837,59 @@ def test_a_slave_write_that_never_completes_gives_no_high_time():
         late.hardened(found)
     with pytest.raises(strike.RefusedRun):
         late.hardened(late.Late("slave", [], [], {}, {1: 180e-12}))
+
+
+def open_case():
+    return write_case("open_writes.csv")
+
+
+def open_strikes(rows):
+    return written_strikes("open", rows, 1.56e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hardened_open_time_is_the_latest_struck_write_rounded_up(order):
+    """da_b at 50 ps (1061.3 ps) beats da at 100 ps (1060.0 ps) by 1.3 ps, whichever comes first."""
+    rows = [row for row in open_case() if row["write_ps"]][::order]
+    found = late.Late("open", [], open_strikes(rows), {1: 1.56e-9, 0: 1.56e-9}, {1: 420e-12, 0: 450e-12})
+    opened, worst = late.hardened(found)
+    assert opened == pytest.approx(1075e-12)
+    assert (worst.net, worst.condition.data, round(worst.condition.after * 1e12)) == ("da_b", 0, 50)
+    chosen = {(item.net, item.condition.data): round(item.condition.after * 1e12)
+              for item in late.worst_instants(found.strikes)}
+    assert chosen == {("da", 1): 100, ("da_b", 0): 50, ("gatea", 1): 0, ("va_b", 0): 100}
+
+
+def test_an_open_write_that_never_completes_gives_no_open_time():
+    found = late.Late("open", [], open_strikes(open_case()), {1: 1.56e-9, 0: 1.56e-9}, {1: 420e-12, 0: 450e-12})
+    with pytest.raises(strike.RefusedRun, match="1 open writes did not complete"):
+        late.hardened(found)
+    unstruck_unfinished = late.Late("open", [], open_strikes(open_case()[:2]), {1: 1.56e-9}, {1: None})
+    with pytest.raises(strike.RefusedRun, match="did not complete"):
+        late.hardened(unstruck_unfinished)
+
+
+def test_opening_edge_slots_settle_the_data_then_open_the_first_stage():
+    """The latch opens its enables, the flip-flop lowers its clocks; both a step after the data have moved, and the
+    placed edge closes the same stage."""
+    for cell, opened in ((DUPLEX, 1), (FLOP, 0)):
+        assert late.opening(cell, "open", 1) == strike.Condition("open", opened, 1, 0)
+        bench = SimpleNamespace(cell=cell, arrival={("open", 1): 1.56e-9}, clock_delay={("open", 1): 60e-12},
+                                key=lambda condition: (condition.kind, condition.data))
+        held = strike.Condition("open", opened, 1, 0)
+        level, moves = strike.Bench.slot_moves(bench, held, cell.clock_pins[0], 0.0)
+        assert level == 1 - opened and moves == [(0.0, 1 - opened), (strike.OPENING_AT, opened)]
+        placed = strike.replace(held, setup=1.1e-9)
+        bench.close_source = lambda condition: strike.Bench.close_source(bench, condition)
+        _, moves = strike.Bench.slot_moves(bench, placed, cell.clock_pins[0], 0.0)
+        assert moves[-1] == (pytest.approx(1.56e-9 + 1.1e-9 - 60e-12), 1 - opened)
+        _, data = strike.Bench.slot_moves(bench, held, cell.data_pins[0], 0.0)
+        assert data == [(strike.DATA_SWITCH, 1)] and strike.DATA_SWITCH < strike.OPENING_AT
+    master = strike.Condition("open", 0, data=1, stored=0)
+    assert strike.final_levels(FLOP, master) == {**core("m_", 1), **core("s_", 0)}
+    assert strike.final_levels(FLOP, strike.replace(master, setup=1.4e-9)) == {**core("m_", 1), **core("s_", 1)}
+    assert set(late.write_levels(FLOP, strike.Slot(master))) == set(core("m_", 1))
+    assert late.set_nets(FLOP, ["da", "db", "clkb", "clkb_b", "clkb_bb", "db_b", "mb_b"], "open") == ["da", "mb_b"]
 
 
 def core(prefix, value):
@@ -873,3 +1060,33 @@ def test_worst_slave_strike_by_hand_matches_the_hardened_high_time(tmp_path):
     end = data["time"][-1]
     held = {node: float(np.interp(end, data["time"], data[f"v(xdut_high.s_{node})"])) for node in ("va", "va_b")}
     assert held["va"] > 0.8 * 1.2 and held["va_b"] < 0.2 * 1.2
+
+
+class CountingBench:
+    """Stands in for the bench of a duplexed flip-flop: its hold and edge part adds one run, and each search two."""
+
+    def __init__(self):
+        self.cell = FLOP
+        self.runs = self.reruns = self.retries = 0
+        self.arrival, self.clock_delay = {}, {}
+
+    def run(self):
+        self.runs += 1
+        return strike.Result(FLOP.name, "tt", [], [])
+
+
+def counted_search(bench, kind):
+    bench.runs += 2
+    bench.retries += kind == "open"
+    bench.arrival[(kind, 1)] = 1e-9
+    return kind
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_the_searches_side_by_side_give_what_they_give_one_after_another(workers, monkeypatch):
+    monkeypatch.setattr(late, "search", counted_search)
+    bench = CountingBench()
+    result = late.run(bench, workers)
+    assert (result.late, result.open, result.slave) == ("late", "open", "slave")
+    assert (result.runs, bench.runs, bench.retries) == (7, 7, 1)
+    assert bench.arrival == {}

@@ -78,16 +78,17 @@ def run_bench(cell_name, setting, ratio=RATIO):
     folder = setting["out"] / cell_name
     table.write(folder / f"{corner}.csv", table.rows(result, cell, ceiling))
     record = {"cell": cell_name, "corner": corner, "runs": result.runs, "cpu_s": round(spent, 2)}
-    for kind, found in (("late", result.late), ("slave", result.slave)):
+    searches = (("late", result.late), ("open", result.open), ("slave", result.slave))
+    for kind, found in searches:
         if found:
             table.write(folder / f"{corner}-{kind}.csv", table.late_rows(found, corner), table.LATE_COLUMNS)
-    for name in ("hardened_setup_ps", "hardened_high_ps"):
+    for name in table.HARDENED.values():
         if name in figures:
             record[name] = figures[name]
     (folder / f"{corner}.json").write_text(json.dumps(record) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    for found in (result.late, result.slave):
+    for _, found in searches:
         if found:
             for line in late_notes(found, cell):
                 print(line)
@@ -100,10 +101,14 @@ def late_notes(found, cell):
     """Words on the worst late or slave-write strike and the run a step early."""
     worst, kind = found.worst, found.kind
     early = (found.setup - late.SETUP_STEP) * 1e12
+    clocks = " and ".join(cell.clock_pins)
     if kind == "late":
         opening, closing = f"{' and '.join(cell.data_pins)} arrive", "the data"
+    elif kind == "open":
+        opening = f"{clocks} {'rise' if worst.condition.clock else 'fall'} on settled data"
+        closing = "the opening edge"
     else:
-        opening, closing = f"{' and '.join(cell.clock_pins)} rise", "the rising edge"
+        opening, closing = f"{clocks} rise", "the rising edge"
     lines = [f"{kind}: the longest write is struck on {worst.net}, written {worst.condition.data}, "
              f"{worst.condition.after * 1e12:.0f} ps after {opening}: "
              f"{worst.completion * 1e12:.1f} ps with the clock open, {found.setup * 1e12:.0f} ps rounded up"]

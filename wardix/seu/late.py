@@ -1,10 +1,14 @@
-"""Strikes while a duplexed cell writes: late data at the closing edge, and the slave's write in a flip-flop."""
+"""Strikes while a duplexed cell writes: late data at the closing edge, settled data from the opening edge, and the
+slave's write in a flip-flop."""
 
+import copy
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
 import numpy as np
 
+from wardix.characterise import spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import crossings
 from wardix.seu.strike import (EDGE_AT, WRITE_STEP, Condition, RefusedRun, Slot, Strike, alternate, final_levels,
@@ -16,7 +20,7 @@ WRITTEN = (1, 0)
 # The search runs at the bench's usual step, which read a struck write up to 7 ps early against a run at 1 ps and
 # reltol 1e-4. Strikes whose write took within this of the longest are timed again at WRITE_STEP.
 RETIME_WINDOW = 15e-12
-# the hardened setup and high times are whole numbers of these
+# the hardened setup, open and high times are whole numbers of these
 SETUP_STEP = 25e-12
 # a storage node has switched once past this share of the swing
 DONE = 0.9
@@ -30,12 +34,13 @@ EDGE_PLACEMENT = 5e-12
 
 @dataclass
 class Late:
-    kind: str                   # late: data arriving before the closing edge; slave: the slave's write
+    kind: str                   # late: data arriving before the closing edge; open: the first stage's write from
+                                # the opening edge, the data settled; slave: the slave's write
     conditions: list            # clock held open, each written value and strike instant
     strikes: list
     arrival: dict               # written value -> the data's arrival (or the opening edge) from the slot's start, s
     unstruck: dict              # written value -> time the unstruck write takes from the arrival, s
-    setup: float = None         # the hardened setup time (late) or high time (slave)
+    setup: float = None         # the hardened setup time (late), open time (open) or high time (slave)
     worst: Strike = None
     short_lost: bool = None     # the worst strike with the closing edge a setup step earlier
     levels: dict = None         # condition -> {net: unstruck level at the strike instant}
@@ -90,9 +95,9 @@ def hardened(late):
 
 
 def set_nets(cell, nets, kind):
-    """The nets a search strikes, from the cell's signal nets: every net but the other side's write path (late) or
-    but the B side's slave write path (slave)."""
-    excluded = cell.other_side if kind == "late" else cell.other_slave
+    """The nets a search strikes, from the cell's signal nets: every net but the other side's write path (late,
+    open) or but the B side's slave write path (slave)."""
+    excluded = cell.other_slave if kind == "slave" else cell.other_side
     other = {net.lower() for net in excluded}
     missing = sorted(other - set(nets))
     if missing:
@@ -106,19 +111,48 @@ def struck_nets(bench, kind):
 
 
 def opening(cell, kind, value):
-    """The write of one value with the clock held open: the first stage for late data, the last for the slave."""
-    stage = cell.stages[0] if kind == "late" else cell.stages[-1]
+    """The write of one value with the clock held open: the first stage for late data and from the opening edge,
+    the last for the slave."""
+    stage = cell.stages[-1] if kind == "slave" else cell.stages[0]
     return Condition(kind, stage.transparent, value, 1 - value)
 
 
-def run(bench):
-    """Hold and closing-edge strikes, then the late data and, in a flip-flop, the slave's write."""
+def run(bench, workers=None):
+    """Hold and closing-edge strikes, then the late data, the write from the opening edge and, in a flip-flop, the
+    slave's write. The searches need only the closing edges of the first part, so they run side by side, one
+    worker each, on the cores this process may use."""
     result = bench.run()
-    result.late = search(bench, "late")
-    if bench.cell.slave_writes:
-        result.slave = search(bench, "slave")
+    kinds = ["late", "open", *(["slave"] if bench.cell.slave_writes else [])]
+    workers = min(len(kinds), workers or spice.usable_cores())
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            found = {kind: pool.submit(search_apart, bench, kind) for kind in kinds}
+            found = {kind: future.result() for kind, future in found.items()}
+    else:
+        found = {kind: search_apart(bench, kind) for kind in kinds}
+    for kind, (late, counts) in found.items():
+        setattr(result, kind, late)
+        bench.runs, bench.reruns, bench.retries = (total + added for total, added in
+                                                   zip((bench.runs, bench.reruns, bench.retries), counts))
     result.runs, result.reruns = bench.runs, bench.reruns
     return result
+
+
+def search_apart(bench, kind):
+    """One search on a copy of the bench (a worker's, or this process's), and the runs, reruns and retries it
+    added. Each search has run folders of its own, named after its kind."""
+    bench = fresh_counts(bench)
+    late = search(bench, kind)
+    return late, (bench.runs, bench.reruns, bench.retries)
+
+
+def fresh_counts(bench):
+    """A copy of the bench whose run counts start at zero, so that a search counts only its own runs, and whose
+    timings of the data and clocks are its own."""
+    fresh = copy.copy(bench)
+    fresh.runs = fresh.reruns = fresh.retries = 0
+    fresh.arrival, fresh.clock_delay = dict(bench.arrival), dict(bench.clock_delay)
+    return fresh
 
 
 def search(bench, kind):

@@ -27,9 +27,10 @@ MAX_STEP = 100e-12
 # both, so the error is in the waveform and not in reading it.
 WRITE_STEP = 20e-12
 # late data: the data's source crosses mid-rail at DATA_AT, and a slot with the clock held open lasts OPEN_RUN more;
-# slave writes: the data moves at DATA_SWITCH and the opening clock edge comes at SLAVE_OPEN
+# writes from the opening edge (the first stage's, and a flip-flop's slave): the data moves at DATA_SWITCH with the
+# stage closed, and the opening clock edge comes at OPENING_AT
 DATA_AT = 0.5e-9
-SLAVE_OPEN = 1.5e-9
+OPENING_AT = 1.5e-9
 OPEN_RUN = 2.5e-9
 SLOT_GAP = 0.1e-9
 # A flip-flop's slave is closed while late data is written into the master with the clock held open. After each
@@ -47,6 +48,8 @@ UNDECIDED = (0.2, 0.8)
 RECOVERED = 0.1
 
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
+# the kinds of condition that write a new value, timed from the data's arrival or the opening edge
+WRITES = ("late", "open", "slave")
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
 
 
@@ -119,28 +122,33 @@ class Rectangle:
 
 @dataclass(frozen=True)
 class Condition:
-    kind: str              # hold, edge, late (data arriving late) or slave (the slave's write after the rising edge)
-    clock: int             # hold: the static clock level; edge: the level before the edge; late, slave: the level
-                           # at which the written stage is open
-    data: int              # late, slave: the value written
+    kind: str              # hold, edge, late (data arriving late), open (the first stage's write from its opening
+                           # edge, the data settled) or slave (the slave's write after the rising edge)
+    clock: int             # hold: the static clock level; edge: the level before the edge; late, open, slave: the
+                           # level at which the written stage is open
+    data: int              # late, open, slave: the value written
     stored: int
     before: float = 0.0    # edge: strike time ahead of the edge
-    after: float = 0.0     # late, slave: strike time after the data's arrival or the opening edge
-    setup: float = None    # late, slave: closing edge this long after the arrival; None holds the clock open
+    after: float = 0.0     # late, open, slave: strike time after the data's arrival or the opening edge
+    setup: float = None    # late, open, slave: closing edge this long after the arrival or the opening edge; None
+                           # holds the clock open
 
     def label(self, cell):
         clock, data = "=".join(cell.clock_pins), "=".join(cell.data_pins)
         if self.kind == "hold":
             return f"hold {clock}={self.clock} stored={self.stored} {data}={self.data}"
-        if self.kind in ("late", "slave"):
+        if self.kind in WRITES:
             if self.kind == "late":
                 words = f"{self.after * 1e12:.0f} ps after {data} arrive at {self.data}"
+            elif self.kind == "open":
+                words = (f"{self.after * 1e12:.0f} ps after {clock} {'rise' if self.clock else 'fall'}, writing "
+                         f"{self.data} settled")
             else:
                 words = f"{self.after * 1e12:.0f} ps after {clock} rise, writing {self.data} into the slave"
             if self.setup is None:
                 return f"{words}, {clock} held open"
             return f"{words}, {clock} closing {self.setup * 1e12:.0f} ps after the " + (
-                "arrival" if self.kind == "late" else "rise")
+                "arrival" if self.kind == "late" else "opening edge")
         sense = "falls" if self.clock else "rises"
         return f"{self.before * 1e12:.0f} ps before {clock} {sense}, {data}={self.data}"
 
@@ -172,7 +180,7 @@ def final_values(cell, condition):
     if condition.kind == "slave":
         return {stage.name: condition.data for stage in cell.stages}
     before = cell.values(condition.clock, condition.stored, condition.data)
-    if condition.kind == "late" and condition.setup is None:
+    if condition.kind in ("late", "open") and condition.setup is None:
         return before
     return cell.after_edge(before, condition.data, 1 - condition.clock)
 
@@ -242,6 +250,7 @@ class Result:
     strikes: list
     runs: int = 0
     late: object = None                # late.Late of a duplexed cell
+    open: object = None                # late.Late of the first stage's write from the opening edge, the same
     slave: object = None               # late.Late of the slave write of a duplexed flip-flop
     reruns: int = 0                    # copies run again from a slot after an upset or a slow recovery
 
@@ -301,7 +310,7 @@ class Bench:
                 read = start + self.read_time(condition)
                 return opened, moves + [(read + FLUSH[0], closed), (read + FLUSH[1], opened)]
         else:
-            moves = [(start, closed), (start + SLAVE_OPEN, opened)]
+            moves = [(start, closed), (start + OPENING_AT, opened)]
         if condition.setup is not None:
             moves.append((start + self.close_source(condition), closed))
         return (opened if kind == "late" else closed), moves
@@ -338,7 +347,7 @@ class Bench:
         """From the slot's start, on a 0.1 ps grid, so that strikes of nearly equal time share their breakpoints."""
         if condition.kind == "hold":
             return HOLD_STRIKE
-        if condition.kind in ("late", "slave"):
+        if condition.kind in WRITES:
             return round(self.arrival[self.key(condition)] + condition.after, 13)
         return round(self.edge_offset[condition.base] - condition.before, 13)
 
@@ -346,8 +355,8 @@ class Bench:
         """From the slot's start."""
         if condition.kind == "hold":
             return HOLD_STRIKE + READ_AFTER
-        if condition.kind in ("late", "slave"):
-            opening = DATA_AT if condition.kind == "late" else SLAVE_OPEN
+        if condition.kind in WRITES:
+            opening = DATA_AT if condition.kind == "late" else OPENING_AT
             if condition.setup is None:
                 return opening + OPEN_RUN
             return self.arrival[self.key(condition)] + max(condition.setup, condition.after) + READ_AFTER

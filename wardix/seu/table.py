@@ -6,6 +6,9 @@ from pathlib import Path
 from wardix.seu.late import missed_nets
 from wardix.seu.search import least
 
+# the figure that each write search gives
+HARDENED = {"late": "hardened_setup_ps", "open": "hardened_open_ps", "slave": "hardened_high_ps"}
+
 COLUMNS = ["net", "condition", "strike_ps", "corner", "critical_fc", "excursion_v", "level_v"]
 LATE_COLUMNS = ["net", "written", "after_ps", "strike_ps", "corner", "open_write_ps", "searched_write_ps",
                 "at_setup", "excursion_v", "level_v"]
@@ -80,7 +83,7 @@ def figures(result, cell, named):
     if not cell.duplexed:
         return {**found, "upsets": upset(hold) + upset(edge), "unstruck_nets": len(unstruck), "runs": result.runs}
 
-    searches = {"late": result.late}
+    searches = {"late": result.late, "open": result.open}
     if cell.slave_writes:
         searches["slave"] = result.slave
     losses = 0
@@ -91,8 +94,8 @@ def figures(result, cell, named):
         placed = [strike for strike in written.strikes if strike.lost is not None]
         lost = sum(1 for strike in placed if strike.lost)
         losses += lost
-        time = "hardened_setup_ps" if kind == "late" else "hardened_high_ps"
-        found.update({f"{kind}_strikes": len(placed), f"{kind}_losses": lost, time: round(written.setup * 1e12)})
+        found.update({f"{kind}_strikes": len(placed), f"{kind}_losses": lost,
+                      HARDENED[kind]: round(written.setup * 1e12)})
     return {**found, "upsets": upset(hold) + upset(edge) + losses, "unstruck_nets": len(unstruck),
             "runs": result.runs, "reruns": result.reruns}
 
