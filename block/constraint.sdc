@@ -12,6 +12,10 @@ set ab_hold_uncertainty 0.050
 set hardened_setup 1.650
 # hardened high time of wdx_dupdff_1 at ss, seu_dupdff in signoff run signoff/wardix.toml
 set hardened_high 1.900
+# hardened open times at ss: of wdx_duplat_1 for the enables, from seu_duplat, and of wdx_dupdff_1 for the
+# clocks' low phase, from seu_dupdff, in signoff run signoff/wardix.toml
+set hardened_open_latch 1.425
+set hardened_open_flop 1.700
 
 # clocks
 create_clock -name clk -period $clk_period [get_ports {clk_a clk_b}]
@@ -22,7 +26,9 @@ create_clock -name cfg -period $clk_period [get_ports cfg_we]
 # duplexed cells
 set_clock_uncertainty -setup $ab_setup_uncertainty [get_clocks {clk en}]
 set_clock_uncertainty -hold $ab_hold_uncertainty [get_clocks {clk en}]
-set_min_pulse_width -high $hardened_high [get_clocks {clk en}]
+set_min_pulse_width -high $hardened_open_latch [get_clocks en]
+set_min_pulse_width -low $hardened_open_flop [get_clocks clk]
+set_min_pulse_width -high $hardened_high [get_clocks clk]
 
 # A pin's uncertainty replaces its clock's in OpenSTA, so the skew allowance is added back
 # in here and the hold figure repeated.

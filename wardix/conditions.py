@@ -6,11 +6,20 @@ import re
 import sys
 from pathlib import Path
 
+from wardix.seu.cells import CELLS
+
 TABLE = "Conditions of use of the duplexed cells"
-COLUMNS = ["Cell", "Hardened setup, tt (ps)", "Hardened setup, ss (ps)", "Hardened high, tt (ps)",
-           "Hardened high, ss (ps)", "A and B skew (ps)"]
-FIGURES = {"Hardened setup": "hardened_setup_ps", "Hardened high": "hardened_high_ps"}
-SDC_NAMES = ("ab_setup_uncertainty", "ab_hold_uncertainty", "hardened_setup", "hardened_high")
+COLUMNS = ["Cell", "Hardened setup, tt (ps)", "Hardened setup, ss (ps)", "Hardened open, tt (ps)",
+           "Hardened open, ss (ps)", "Hardened high, tt (ps)", "Hardened high, ss (ps)", "A and B skew (ps)"]
+FIGURES = {"Hardened setup": "hardened_setup_ps", "Hardened open": "hardened_open_ps",
+           "Hardened high": "hardened_high_ps"}
+SDC_NAMES = ("ab_setup_uncertainty", "ab_hold_uncertainty", "hardened_setup", "hardened_high", "hardened_open_latch",
+             "hardened_open_flop")
+# SDC number: (figure, the cells whose largest figure at ss it must be, in words)
+SDC_FIGURES = {"hardened_setup": ("hardened_setup_ps", None), "hardened_high": ("hardened_high_ps", "flip-flop"),
+               "hardened_open_latch": ("hardened_open_ps", "latch"), "hardened_open_flop": ("hardened_open_ps", "flip-flop")}
+# minimum pulse widths that the SDC must set from its numbers: (sense, number)
+PULSES = (("-high", "hardened_open_latch"), ("-low", "hardened_open_flop"), ("-high", "hardened_high"))
 
 
 class ConditionsError(ValueError):
@@ -69,41 +78,60 @@ def stated(path):
 
 
 def sdc_values(path):
-    """The SDC's named numbers (set NAME VALUE), in ns."""
+    """The SDC's named numbers (set NAME VALUE), in ns, and under "pulses" the (sense, number) of each
+    set_min_pulse_width that takes one of them."""
     path = Path(path)
     if not path.is_file():
         raise ConditionsError(f"no SDC at {path}")
-    found = {}
+    found, pulses = {}, set()
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "set" and words[1] in SDC_NAMES:
             found[words[1]] = number(words[2], f"{path}, {words[1]}")
+        elif words[:1] == ["set_min_pulse_width"]:
+            if len(words) < 4 or words[1] not in ("-high", "-low") or not words[2].startswith("$"):
+                raise ConditionsError(f"{path}: unreadable pulse width '{line.strip()}'")
+            pulses.add((words[1], words[2][1:]))
     missing = [name for name in SDC_NAMES if name not in found]
     if missing:
         raise ConditionsError(f"{path} sets no {', '.join(missing)}")
+    found["pulses"] = pulses
     return found
 
 
-def largest(table, figure, corner):
-    """(cell, ps) of the largest stated figure at a corner, the first of equals."""
-    values = [(cell, entry[figure][corner]) for cell, entry in table.items() if corner in entry.get(figure, {})]
+def kind(cell):
+    """latch or flip-flop, from the strike bench's description of the cell."""
+    if cell not in CELLS:
+        raise ConditionsError(f"{cell} is not a cell that the strike bench knows")
+    return "flip-flop" if len(CELLS[cell].stages) > 1 else "latch"
+
+
+def largest(table, figure, corner, only=None):
+    """(cell, ps) of the largest stated figure at a corner among the cells of one kind (or all), the first of
+    equals."""
+    values = [(cell, entry[figure][corner]) for cell, entry in table.items()
+              if corner in entry.get(figure, {}) and (only is None or kind(cell) == only)]
     if not values:
-        raise ConditionsError(f"no cell states a {figure} at {corner}")
+        raise ConditionsError(f"no {only or 'cell'} states a {figure} at {corner}")
     return max(values, key=lambda item: item[1])
 
 
 def sdc_problems(table, sdc):
-    """Lines for each SDC number that differs from what the table asks for."""
+    """Lines for each SDC number that differs from what the table asks for, and each pulse width it does not
+    set."""
     skew = max(entry["skew_ps"] for entry in table.values())
     wanted = {"ab_setup_uncertainty": (2 * skew, "twice the A and B skew bound"),
               "ab_hold_uncertainty": (skew, "the A and B skew bound")}
-    for name, figure in (("hardened_setup", "hardened_setup_ps"), ("hardened_high", "hardened_high_ps")):
-        cell, value = largest(table, figure, "ss")
+    for name, (figure, only) in SDC_FIGURES.items():
+        cell, value = largest(table, figure, "ss", only)
         wanted[name] = (value, f"the {figure[:-3].replace('_', ' ')} time of {cell} at ss")
     problems = []
     for name, (picoseconds, words) in wanted.items():
         if abs(sdc[name] * 1000 - picoseconds) > 1e-6:
             problems.append(f"the SDC sets {name} to {sdc[name] * 1000:g} ps, and {words} is {picoseconds:g} ps")
+    for sense, name in PULSES:
+        if (sense, name) not in sdc.get("pulses", set()):
+            problems.append(f"the SDC sets no minimum pulse width {sense} ${name}")
     return problems
 
 
