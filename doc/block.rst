@@ -78,10 +78,18 @@ stale SDC fails.
        ``seu_dupdff`` in ``signoff run signoff/wardix.toml``, plus the
        100 ps above; it covers ``wdx_duplat_1`` (1475 ps from
        ``seu_duplat``)
-   * - minimum high pulse of ``clk`` and ``en``
+   * - minimum high pulse of ``clk``
      - 1900 ps
      - the hardened high time of ``wdx_dupdff_1`` at ss, from
        ``seu_dupdff``
+   * - minimum low pulse of ``clk``
+     - 1700 ps
+     - the hardened open time of ``wdx_dupdff_1`` at ss, from
+       ``seu_dupdff``
+   * - minimum high pulse of ``en``
+     - 1425 ps
+     - the hardened open time of ``wdx_duplat_1`` at ss, from
+       ``seu_duplat``
 
 OpenSTA lets a pin's uncertainty replace its clock's, so the pins carry
 1750 ps, and the path reports show it: the path from ``din_a[0]`` to
@@ -147,9 +155,11 @@ their A and B clock or enable pins, early and late, in OpenSTA on
 the platform's rules, one extraction for both corners) and the kit's and
 our Liberty of each corner. The latency and slack figures come from an
 OpenSTA session on the same files that is not kept in the repository. The
-hold and high pulse slacks were taken again in such a session after the
-hardened high time rose to 1900 ps, and the setup slacks and latencies
-were not.
+hold slacks were taken again in such a session after the hardened high
+time rose to 1900 ps, and the three pulse slacks after the hardened open
+times were added to the SDC (``report_check_types -min_pulse_width``,
+each constraint reported alone by setting the others to zero); the setup
+slacks and latencies were not.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +194,15 @@ were not.
    * - worst hold slack
      - 0.56 ns
      - 0.91 ns
-   * - high pulse slack (1900 ps required)
+   * - ``clk`` high pulse slack (1900 ps required)
      - 0.60 ns
      - 0.61 ns
+   * - ``clk`` low pulse slack (1700 ps required)
+     - 0.79 ns
+     - 0.79 ns
+   * - ``en`` high pulse slack (1425 ps required)
+     - 1.08 ns
+     - 1.08 ns
    * - detailed route
      - 0 violations, 0 antenna violations
      -

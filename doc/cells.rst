@@ -341,6 +341,13 @@ adds it to the setup uncertainty of every path that ends at the cell. The
 figure is an upper bound, because a write counts as finished only when
 every node is past 90 % of its swing (see the hardening document).
 
+A write that starts when the enables rise, with the data settled before
+them, has the same weakness. The enables must then stay high for at least
+the hardened open time, 1075 ps at tt and 1425 ps at ss (the strike bench
+of ``seu_duplat`` on this revision's extracted netlist). A block sets it
+as the least high pulse of the enables. It is an upper bound for the same
+reason.
+
 ``GATEA`` and ``GATEB`` must reach the cell within 50 ps of each other at
 both corners. The write-path bench shows the write completing up to 90 ps
 of skew at tt and 110 ps at ss with each side's data at its own setup
@@ -580,13 +587,17 @@ The Liberty setup time knows nothing of strikes. ``DA`` and ``DB`` must
 arrive together at least the hardened setup time before the rising clock
 edge, which is 1200 ps at tt and 1650 ps at ss. The slave has the
 same weakness while the clock is high, so the clock must stay high for at
-least the hardened high time, 1450 ps at tt and 1900 ps at ss. Both
-come from ``seu_dupdff`` in ``signoff run signoff/wardix.toml`` on this
-revision, and both are upper bounds, because a write counts as finished
-only when every node of the written core is past 90 % of its swing (see
-the hardening document). The high time cannot go into Liberty's minimum
+least the hardened high time, 1450 ps at tt and 1900 ps at ss. A
+master write that starts at the falling edge, with the data settled
+before it, has the same weakness, so the clock must stay low for at least
+the hardened open time, 1250 ps at tt and 1700 ps at ss. All three come
+from ``seu_dupdff`` in ``signoff run signoff/wardix.toml`` on this
+revision, and all three are upper bounds, because a write counts as
+finished only when every node of the written core is past 90 % of its
+swing (see the hardening document). The high time cannot go into Liberty's minimum
 pulse width, which ``signoff`` expects to disturb the cell 30 % short of
-it, so a block sets it in its SDC as the clocks' minimum pulse width.
+it, so a block sets it in its SDC as the clocks' minimum high pulse, and
+the open time as their minimum low pulse.
 
 ``CLKA`` and ``CLKB`` must reach the cell within 50 ps of each other at
 both corners. The slave changes only once both clocks are high, so ``QA``
@@ -613,18 +624,24 @@ so a stale table or a stale SDC fails.
    * - Cell
      - Hardened setup, tt (ps)
      - Hardened setup, ss (ps)
+     - Hardened open, tt (ps)
+     - Hardened open, ss (ps)
      - Hardened high, tt (ps)
      - Hardened high, ss (ps)
      - A and B skew (ps)
    * - wdx_duplat_1
      - 1100
      - 1475
+     - 1075
+     - 1425
      -
      -
      - 50
    * - wdx_dupdff_1
      - 1200
      - 1650
+     - 1250
+     - 1700
      - 1450
      - 1900
      - 50
@@ -632,6 +649,8 @@ so a stale table or a stale SDC fails.
 A block sets the skew bound twice as setup uncertainty on the whole clock
 domain of the duplexed cells (50 ps at launch and 50 ps at capture), and
 once as hold uncertainty. It adds the largest hardened setup time at ss
-to the setup uncertainty of every clock or enable pin of a duplexed cell,
-and sets the largest hardened high time at ss as the clocks' minimum
-pulse width.
+to the setup uncertainty of every clock or enable pin of a duplexed cell.
+It sets three minimum pulse widths from the figures at ss: the latches'
+largest hardened open time as the enables' high pulse, the flip-flops'
+largest hardened open time as the clocks' low pulse, and their largest
+hardened high time as the clocks' high pulse.

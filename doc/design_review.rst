@@ -493,10 +493,15 @@ pins and is not built yet.
        hardened open time, bounded at 2000 ps at ss, stated in Cells and
        set in the block's SDC as the least high time of latch enables and
        the least low time of flip-flop clocks.
-     - Locked rows ``*_hardened_open`` and ``*_open_strikes``. For
-       ``wdx_duplat_1`` and ``wdx_dupdff_1`` they stay open in
-       ``signoff/pending`` until the opening-edge search is built, which
-       has its own issue.
+     - Locked rows ``*_hardened_open`` and ``*_open_strikes``, met by
+       ``wdx_duplat_1`` (1075 ps at tt, 1425 ps at ss, 24 placed strikes)
+       and ``wdx_dupdff_1`` (1250 and 1700 ps, 38 placed strikes). The
+       block's SDC sets 1425 ps as the enables' least high pulse and
+       1700 ps as the clocks' least low pulse, and ``python -m
+       wardix.conditions`` checks both against the cell document and the
+       bench records. A deck written by hand checks the latch's figure at
+       ss at one point; it shows the write kept at the figure, and not
+       lost 100 ps short of it (``test:open_time_least``).
    * - 27
      - The slave-write set struck only the eight A-side slave nets, so the
        master's storage nodes, whose strikes flip the read inverter that

@@ -93,20 +93,24 @@ charge or "no upset up to 1000 fC", peak excursion) to
    * - ``edge_strikes``, ``edge_upsets``
      - strikes before the closing edge, and how many upset at Qmax
    * - ``upsets``
-     - hold and edge upsets together, and late losses
+     - hold and edge upsets together, and the losses of every placed
+       write strike
    * - ``late_strikes``, ``late_losses``
      - duplexed cells: late-data strikes with the closing edge at the
        hardened setup time, one for each net and written value, and how
        many lose the write
+   * - ``open_strikes``, ``open_losses``
+     - duplexed cells: the same for a write that starts at the opening
+       edge, with the closing edge at the hardened open time
    * - ``slave_strikes``, ``slave_losses``
      - duplexed flip-flops: the same for the slave's write
    * - ``unstruck_nets``
      - nets of the netlist that some condition left unstruck, including
        nets of a search's set that an open instant missed or that no
        placed strike confirms for a written value
-   * - ``hardened_setup_ps``, ``hardened_high_ps``
-     - duplexed cells: the hardened setup time, and a flip-flop's
-       hardened high time
+   * - ``hardened_setup_ps``, ``hardened_open_ps``, ``hardened_high_ps``
+     - duplexed cells: the hardened setup and open times, and a
+       flip-flop's hardened high time
    * - ``retries``
      - transients run again at half the step after the solver stopped
 
@@ -432,6 +436,104 @@ copy of the schematic with ``m_va`` brought out as a port so that the
 source reaches it. In each, the struck write with the clock held open
 must take between the figure less 25 ps and the figure, and the value
 must be kept with the edge at the figure.
+
+Writes from the opening edge
+----------------------------
+
+A latch whose data settle before its enables rise has only the enables'
+high time to write, and a flip-flop's master only the clock's low time.
+Neither the hardened setup time nor the hardened high time bounds such a
+write, so both duplexed cells have a third search, from the opening edge,
+at each corner:
+
+#. Control. A slot starts with the written stage closed and the old value
+   stored. ``DA`` and ``DB`` move to the new value at 0.3 ns, and the
+   stage opens at 1.5 ns: the latch's enables rise, the flip-flop's clocks
+   fall. The opening edge is where the first clock pin crosses mid-rail
+   (the second must cross within 1 ps of it), and the unstruck write is
+   timed from it with the stage held open.
+#. Strikes with the stage open, on the set of the late-data search (every
+   net but ``DB``, ``db_b`` and the B clock or enable nets), at Qmax at
+   the opening edge and every 50 ps after it until the unstruck write has
+   completed, for each written value. The instants within 15 ps of the
+   longest write are timed again at 20 ps.
+#. The hardened open time is the longest of these writes rounded up to
+   the next 25 ps.
+#. Confirmation. Each net's worst instant for each written value runs
+   again with the closing edge the hardened open time after the opening
+   edge. These are ``open_strikes``; a loss counts in ``open_losses`` and
+   ``upsets``, and a net of the set that an instant missed, or that has no
+   such strike for a value, counts in ``unstruck_nets``.
+#. A step early, as for late data.
+
+In the flip-flop each slot starts with the clock rising, so the slave
+takes what the slot before it wrote into the master and both cores hold
+the slot's stored value before the data move. Each strike has a row in
+``build/seu/CELL/CORNER-open.csv``.
+
+The write searches need only the closing edges that the hold and edge
+strikes timed, so after those the bench runs them side by side, one
+process each, on as many of the cores it may use (three searches of the
+flip-flop, two of the latch), each in run folders of its own. The figures
+are the same as with the searches one after another.
+
+The figures below come from the strike bench on the extracted netlists of
+this revision (``python -m wardix.seu bench CELL --ratio 1.2 --netlist
+build/extracted/CELL.spice --corner C``, the command that ``seu_duplat``
+and ``seu_dupdff`` run under ``signoff``).
+
+.. list-table:: Writes from the opening edge, strikes at Qmax (tr = 20 ps, tf = 200 ps)
+   :header-rows: 1
+
+   * - Figure
+     - ``wdx_duplat_1``, tt
+     - ``wdx_duplat_1``, ss
+     - ``wdx_dupdff_1``, tt
+     - ``wdx_dupdff_1``, ss
+   * - strikes with the stage open
+     - 120
+     - 192
+     - 304
+     - 494
+   * - strikes placed at the hardened open time (losses of strikes)
+     - 0 of 24
+     - 0 of 24
+     - 0 of 38
+     - 0 of 38
+   * - longest struck write
+     - ``DA``, writing 1, 100 ps after the enables rise: 1060 ps
+     - ``DA``, writing 1, 250 ps after the enables rise: 1421 ps
+     - ``m_vb``, writing 1, 350 ps after the clocks fall: 1234 ps
+     - ``m_vb_b``, writing 1, 450 ps after the clocks fall: 1678 ps
+   * - hardened open time
+     - 1075 ps
+     - 1425 ps (bound 2000 ps)
+     - 1250 ps
+     - 1700 ps (bound 2000 ps)
+   * - that strike with the edge 25 ps earlier
+     - write kept
+     - write kept
+     - write kept
+     - write kept
+
+No strike loses a write at the hardened open time. The latch's figures
+are 25 ps (tt) and 50 ps (ss) below its hardened setup times, and the
+flip-flop's 50 ps above its own, both on master nodes struck late in the
+write. A strike probe of an earlier revision lost 31 of 152 latch writes
+at ss with a 1.0 ns enable pulse, and 3 of 228 master writes with a
+1.4 ns low phase (Design review, finding 26); both are short of the
+figures here.
+
+The 90 % rule gives a bound here too. A deck written by hand, outside the
+bench, places the worst opening-edge strike of the latch's schematic at
+ss (``DA``, writing 1, 200 ps after the enables rise, 1321 ps with them
+held open, 1325 ps rounded up) with the enables falling at the hardened
+open time, and the latch keeps the value. The same deck with the enables
+falling 100 ps earlier keeps it too, and so do 150 and 175 ps earlier;
+at 200 ps earlier (1125 ps) the write is lost. The least open time for
+that strike is therefore between 1125 and 1150 ps, 175 to 200 ps below
+the figure. The unit test that asks for the loss 100 ps short stays in as
+a listed miss (``test:open_time_least`` in ``signoff/pending``).
 
 Critical charge beside the kit's cells
 --------------------------------------
