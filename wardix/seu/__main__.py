@@ -98,7 +98,7 @@ def run_bench(cell_name, setting, ratio=RATIO):
 
 
 def late_notes(found, cell):
-    """Words on the worst late or slave-write strike and the run a step early."""
+    """Words on the worst strike of a write search and the run a step early."""
     worst, kind = found.worst, found.kind
     early = (found.setup - late.SETUP_STEP) * 1e12
     clocks = " and ".join(cell.clock_pins)

@@ -130,10 +130,11 @@ def run(bench, workers=None):
             found = {kind: future.result() for kind, future in found.items()}
     else:
         found = {kind: search_apart(bench, kind) for kind in kinds}
-    for kind, (late, counts) in found.items():
+    for kind, (late, (runs, reruns, retries)) in found.items():
         setattr(result, kind, late)
-        bench.runs, bench.reruns, bench.retries = (total + added for total, added in
-                                                   zip((bench.runs, bench.reruns, bench.retries), counts))
+        bench.runs += runs
+        bench.reruns += reruns
+        bench.retries += retries
     result.runs, result.reruns = bench.runs, bench.reruns
     return result
 
