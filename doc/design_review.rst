@@ -461,7 +461,10 @@ pins and is not built yet.
        stay a listed miss on two cores until a strike slot costs a third of
        what it did.
      - ``review:ci_budget`` in ``signoff/pending``, with the figures of
-       this revision's two-core clean clone.
+       this revision's two-core clean clone. With the opening-edge search
+       (finding 26) that clone took 52.6 minutes and 5657 CPU s, and
+       ``seu_dupdff`` at ss 27.6 minutes of one bench run, so that bench
+       sets 45 minutes with this measurement as its reason.
    * - 25
      - One placed strike a net cannot meet the floor of 16 strikes.
        ``wdx_duplat_1``'s late-data set has 12 nets and the flip-flop's
