@@ -307,8 +307,8 @@ signoff/wardix.toml`` on the extracted netlist of this revision.
      - write kept
      - write kept
    * - runs, CPU s
-     - 13, 83
-     - 13, 100
+     - 19, 195
+     - 19, 256
 
 No strike on any net upsets the duplexed latch up to 1000 fC in hold or
 100 ps and 300 ps before the closing edge, at either corner, including the
@@ -408,8 +408,8 @@ signoff/wardix.toml`` on the extracted netlist of this revision.
      - both writes kept
      - both writes kept
    * - runs, CPU s
-     - 25, 647
-     - 25, 925
+     - 31, 1125
+     - 31, 1593
 
 No strike on any net upsets the flip-flop up to 1000 fC in hold at
 either clock level, or 100 ps and 300 ps before either closing edge, at
@@ -422,8 +422,10 @@ write, and the slave's write ends 1.9 ns after the edge at ss. That is
 250 ps later than the longest write among the slave's own nets, which set
 the previous revision's figure of 1650 ps. As for the latch, both worst strikes still
 leave the new value written with the edge 25 ps earlier, so the figures
-are upper bounds and not shown to be the least. The CPU times were taken
-with the other benches of the run sharing the machine's eight cores.
+are upper bounds and not shown to be the least. The runs and CPU times of
+both cells include the opening-edge search below, and were taken in a
+clean clone of this revision with the other benches of the run sharing
+the machine's eight cores.
 
 Both searches are checked at one point by a second simulation in the unit
 tests, outside the bench. For ``wdx_duplat_1`` a deck written by hand
