@@ -15,9 +15,11 @@ FIGURES = {"Hardened setup": "hardened_setup_ps", "Hardened open": "hardened_ope
            "Hardened high": "hardened_high_ps"}
 SDC_NAMES = ("ab_setup_uncertainty", "ab_hold_uncertainty", "hardened_setup", "hardened_high", "hardened_open_latch",
              "hardened_open_flop")
-# SDC number: (figure, the cells whose largest figure at ss it must be, in words)
-SDC_FIGURES = {"hardened_setup": ("hardened_setup_ps", None), "hardened_high": ("hardened_high_ps", "flip-flop"),
-               "hardened_open_latch": ("hardened_open_ps", "latch"), "hardened_open_flop": ("hardened_open_ps", "flip-flop")}
+# SDC number: (figure, the kind of cell whose largest figure at ss it must be; None for every cell)
+SDC_FIGURES = {"hardened_setup": ("hardened_setup_ps", None),
+               "hardened_high": ("hardened_high_ps", "flip-flop"),
+               "hardened_open_latch": ("hardened_open_ps", "latch"),
+               "hardened_open_flop": ("hardened_open_ps", "flip-flop")}
 # minimum pulse widths that the SDC must set from its numbers: (sense, number)
 PULSES = (("-high", "hardened_open_latch"), ("-low", "hardened_open_flop"), ("-high", "hardened_high"))
 
@@ -130,7 +132,7 @@ def sdc_problems(table, sdc):
         if abs(sdc[name] * 1000 - picoseconds) > 1e-6:
             problems.append(f"the SDC sets {name} to {sdc[name] * 1000:g} ps, and {words} is {picoseconds:g} ps")
     for sense, name in PULSES:
-        if (sense, name) not in sdc.get("pulses", set()):
+        if (sense, name) not in sdc["pulses"]:
             problems.append(f"the SDC sets no minimum pulse width {sense} ${name}")
     return problems
 

@@ -250,7 +250,7 @@ class Result:
     strikes: list
     runs: int = 0
     late: object = None                # late.Late of a duplexed cell
-    open: object = None                # late.Late of the first stage's write from the opening edge, the same
+    open: object = None                # late.Late of a duplexed cell's first stage written from its opening edge
     slave: object = None               # late.Late of the slave write of a duplexed flip-flop
     reruns: int = 0                    # copies run again from a slot after an upset or a slow recovery
 
