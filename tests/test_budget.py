@@ -45,3 +45,27 @@ def test_cell_without_characterisation_fails(tmp_path):
     write_records(tmp_path)
     with pytest.raises(budget.BudgetError):
         budget.spent("missing", tmp_path / "cpu.json", [tmp_path / "seu" / "cell"], ["tt", "ss"])
+
+
+def write_samples(folder, values):
+    folder.mkdir(parents=True)
+    for corner, seconds in values.items():
+        for seed, value in enumerate(seconds, start=1):
+            (folder / f"{corner}-{seed}.json").write_text(json.dumps({"cpu_s": value}))
+
+
+def test_sampled_bench_adds_its_samples(tmp_path):
+    write_records(tmp_path)
+    write_samples(tmp_path / "transparent" / "cell", {"tt": (1.5, 2.0, 1.0), "ss": (3.0,)})
+    (tmp_path / "transparent" / "cell" / "tt.json").write_text(json.dumps({"cpu_s": 500}))
+    parts = budget.spent("cell", tmp_path / "cpu.json", {"write": tmp_path / "transparent" / "cell"}, ["tt", "ss"],
+                         sampled={"write"})
+    assert parts == {"characterisation": 100.0, "write tt": 4.5, "write ss": 3.0}
+
+
+def test_sampled_bench_without_samples_of_a_corner_fails(tmp_path):
+    write_records(tmp_path)
+    write_samples(tmp_path / "transparent" / "cell", {"tt": (1.5,)})
+    with pytest.raises(budget.BudgetError, match="ss sample"):
+        budget.spent("cell", tmp_path / "cpu.json", {"write": tmp_path / "transparent" / "cell"}, ["tt", "ss"],
+                     sampled={"write"})

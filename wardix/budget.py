@@ -34,22 +34,36 @@ def seconds(entry, path):
 
 # the benches that write a CPU record for each cell, by name and folder under build/
 BENCHES = {
-    "wdx_dicelat_1": {"strikes": "seu"},
+    "wdx_dicelat_1": {"strikes": "seu", "transparent write": "transparent"},
     "wdx_duplat_1": {"strikes": "seu", "write path": "write"},
     "wdx_dupdff_1": {"strikes": "seu", "write path": "write"},
 }
 
 
-def spent(cell, characterisation, benches, corners):
-    """{part: CPU seconds} of one cell. benches: {name: folder of the cell's records}."""
+# folders of benches that signoff runs once for each mismatch sample, each run writing CORNER-SEED.json
+SAMPLED = {"transparent"}
+
+
+def corner_seconds(folder, corner, sampled):
+    if not sampled:
+        path = Path(folder) / f"{corner}.json"
+        return seconds(read_json(path), path)
+    paths = sorted(Path(folder).glob(f"{corner}-*.json"))
+    if not paths:
+        raise BudgetError(f"no CPU record of any {corner} sample in {folder}")
+    return sum(seconds(read_json(path), path) for path in paths)
+
+
+def spent(cell, characterisation, benches, corners, sampled=()):
+    """{part: CPU seconds} of one cell. benches: {name: folder of the cell's records}; sampled: the names whose
+    records are one a sample."""
     entries = [entry for entry in read_json(characterisation) if entry.get("cell") == cell]
     if not entries:
         raise BudgetError(f"{characterisation} holds no tables of {cell}")
     found = {"characterisation": sum(seconds(entry, characterisation) for entry in entries)}
     for name, bench in benches.items():
         for corner in corners:
-            path = Path(bench) / f"{corner}.json"
-            found[f"{name} {corner}"] = seconds(read_json(path), path)
+            found[f"{name} {corner}"] = corner_seconds(bench, corner, name in sampled)
     return found
 
 
@@ -72,7 +86,8 @@ def main(argv=None):
             if cell not in BENCHES:
                 raise BudgetError(f"no list of benches for {cell}")
             folders = {name: args.build / folder / cell for name, folder in BENCHES[cell].items()}
-            print(line(cell, spent(cell, args.characterisation, folders, args.corners.split(","))))
+            sampled = {name for name, folder in BENCHES[cell].items() if folder in SAMPLED}
+            print(line(cell, spent(cell, args.characterisation, folders, args.corners.split(","), sampled)))
     except BudgetError as error:
         print(f"wardix.budget: {error}", file=sys.stderr)
         return 1
