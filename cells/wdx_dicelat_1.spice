@@ -1,11 +1,14 @@
 * wdx_dicelat_1: DICE latch, transparent while GATE is high
 .subckt wdx_dicelat_1 D GATE Q VDD VSS
 
-* data buffer
+* data buffer. d_buf is driven from d_n, which no write gate loads, because
+* d_b is held back by the core while a 0 is written.
 XN0 d_b D VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
 XP0 d_b D VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
-XN1 d_buf d_b VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
-XP1 d_buf d_b VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+XN3 d_n D VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
+XP3 d_n D VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+XN1 d_buf d_n VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1
+XP1 d_buf d_n VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 
 * enable inverter
 XN2 gate_b GATE VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1 m=1

@@ -15,12 +15,12 @@ module wdx_dicelat_1 (Q, D, GATE);
 
   // specify: written by python -m wardix.verilog from the typical Liberty, do not edit
   specify
-    (D => Q) = (0.369, 1.217);
-    (posedge GATE => (Q +: D)) = (0.283, 0.328);
-    $setup(posedge D, negedge GATE, 0.215);
-    $setup(negedge D, negedge GATE, 1.040);
-    $hold(negedge GATE, posedge D, -0.191);
-    $hold(negedge GATE, negedge D, -1.011);
+    (D => Q) = (0.295, 0.281);
+    (posedge GATE => (Q +: D)) = (0.269, 0.242);
+    $setup(posedge D, negedge GATE, 0.152);
+    $setup(negedge D, negedge GATE, 0.146);
+    $hold(negedge GATE, posedge D, -0.123);
+    $hold(negedge GATE, negedge D, -0.134);
   endspecify
   // end of generated specify
 endmodule

@@ -7,14 +7,14 @@ MACRO wdx_dicelat_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN wdx_dicelat_1 0 0 ;
-  SIZE 14.4 BY 3.78 ;
+  SIZE 15.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2210 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4420 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.245 1.590 1.725 1.890 ;
@@ -36,8 +36,8 @@ MACRO wdx_dicelat_1
     ANTENNADIFFAREA 0.8200 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.810 0.770 13.970 2.450 ;
-        RECT 13.730 2.450 14.210 3.150 ;
+        RECT 15.250 0.770 15.410 2.450 ;
+        RECT 15.170 2.450 15.650 3.150 ;
     END
   END Q
   PIN VDD
@@ -49,12 +49,13 @@ MACRO wdx_dicelat_1
         RECT 0.190 2.100 0.350 3.560 ;
         RECT 1.310 2.100 1.470 3.560 ;
         RECT 2.430 2.100 2.590 3.560 ;
-        RECT 13.140 2.550 13.300 3.560 ;
-        RECT 5.070 2.640 5.230 3.560 ;
-        RECT 7.590 2.640 7.750 3.560 ;
-        RECT 10.110 2.640 10.270 3.560 ;
-        RECT 12.630 2.640 12.790 3.560 ;
-        RECT 0.000 3.560 14.400 4.000 ;
+        RECT 3.550 2.100 3.710 3.560 ;
+        RECT 14.580 2.550 14.740 3.560 ;
+        RECT 6.510 2.640 6.670 3.560 ;
+        RECT 9.030 2.640 9.190 3.560 ;
+        RECT 11.550 2.640 11.710 3.560 ;
+        RECT 14.070 2.640 14.230 3.560 ;
+        RECT 0.000 3.560 15.840 4.000 ;
     END
   END VDD
   PIN VSS
@@ -63,75 +64,77 @@ MACRO wdx_dicelat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 14.400 0.220 ;
+        RECT 0.000 -0.220 15.840 0.220 ;
         RECT 0.190 0.220 0.350 1.360 ;
         RECT 1.310 0.220 1.470 1.360 ;
         RECT 2.430 0.220 2.590 1.360 ;
-        RECT 5.070 0.220 5.230 1.050 ;
-        RECT 7.590 0.220 7.750 1.050 ;
-        RECT 10.110 0.220 10.270 1.050 ;
-        RECT 12.630 0.220 12.790 1.050 ;
-        RECT 13.140 0.220 13.300 1.370 ;
+        RECT 3.550 0.220 3.710 1.360 ;
+        RECT 6.510 0.220 6.670 1.050 ;
+        RECT 9.030 0.220 9.190 1.050 ;
+        RECT 11.550 0.220 11.710 1.050 ;
+        RECT 14.070 0.220 14.230 1.050 ;
+        RECT 14.580 0.220 14.740 1.370 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.800 0.760 0.960 3.220 ;
-      RECT 1.920 0.760 2.080 1.660 ;
-      RECT 3.040 0.760 3.200 3.040 ;
-      RECT 3.910 0.790 4.070 2.900 ;
-      RECT 4.420 0.790 4.580 1.485 ;
-      RECT 6.430 0.790 6.590 2.615 ;
-      RECT 6.940 0.790 7.100 2.900 ;
-      RECT 8.950 0.790 9.110 2.900 ;
-      RECT 9.460 0.790 9.620 2.900 ;
-      RECT 11.470 0.790 11.630 2.615 ;
-      RECT 11.980 0.790 12.140 2.015 ;
-      RECT 2.965 0.845 3.040 1.155 ;
-      RECT 3.200 0.845 3.275 1.155 ;
-      RECT 3.835 0.845 3.910 1.155 ;
-      RECT 4.070 0.845 4.145 1.155 ;
-      RECT 8.875 0.845 8.950 1.155 ;
-      RECT 9.110 0.845 9.185 1.155 ;
-      RECT 4.345 1.485 4.655 1.795 ;
-      RECT 12.385 1.485 12.695 1.795 ;
-      RECT 2.685 1.610 2.845 1.870 ;
-      RECT 1.920 1.660 2.685 1.820 ;
-      RECT 4.420 1.795 4.580 2.900 ;
-      RECT 1.920 1.820 2.080 2.615 ;
-      RECT 3.385 2.015 3.695 2.325 ;
-      RECT 11.905 2.015 12.215 2.325 ;
-      RECT 4.580 2.090 5.420 2.250 ;
-      RECT 7.100 2.090 7.940 2.250 ;
-      RECT 9.620 2.090 10.460 2.250 ;
-      RECT 12.215 2.090 13.605 2.250 ;
-      RECT 11.980 2.325 12.140 2.900 ;
+      RECT 1.920 0.760 2.080 2.615 ;
+      RECT 3.040 0.760 3.200 1.660 ;
+      RECT 4.160 0.760 4.320 3.040 ;
+      RECT 5.350 0.790 5.510 2.900 ;
+      RECT 5.860 0.790 6.020 1.485 ;
+      RECT 7.870 0.790 8.030 2.615 ;
+      RECT 8.380 0.790 8.540 2.900 ;
+      RECT 10.390 0.790 10.550 2.900 ;
+      RECT 10.900 0.790 11.060 2.900 ;
+      RECT 12.910 0.790 13.070 2.615 ;
+      RECT 13.420 0.790 13.580 2.015 ;
+      RECT 4.085 0.845 4.160 1.155 ;
+      RECT 4.320 0.845 4.395 1.155 ;
+      RECT 5.275 0.845 5.350 1.155 ;
+      RECT 5.510 0.845 5.585 1.155 ;
+      RECT 10.315 0.845 10.390 1.155 ;
+      RECT 10.550 0.845 10.625 1.155 ;
+      RECT 5.785 1.485 6.095 1.795 ;
+      RECT 13.825 1.485 14.135 1.795 ;
+      RECT 3.805 1.610 3.965 1.870 ;
+      RECT 3.040 1.660 3.805 1.820 ;
+      RECT 5.860 1.795 6.020 2.900 ;
+      RECT 3.040 1.820 3.200 3.040 ;
+      RECT 4.825 2.015 5.135 2.325 ;
+      RECT 13.345 2.015 13.655 2.325 ;
+      RECT 6.020 2.090 6.860 2.250 ;
+      RECT 8.540 2.090 9.380 2.250 ;
+      RECT 11.060 2.090 11.900 2.250 ;
+      RECT 13.655 2.090 15.045 2.250 ;
+      RECT 13.420 2.325 13.580 2.900 ;
       RECT 1.845 2.615 2.155 2.925 ;
-      RECT 6.355 2.615 6.665 2.925 ;
-      RECT 11.395 2.615 11.705 2.925 ;
+      RECT 7.795 2.615 8.105 2.925 ;
+      RECT 12.835 2.615 13.145 2.925 ;
       RECT 1.920 2.925 2.080 3.040 ;
       RECT 0.800 3.220 1.090 3.380 ;
     LAYER Metal2 ;
-      RECT 2.975 0.855 3.265 0.900 ;
-      RECT 3.845 0.855 4.135 0.900 ;
-      RECT 8.885 0.855 9.175 1.145 ;
-      RECT 2.975 0.900 8.885 1.100 ;
-      RECT 2.975 1.100 3.265 1.145 ;
-      RECT 3.845 1.100 4.135 1.145 ;
-      RECT 4.355 1.495 4.645 1.540 ;
-      RECT 12.395 1.495 12.685 1.785 ;
-      RECT 4.355 1.540 12.395 1.740 ;
-      RECT 4.355 1.740 4.645 1.785 ;
-      RECT 3.395 2.025 3.685 2.070 ;
-      RECT 11.915 2.025 12.205 2.315 ;
-      RECT 3.395 2.070 11.915 2.270 ;
-      RECT 3.395 2.270 3.685 2.315 ;
+      RECT 4.095 0.855 4.385 0.900 ;
+      RECT 5.285 0.855 5.575 0.900 ;
+      RECT 10.325 0.855 10.615 1.145 ;
+      RECT 4.095 0.900 10.325 1.100 ;
+      RECT 4.095 1.100 4.385 1.145 ;
+      RECT 5.285 1.100 5.575 1.145 ;
+      RECT 5.795 1.495 6.085 1.540 ;
+      RECT 13.835 1.495 14.125 1.785 ;
+      RECT 5.795 1.540 13.835 1.740 ;
+      RECT 5.795 1.740 6.085 1.785 ;
+      RECT 4.835 2.025 5.125 2.070 ;
+      RECT 13.355 2.025 13.645 2.315 ;
+      RECT 4.835 2.070 13.355 2.270 ;
+      RECT 4.835 2.270 5.125 2.315 ;
       RECT 1.855 2.625 2.145 2.670 ;
-      RECT 6.365 2.625 6.655 2.670 ;
-      RECT 11.405 2.625 11.695 2.915 ;
-      RECT 1.855 2.670 11.405 2.870 ;
+      RECT 7.805 2.625 8.095 2.670 ;
+      RECT 12.845 2.625 13.135 2.915 ;
+      RECT 1.855 2.670 12.845 2.870 ;
       RECT 1.855 2.870 2.145 2.915 ;
-      RECT 6.365 2.870 6.655 2.915 ;
+      RECT 7.805 2.870 8.095 2.915 ;
   END
 END wdx_dicelat_1
 

@@ -56,30 +56,30 @@ library (wardix_slow_1p08V_125C) {
     index_2 ("0.0186, 0.6408");
   }
   cell (wdx_dicelat_1) {
-    area : 54.432;
-    cell_leakage_power : 2230.52;
+    area : 59.8752;
+    cell_leakage_power : 2502.03;
     leakage_power () {
-      value : 1933.24;
+      value : 2055.31;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 2654.64;
+      value : 2776.7;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 2235.9;
+      value : 2357.97;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 2903.12;
+      value : 3324.07;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 1676.79;
+      value : 2097.74;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 1979.44;
+      value : 2400.4;
       when : "D&GATE&Q";
     }
     pin (Q) {
@@ -94,44 +94,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.403006, 0.537992, 0.7606, 1.37407, 2.01265", \
-"0.444212, 0.57828, 0.800597, 1.41444, 2.05313", \
-"0.584633, 0.719796, 0.940896, 1.55538, 2.19444", \
-"1.20062, 1.33366, 1.55383, 2.16866, 2.80873", \
-"2.00185, 2.1342, 2.35469, 2.96853, 3.60756" \
+"0.285771, 0.41684, 0.638709, 1.25328, 1.89416", \
+"0.323523, 0.453551, 0.675968, 1.29058, 1.93079", \
+"0.436687, 0.566791, 0.788252, 1.40365, 2.04401", \
+"0.831901, 0.967209, 1.18951, 1.80359, 2.44263", \
+"1.25231, 1.3954, 1.62254, 2.23637, 2.87478" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0533494, 0.197083, 0.511542, 1.39177, 2.3087", \
-"0.0531663, 0.197086, 0.511556, 1.39177, 2.30869", \
-"0.0530874, 0.197089, 0.511574, 1.39177, 2.30864", \
-"0.0532508, 0.197087, 0.51159, 1.3918, 2.30876", \
-"0.053289, 0.197102, 0.511584, 1.39179, 2.3088" \
+"0.0443474, 0.19641, 0.511573, 1.39177, 2.3086", \
+"0.0443271, 0.196419, 0.511564, 1.39176, 2.3087", \
+"0.0443461, 0.196413, 0.511545, 1.39177, 2.30865", \
+"0.0417363, 0.196469, 0.511605, 1.39181, 2.30868", \
+"0.0412598, 0.19655, 0.511756, 1.39192, 2.30884" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.933178, 1.03473, 1.18297, 1.62174, 2.05999", \
-"0.982875, 1.07648, 1.22466, 1.66492, 2.10236", \
-"1.13518, 1.22969, 1.38057, 1.8171, 2.25631", \
-"1.82099, 1.91019, 2.06885, 2.50137, 2.93988", \
-"2.78032, 2.86412, 3.02562, 3.45193, 3.89005" \
+"0.298338, 0.397134, 0.550152, 0.971825, 1.41137", \
+"0.334756, 0.432259, 0.585486, 1.00784, 1.44705", \
+"0.434757, 0.533241, 0.683552, 1.10729, 1.54703", \
+"0.735905, 0.84062, 0.995152, 1.41473, 1.85385", \
+"1.00089, 1.11197, 1.26829, 1.68788, 2.12768" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0405237, 0.132789, 0.332296, 0.899052, 1.48996", \
-"0.0399646, 0.132772, 0.332307, 0.899094, 1.48997", \
-"0.0399453, 0.132779, 0.332297, 0.899082, 1.48992", \
-"0.0399582, 0.132771, 0.332298, 0.899065, 1.48991", \
-"0.0399574, 0.132761, 0.332299, 0.899068, 1.49003" \
+"0.0344672, 0.131734, 0.332179, 0.899062, 1.48996", \
+"0.0344471, 0.131729, 0.33217, 0.899063, 1.48995", \
+"0.0345483, 0.131742, 0.332162, 0.899063, 1.48991", \
+"0.0357989, 0.132511, 0.332515, 0.899154, 1.48993", \
+"0.0373004, 0.133419, 0.332741, 0.899597, 1.49034" \
           );
         }
       }
@@ -143,44 +143,44 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.258844, 0.393149, 0.614468, 1.22952, 1.86981", \
-"0.298014, 0.431608, 0.65316, 1.26814, 1.90851", \
-"0.417511, 0.550086, 0.772052, 1.38736, 2.0281", \
-"0.767407, 0.908397, 1.12545, 1.74098, 2.37961", \
-"1.02728, 1.17538, 1.39639, 2.00802, 2.64636" \
+"0.237028, 0.368124, 0.589482, 1.20458, 1.84517", \
+"0.276629, 0.406889, 0.628688, 1.24381, 1.8844", \
+"0.396381, 0.525741, 0.747902, 1.36332, 2.00423", \
+"0.724258, 0.861747, 1.07776, 1.69386, 2.33346", \
+"0.959957, 1.1061, 1.32087, 1.9357, 2.57381" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0505784, 0.196875, 0.511595, 1.39175, 2.30874", \
-"0.0506741, 0.19688, 0.511588, 1.39175, 2.30868", \
-"0.0501855, 0.196878, 0.511554, 1.39176, 2.30864", \
-"0.0472272, 0.196857, 0.511805, 1.39182, 2.30864", \
-"0.046974, 0.197172, 0.512103, 1.39226, 2.30897" \
+"0.0434016, 0.19637, 0.51157, 1.39175, 2.30863", \
+"0.0435557, 0.196372, 0.511573, 1.39174, 2.30863", \
+"0.0436741, 0.196382, 0.511535, 1.39178, 2.30862", \
+"0.0441178, 0.196704, 0.511867, 1.39181, 2.3087", \
+"0.0459969, 0.197127, 0.512098, 1.39234, 2.30897" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.338021, 0.438464, 0.592971, 1.01394, 1.45322", \
-"0.374627, 0.475015, 0.628085, 1.0501, 1.48939", \
-"0.482716, 0.582794, 0.734946, 1.15824, 1.59748", \
-"0.77616, 0.884363, 1.04113, 1.45777, 1.89618", \
-"1.00111, 1.11381, 1.27414, 1.68341, 2.1236" \
+"0.226445, 0.325167, 0.477925, 0.900076, 1.33949", \
+"0.267498, 0.365332, 0.518303, 0.940541, 1.38019", \
+"0.388855, 0.48657, 0.6387, 1.06167, 1.50123", \
+"0.699431, 0.805526, 0.955513, 1.37605, 1.81526", \
+"0.930491, 1.04149, 1.19581, 1.6085, 2.04871" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0388406, 0.132528, 0.332289, 0.899081, 1.48994", \
-"0.0387014, 0.132531, 0.332288, 0.89905, 1.48992", \
-"0.0386678, 0.132511, 0.332273, 0.899113, 1.48992", \
-"0.037514, 0.132101, 0.331979, 0.89905, 1.48995", \
-"0.0413502, 0.13255, 0.332041, 0.898376, 1.48946" \
+"0.0343504, 0.131706, 0.332169, 0.899036, 1.48997", \
+"0.0343016, 0.131705, 0.33216, 0.899072, 1.48998", \
+"0.0341447, 0.131683, 0.332153, 0.899066, 1.48991", \
+"0.0358917, 0.131599, 0.331761, 0.898924, 1.48992", \
+"0.0397932, 0.132102, 0.331962, 0.898327, 1.48937" \
           );
         }
       }
@@ -190,22 +190,22 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0448827, 0.0451063, 0.0450002, 0.0445765, 0.0442209", \
-"0.0454875, 0.0457335, 0.0454642, 0.0451093, 0.0447947", \
-"0.0500364, 0.0504278, 0.0502188, 0.0496961, 0.0494881", \
-"0.0784594, 0.078505, 0.0781288, 0.0777278, 0.077427", \
-"0.11558, 0.115583, 0.115395, 0.114721, 0.114285" \
+"0.0356397, 0.0358873, 0.0357555, 0.0354798, 0.0353203", \
+"0.0360239, 0.0362783, 0.0360197, 0.0358023, 0.0356001", \
+"0.0417589, 0.0420424, 0.0416579, 0.0414649, 0.0413766", \
+"0.069531, 0.0704335, 0.0705792, 0.0697305, 0.0695155", \
+"0.106206, 0.106811, 0.107493, 0.10687, 0.106274" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.103659, 0.103787, 0.103334, 0.10528, 0.105134", \
-"0.105255, 0.104676, 0.104137, 0.106297, 0.105961", \
-"0.110786, 0.110273, 0.110191, 0.112218, 0.111783", \
-"0.142446, 0.141287, 0.142124, 0.143515, 0.143473", \
-"0.190264, 0.188439, 0.189614, 0.190251, 0.190132" \
+"0.0434251, 0.0437379, 0.043888, 0.0438303, 0.043764", \
+"0.0435867, 0.0439164, 0.0440025, 0.0440312, 0.0439532", \
+"0.0470818, 0.0474503, 0.0473296, 0.0472998, 0.047352", \
+"0.0643854, 0.0652, 0.06569, 0.0651511, 0.0649934", \
+"0.0802968, 0.0815993, 0.0855692, 0.0854446, 0.0850814" \
           );
         }
       }
@@ -215,31 +215,31 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0308701, 0.0311346, 0.0309343, 0.0307075, 0.0305224", \
-"0.0320019, 0.0322763, 0.0320264, 0.0317836, 0.0316691", \
-"0.0387662, 0.0389347, 0.0387289, 0.0385147, 0.0384343", \
-"0.0589596, 0.0601336, 0.0596212, 0.0590143, 0.0586644", \
-"0.0773546, 0.0792069, 0.077588, 0.0764619, 0.0760379" \
+"0.0292523, 0.0294869, 0.0293179, 0.0290998, 0.0289192", \
+"0.0303789, 0.030627, 0.0304195, 0.0301862, 0.0300383", \
+"0.0370375, 0.0371534, 0.0369685, 0.0367571, 0.036699", \
+"0.0548362, 0.0558671, 0.0550485, 0.0546579, 0.054473", \
+"0.0710115, 0.0728209, 0.070504, 0.0696388, 0.0691903" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0366346, 0.0368174, 0.037198, 0.0370787, 0.0369382", \
-"0.0374534, 0.0377492, 0.038016, 0.0379271, 0.037838", \
-"0.0434143, 0.043674, 0.0438049, 0.0437326, 0.0436738", \
-"0.0609446, 0.0620347, 0.0628117, 0.0621141, 0.0618851", \
-"0.0770857, 0.0783703, 0.0777876, 0.0766768, 0.0765642" \
+"0.0285571, 0.0288808, 0.0289577, 0.0289787, 0.0289373", \
+"0.0297969, 0.0301814, 0.0302589, 0.0302776, 0.0302442", \
+"0.036704, 0.0370251, 0.0370397, 0.0370302, 0.0370129", \
+"0.0541, 0.0551839, 0.0552159, 0.0548871, 0.0547279", \
+"0.0703704, 0.071736, 0.0705569, 0.0696185, 0.0695392" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00278038;
-      rise_capacitance : 0.00277773;
-      fall_capacitance : 0.00278303;
+      capacitance : 0.00539025;
+      rise_capacitance : 0.00538301;
+      fall_capacitance : 0.00539749;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -248,16 +248,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.356439, 0.750439", \
-"0.734439, 1.08744" \
+"0.243987, 0.639987", \
+"0.523987, 0.865987" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.847595, 1.09759", \
-"1.26359, 1.41859" \
+"0.229229, 0.614229", \
+"0.478229, 0.844229" \
           );
         }
       }
@@ -268,16 +268,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.313, -0.515", \
-"-0.7, -0.903" \
+"-0.193, -0.349", \
+"-0.485, -0.607" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.812, -0.824", \
-"-1.224, -1.234" \
+"-0.207, -0.338", \
+"-0.465, -0.663" \
           );
         }
       }
@@ -285,29 +285,29 @@ library (wardix_slow_1p08V_125C) {
         when : "!GATE";
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00739514, 0.00722015, 0.00725484, 0.00823634, 0.00995815");
+          values ("0.00747844, 0.00700812, 0.0072615, 0.00949795, 0.013118");
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0101941, 0.0100151, 0.010022, 0.0109876, 0.0126871");
+          values ("0.0131274, 0.0127086, 0.0129556, 0.0150972, 0.0186329");
         }
       }
     }
     pin (GATE) {
       clock : true;
       direction : "input";
-      capacitance : 0.00630241;
-      rise_capacitance : 0.00629121;
-      fall_capacitance : 0.00631361;
+      capacitance : 0.00649356;
+      rise_capacitance : 0.00648402;
+      fall_capacitance : 0.00650309;
       max_transition : 2.5074;
       internal_power () {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00188593, 0.00168273, 0.00182916, 0.002931, 0.00470248");
+          values ("0.00204207, 0.00184576, 0.00198947, 0.00302219, 0.00477388");
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00537952, 0.00522368, 0.00534008, 0.00635683, 0.00805011");
+          values ("0.00544951, 0.00528539, 0.00540603, 0.00637875, 0.00805346");
         }
       }
     }

@@ -56,30 +56,30 @@ library (wardix_typ_1p20V_25C) {
     index_2 ("0.0186, 0.6408");
   }
   cell (wdx_dicelat_1) {
-    area : 54.432;
-    cell_leakage_power : 372.938;
+    area : 59.8752;
+    cell_leakage_power : 414.619;
     leakage_power () {
-      value : 337.194;
+      value : 371.191;
       when : "!D&!GATE&!Q";
     }
     leakage_power () {
-      value : 466.799;
+      value : 500.795;
       when : "!D&!GATE&Q";
     }
     leakage_power () {
-      value : 367.053;
+      value : 401.05;
       when : "!D&GATE&!Q";
     }
     leakage_power () {
-      value : 480.251;
+      value : 529.616;
       when : "D&!GATE&!Q";
     }
     leakage_power () {
-      value : 278.236;
+      value : 327.6;
       when : "D&!GATE&Q";
     }
     leakage_power () {
-      value : 308.094;
+      value : 357.459;
       when : "D&GATE&Q";
     }
     pin (Q) {
@@ -94,44 +94,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.239563, 0.328056, 0.469882, 0.861686, 1.27031", \
-"0.283102, 0.369291, 0.511075, 0.903459, 1.31194", \
-"0.426798, 0.511816, 0.653109, 1.04592, 1.45508", \
-"1.01374, 1.09883, 1.23947, 1.63208, 2.04031", \
-"1.74994, 1.8338, 1.97593, 2.36771, 2.7757" \
+"0.174427, 0.25896, 0.400809, 0.793833, 1.20268", \
+"0.211921, 0.295035, 0.437196, 0.830239, 1.23939", \
+"0.320755, 0.405078, 0.546104, 0.93951, 1.34853", \
+"0.667488, 0.757564, 0.901153, 1.29322, 1.70144", \
+"1.05985, 1.15514, 1.30085, 1.69377, 2.10195" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.033498, 0.127148, 0.330639, 0.900505, 1.49409", \
-"0.0334321, 0.127146, 0.330647, 0.900487, 1.49415", \
-"0.0334628, 0.127156, 0.330668, 0.900504, 1.49412", \
-"0.033574, 0.127175, 0.330633, 0.900492, 1.49424", \
-"0.0339708, 0.127248, 0.330694, 0.900518, 1.49414" \
+"0.0282171, 0.126676, 0.33063, 0.900504, 1.49412", \
+"0.0281771, 0.126686, 0.33063, 0.900493, 1.49414", \
+"0.0277713, 0.126665, 0.330642, 0.900523, 1.4941", \
+"0.0266631, 0.126736, 0.330738, 0.900596, 1.49416", \
+"0.0265755, 0.126787, 0.330757, 0.90063, 1.49424" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"1.1036, 1.1724, 1.25992, 1.50715, 1.78404", \
-"1.15893, 1.21654, 1.30446, 1.55352, 1.83059", \
-"1.31894, 1.37649, 1.46472, 1.71652, 1.99372", \
-"2.02677, 2.06893, 2.16374, 2.42934, 2.71066", \
-"2.95663, 3.04499, 3.13822, 3.4181, 3.6901" \
+"0.186395, 0.247586, 0.339318, 0.591379, 0.853922", \
+"0.220992, 0.281243, 0.371954, 0.62521, 0.887926", \
+"0.309068, 0.370821, 0.460836, 0.713865, 0.976663", \
+"0.52865, 0.596799, 0.689787, 0.940104, 1.20309", \
+"0.717655, 0.787067, 0.88392, 1.13602, 1.39841" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0251086, 0.0807687, 0.200424, 0.541938, 0.898182", \
-"0.0248353, 0.0807676, 0.200435, 0.541932, 0.898203", \
-"0.0248393, 0.0807787, 0.200428, 0.541972, 0.898161", \
-"0.0248394, 0.0807663, 0.200427, 0.541963, 0.89817", \
-"0.0250287, 0.0807688, 0.200437, 0.541946, 0.898219" \
+"0.0213024, 0.0799598, 0.200291, 0.541957, 0.898161", \
+"0.0212999, 0.0799626, 0.200293, 0.541961, 0.898161", \
+"0.0214406, 0.0800042, 0.2003, 0.541973, 0.898159", \
+"0.0226464, 0.0808672, 0.200659, 0.542225, 0.898388", \
+"0.0237872, 0.0816042, 0.200874, 0.542329, 0.898605" \
           );
         }
       }
@@ -143,44 +143,44 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.158204, 0.244255, 0.385733, 0.778861, 1.18814", \
-"0.197548, 0.282958, 0.424693, 0.81789, 1.22707", \
-"0.310294, 0.395053, 0.536617, 0.929831, 1.3388", \
-"0.578675, 0.675693, 0.815665, 1.20758, 1.61552", \
-"0.790457, 0.890312, 1.04092, 1.42576, 1.8337" \
+"0.145823, 0.229844, 0.371374, 0.76451, 1.17402", \
+"0.185537, 0.268887, 0.410685, 0.803997, 1.21321", \
+"0.295686, 0.378781, 0.520398, 0.913553, 1.32265", \
+"0.538692, 0.629972, 0.767716, 1.16082, 1.56862", \
+"0.721572, 0.816052, 0.955839, 1.3453, 1.75294" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0318785, 0.127009, 0.330647, 0.900478, 1.49409", \
-"0.0319281, 0.127023, 0.330638, 0.900488, 1.4941", \
-"0.0300085, 0.126926, 0.330647, 0.900527, 1.49414", \
-"0.0301583, 0.127038, 0.330941, 0.900727, 1.49419", \
-"0.0307504, 0.127253, 0.330962, 0.900922, 1.49451" \
+"0.0275844, 0.126643, 0.330637, 0.900453, 1.4941", \
+"0.0277292, 0.126657, 0.330631, 0.900501, 1.49411", \
+"0.0270358, 0.126626, 0.33065, 0.900517, 1.49411", \
+"0.0292652, 0.12697, 0.330943, 0.900787, 1.49423", \
+"0.0301847, 0.127241, 0.330981, 0.900877, 1.49452" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.231131, 0.294404, 0.387267, 0.639043, 0.900896", \
-"0.265641, 0.328163, 0.419996, 0.671742, 0.93399", \
-"0.357996, 0.421191, 0.51387, 0.765448, 1.02769", \
-"0.592158, 0.661357, 0.756948, 1.00574, 1.26884", \
-"0.775662, 0.848628, 0.944368, 1.1958, 1.45759" \
+"0.141348, 0.202095, 0.293574, 0.545933, 0.808569", \
+"0.18229, 0.242374, 0.333991, 0.586553, 0.849349", \
+"0.291616, 0.352981, 0.443127, 0.696037, 0.958709", \
+"0.52126, 0.588266, 0.681378, 0.928798, 1.19165", \
+"0.697192, 0.766206, 0.865332, 1.1076, 1.3705" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0244556, 0.0806508, 0.200408, 0.541947, 0.898175", \
-"0.0243166, 0.0806349, 0.200405, 0.541977, 0.898177", \
-"0.0239865, 0.0805935, 0.200398, 0.54197, 0.898188", \
-"0.0237621, 0.0803767, 0.200212, 0.541628, 0.897999", \
-"0.0261016, 0.080662, 0.200334, 0.54172, 0.897738" \
+"0.0212197, 0.0799369, 0.200301, 0.541935, 0.898166", \
+"0.0211939, 0.0799401, 0.200287, 0.541961, 0.898154", \
+"0.021045, 0.0798993, 0.200286, 0.541975, 0.89818", \
+"0.0229149, 0.0800516, 0.200122, 0.54154, 0.897913", \
+"0.0252077, 0.0803527, 0.20027, 0.54167, 0.89772" \
           );
         }
       }
@@ -190,22 +190,22 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0547761, 0.0554847, 0.0551521, 0.0544109, 0.0539835", \
-"0.0569694, 0.0573369, 0.056807, 0.0561832, 0.0558584", \
-"0.0690672, 0.0690359, 0.0686252, 0.0679188, 0.0676799", \
-"0.127191, 0.127148, 0.126634, 0.125817, 0.125024", \
-"0.19796, 0.197739, 0.197943, 0.196448, 0.195872" \
+"0.0443093, 0.0447087, 0.0444404, 0.0439362, 0.0435266", \
+"0.0464885, 0.0466494, 0.0462195, 0.0458363, 0.0456108", \
+"0.0611533, 0.0617318, 0.0612167, 0.0605623, 0.0602499", \
+"0.120065, 0.121741, 0.122267, 0.121094, 0.120507", \
+"0.19969, 0.203401, 0.201981, 0.20234, 0.200585" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.252795, 0.2543, 0.253404, 0.252277, 0.255656", \
-"0.257773, 0.256853, 0.256056, 0.255311, 0.258777", \
-"0.271572, 0.270717, 0.270078, 0.270313, 0.274001", \
-"0.343021, 0.338536, 0.339453, 0.342831, 0.34745", \
-"0.437106, 0.44158, 0.442107, 0.448883, 0.45126" \
+"0.0546551, 0.0551433, 0.0553042, 0.0552235, 0.0551543", \
+"0.055863, 0.0563436, 0.0562181, 0.0563261, 0.0563441", \
+"0.0643916, 0.0650669, 0.0649669, 0.0647476, 0.0647223", \
+"0.0948768, 0.0921295, 0.0970733, 0.0966216, 0.0963023", \
+"0.124143, 0.125437, 0.127012, 0.131849, 0.131056" \
           );
         }
       }
@@ -215,31 +215,31 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0390113, 0.039303, 0.0389876, 0.0385119, 0.0382621", \
-"0.0426952, 0.0428001, 0.0424112, 0.0420435, 0.0418683", \
-"0.0574184, 0.0577633, 0.057313, 0.0567124, 0.0564777", \
-"0.0947476, 0.0975382, 0.0972747, 0.0958935, 0.0954068", \
-"0.13353, 0.136991, 0.136499, 0.133835, 0.133079" \
+"0.0370646, 0.0373063, 0.037072, 0.0366487, 0.0363015", \
+"0.0406922, 0.0407798, 0.0404563, 0.0401459, 0.03988", \
+"0.0544747, 0.0547025, 0.054331, 0.0537695, 0.0535721", \
+"0.0868805, 0.0885884, 0.0876842, 0.0865233, 0.086063", \
+"0.119764, 0.122227, 0.121511, 0.117332, 0.116749" \
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-"0.0508799, 0.0513241, 0.0518406, 0.0517326, 0.0515062", \
-"0.0535058, 0.0539872, 0.0541856, 0.0539089, 0.0538405", \
-"0.0655936, 0.0661697, 0.0667872, 0.0662694, 0.0661359", \
-"0.0996723, 0.101527, 0.102658, 0.102162, 0.101949", \
-"0.133839, 0.135778, 0.136881, 0.135675, 0.134749" \
+"0.0360227, 0.0364568, 0.0365442, 0.0365449, 0.036515", \
+"0.0398682, 0.0402663, 0.0404177, 0.0404191, 0.0404251", \
+"0.0537715, 0.0544747, 0.0542779, 0.0541976, 0.054166", \
+"0.0855042, 0.0890939, 0.0876811, 0.0865843, 0.0864111", \
+"0.117421, 0.118809, 0.120887, 0.117015, 0.116641" \
           );
         }
       }
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00289312;
-      rise_capacitance : 0.00289007;
-      fall_capacitance : 0.00289616;
+      capacitance : 0.00560318;
+      rise_capacitance : 0.0055951;
+      fall_capacitance : 0.00561126;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -248,16 +248,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.215044, 0.635044", \
-"0.592044, 0.951044" \
+"0.152034, 0.571034", \
+"0.410034, 0.766034" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"1.04046, 0.712456", \
-"1.47546, 1.18346" \
+"0.145741, 0.551741", \
+"0.353741, 0.749741" \
           );
         }
       }
@@ -268,16 +268,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.191, -0.39", \
-"-0.573, -0.77" \
+"-0.123, -0.279", \
+"-0.39, -0.543" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-1.011, -0.705", \
-"-1.435, -1.146" \
+"-0.134, -0.267", \
+"-0.347, -0.587" \
           );
         }
       }
@@ -285,29 +285,29 @@ library (wardix_typ_1p20V_25C) {
         when : "!GATE";
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00885586, 0.00855736, 0.00901354, 0.0119138, 0.0166142");
+          values ("0.00872619, 0.00834629, 0.0092903, 0.0155007, 0.0250362");
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0124468, 0.0122288, 0.0126501, 0.0156584, 0.0204182");
+          values ("0.016007, 0.0157062, 0.0167273, 0.0230384, 0.0326035");
         }
       }
     }
     pin (GATE) {
       clock : true;
       direction : "input";
-      capacitance : 0.0064857;
-      rise_capacitance : 0.00647396;
-      fall_capacitance : 0.00649744;
+      capacitance : 0.00667754;
+      rise_capacitance : 0.00666852;
+      fall_capacitance : 0.00668655;
       max_transition : 2.5074;
       internal_power () {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0021921, 0.00214755, 0.002531, 0.00553645, 0.0101236");
+          values ("0.00240118, 0.00227703, 0.00269207, 0.0056244, 0.0102302");
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00663165, 0.00658806, 0.00704722, 0.010048, 0.0146382");
+          values ("0.00672856, 0.00664703, 0.0071019, 0.0100525, 0.0146443");
         }
       }
     }

@@ -4,7 +4,7 @@ from wardix import tech
 from wardix.cells.common import CellPlan, poly_bar
 
 NAME = "wdx_dicelat_1"
-SITES = 30
+SITES = 33
 PINS = {"D": "INPUT", "GATE": "INPUT", "Q": "OUTPUT"}
 STORAGE = ("va", "va_b", "vb", "vb_b")
 
@@ -35,7 +35,7 @@ D_B_TRACK_Y = 2.77
 # its write gate, so `next` is the column to the right and the ring closes
 # from the last column back to the first through Metal2.
 COLUMNS = (("vb", "d_buf"), ("vb_b", "d_b"), ("va", "d_buf"), ("va_b", "d_b"))
-FIRST_COLUMN_X = 3.84
+FIRST_COLUMN_X = 5.28
 READ_NODE = "va_b"
 
 INVERTER_WN = 0.70
@@ -135,7 +135,7 @@ def build(layout, separation=SEPARATION):
                top_pad_x + tech.CONT_SIZE / 2 + tech.METAL1_END, top_pad_y + tech.CONT_SIZE / 2)
     poly_bar(canvas, top_pad_x - tech.CONT_SIZE / 2 - tech.POLY_ENCLOSE_CONT, last + write_gate[1], GATE_B_BUS_Y)
 
-    # data buffer
+    # data buffer: D drives d_b and, through its own inverter, d_n, which feeds d_buf
     data_inverter = plan.inverter(1.24, [0.34, 0.44], ["c", "r"], INVERTER_WN, INVERTER_WP,
                                   INVERTER_N_OFFSET, INVERTER_P_OFFSET)
     data_center = (data_inverter.gate[0] + data_inverter.gate[1]) / 2
@@ -145,11 +145,17 @@ def build(layout, separation=SEPARATION):
     data_b_x = data_inverter.output_x
     canvas.vbar(tech.METAL1, data_b_x, data_inverter.wall[0], data_inverter.wall[1], tech.METAL1_WIDTH)
 
-    true_inverter = plan.inverter(2.36, [0.34, 0.44], ["c", "r"], INVERTER_WN, INVERTER_WP,
+    split_inverter = plan.inverter(2.36, [0.34, 0.44], ["c", "r"], INVERTER_WN, INVERTER_WP,
+                                   INVERTER_N_OFFSET, INVERTER_P_OFFSET)
+    poly_bar(canvas, data_inverter.gate[0], split_inverter.gate[1], CHANNEL_PAD_Y)
+    data_n_x = split_inverter.output_x
+    canvas.vbar(tech.METAL1, data_n_x, split_inverter.wall[0], split_inverter.wall[1], tech.METAL1_WIDTH)
+
+    true_inverter = plan.inverter(3.48, [0.34, 0.44], ["c", "r"], INVERTER_WN, INVERTER_WP,
                                   INVERTER_N_OFFSET, INVERTER_P_OFFSET)
     true_center = (true_inverter.gate[0] + true_inverter.gate[1]) / 2
     canvas.poly_contact(true_center, CHANNEL_PAD_Y, metal="v")
-    canvas.hbar(tech.METAL1, data_b_x, true_center, CHANNEL_PAD_Y, tech.METAL1_WIDTH)
+    canvas.hbar(tech.METAL1, data_n_x, true_center, CHANNEL_PAD_Y, tech.METAL1_WIDTH)
     data_x_true = true_inverter.output_x
     canvas.vbar(tech.METAL1, data_x_true, true_inverter.wall[0], true_inverter.wall[1], tech.METAL1_WIDTH)
 
