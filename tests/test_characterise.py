@@ -325,7 +325,7 @@ def test_missing_storage_net_fails():
 def test_lef_without_size_fails():
     with pytest.raises(ValueError):
         cells.lef_area(CASES / "no_size.lef", "wdx_dicelat_1")
-    assert cells.lef_area(ROOT / "lef" / "wdx_dicelat_1.lef", "wdx_dicelat_1") == pytest.approx(54.432)
+    assert cells.lef_area(ROOT / "lef" / "wdx_dicelat_1.lef", "wdx_dicelat_1") == pytest.approx(59.8752)
 
 
 def test_corner_without_library_fails(tmp_path):
