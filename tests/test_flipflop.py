@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wardix.characterise import cells, compare, corners, flipflop, latch, liberty, measure, spice
+from wardix.characterise import cells, compare, constraint, corners, flipflop, latch, liberty, measure, spice
 from wardix.characterise.__main__ import TABLES, assignments, jobs
 from wardix.characterise.bench import Copy, Deck, NetlistError
 from wardix.characterise.measure import MeasureError
@@ -37,15 +37,15 @@ def test_setup_just_past_the_push_out():
     edge, reference = 0.3e-9, 0.4e-9
     for delay, passed in ((1.099 * reference, True), (1.101 * reference, False)):
         time, volts = output_edge(edge + delay)
-        assert flipflop.setup_outcome(time, volts, 1.2, True, edge, reference) is passed
+        assert constraint.setup_outcome(time, volts, 1.2, True, edge, reference) is passed
 
 
 def test_setup_fails_without_the_new_value():
     time = np.linspace(0, 2e-9, 2001)
-    assert not flipflop.setup_outcome(time, np.zeros_like(time), 1.2, True, 0.3e-9, 0.4e-9)
+    assert not constraint.setup_outcome(time, np.zeros_like(time), 1.2, True, 0.3e-9, 0.4e-9)
     time, volts = output_edge(0.6e-9)
     volts[-1] = 0.13 * 1.2
-    assert not flipflop.setup_outcome(time, volts, 1.2, True, 0.3e-9, 0.4e-9)
+    assert not constraint.setup_outcome(time, volts, 1.2, True, 0.3e-9, 0.4e-9)
 
 
 def test_clock_to_output_takes_the_last_edge_after_the_clock():
@@ -54,17 +54,17 @@ def test_clock_to_output_takes_the_last_edge_after_the_clock():
     for first, second in ((10e-12, 80e-12), (80e-12, 10e-12)):
         corners = [0, 0.5e-9 - first, 0.5e-9 + first, 0.7e-9, 0.8e-9, 1.2e-9 - second, 1.2e-9 + second, 2e-9]
         volts = np.interp(time, corners, [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
-        assert flipflop.clock_to_output(time, volts, 1.2, True, edge) == pytest.approx(0.9e-9, abs=1e-13)
+        assert constraint.output_delay(time, volts, 1.2, True, edge) == pytest.approx(0.9e-9, abs=1e-13)
     time, volts = output_edge(0.2e-9)
-    assert flipflop.clock_to_output(time, volts, 1.2, True, 0.5e-9) is None
+    assert constraint.output_delay(time, volts, 1.2, True, 0.5e-9) is None
 
 
 def test_hold_just_past_the_excursion():
     time = np.linspace(0, 2e-9, 2001)
     for share, passed in ((0.099, True), (0.101, False)):
         volts = share * 1.2 * np.exp(-((time - 1e-9) / 0.1e-9) ** 2)
-        assert flipflop.hold_outcome(time, volts, 1.2, 0) is passed
-    assert not flipflop.hold_outcome(time, np.full_like(time, 1.2), 1.2, 0)
+        assert constraint.hold_outcome(time, volts, 1.2, 0) is passed
+    assert not constraint.hold_outcome(time, np.full_like(time, 1.2), 1.2, 0)
 
 
 def test_race_places_both_edges():

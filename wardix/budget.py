@@ -34,9 +34,9 @@ def seconds(entry, path):
 
 # the benches that write a CPU record for each cell, by name and folder under build/
 BENCHES = {
-    "wdx_dicelat_1": {"strikes": "seu", "transparent write": "transparent"},
-    "wdx_duplat_1": {"strikes": "seu", "write path": "write"},
-    "wdx_dupdff_1": {"strikes": "seu", "write path": "write"},
+    "wdx_dicelat_1": {"strikes": "seu", "transparent write": "transparent", "constraints": "constraints"},
+    "wdx_duplat_1": {"strikes": "seu", "write path": "write", "constraints": "constraints"},
+    "wdx_dupdff_1": {"strikes": "seu", "write path": "write", "constraints": "constraints"},
 }
 
 

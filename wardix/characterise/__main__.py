@@ -11,7 +11,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from wardix.characterise import cells as known, corners as specification, flipflop, latch, liberty, spice
+from wardix.characterise import cells as known, constraint, corners as specification, flipflop, latch, liberty, spice
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import Latch
@@ -23,15 +23,15 @@ TABLES = {
     Latch: {
         "data_delay": (latch.data_delay, "shared"),
         "enable_delay": (latch.enable_delay, "shared"),
-        "setup": (latch.setup_table, "shared"),
-        "hold": (latch.hold_table, "shared"),
+        "setup": (constraint.setup_table, "shared"),
+        "hold": (constraint.hold_table, "shared"),
         "pins": (latch.pin_table, "shared"),
         "leakage": (latch.leakage_table, "first"),
     },
     FlipFlop: {
         "clock_delay": (flipflop.clock_delay, "shared"),
-        "setup": (flipflop.setup_table, "shared"),
-        "hold": (flipflop.hold_table, "shared"),
+        "setup": (constraint.setup_table, "shared"),
+        "hold": (constraint.hold_table, "shared"),
         "pins": (flipflop.pin_table, "shared"),
         "leakage": (flipflop.leakage_table, "first"),
     },

@@ -64,10 +64,14 @@ class Copy:
 
 class Deck:
     """followers: {pin: leader} of inputs that take their leader's level and edges, as the A and B pins of a
-    duplexed cell do in use. ties: {pin: level} of inputs held for the whole run, such as an inactive reset."""
+    duplexed cell do in use. ties: {pin: level} of inputs held for the whole run, such as an inactive reset.
+    models: lines that bring in the device models, temperature and vdd parameter, such as signoff's header, in
+    place of the corner's own."""
 
-    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False, followers=None, ties=None):
+    def __init__(self, cell, netlist, corner, inputs, outputs, copies, grid=False, followers=None, ties=None,
+                 models=None):
         self.cell, self.corner, self.inputs, self.outputs, self.grid = cell, corner, inputs, outputs, grid
+        self.models = list(models) if models is not None else spice.model_lines(corner)
         self.followers = dict(followers or {})
         self.ties = dict(ties or {})
         self.copies = {copy.name: copy for copy in copies}
@@ -89,7 +93,7 @@ class Deck:
 
     def text(self):
         vdd = self.corner.vdd
-        lines = [f"* {self.cell} characterisation at {self.corner.name}", *spice.model_lines(self.corner),
+        lines = [f"* {self.cell} characterisation at {self.corner.name}", *self.models,
                  f".include {self.netlist}"]
         for copy in self.copies.values():
             lines.append(f"{copy.supply()} {copy.node('vdd')} 0 {vdd:g}")

@@ -1,14 +1,12 @@
-"""Tables of a rising-edge flip-flop: clock to output, constraints, pin figures and leakage."""
+"""Tables of a rising-edge flip-flop: clock to output, pin figures and leakage, and its constraint race."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
 from wardix.characterise.bench import Copy, Deck, ramp
-from wardix.characterise.latch import (CONSTRAINT_SLEWS, PASS_FAIL_STEP, SLEWS, START, delay_table, leakage_power,
-                                       leakage_run, single_decks)
-from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, pass_fail_limits, ramp_length,
-                                         settled, setup_passes, shared_search, transition)
+from wardix.characterise.latch import SLEWS, START, delay_table, leakage_power, leakage_run, single_decks
+from wardix.characterise.measure import MeasureError, charge, excursion, ramp_length, settled
 
 
 @dataclass(frozen=True)
@@ -37,9 +35,9 @@ class FlipFlop:
         """Storage net levels for the values held by the master and the slave."""
         return {**self.master[master], **self.slave[slave]}
 
-    def deck(self, netlist, corner, copies, grid=False):
+    def deck(self, netlist, corner, copies, grid=False, models=None):
         return Deck(self.name, netlist, corner, self.inputs, self.outputs, copies, grid, dict(self.followers),
-                    dict(self.ties))
+                    dict(self.ties), models)
 
 
 # After each breakpoint ngspice cuts its step to a tenth of the interval and at most doubles it from there, so no
@@ -67,99 +65,6 @@ def race(cell, vdd, data_level, gap, data_slew, clock_slew):
     data_middle = edge + gap
     return {cell.clock: ramp(0, 1, edge - clock_length / 2, clock_slew, vdd),
             cell.data: ramp(data_level, 1 - data_level, data_middle - data_length / 2, data_slew, vdd)}, edge
-
-
-def clock_to_output(time, volts, vdd, rising, edge):
-    """Delay from the clock edge to the output's last edge of the given sense, or None if it has none."""
-    try:
-        time_50, _ = transition(time, volts, vdd, rising, edge, "output")
-    except MeasureError:
-        return None
-    return time_50 - edge
-
-
-def setup_outcome(time, volts, vdd, rising, edge, reference):
-    """The output ends at the new value, no more than 10 % later after the clock edge than the reference."""
-    return bool(setup_passes(clock_to_output(time, volts, vdd, rising, edge), reference, settled(volts, vdd, rising)))
-
-
-def hold_outcome(time, volts, vdd, level):
-    """The output keeps the old value and never leaves its rail by more than 10 %."""
-    return bool(hold_passes(excursion(time, volts, vdd, level, START), settled(volts, vdd, level)))
-
-
-def constraint_table(task, netlist, folder, kind):
-    """rise and fall constraint of the data pin against the rising clock, on the 2 by 2 grid, for every side.
-
-    The sides of a duplexed cell switch together and every output keeps the deck's 1 fF, so one set of runs
-    serves them all. Each side searches on its own output from the first side's guess, and a time that an
-    earlier search has run is not run again. Every run starts with the data, both stages and the output at the
-    old value. A setup run moves the data before the edge and solves the output's edge with steps of at most
-    5 ps, where its delay from the clock edge is read. A hold run moves the data after the edge and reads only
-    the final value and the largest excursion, so it takes the solver's own steps."""
-    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
-    found = [{edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge in ("rise", "fall")}
-             for _ in sides]
-    for name, level in (("rise", 0), ("fall", 1)):
-        rising = not level
-        copy = Copy(name, {cell.data: level, cell.clock: 0}, cell.state(level, level))
-        deck = cell.deck(netlist, task.corner, [copy], grid=True)
-        nodes = [f"v({copy.node(side.output)})" for side in sides]
-        session = deck.open(folder, f"{task.name}_{name}")
-        try:
-            for data_index, clock_index in ((0, 0), (1, 0), (0, 1), (1, 1)):
-                data_slew, clock_slew = CONSTRAINT_SLEWS[data_index], CONSTRAINT_SLEWS[clock_index]
-                point = f"{name}, data slew {data_slew * 1e9:g} ns, clock slew {clock_slew * 1e9:g} ns"
-                task.point = point
-
-                def trial(gap, settle, window=None):
-                    waves, edge = race(cell, vdd, level, gap, data_slew, clock_slew)
-                    stop = edge + ramp_length(clock_slew) / 2 + settle
-                    windows = [(edge + window[0], edge + window[1], PASS_FAIL_STEP)] if window else []
-                    task.runs += 1
-                    data = session.transient(stop, stop / 50, deck.vectors(),
-                                             deck.setup(session, {name: waves}, {}, windows))
-                    return data, edge
-
-                # reference delay with the data long before the edge
-                early = ramp_length(data_slew) + ramp_length(clock_slew) + 3e-9
-                data, edge = trial(-early, 1e-9)
-                references = []
-                for node, side in zip(nodes, sides):
-                    time_50, _ = transition(data["time"], data[node], vdd, rising, edge,
-                                            task.where(f"reference of {side.output}, {point}"))
-                    references.append(time_50 - edge)
-                settle, window = pass_fail_limits(references)
-
-                def judge(value):
-                    if kind == "setup":
-                        data, edge = trial(-value, settle, window)
-                        return [setup_outcome(data["time"], data[node], vdd, rising, edge, reference)
-                                for node, reference in zip(nodes, references)]
-                    data, _ = trial(value, settle)
-                    return [hold_outcome(data["time"], data[node], vdd, level) for node in nodes]
-
-                if (data_index, clock_index) == (0, 0):
-                    guess = 0.3 * references[0] if kind == "setup" else 0.0
-                else:
-                    guess = found[0][name][(0, clock_index) if data_index else (data_index, 0)]
-                try:
-                    results = shared_search(guess, [side.output for side in sides], judge)
-                except MeasureError as error:
-                    raise MeasureError(task.where(f"{point}: {error}")) from error
-                for part, result in zip(found, results):
-                    part[name][data_index, clock_index] = result
-        finally:
-            session.close()
-    return found
-
-
-def setup_table(task, netlist, folder):
-    return constraint_table(task, netlist, folder, "setup")
-
-
-def hold_table(task, netlist, folder):
-    return constraint_table(task, netlist, folder, "hold")
 
 
 # pin capacitance and the energy of edges that move no output

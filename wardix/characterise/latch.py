@@ -1,4 +1,4 @@
-"""Tables of a high-transparent latch: delays, constraints, pin figures and leakage."""
+"""Tables of a high-transparent latch: delays, pin figures and leakage, and its constraint race."""
 
 import math
 from dataclasses import dataclass
@@ -6,8 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from wardix.characterise.bench import KEPT_LOAD, Copy, Deck, ramp
-from wardix.characterise.measure import (MeasureError, charge, excursion, hold_passes, load_current, pass_fail_limits,
-                                         ramp_length, settled, setup_passes, shared_search, transition)
+from wardix.characterise.measure import (MeasureError, charge, excursion, load_current, ramp_length, settled,
+                                         transition)
 
 SLEWS = (0.0186e-9, 0.0966e-9, 0.3294e-9, 1.263e-9, 2.5074e-9)
 LOADS = (0.001e-12, 0.0234e-12, 0.0648e-12, 0.18e-12, 0.3e-12)
@@ -41,8 +41,9 @@ class Latch:
     def outputs(self):
         return [self.output, *self.others]
 
-    def deck(self, netlist, corner, copies, grid=False):
-        return Deck(self.name, netlist, corner, self.inputs, self.outputs, copies, grid, dict(self.followers))
+    def deck(self, netlist, corner, copies, grid=False, models=None):
+        return Deck(self.name, netlist, corner, self.inputs, self.outputs, copies, grid, dict(self.followers),
+                    models=models)
 
 
 class Task:
@@ -228,88 +229,6 @@ def _race(cell, vdd, data_level, gap, data_slew, enable_slew):
     data_middle = closing + gap
     return {cell.enable: ramp(1, 0, closing - enable_length / 2, enable_slew, vdd),
             cell.data: ramp(data_level, 1 - data_level, data_middle - data_length / 2, data_slew, vdd)}, closing, data_middle
-
-
-def constraint_table(task, netlist, folder, kind):
-    """rise and fall constraint of the data pin against the closing edge, on the 2 by 2 grid, for every side.
-
-    The sides of a duplexed cell switch together and every output keeps its 1 fF, so one set of runs serves
-    them all. Each data edge has its own session and searches the four grid points in turn, each from a bracket
-    about its neighbour's result on the first side, and a time that an earlier search has run is not run again.
-    A setup run solves the output edges with steps of at most 5 ps, where each delay is read. A hold run reads
-    only the final values and the largest excursions, so it takes the solver's own steps, with a breakpoint at
-    every input corner."""
-    cell, vdd, sides = task.cell, task.corner.vdd, task.sides
-    load = LOADS[0]
-    found = [{edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge in ("rise", "fall")}
-             for _ in sides]
-    for name, level in (("rise", 0), ("fall", 1)):
-        rising = not level
-        copy = Copy(name, {cell.data: level, cell.enable: 1})
-        deck = single_decks(task, netlist, [copy])[name]
-        nodes = [f"v({copy.node(side.output)})" for side in sides]
-        session = deck.open(folder, f"{task.name}_{name}")
-        try:
-            for data_index, enable_index in ((0, 0), (1, 0), (0, 1), (1, 1)):
-                data_slew, enable_slew = CONSTRAINT_SLEWS[data_index], CONSTRAINT_SLEWS[enable_index]
-                point = f"{name}, data slew {data_slew * 1e9:g} ns, enable slew {enable_slew * 1e9:g} ns"
-                task.point = point
-
-                def trial(gap, settle, window=None):
-                    waves, closing, data_middle = _race(cell, vdd, level, gap, data_slew, enable_slew)
-                    stop = closing + ramp_length(enable_slew) / 2 + settle
-                    windows = [(data_middle + window[0], data_middle + window[1], PASS_FAIL_STEP)] if window else []
-                    setup = deck.setup(session, {name: waves}, {name: load}, windows)
-                    task.runs += 1
-                    return session.transient(stop, stop / 50, deck.vectors(), setup), data_middle
-
-                # reference delays with the data long before the edge
-                early = ramp_length(data_slew) + ramp_length(enable_slew) + 3e-9
-                data, data_middle = trial(-early, 1e-9)
-                references = []
-                for node, side in zip(nodes, sides):
-                    time_50, _ = transition(data["time"], data[node], vdd, rising, START,
-                                            task.where(f"reference of {side.output}, {point}"))
-                    references.append(time_50 - data_middle)
-                settle, window = pass_fail_limits(references)
-
-                def judge(value):
-                    if kind == "setup":
-                        data, data_middle = trial(-value, settle, window)
-                        passes = []
-                        for node, reference in zip(nodes, references):
-                            try:
-                                time_50, _ = transition(data["time"], data[node], vdd, rising, data_middle, "output")
-                                delay = time_50 - data_middle
-                            except MeasureError:
-                                delay = None
-                            passes.append(setup_passes(delay, reference, settled(data[node], vdd, rising)))
-                        return passes
-                    data, _ = trial(value, settle)
-                    return [hold_passes(excursion(data["time"], data[node], vdd, not rising, START),
-                                        settled(data[node], vdd, not rising)) for node in nodes]
-
-                if (data_index, enable_index) == (0, 0):
-                    guess = 0.3 * references[0] if kind == "setup" else 0.0
-                else:
-                    guess = found[0][name][(0, enable_index) if data_index else (data_index, 0)]
-                try:
-                    results = shared_search(guess, [side.output for side in sides], judge)
-                except MeasureError as error:
-                    raise MeasureError(task.where(f"{point}: {error}")) from error
-                for part, result in zip(found, results):
-                    part[name][data_index, enable_index] = result
-        finally:
-            session.close()
-    return found
-
-
-def setup_table(task, netlist, folder):
-    return constraint_table(task, netlist, folder, "setup")
-
-
-def hold_table(task, netlist, folder):
-    return constraint_table(task, netlist, folder, "hold")
 
 
 # pin capacitance and the energy of edges that move no output

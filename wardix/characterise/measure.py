@@ -144,12 +144,12 @@ def pass_fail_limits(references):
     return 2 * max(references) + 300e-12, (0.8 * min(references), 1.3 * max(references))
 
 
-def shared_search(guess, outputs, judge):
+def shared_search(guess, outputs, judge, width=256e-12, resolution=1e-12):
     """The least passing time of each output, each searched from the same guess. judge(time) runs once for each
     time and gives the pass or fail of every output there."""
     outcomes, found = {}, []
     for index, output in enumerate(outputs):
-        search = Search(guess)
+        search = Search(guess, width, resolution)
         try:
             while (value := search.next()) is not None:
                 if value not in outcomes:
