@@ -5,11 +5,19 @@ wdx_dicelat_1
 -------------
 
 ``wdx_dicelat_1`` is a plain DICE latch, transparent while ``GATE`` is high,
-in the same role as sg13g2_dlhq_1. The data pin is buffered to ``d_b`` and
-``d_buf``, and four transmission gates write all four storage nodes while
-``GATE`` is high. ``Q`` is read from ``va_b`` through an inverter. When
-``GATE`` falls, the four nodes hold the value in the DICE ring, where one
-struck node is restored by the other three.
+in the same role as sg13g2_dlhq_1. ``D`` drives two inverters, one giving
+``d_b`` and the other ``d_n``, and a third inverter turns ``d_n`` into
+``d_buf``. Four transmission gates write all four storage nodes from
+``d_buf`` and ``d_b`` while ``GATE`` is high. ``Q`` is read from ``va_b``
+through an inverter. When ``GATE`` falls, the four nodes hold the value in
+the DICE ring, where one struck node is restored by the other three.
+
+``d_buf`` is not taken from ``d_b``, because ``d_b`` is held back by the
+core while a 0 is written. It pulls ``va_b`` and ``vb_b`` up through two
+write gates against their core nMOS, whose gates ``va`` and ``vb`` are
+still high, and stalls part way. ``d_buf`` comes from ``d_n``, which no
+write gate loads, so it falls at once and pulls ``va`` and ``vb`` down,
+which turns those nMOS off and lets ``d_b`` finish the write.
 
 The internal true data net is called ``d_buf`` rather than ``d``, because
 SPICE names are not case sensitive and ``d`` would be the ``D`` port.
@@ -22,7 +30,7 @@ SPICE names are not case sensitive and ``d`` would be the ``D`` port.
      - Function
    * - D
      - input
-     - data, one inverter gate load
+     - data, two inverter gate loads
    * - GATE
      - input
      - enable, high-transparent (four write nMOS gates and the enable inverter)
@@ -45,7 +53,7 @@ SPICE names are not case sensitive and ``d`` would be the ``D`` port.
    * - write transmission gates, one per storage node
      - 0.42
      - 0.60
-   * - data inverters (``D`` to ``d_b``, ``d_b`` to ``d_buf``) and enable inverter
+   * - data inverters (``D`` to ``d_b``, ``D`` to ``d_n``, ``d_n`` to ``d_buf``) and enable inverter
      - 0.70
      - 1.00
    * - output inverter
@@ -80,8 +88,11 @@ last column back to the first. Every column has two Metal1 walls from its
 nMOS row to its pMOS row (the node and the data terminal), and GatPoly is
 already taken by the buses and the local tracks, so these four nets run on
 Metal2 inside the core (Design review, finding 15), and the LEF covers the
-Metal2 with OBS. The pins lie outside the Metal2 span: ``GATE`` and ``D``
-at the left end, ``Q`` at the right end.
+Metal2 with OBS. The pins lie outside the Metal2 span. The enable inverter
+and the three data inverters stand in that order ahead of the core, with
+``GATE`` and ``D`` on the first two, and ``Q`` is at the right end on the
+output inverter. The second data inverter's gate reaches ``D`` by a poly
+bar in the channel.
 
 .. list-table:: Layout (signoff run of this revision, ``signoff run signoff/wardix.toml``)
    :header-rows: 1
@@ -90,10 +101,10 @@ at the left end, ``Q`` at the right end.
      - wdx_dicelat_1
      - sg13g2_dlhq_1
    * - Width
-     - 14.40 um (30 sites)
+     - 15.84 um (33 sites)
      - 8.16 um (17 sites)
    * - Area
-     - 54.43 um\ :sup:`2`
+     - 59.88 um\ :sup:`2`
      - 30.84 um\ :sup:`2`
    * - Least drawn distance between collecting diffusions of two storage nodes
      - 2.41 um (nMOS to pMOS of ring neighbours), from the generator's coordinates
@@ -147,18 +158,41 @@ The tables were made by ``make report`` on this revision. The ``arcs``
 check of ``signoff`` simulates our tables again at points of its own choice,
 and passes at both corners.
 
-The DICE latch is slower than sg13g2_dlhq_1, and its falling data path is
-much slower. While ``GATE`` is high, a falling ``D`` reaches ``Q`` only
-after 1.2 ns at tt, against 0.24 ns for the kit cell, and draws about eight
-times the energy. Each data inverter writes two storage nodes through the
-transmission gates, and both nodes are held by their core stages, so
-``d_b`` stalls near 0.7 V. ``d_buf`` is driven from ``d_b`` and cannot fall
-until ``d_b`` is past its threshold, so the ring is released only slowly.
-When ``GATE`` opens on data that is already settled, both data lines start
-at the rails and the write takes 0.33 ns. The same contention sets the
-falling setup time (1.04 ns at tt). Driving ``d_buf`` from ``D`` through
-an inverter of its own, or widening the data inverters, would remove it.
-Until then the case stands in ``signoff/pending``.
+At the reference point and tt, ``D`` reaches ``Q`` in 295 ps rising and
+281 ps falling, against 272 and 241 ps for sg13g2_dlhq_1, and the setup
+times are 152 and 146 ps against 99 and 37 ps. A new value must pass two
+inverters and a write gate and turn all four storage nodes before the
+latch may close.
+
+Transparent-write bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m wardix.transparent wdx_dicelat_1`` runs under ``signoff`` as the
+``transparent_dicelat`` bench. It holds ``GATE`` high, drives ``D``
+through an sg13g2_buf_1 from 0 to 1 at 1 ns and back to 0 at 21 ns, and
+loads ``Q`` with an sg13g2_inv_1. A write has completed once ``Q`` and the
+four storage nodes are within 10 % of VDD of the written levels and stay
+there, and a write that has not completed 20 ns after ``D`` moved is
+counted in ``stuck_writes``. The row ``dicelat_transparent_stuck`` in
+``signoff/wardix.toml`` binds that count to 0 over 40 samples of the kit's
+local mismatch at each corner (``mos_tt_mismatch`` and
+``mos_ss_mismatch``), one sample a run.
+
+.. list-table:: Transparent-write bench (``signoff run signoff/wardix.toml`` on this revision, 40 samples a corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Bound
+   * - writes not completed after 20 ns
+     - 0 of 80
+     - 0 of 80
+     - 0
+   * - slowest write of a sample, from ``D`` at mid-rail
+     - 0.23 to 0.25 ns
+     - 0.37 to 0.41 ns
+     -
 
 wdx_duplat_1
 ------------

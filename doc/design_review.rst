@@ -557,3 +557,23 @@ takes ``d_buf`` below VSS turns on the nMOS of the write gates into both
        them in the duplexed cells, and in the plain DICE cells the
        data-line strikes go to the report beside the storage rows. Built
        in the SEU bench of ``wdx_dicelat_1`` and ``wdx_duplat_1``.
+
+Faults found in the landed cells
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At tt with local mismatch, 7 of 40 ``wdx_dicelat_1`` samples never
+       wrote a falling ``D`` while open, because ``d_b`` stalled against
+       the core and held ``d_buf``.
+     - high
+     - ``d_buf`` driven from ``D`` through its own inverter.
+     - ``dicelat_transparent_stuck``, 40 samples a corner.

@@ -21,7 +21,7 @@
      - 255.4
      - 286.6
    * - clock to output delay fall (ps)
-     - 447.6
+     - 447.9
      - 243.8
      - 261.6
    * - clock to output slew rise (ps)
@@ -29,7 +29,7 @@
      - 103.4
      - 103.3
    * - clock to output slew fall (ps)
-     - 81.12
+     - 81.1
      - 78.48
      - 79.01
    * - setup, data rise (ps)
@@ -69,11 +69,11 @@
      - 2774
      - 2823
    * - clock to output delay rise (ps)
-     - 741.7
+     - 741.6
      - 385
      - 429.1
    * - clock to output delay fall (ps)
-     - 690.3
+     - 690.4
      - 374.8
      - 398.3
    * - clock to output slew rise (ps)

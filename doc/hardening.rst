@@ -155,17 +155,17 @@ signoff/wardix.toml`` on this revision.
      - 0 of 16
      - 0 of 16
    * - every net, hold
-     - 6 of 40
-     - 6 of 40
+     - 6 of 44
+     - 6 of 44
    * - every net, before the closing edge
-     - 26 of 40
-     - 26 of 40
+     - 28 of 44
+     - 26 of 44
    * - nets left unstruck
      - 0
      - 0
    * - runs, CPU s
-     - 31, 95
-     - 31, 90
+     - 31, 58
+     - 31, 51
 
 No strike on a storage node in hold upsets the latch up to 1000 fC at
 either corner, which is what the DICE core is for. The hold upsets are
@@ -180,11 +180,11 @@ all on the lines that feed the write gates:
      - ss
    * - ``GATE``
      - stored and ``D`` differ
-     - 100 to 115
+     - 100
      - 65
    * - ``gate_b``
      - stored and ``D`` differ
-     - 87
+     - 75
      - 56
    * - ``d_buf``
      - stored 1, ``D`` = 1
@@ -201,14 +201,14 @@ rail, far enough to open a write gate that is off, and writes the wrong
 value. Both are the plain latch's own weakness, and the reason for the
 write-duplexed cells, whose two halves have their own data and enables.
 
-Before the closing edge, every storage node and both data lines upset the
-latch at 100 to 205 fC (tt), and ``D`` itself does at 100 fC when struck
-300 ps before the edge. The write gates are still on and each data line
-joins two storage nodes, so a struck node can reach its partner through
-the line before the edge closes. We have not traced which path sets the
-value in each case. The enable nets and ``Q`` never upset the latch. These
-results are listed as they are, and no specification row binds them for
-the plain DICE cells (Design review, finding 8).
+Before the closing edge, every storage node upsets the latch at 133 to
+205 fC and both data lines at 154 to 205 fC (tt), and ``D`` itself does
+at 87 to 562 fC. The write gates are still on and each data line joins
+two storage nodes, so a struck node can reach its partner through the
+line before the edge closes. We have not traced which path sets the value
+in each case. The enable nets, ``d_n`` and ``Q`` never upset the latch.
+These results are listed as they are, and no specification row binds them
+for the plain DICE cells (Design review, finding 8).
 
 Late data on the duplexed latch
 -------------------------------
@@ -540,14 +540,11 @@ a listed miss (``test:open_time_least`` in ``signoff/pending``).
 Critical charge beside the kit's cells
 --------------------------------------
 
-``make report`` strikes every net of ``wdx_dicelat_1``, sg13g2_dlhq_1 and
+``make report`` strikes every net of our three cells, sg13g2_dlhq_1 and
 sg13g2_dfrbp_1, each extracted by ``signoff extract``, with a shorter pulse
 (tr = 5 ps, tf = 50 ps) at tt and ss, and a search ratio of 1.05. The
-figures below come from that run on the previous revision, with
-``wdx_duplat_1`` added (``python -m wardix.seu report``, 34 CPU minutes on
-six cores, most of it the flip-flop's 16 conditions). It was not run again
-after the pulse grid was made coarser, which puts 0.87 % more charge into
-a 10 fF node than the finer grid's 0.07 %.
+figures below come from that run on this revision (``python -m wardix.seu
+report``, 20 CPU minutes, 12 of them on sg13g2_dfrbp_1's 16 conditions).
 
 .. list-table:: Hold strikes, 5 ps and 50 ps pulse (upsets of strikes up to 1000 fC, least critical charge)
    :header-rows: 1
@@ -560,13 +557,18 @@ a 10 fF node than the finer grid's 0.07 %.
    * - wdx_dicelat_1
      - 0 of 16
      - 0 of 16
-     - 6 of 40, 36.5 fC (``gate_b``)
-     - 4 of 40, 30.5 fC (``gate_b``)
+     - 6 of 44, 32.8 fC (``gate_b``)
+     - 4 of 44, 23.7 fC (``gate_b``)
    * - wdx_duplat_1
      - 0 of 16
      - 0 of 16
      - 0 of 64
      - 0 of 64
+   * - wdx_dupdff_1
+     - 0 of 64
+     - 0 of 64
+     - 0 of 192
+     - 0 of 192
    * - sg13g2_dlhq_1
      - 8 of 8, 9.0 fC (``qint``)
      - 8 of 8, 7.2 fC (``qint``)
@@ -580,8 +582,8 @@ a 10 fF node than the finer grid's 0.07 %.
 
 The kit's latch loses its value to 9 fC on its storage node, and the
 kit's flip-flop to 11 fC. No storage node of our plain latch upsets it up
-to 1000 fC, and its least critical charge in hold, on the enable, is about
-four times the kit latch's. No net of the duplexed latch or of the
+to 1000 fC, and its least critical charge in hold, on the enable, is more
+than three times the kit latch's. No net of the duplexed latch or of the
 duplexed flip-flop upsets the cell up to 1000 fC, in hold or before a
 closing edge, at either corner. For sg13g2_dfrbp_1 the storage nodes are
 the master's ``net4`` and ``net6`` and the slave's ``net5`` and ``net2``.
@@ -623,10 +625,9 @@ table by simulation. It strikes both nodes of every pair at once with the
 same charge, in every hold condition of the cell, and searches for the
 least charge that flips it. It fails if a pair outside the table flips
 the cell, and names any pair in the table that does not. The run below,
-on the previous revision's finer grid, used the report's 5 ps, 50 ps
-pulse at tt and ss and took 1091 CPU s,
-897 of them on ``wdx_dupdff_1``, whose two cores give four times the
-latch's pairs in twice the hold conditions.
+on this revision, used the report's 5 ps, 50 ps pulse at tt and ss and
+took 488 CPU s, 400 of them on ``wdx_dupdff_1``, whose two cores give four
+times the latch's pairs in twice the hold conditions.
 
 .. include:: hardening_pairs.rst
 

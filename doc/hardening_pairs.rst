@@ -86,7 +86,7 @@
    * - va and vb
      - 1
      - yes
-     - 17.8
+     - 17.2
      - 13.8
    * - va and vb_b
      - 1
@@ -191,7 +191,7 @@
      - 1
      - yes
      - 10.7
-     - 8.66
+     - 8.35
    * - s_va_b and s_vb
      - 1
      - yes
@@ -240,7 +240,7 @@
    * - s_va and s_va_b
      - 0
      - yes
-     - 11.5
+     - 12
      - 9.31
    * - s_va and s_vb
      - 0

@@ -13,60 +13,24 @@
      - ss, condition
      - ss, before the closing edge
      - ss, condition
-   * - va_b
-     - none up to 1000
-     -
-     - 54.2
-     - 100 ps before GATE falls, D=0
-     - none up to 1000
-     -
-     - 47
-     - 100 ps before GATE falls, D=0
    * - vb
      - none up to 1000
      -
-     - 50.5
+     - 54.2
      - 100 ps before GATE falls, D=1
      - none up to 1000
      -
-     - 42.2
-     - 100 ps before GATE falls, D=1
-   * - gate_b
-     - 36.5
-     - hold GATE=0 stored=0 D=1
-     - none up to 1000
-     -
-     - 30.5
-     - hold GATE=0 stored=0 D=1
-     - none up to 1000
-     -
-   * - gate
      - 43.7
-     - hold GATE=0 stored=0 D=1
-     - none up to 1000
-     -
-     - 31.6
-     - hold GATE=0 stored=0 D=1
-     - none up to 1000
-     -
-   * - va
-     - none up to 1000
-     -
-     - 52.3
      - 100 ps before GATE falls, D=1
+   * - gate
+     - 42.2
+     - hold GATE=0 stored=1 D=0
      - none up to 1000
      -
-     - 45.3
-     - 100 ps before GATE falls, D=1
-   * - vb_b
+     - 29.4
+     - hold GATE=0 stored=1 D=0
      - none up to 1000
      -
-     - 52.3
-     - 100 ps before GATE falls, D=0
-     - none up to 1000
-     -
-     - 50.5
-     - 100 ps before GATE falls, D=1
    * - d_buf
      - 255
      - hold GATE=0 stored=1 D=1
@@ -76,14 +40,68 @@
      -
      - 43.7
      - 100 ps before GATE falls, D=1
-   * - d_b
-     - 229
-     - hold GATE=0 stored=0 D=0
-     - 50.5
+   * - d_n
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+     - none up to 1000
+     -
+   * - va_b
+     - none up to 1000
+     -
+     - 58.3
      - 100 ps before GATE falls, D=0
      - none up to 1000
      -
-     - 39.2
+     - 48.7
+     - 100 ps before GATE falls, D=0
+   * - va
+     - none up to 1000
+     -
+     - 56.2
+     - 100 ps before GATE falls, D=1
+     - none up to 1000
+     -
+     - 48.7
+     - 100 ps before GATE falls, D=1
+   * - gate_b
+     - 32.8
+     - hold GATE=0 stored=1 D=0
+     - none up to 1000
+     -
+     - 23.7
+     - hold GATE=0 stored=1 D=0
+     - none up to 1000
+     -
+   * - vb_b
+     - none up to 1000
+     -
+     - 60.4
+     - 100 ps before GATE falls, D=0
+     - none up to 1000
+     -
+     - 56.2
+     - 100 ps before GATE falls, D=0
+   * - d
+     - none up to 1000
+     -
+     - 54.2
+     - 100 ps before GATE falls, D=0
+     - none up to 1000
+     -
+     - 32.8
+     - 300 ps before GATE falls, D=1
+   * - d_b
+     - 274
+     - hold GATE=0 stored=0 D=0
+     - 62.6
+     - 100 ps before GATE falls, D=0
+     - none up to 1000
+     -
+     - 45.3
      - 100 ps before GATE falls, D=0
    * - q
      - none up to 1000
@@ -94,15 +112,6 @@
      -
      - none up to 1000
      -
-   * - d
-     - none up to 1000
-     -
-     - 56.2
-     - 300 ps before GATE falls, D=0
-     - none up to 1000
-     -
-     - 52.3
-     - 300 ps before GATE falls, D=0
 
 .. list-table:: wdx_duplat_1, least critical charge (fC) and the condition that gives it
    :header-rows: 1
@@ -590,7 +599,7 @@
      - 100 ps before GATE falls, D=1
      - 10
      - hold GATE=0 stored=0 D=1
-     - 340
+     - 352
      - 100 ps before GATE falls, D=1
    * - gate
      - 31.6
@@ -700,7 +709,7 @@
      - hold CLK=0 stored=1 D=1
      - 649
      - 100 ps before CLK falls, D=0
-     - 750
+     - 723
      - hold CLK=0 stored=1 D=1
      - none up to 1000
      -

@@ -10,78 +10,78 @@
      - sg13g2_dlhq_1, our runs
      - sg13g2_dlhq_1, kit Liberty
    * - area (um2)
-     - 54.43
+     - 59.88
      - 52.62
      - 30.84
      - 30.84
    * - leakage, mean of the states (pW)
-     - 372.9
+     - 414.6
      - 621
      - 317.9
      - 368.5
    * - data to output delay rise (ps)
-     - 369.3
-     - 346.5
+     - 295
+     - 346.6
      - 272.3
      - 276.8
    * - data to output delay fall (ps)
-     - 1217
-     - 357.4
+     - 281.2
+     - 357.7
      - 240.8
      - 246.2
    * - data to output slew rise (ps)
-     - 127.1
-     - 104.5
+     - 126.7
+     - 104.3
      - 103.4
      - 102.8
    * - data to output slew fall (ps)
-     - 80.77
-     - 81.28
+     - 79.96
+     - 81.2
      - 79.33
      - 78.48
    * - enable to output delay rise (ps)
-     - 283
-     - 326.5
+     - 268.9
+     - 326.6
      - 252.1
      - 250.9
    * - enable to output delay fall (ps)
-     - 328.2
-     - 353.5
+     - 242.4
+     - 353.8
      - 258.2
      - 251.6
    * - enable to output slew rise (ps)
-     - 127
-     - 104.5
+     - 126.7
+     - 104.3
      - 103.4
      - 102.8
    * - enable to output slew fall (ps)
-     - 80.63
-     - 81.28
+     - 79.94
+     - 81.21
      - 79.35
      - 78.46
    * - setup, data rise (ps)
-     - 215
+     - 152
      - 152.7
      - 98.72
      - 102.7
    * - setup, data fall (ps)
-     - 1040
+     - 145.7
      - 154.6
      - 37.26
      - 46.46
    * - hold, data rise (ps)
-     - -191
+     - -123
      - -144
      - -91
      - -95.36
    * - hold, data fall (ps)
-     - -1011
+     - -134
      - -144
      - -30
      - -36.68
    * - data to output internal energy, mean of rise and fall (fJ)
-     - 157.1
-     - 82.93
+     - 51.5
+     - 83.38
      - 18.69
      - 15.27
 
@@ -94,78 +94,78 @@
      - sg13g2_dlhq_1, our runs
      - sg13g2_dlhq_1, kit Liberty
    * - area (um2)
-     - 54.43
+     - 59.88
      - 52.62
      - 30.84
      - 30.84
    * - leakage, mean of the states (pW)
-     - 2231
+     - 2502
      - 3886
      - 1676
      - 1701
    * - data to output delay rise (ps)
-     - 578.3
-     - 563.8
+     - 453.6
+     - 564
      - 414.2
      - 417.1
    * - data to output delay fall (ps)
-     - 1076
-     - 541.8
+     - 432.3
+     - 542.1
      - 370.4
      - 373.1
    * - data to output slew rise (ps)
-     - 197.1
-     - 162.2
+     - 196.4
+     - 162
      - 160.3
      - 159
    * - data to output slew fall (ps)
-     - 132.8
-     - 134.2
+     - 131.7
+     - 134.1
      - 131
      - 129.3
    * - enable to output delay rise (ps)
-     - 431.6
-     - 532.3
+     - 406.9
+     - 532.5
      - 382.7
      - 377.3
    * - enable to output delay fall (ps)
-     - 475
-     - 541.6
+     - 365.3
+     - 542.1
      - 397.7
      - 384.5
    * - enable to output slew rise (ps)
-     - 196.9
-     - 162.2
+     - 196.4
+     - 162
      - 160.3
      - 159
    * - enable to output slew fall (ps)
-     - 132.5
-     - 134.2
+     - 131.7
+     - 134.1
      - 131
      - 129.2
    * - setup, data rise (ps)
-     - 356.4
+     - 244
      - 274.9
      - 158.6
      - 158.9
    * - setup, data fall (ps)
-     - 847.6
+     - 229.2
      - 238.3
      - 62.79
      - 75.8
    * - hold, data rise (ps)
-     - -313
+     - -193
      - -259
      - -144
      - -146.7
    * - hold, data fall (ps)
-     - -812
+     - -207
      - -220
      - -50
      - -61.13
    * - data to output internal energy, mean of rise and fall (fJ)
-     - 75.2
-     - 66.36
+     - 40.1
+     - 66.68
      - 15.05
      - 11.9
 
