@@ -17,9 +17,9 @@ module wdx_dicelat_1 (Q, D, GATE);
   specify
     (D => Q) = (0.295, 0.281);
     (posedge GATE => (Q +: D)) = (0.269, 0.242);
-    $setup(posedge D, negedge GATE, 0.152);
-    $setup(negedge D, negedge GATE, 0.146);
-    $hold(negedge GATE, posedge D, -0.123);
+    $setup(posedge D, negedge GATE, 0.153);
+    $setup(negedge D, negedge GATE, 0.147);
+    $hold(negedge GATE, posedge D, -0.124);
     $hold(negedge GATE, negedge D, -0.134);
   endspecify
   // end of generated specify

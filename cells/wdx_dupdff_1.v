@@ -24,14 +24,14 @@ module wdx_dupdff_1 (QA, QB, DA, DB, CLKA, CLKB);
   specify
     (posedge CLKA => (QA +: DA)) = (0.446, 0.448);
     (posedge CLKB => (QB +: DA)) = (0.423, 0.426);
-    $setup(posedge DA, posedge CLKA, 0.219);
-    $setup(negedge DA, posedge CLKA, 0.226);
-    $hold(posedge CLKA, posedge DA, -0.170);
-    $hold(posedge CLKA, negedge DA, -0.163);
-    $setup(posedge DB, posedge CLKB, 0.222);
-    $setup(negedge DB, posedge CLKB, 0.228);
-    $hold(posedge CLKB, posedge DB, -0.170);
-    $hold(posedge CLKB, negedge DB, -0.163);
+    $setup(posedge DA, posedge CLKA, 0.225);
+    $setup(negedge DA, posedge CLKA, 0.237);
+    $hold(posedge CLKA, posedge DA, -0.174);
+    $hold(posedge CLKA, negedge DA, -0.167);
+    $setup(posedge DB, posedge CLKB, 0.227);
+    $setup(negedge DB, posedge CLKB, 0.239);
+    $hold(posedge CLKB, posedge DB, -0.174);
+    $hold(posedge CLKB, negedge DB, -0.167);
   endspecify
   // end of generated specify
 endmodule

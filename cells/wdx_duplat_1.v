@@ -21,14 +21,14 @@ module wdx_duplat_1 (QA, QB, DA, DB, GATEA, GATEB);
     (posedge GATEA => (QA +: DA)) = (0.327, 0.354);
     (DB => QB) = (0.342, 0.348);
     (posedge GATEB => (QB +: DA)) = (0.322, 0.344);
-    $setup(posedge DA, negedge GATEA, 0.153);
-    $setup(negedge DA, negedge GATEA, 0.155);
-    $hold(negedge GATEA, posedge DA, -0.144);
-    $hold(negedge GATEA, negedge DA, -0.144);
-    $setup(posedge DB, negedge GATEB, 0.157);
-    $setup(negedge DB, negedge GATEB, 0.154);
-    $hold(negedge GATEB, posedge DB, -0.144);
-    $hold(negedge GATEB, negedge DB, -0.144);
+    $setup(posedge DA, negedge GATEA, 0.155);
+    $setup(negedge DA, negedge GATEA, 0.158);
+    $hold(negedge GATEA, posedge DA, -0.147);
+    $hold(negedge GATEA, negedge DA, -0.148);
+    $setup(posedge DB, negedge GATEB, 0.160);
+    $setup(negedge DB, negedge GATEB, 0.158);
+    $hold(negedge GATEB, posedge DB, -0.147);
+    $hold(negedge GATEB, negedge DB, -0.148);
   endspecify
   // end of generated specify
 endmodule

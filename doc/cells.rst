@@ -142,8 +142,45 @@ A setup time is the least data-to-edge time at which ``Q`` still takes the
 new value and arrives no more than 10 % later than with the data long
 before the edge. A hold time is the least edge-to-data time at which ``Q``
 keeps the old value and never moves by more than 10 % of VDD. Both are
-searched by bisection to 1 ps. Internal energy is the supply energy of the
-edge less leakage, and less the load's CV\ :sup:`2` on a rising output.
+searched by bisection to 1 ps, and every run of the search takes solver
+steps of at most 5 ps from start to end. A write that crawls through a
+nearly balanced state finishes sooner under longer steps, so a coarse
+step can put a setup time where the cell does not take the data.
+Internal energy is the supply energy of the edge less leakage, and less
+the load's CV\ :sup:`2` on a rising output.
+
+The constraint bench (``python -m wardix.constraints CELL``, the
+``constraints_*`` benches under ``signoff``) searches the setup and hold
+of the first grid point (0.0186 ns on both pins) again at a 1 ps step, for
+the rising and falling data of every side, and also runs the data exactly
+at the Liberty's setup time. The rows ``*_constraints_agree`` and
+``*_setup_taken`` in ``signoff/wardix.toml`` allow no constraint more than
+5 % or 2 ps from the Liberty's, and no data edge that the cell does not
+take at the Liberty's setup.
+
+.. list-table:: Constraint bench, largest difference from the Liberty (``signoff run signoff/wardix.toml`` on this revision)
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - Constraints outside 5 % or 2 ps
+     - Data not taken at the Liberty's setup
+   * - wdx_dicelat_1
+     - 1.0 ps
+     - 1.2 ps
+     - 0 of 8
+     - 0 of 4
+   * - wdx_duplat_1
+     - 1.0 ps
+     - 2.1 ps
+     - 0 of 16
+     - 0 of 8
+   * - wdx_dupdff_1
+     - 1.0 ps
+     - 0.6 ps
+     - 0 of 16
+     - 0 of 8
 
 The tables below set the latch beside sg13g2_dlhq_1 at the kit's reference
 point. The middle column is the kit cell extracted by ``signoff extract``
@@ -160,7 +197,7 @@ and passes at both corners.
 
 At the reference point and tt, ``D`` reaches ``Q`` in 295 ps rising and
 281 ps falling, against 272 and 241 ps for sg13g2_dlhq_1, and the setup
-times are 152 and 146 ps against 99 and 37 ps. A new value must pass two
+times are 153 and 147 ps against 98 and 37 ps. A new value must pass two
 inverters and a write gate and turn all four storage nodes before the
 latch may close.
 
@@ -322,7 +359,7 @@ constraint and pin runs, with 1 fF on both outputs, serves both sides. The
 comparison with sg13g2_dlhq_1 is in the tables of ``wdx_dicelat_1`` above
 (the A side). At the reference point the duplexed latch is 0.35 ns from
 data to output at tt in both senses, against 0.27 and 0.24 ns for the kit
-cell, and its setup time is 0.15 ns.
+cell, and its setup time is 0.16 ns.
 
 Write-path bench
 ~~~~~~~~~~~~~~~~
@@ -565,13 +602,13 @@ The flip-flop is 1.9 times the area of sg13g2_dfrbp_1, its clock to
 output delay is 1.75 times as long at tt (446 against 255 ps) and 1.9
 times at ss, and it takes twice the clock energy. Each clock edge
 switches two inverters on each side and the gates of sixteen write-gate
-fingers. Setup is 53 to 80 ps longer at tt, and hold is more negative.
+fingers. Setup is 59 to 88 ps longer at tt, and hold is more negative.
 
 For sg13g2_dfrbp_1 our runs and the kit's Liberty differ more than for the
 latch. At tt our clock to ``Q`` delay is 255 ps rising and 244 ps falling,
 against 287 and 262 ps in the kit's Liberty, and a run of the extracted
-netlist with a 0.2 ps step gives 257 ps rising. Our setup times are 32 to
-53 ps longer and our hold times 53 to 83 ps more negative than the kit's.
+netlist with a 0.2 ps step gives 257 ps rising. Our setup times are 34 to
+53 ps longer and our hold times 53 to 85 ps more negative than the kit's.
 The kit's figures were taken with a driver, waveform or netlist that we do
 not know.
 

@@ -577,3 +577,10 @@ Faults found in the landed cells
      - high
      - ``d_buf`` driven from ``D`` through its own inverter.
      - ``dicelat_transparent_stuck``, 40 samples a corner.
+   * - 30
+     - ``wdx_dicelat_1`` did not take falling data at its Liberty setup,
+       1.040 ns at tt, because constraint runs stepped up to 76 ps and
+       shortened its slow write.
+     - medium
+     - Constraint runs step at most 5 ps.
+     - ``*_constraints_agree`` and ``*_setup_taken``, at 1 ps.

@@ -33,20 +33,20 @@
      - 78.48
      - 79.01
    * - setup, data rise (ps)
-     - 218.6
+     - 224.9
      - 165.5
      - 112.5
    * - setup, data fall (ps)
-     - 226.1
-     - 146.6
+     - 236.6
+     - 148.5
      - 114.9
    * - hold, data rise (ps)
-     - -170
+     - -174
      - -109
      - -56.24
    * - hold, data fall (ps)
-     - -163
-     - -115
+     - -167
+     - -117
      - -31.79
    * - clock internal energy, rise plus fall (fJ)
      - 44.69
@@ -85,20 +85,20 @@
      - 129.9
      - 130.1
    * - setup, data rise (ps)
-     - 404.8
-     - 281.1
+     - 417
+     - 282
      - 188.3
    * - setup, data fall (ps)
-     - 354.9
-     - 242.6
+     - 369.7
+     - 245.3
      - 183.4
    * - hold, data rise (ps)
-     - -326
+     - -336
      - -186
      - -92.92
    * - hold, data fall (ps)
-     - -248
-     - -187
+     - -254
+     - -188
      - -46.46
    * - clock internal energy, rise plus fall (fJ)
      - 36.02

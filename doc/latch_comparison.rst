@@ -60,23 +60,23 @@
      - 79.35
      - 78.46
    * - setup, data rise (ps)
-     - 152
-     - 152.7
-     - 98.72
+     - 152.6
+     - 155.4
+     - 97.64
      - 102.7
    * - setup, data fall (ps)
-     - 145.7
-     - 154.6
-     - 37.26
+     - 147.2
+     - 157.6
+     - 37.23
      - 46.46
    * - hold, data rise (ps)
-     - -123
-     - -144
-     - -91
+     - -124
+     - -147
+     - -90
      - -95.36
    * - hold, data fall (ps)
      - -134
-     - -144
+     - -148
      - -30
      - -36.68
    * - data to output internal energy, mean of rise and fall (fJ)
@@ -144,24 +144,24 @@
      - 131
      - 129.2
    * - setup, data rise (ps)
-     - 244
-     - 274.9
-     - 158.6
+     - 245.1
+     - 284.3
+     - 157.4
      - 158.9
    * - setup, data fall (ps)
-     - 229.2
-     - 238.3
-     - 62.79
+     - 230.9
+     - 245.2
+     - 61.54
      - 75.8
    * - hold, data rise (ps)
-     - -193
-     - -259
-     - -144
+     - -194
+     - -268
+     - -143
      - -146.7
    * - hold, data fall (ps)
-     - -207
-     - -220
-     - -50
+     - -209
+     - -227
+     - -49
      - -61.13
    * - data to output internal energy, mean of rise and fall (fJ)
      - 40.1

@@ -248,16 +248,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.243987, 0.639987", \
-"0.523987, 0.865987" \
+"0.245093, 0.636093", \
+"0.526093, 0.860093" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.229229, 0.614229", \
-"0.478229, 0.844229" \
+"0.230905, 0.612905", \
+"0.478905, 0.839905" \
           );
         }
       }
@@ -268,16 +268,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.193, -0.349", \
-"-0.485, -0.607" \
+"-0.194, -0.351", \
+"-0.489, -0.607" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.207, -0.338", \
-"-0.465, -0.663" \
+"-0.209, -0.341", \
+"-0.466, -0.66" \
           );
         }
       }
@@ -509,16 +509,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.274942, 0.661942", \
-"0.622942, 1.00294" \
+"0.284341, 0.669341", \
+"0.629341, 1.00034" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.238297, 0.258297", \
-"0.558297, 0.557297" \
+"0.245229, 0.269229", \
+"0.568229, 0.559229" \
           );
         }
       }
@@ -529,16 +529,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.259, -0.615", \
-"-0.612, -0.97" \
+"-0.268, -0.62", \
+"-0.619, -0.969" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.22, -0.222", \
-"-0.546, -0.541" \
+"-0.227, -0.226", \
+"-0.556, -0.541" \
           );
         }
       }
@@ -738,16 +738,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.282942, 0.667942", \
-"0.628942, 1.00694" \
+"0.291341, 0.674341", \
+"0.636341, 1.00334" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.236297, 0.260297", \
-"0.556297, 0.556297" \
+"0.243229, 0.271229", \
+"0.567229, 0.558229" \
           );
         }
       }
@@ -758,16 +758,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.259, -0.615", \
-"-0.612, -0.97" \
+"-0.268, -0.62", \
+"-0.619, -0.969" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.22, -0.222", \
-"-0.546, -0.541" \
+"-0.227, -0.226", \
+"-0.556, -0.541" \
           );
         }
       }
@@ -933,16 +933,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.404767, 0.286767", \
-"0.745767, 0.629767" \
+"0.416957, 0.289957", \
+"0.755957, 0.625957" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.354898, 0.125898", \
-"0.673898, 0.454898" \
+"0.369733, 0.135733", \
+"0.688733, 0.456733" \
           );
         }
       }
@@ -953,16 +953,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.326, -0.267", \
-"-0.669, -0.609" \
+"-0.336, -0.268", \
+"-0.674, -0.603" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.248, -0.056", \
-"-0.569, -0.387" \
+"-0.254, -0.06", \
+"-0.573, -0.386" \
           );
         }
       }
@@ -1099,16 +1099,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.407767, 0.286767", \
-"0.748767, 0.629767" \
+"0.419957, 0.289957", \
+"0.757957, 0.625957" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.358898, 0.127898", \
-"0.675898, 0.455898" \
+"0.373733, 0.137733", \
+"0.692733, 0.458733" \
           );
         }
       }
@@ -1119,16 +1119,16 @@ library (wardix_slow_1p08V_125C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.326, -0.267", \
-"-0.669, -0.609" \
+"-0.336, -0.268", \
+"-0.674, -0.603" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.248, -0.056", \
-"-0.569, -0.387" \
+"-0.254, -0.06", \
+"-0.572, -0.386" \
           );
         }
       }

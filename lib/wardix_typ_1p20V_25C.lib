@@ -248,16 +248,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.152034, 0.571034", \
-"0.410034, 0.766034" \
+"0.152623, 0.568623", \
+"0.411623, 0.758623" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.145741, 0.551741", \
-"0.353741, 0.749741" \
+"0.147192, 0.550192", \
+"0.355192, 0.743192" \
           );
         }
       }
@@ -268,16 +268,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.123, -0.279", \
-"-0.39, -0.543" \
+"-0.124, -0.281", \
+"-0.394, -0.543" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.134, -0.267", \
-"-0.347, -0.587" \
+"-0.134, -0.27", \
+"-0.349, -0.589" \
           );
         }
       }
@@ -509,16 +509,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.152684, 0.557684", \
-"0.477684, 0.862684" \
+"0.155372, 0.564372", \
+"0.483372, 0.859372" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.154559, 0.211559", \
-"0.470559, 0.499559" \
+"0.157555, 0.223555", \
+"0.481555, 0.501555" \
           );
         }
       }
@@ -529,16 +529,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.144, -0.478", \
-"-0.472, -0.817" \
+"-0.147, -0.481", \
+"-0.479, -0.817" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.144, -0.166", \
-"-0.465, -0.488" \
+"-0.148, -0.169", \
+"-0.477, -0.489" \
           );
         }
       }
@@ -738,16 +738,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.156684, 0.562684", \
-"0.481684, 0.864684" \
+"0.160372, 0.568372", \
+"0.486372, 0.861372" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.153559, 0.215559", \
-"0.470559, 0.502559" \
+"0.157555, 0.226555", \
+"0.481555, 0.501555" \
           );
         }
       }
@@ -758,16 +758,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.144, -0.478", \
-"-0.472, -0.817" \
+"-0.147, -0.481", \
+"-0.479, -0.817" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.144, -0.166", \
-"-0.465, -0.488" \
+"-0.148, -0.169", \
+"-0.477, -0.489" \
           );
         }
       }
@@ -933,16 +933,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.2186, 0.1486", \
-"0.5446, 0.4716" \
+"0.224913, 0.149913", \
+"0.554913, 0.470913" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.226115, 0.0571155", \
-"0.543115, 0.383115" \
+"0.236564, 0.0615636", \
+"0.561564, 0.390564" \
           );
         }
       }
@@ -953,16 +953,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.17, -0.14", \
-"-0.497, -0.463" \
+"-0.174, -0.141", \
+"-0.504, -0.461" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.163, -0.025", \
-"-0.487, -0.356" \
+"-0.167, -0.027", \
+"-0.492, -0.361" \
           );
         }
       }
@@ -1099,16 +1099,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.2216, 0.1486", \
-"0.5466, 0.4716" \
+"0.226913, 0.149913", \
+"0.556913, 0.471913" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"0.228115, 0.0581155", \
-"0.546115, 0.385115" \
+"0.238564, 0.0625636", \
+"0.563564, 0.391564" \
           );
         }
       }
@@ -1119,16 +1119,16 @@ library (wardix_typ_1p20V_25C) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.17, -0.14", \
-"-0.497, -0.463" \
+"-0.174, -0.141", \
+"-0.504, -0.461" \
           );
         }
         fall_constraint (constraint_2x2) {
           index_1 ("0.0186, 0.6408");
           index_2 ("0.0186, 0.6408");
           values ( \
-"-0.163, -0.025", \
-"-0.487, -0.356" \
+"-0.167, -0.027", \
+"-0.492, -0.361" \
           );
         }
       }

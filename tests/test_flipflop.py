@@ -116,10 +116,8 @@ def test_shared_search_needs_an_outcome_for_every_output(outcomes):
 
 
 @pytest.mark.parametrize("references", [(400e-12, 300e-12), (300e-12, 400e-12)])
-def test_pass_fail_limits_take_the_slower_and_faster_output(references):
-    settle, window = measure.pass_fail_limits(list(references))
-    assert settle == pytest.approx(2 * 400e-12 + 300e-12)
-    assert window == pytest.approx((0.8 * 300e-12, 1.3 * 400e-12))
+def test_pass_fail_limits_take_the_slower_output(references):
+    assert measure.pass_fail_limits(list(references)) == pytest.approx(2 * 400e-12 + 300e-12)
 
 
 def test_pass_fail_limits_without_references_fail():

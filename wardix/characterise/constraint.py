@@ -5,9 +5,11 @@ import numpy as np
 from wardix.characterise import flipflop, latch
 from wardix.characterise.bench import Copy
 from wardix.characterise.flipflop import FlipFlop
-from wardix.characterise.latch import CONSTRAINT_SLEWS, PASS_FAIL_STEP, START
+from wardix.characterise.latch import CONSTRAINT_SLEWS, START
 from wardix.characterise.measure import (MeasureError, excursion, hold_passes, pass_fail_limits, ramp_length,
                                          settled, setup_passes, shared_search, transition)
+
+PASS_FAIL_STEP = 5e-12
 
 # grid points in search order: each after the neighbour its bracket comes from
 GRID = ((0, 0), (1, 0), (0, 1), (1, 1))
@@ -59,10 +61,10 @@ def hold_outcome(time, volts, vdd, level):
 class Trials:
     """Pass or fail runs of one data edge at one grid point, on every side's output from the same runs.
 
-    step is the largest solver step of every run. Without it a run takes steps of up to a fiftieth of its length,
-    and a setup run solves the outputs' edges at 5 ps."""
+    Every run takes solver steps of at most `step` from start to end. A slow write crawls through a nearly
+    balanced state, and a longer step can cut it short and put a setup time on the failing side."""
 
-    def __init__(self, task, deck, session, copy, level, data_slew, clock_slew, step=None):
+    def __init__(self, task, deck, session, copy, level, data_slew, clock_slew, step=PASS_FAIL_STEP):
         self.task, self.deck, self.session, self.copy = task, deck, session, copy
         self.level, self.clock_slew, self.step = level, clock_slew, step
         self.vdd = task.corner.vdd
@@ -80,23 +82,18 @@ class Trials:
             time_50, _ = transition(data["time"], data[node], self.vdd, self.rising, origin,
                                     task.where(f"reference of {side.output}, {self.point}"))
             self.references.append(time_50 - origin)
-        self.settle, self.window = pass_fail_limits(self.references)
+        self.settle = pass_fail_limits(self.references)
 
-    def run(self, gap, settle, window=None):
+    def run(self, gap, settle):
         waves, closing, origin = self.race(gap)
         stop = closing + ramp_length(self.clock_slew) / 2 + settle
-        if self.step is None:
-            windows = [(origin + window[0], origin + window[1], PASS_FAIL_STEP)] if window else []
-            step = stop / 50
-        else:
-            windows, step = [], self.step
-        setup = self.deck.setup(self.session, {self.copy.name: waves}, {}, windows)
+        setup = self.deck.setup(self.session, {self.copy.name: waves}, {})
         self.task.runs += 1
-        return self.session.transient(stop, step, self.deck.vectors(), setup), origin
+        return self.session.transient(stop, self.step, self.deck.vectors(), setup), origin
 
     def setup(self, value):
         """Each output takes the new value, no more than 10 % later than its reference."""
-        data, origin = self.run(-value, self.settle, self.window)
+        data, origin = self.run(-value, self.settle)
         return [setup_outcome(data["time"], data[node], self.vdd, self.rising, origin, reference)
                 for node, reference in zip(self.nodes, self.references)]
 
@@ -107,7 +104,7 @@ class Trials:
 
     def taken(self, value):
         """Each output ends at the new value, however late, with the data value before the edge."""
-        data, _ = self.run(-value, self.settle, self.window)
+        data, _ = self.run(-value, self.settle)
         return [bool(settled(data[node], self.vdd, self.rising)) for node in self.nodes]
 
 
@@ -121,7 +118,7 @@ def constraint_table(task, netlist, folder, kind):
     found = [{edge: np.zeros((len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))) for edge, _ in EDGES} for _ in sides]
     for name, level in EDGES:
         copy = constraint_copy(cell, name, level)
-        deck = cell.deck(netlist, task.corner, [copy], grid=True)
+        deck = cell.deck(netlist, task.corner, [copy])
         session = deck.open(folder, f"{task.name}_{name}")
         try:
             for data_index, clock_index in GRID:

@@ -137,11 +137,10 @@ class Search:
 
 
 def pass_fail_limits(references):
-    """(settling time, window of the output delay) of the constraint runs, from the reference delay of every
-    output. The slowest output sets the settling time and the end of the window, the fastest its start."""
+    """Settling time of the constraint runs after the closing edge, from the slowest output's reference delay."""
     if not references:
         raise MeasureError("no reference delays")
-    return 2 * max(references) + 300e-12, (0.8 * min(references), 1.3 * max(references))
+    return 2 * max(references) + 300e-12
 
 
 def shared_search(guess, outputs, judge, width=256e-12, resolution=1e-12):
