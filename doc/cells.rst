@@ -117,9 +117,10 @@ The Liberty files ``lib/wardix_typ_1p20V_25C.lib`` and
 ``lib/wardix_slow_1p08V_125C.lib`` come from our characteriser
 (``python -m wardix.characterise``, run by ``make lib``) on the netlist that
 ``signoff extract`` writes, with the kit's ``mos_tt`` and ``mos_ss`` models
-at 1.20 V, 25 C and 1.08 V, 125 C. The tables use five of the kit's seven
-indexes and the kit's thresholds, so every entry can be set beside the
-kit's own.
+at 1.20 V, 25 C and 1.08 V, 125 C. The cells are characterised and checked
+at these two corners only, tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The
+tables use five of the kit's seven indexes and the kit's thresholds, so
+every entry can be set beside the kit's own.
 
 .. list-table:: Liberty contents
    :header-rows: 1
@@ -716,6 +717,11 @@ so a stale table or a stale SDC fails.
      - 1450
      - 1900
      - 50
+
+The table holds at tt and ss, the two corners of the characterisation. At
+ss and -40 C the writes are slower, the hardened times are longer than
+the ss figures and struck writes were lost with them, so it does not
+cover a block that runs colder on slow silicon.
 
 A block sets the skew bound twice as setup uncertainty on the whole clock
 domain of the duplexed cells (50 ps at launch and 50 ps at capture), and

@@ -561,6 +561,9 @@ takes ``d_buf`` below VSS turns on the nMOS of the write gates into both
 Faults found in the landed cells
 --------------------------------
 
+These cases were found in the cells after they landed, outside the review
+rounds.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 38 8 30 20
@@ -584,3 +587,10 @@ Faults found in the landed cells
      - medium
      - Constraint runs step at most 5 ps.
      - ``*_constraints_agree`` and ``*_setup_taken``, at 1 ps.
+   * - 31
+     - No range was stated, and ss was said to bound the hardened times,
+       but at ss and -40 C writes are slower and struck writes were lost
+       with the ss windows.
+     - medium
+     - tt and ss stated as the whole range.
+     - README, cell document.
