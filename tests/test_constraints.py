@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wardix import constraints
+from wardix import constraints, write
 from wardix.characterise import cells
 from wardix.characterise.measure import MeasureError
 from wardix.write import LibertyError
@@ -62,7 +62,7 @@ def test_a_missing_arc_cell_or_file_or_a_garbled_one_fails(name, cell, side):
 
 
 def test_the_bench_without_signoff_fails(monkeypatch, capsys):
-    for name in constraints.ENVIRONMENT:
+    for name in write.SIGNOFF_INPUTS:
         monkeypatch.delenv(name, raising=False)
     assert constraints.main(["wdx_dicelat_1"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err

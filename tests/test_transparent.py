@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wardix import transparent
+from wardix import transparent, write
 from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError
 
@@ -79,7 +79,7 @@ def test_a_netlist_without_storage_labels_is_refused(tmp_path):
 
 
 def test_the_bench_without_signoff_fails(monkeypatch, capsys):
-    for name in transparent.ENVIRONMENT:
+    for name in write.SIGNOFF_INPUTS:
         monkeypatch.delenv(name, raising=False)
     assert transparent.main(["wdx_dicelat_1"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err

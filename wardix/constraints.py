@@ -15,13 +15,12 @@ from wardix.characterise.constraint import EDGES, Trials, closing_pin, constrain
 from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import CONSTRAINT_SLEWS, Task
 from wardix.characterise.measure import MeasureError, shared_search
-from wardix.write import LibertyError, braced, constraint, cpu, group, library_of, number, time_scale
+from wardix.write import LibertyError, braced, constraint, cpu, group, library_of, signoff_inputs, time_scale
 
 STEP = 1e-12
 RESOLUTION = 1e-12
 SHARE = 0.05
 FLOOR = 2e-12
-ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
 FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
 COLUMNS = ["output", "kind", "edge", "liberty_ps", "measured_ps", "allowed_ps", "agrees", "taken"]
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
@@ -134,19 +133,12 @@ class Bench:
 
 
 def from_signoff(cell):
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise ValueError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise ValueError(f"no header at {header}")
-    corner, library = library_of(os.environ["SIGNOFF_CORNER"])
-    vdd = number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
+    header, netlist, name, vdd, folder = signoff_inputs()
+    corner, library = library_of(name)
     if abs(vdd - corner.vdd) > 1e-9:
         raise ValueError(f"signoff's vdd {vdd:g} V is not corner {corner.name}'s {corner.vdd:g} V")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "constraints"
-    return Bench(cell, os.environ["SIGNOFF_NETLIST"], corner, library, folder,
-                 [f".include {header.resolve()}", f".option {spice.OPTIONS}"])
+    return Bench(cell, netlist, corner, library, folder / "constraints",
+                 [f".include {header}", f".option {spice.OPTIONS}"])
 
 
 def standalone(cell, netlist, corner_name, out, liberty=None):

@@ -14,11 +14,10 @@ from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError, last_crossing
 from wardix.dice import DICE
 from wardix.seu import netlist as reader
-from wardix.write import OPTIONS, cpu, library_of, number
+from wardix.write import OPTIONS, cpu, library_of, signoff_inputs
 
 CELLS = {"wdx_dicelat_1": ("D", "GATE", "Q")}
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
-ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
 FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
 
 # timeline at the source of D, seconds: the latch starts at 0, D rises and then falls, each edge followed by
@@ -158,17 +157,8 @@ def record_name(corner, seed):
 
 
 def from_signoff(cell):
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise ValueError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise ValueError(f"no header at {header}")
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "transparent"
-    return Bench(cell, netlist, corner, vdd, [f".include {header.resolve()}"], folder)
+    header, netlist, corner, vdd, folder = signoff_inputs()
+    return Bench(cell, netlist, corner, vdd, [f".include {header}"], folder / "transparent")
 
 
 def standalone(cell, netlist, corner_name, out):

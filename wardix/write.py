@@ -52,7 +52,8 @@ FLIP_FLOP = Kind({"A": ("DA", "CLKA"), "B": ("DB", "CLKB")}, ("m_", "s_"), "risi
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
 CONFIG = Path("signoff/wardix.toml")
-ENVIRONMENT = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+SIGNOFF_INPUTS = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+ENVIRONMENT = [*SIGNOFF_INPUTS, "SIGNOFF_TEMP"]
 FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
 
 # sources and solver, seconds
@@ -798,23 +799,28 @@ def number(name, text, positive=True):
     return value
 
 
-def from_signoff(cell, liberty=None):
-    """(bench, corner name) from the signoff environment."""
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+def signoff_inputs(names=SIGNOFF_INPUTS):
+    """(header, netlist, corner name, vdd, run folder) that signoff hands a command bench. Every name must be
+    set, and the header must exist."""
+    missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ValueError(f"the bench runs under signoff, and {', '.join(missing)} is not set")
     header = Path(os.environ["SIGNOFF_HEADER"])
     if not header.is_file():
         raise ValueError(f"no header at {header}")
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
+    return (header.resolve(), Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"], vdd,
+            Path(os.environ["SIGNOFF_DIR"]).resolve())
+
+
+def from_signoff(cell, liberty=None):
+    """(bench, corner name) from the signoff environment."""
+    header, netlist, name, vdd, folder = signoff_inputs(ENVIRONMENT)
     if not netlist.is_file():
         raise NetlistError(f"{cell}: no netlist at {netlist}")
-    name = os.environ["SIGNOFF_CORNER"]
-    vdd = number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
     number("SIGNOFF_TEMP", os.environ["SIGNOFF_TEMP"], positive=False)
     _, library = library_of(name)
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "write"
-    return bench_of(cell, netlist, name, vdd, [f".include {header.resolve()}"], folder, liberty or library,
+    return bench_of(cell, netlist, name, vdd, [f".include {header}"], folder / "write", liberty or library,
                     liberty is not None), name
 
 
