@@ -36,7 +36,7 @@ def constraint_race(cell, vdd, level, data_slew, clock_slew):
             waves, edge = flipflop.race(cell, vdd, level, gap, data_slew, clock_slew)
             return waves, edge, edge
         return race
-    return lambda gap: latch._race(cell, vdd, level, gap, data_slew, clock_slew)
+    return lambda gap: latch.race(cell, vdd, level, gap, data_slew, clock_slew)
 
 
 def output_delay(time, volts, vdd, rising, origin):

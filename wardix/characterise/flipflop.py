@@ -55,7 +55,7 @@ def clock_delay(task, netlist, folder):
     return delay_table(task, decks, folder, cell.clock, {"rise": 0, "fall": 0}, BREAKPOINT_SHARE)
 
 
-# setup and hold on the rising edge
+# sources of a setup or hold run
 
 def race(cell, vdd, data_level, gap, data_slew, clock_slew):
     """Sources for a rising clock edge at a fixed time and a data edge gap after it (negative: before), and the

@@ -219,9 +219,9 @@ def enable_delay(task, netlist, folder):
     return delay_table(task, decks, folder, cell.enable, {"rise": 0, "fall": 0})
 
 
-# setup and hold on the closing edge
+# sources of a setup or hold run
 
-def _race(cell, vdd, data_level, gap, data_slew, enable_slew):
+def race(cell, vdd, data_level, gap, data_slew, enable_slew):
     """Sources for a closing edge at a fixed time and a data edge gap after it (negative: before)."""
     data_length, enable_length = ramp_length(data_slew), ramp_length(enable_slew)
     closing = START + max(enable_length / 2, data_length / 2 - gap)
