@@ -153,13 +153,15 @@ the largest difference over the duplexed cells between the arrivals at
 their A and B clock or enable pins, early and late, in OpenSTA on
 ``6_final.odb`` with ``6_final.sdc`` and ``6_final.spef`` (OpenRCX with
 the platform's rules, one extraction for both corners) and the kit's and
-our Liberty of each corner. The latency and slack figures come from an
-OpenSTA session on the same files that is not kept in the repository. The
-hold slacks were taken again in such a session after the hardened high
-time rose to 1900 ps, and the three pulse slacks after the hardened open
-times were added to the SDC (``report_check_types -min_pulse_width``,
-each constraint reported alone by setting the others to zero); the setup
-slacks and latencies were not.
+our Liberty of each corner. The latency and slack figures come from
+OpenSTA sessions that are not kept in the repository, on the block as it
+was before ``wdx_dicelat_1`` grew to 33 sites and the constraint tables
+were characterised again, and they were not taken again on this revision.
+Of those, the hold slacks were taken after the hardened high time rose to
+1900 ps and the three pulse slacks after the hardened open times were
+added to the SDC (``report_check_types -min_pulse_width``, each
+constraint reported alone by setting the others to zero), and the setup
+slacks and latencies before both.
 
 .. list-table::
    :header-rows: 1
@@ -170,15 +172,15 @@ slacks and latencies were not.
    * - cells
      - 73: 10 Wardix (4 ``wdx_dupdff_1``, 2 ``wdx_duplat_1``, 4
        ``wdx_dicelat_1``), 24 ``sg13g2_xor2_1``, 24 port buffers, 15 clock
-       buffers; 535 fill cells
+       buffers; 532 fill cells
      -
    * - cell area, utilisation
-     - 1381 um\ :sup:`2` (722 um\ :sup:`2` Wardix), 42 % of the core
+     - 1403 um\ :sup:`2` (744 um\ :sup:`2` Wardix), 43 % of the core
      -
-   * - largest A to B skew of a duplexed cell (``state[1].flop``,
-       ``CLKA`` to ``CLKB``)
-     - 1.3 ps
-     - 2.0 ps
+   * - largest A to B skew of a duplexed cell (``CLKA`` to ``CLKB``,
+       ``state[0].flop`` typ, ``state[1].flop`` slow)
+     - 3.4 ps
+     - 5.4 ps
    * - A and B fan-in cones that share a net or a cell
      - 0 of 6 duplexed cells
      - 0 of 6
@@ -207,7 +209,7 @@ slacks and latencies were not.
      - 0 violations, 0 antenna violations
      -
    * - ``signoff run signoff/wardix.toml --only routed``
-     - PASS: every row cell used as now drawn, LVS 820 devices match,
+     - PASS: every row cell used as now drawn, LVS 828 devices match,
        KLayout DRC clean
      -
 

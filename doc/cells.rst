@@ -118,9 +118,9 @@ The Liberty files ``lib/wardix_typ_1p20V_25C.lib`` and
 (``python -m wardix.characterise``, run by ``make lib``) on the netlist that
 ``signoff extract`` writes, with the kit's ``mos_tt`` and ``mos_ss`` models
 at 1.20 V, 25 C and 1.08 V, 125 C. The cells are characterised and checked
-at these two corners only, tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The
-tables use five of the kit's seven indexes and the kit's thresholds, so
-every entry can be set beside the kit's own.
+at these two corners only, tt and ss. The tables use five of the kit's
+seven indexes and the kit's thresholds, so every entry can be set beside
+the kit's own.
 
 .. list-table:: Liberty contents
    :header-rows: 1
@@ -392,12 +392,12 @@ written values, and bisects to 5 ps after the first failing step.
      - 10.9 %
      - 25 % at most
    * - enable skew at which the write still completes
-     - 90 ps
-     - 110 ps
+     - 95 ps
+     - 125 ps
      - 50 ps at least
    * - setup time used (Liberty)
-     - 163 ps
-     - 305 ps
+     - 167 ps
+     - 313 ps
      -
 
 Conditions of use
@@ -421,8 +421,8 @@ as the least high pulse of the enables. It is an upper bound for the same
 reason.
 
 ``GATEA`` and ``GATEB`` must reach the cell within 50 ps of each other at
-both corners. The write-path bench shows the write completing up to 90 ps
-of skew at tt and 110 ps at ss with each side's data at its own setup
+both corners. The write-path bench shows the write completing up to 95 ps
+of skew at tt and 125 ps at ss with each side's data at its own setup
 time plus 50 ps.
 
 wdx_dupdff_1
@@ -644,12 +644,12 @@ rising edge and moves ``CLKB`` later and earlier than ``CLKA``.
      - 11.4 %
      - 25 % at most
    * - clock skew at which the write still completes
-     - 130 ps
-     - 155 ps
+     - 145 ps
+     - 170 ps
      - 50 ps at least
    * - setup time used (Liberty)
-     - 230 ps
-     - 416 ps
+     - 240 ps
+     - 428 ps
      -
 
 Conditions of use

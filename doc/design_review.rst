@@ -97,9 +97,9 @@ No requirement was eased in any of the four reviews. The storage nodes are
        the setup and hold uncertainty and the routed block checks. The skew
        bench drives each side's data at its own setup time.
      - The write-path benches of ``wdx_duplat_1`` (write completes up to
-       90 ps of skew at tt and 110 ps at ss) and ``wdx_dupdff_1`` (130 and
-       155 ps). In the routed block the SDC carries the uncertainty, and
-       the independence bench finds at most 2 ps between the A and B
+       95 ps of skew at tt and 125 ps at ss) and ``wdx_dupdff_1`` (145 and
+       170 ps). In the routed block the SDC carries the uncertainty, and
+       the independence bench finds at most 5.4 ps between the A and B
        clock or enable pins (``block_ab_skew``).
    * - 6
      - QA was read from ``va_b``, the node that the A path forces. With
