@@ -83,3 +83,10 @@ def test_a_liberty_off_by_more_than_five_percent_is_caught(tmp_path, capsys):
                              "--out", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["constraint_misses"]) == 1
+
+
+def test_a_constraint_that_is_not_a_number_fails(tmp_path):
+    text = (CASES / "setup.lib").read_text().replace('"0.15, 0.25"', '"nan, 0.25"', 1)
+    (tmp_path / "nan.lib").write_text(text)
+    with pytest.raises(LibertyError, match="not a number"):
+        constraints.liberty_point(tmp_path / "nan.lib", "wdx_duplat_1", cells.SIDES["wdx_duplat_1"][0])

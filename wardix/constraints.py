@@ -4,24 +4,22 @@ import argparse
 import csv
 import json
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from wardix.characterise import cells as known, spice
-from wardix.characterise.bench import NetlistError
 from wardix.characterise.constraint import EDGES, Trials, closing_pin, constraint_copy
 from wardix.characterise.flipflop import FlipFlop
 from wardix.characterise.latch import CONSTRAINT_SLEWS, Task
 from wardix.characterise.measure import MeasureError, shared_search
-from wardix.write import LibertyError, braced, constraint, cpu, group, library_of, signoff_inputs, time_scale
+from wardix.write import (FAILURES, LibertyError, arc_value, cpu, group, library_of, signoff_inputs, time_scale,
+                          timing_arc)
 
 STEP = 1e-12
 RESOLUTION = 1e-12
 SHARE = 0.05
 FLOOR = 2e-12
-FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
 COLUMNS = ["output", "kind", "edge", "liberty_ps", "measured_ps", "allowed_ps", "agrees", "taken"]
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -82,13 +80,9 @@ def liberty_point(path, cell, side):
     found = {}
     for kind in ("setup", "hold"):
         where = f"{path.name}: {cell} {side.data} {kind} to {clock}"
-        arcs = [braced(pin, match.start()) for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)]
-        arcs = [arc for arc in arcs if re.search(rf'\brelated_pin\s*:\s*"?{clock}"?\s*;', arc)
-                and re.search(rf"\btiming_type\s*:\s*{kind}_{closing}\s*;", arc)]
-        if len(arcs) != 1:
-            raise LibertyError(f"{where}: {len(arcs)} {kind}_{closing} arcs")
+        arc = timing_arc(pin, clock, f"{kind}_{closing}", where)
         for edge, table in TABLES.items():
-            found[(kind, edge)] = constraint(arcs[0], table, slew, slew, where) * scale
+            found[(kind, edge)] = arc_value(arc, table, slew, slew, where) * scale
     return found
 
 

@@ -14,11 +14,10 @@ from wardix.characterise.bench import NetlistError
 from wardix.characterise.measure import MeasureError, last_crossing
 from wardix.dice import DICE
 from wardix.seu import netlist as reader
-from wardix.write import OPTIONS, cpu, library_of, signoff_inputs
+from wardix.write import FAILURES, OPTIONS, cpu, library_of, signoff_inputs
 
 CELLS = {"wdx_dicelat_1": ("D", "GATE", "Q")}
 DRIVERS = ("sg13g2_buf_1", "sg13g2_inv_1")
-FAILURES = (OSError, ValueError, NetlistError, MeasureError, spice.SimulationError)
 
 # timeline at the source of D, seconds: the latch starts at 0, D rises and then falls, each edge followed by
 # one window in which the write must complete

@@ -316,23 +316,32 @@ def liberty_setup(path, cell, slews, kind=LATCH):
         if pin is None:
             raise LibertyError(f"{path.name}: {cell} has no pin {data}")
         where = f"{path.name}: {cell} {data} to {clock}"
-        arcs = []
-        for start in (match.start() for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)):
-            arc = braced(pin, start)
-            if (re.search(rf'\brelated_pin\s*:\s*"?{clock}"?\s*;', arc)
-                    and re.search(rf"\btiming_type\s*:\s*{arc_type}\s*;", arc)):
-                arcs.append(arc)
-        if len(arcs) != 1:
-            raise LibertyError(f"{where}: {len(arcs)} {arc_type} arcs")
+        arc = timing_arc(pin, clock, arc_type, where)
         clock_slew = slews[(clock, kind.closing == "rising")] / scale
-        values = []
-        for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-            value = constraint(arcs[0], table, slews[(data, rising)] / scale, clock_slew, where)
-            if not math.isfinite(value):
-                raise LibertyError(f"{where} {table} is not a number")
-            values.append(value * scale)
-        found[side] = max(values)
+        found[side] = max(arc_value(arc, table, slews[(data, rising)] / scale, clock_slew, where) * scale
+                          for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")))
     return found
+
+
+def timing_arc(pin, clock, arc_type, where):
+    """The one timing group of a pin's body with this related pin and timing type."""
+    arcs = []
+    for start in (match.start() for match in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)):
+        arc = braced(pin, start)
+        if (re.search(rf'\brelated_pin\s*:\s*"?{clock}"?\s*;', arc)
+                and re.search(rf"\btiming_type\s*:\s*{arc_type}\s*;", arc)):
+            arcs.append(arc)
+    if len(arcs) != 1:
+        raise LibertyError(f"{where}: {len(arcs)} {arc_type} arcs")
+    return arcs[0]
+
+
+def arc_value(arc, table, first, second, where):
+    """A constraint table's value at two slews in the library's time unit, which must be a finite number."""
+    value = constraint(arc, table, first, second, where)
+    if not math.isfinite(value):
+        raise LibertyError(f"{where} {table} is not a number")
+    return value
 
 
 # bench
